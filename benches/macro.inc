@@ -1,0 +1,35 @@
+* rivertune with its drivers and loads
+* Codes and en come through 1 kohm, Vtune through the loop filter's 10 kohm, and outp
+* drives 50 ohm. The dummy output is terminated inside the macro.
+.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p kick=14u drive=0
+
+* supply
+vsupply vcc 0 {vdd}
+
+* enable, with a 50 ps edge at ten when it starts low
+ven endrive 0 pulse({enstart*vdd} {vdd} {ten} 50p 50p 1 2)
+ren endrive en 1k
+
+* static codes
+vband banddrive 0 {band*vdd}
+rband banddrive band 1k
+vbank0 bank0drive 0 {(bank-2*floor(bank/2))*vdd}
+rbank0 bank0drive bank0 1k
+vbank1 bank1drive 0 {(floor(bank/2)-2*floor(bank/4))*vdd}
+rbank1 bank1drive bank1 1k
+vbank2 bank2drive 0 {floor(bank/4)*vdd}
+rbank2 bank2drive bank2 1k
+vbias0 bias0drive 0 {(biascode-2*floor(biascode/2))*vdd}
+rbias0 bias0drive bias0 1k
+vbias1 bias1drive 0 {(floor(biascode/2)-2*floor(biascode/4))*vdd}
+rbias1 bias1drive bias1 1k
+vbias2 bias2drive 0 {floor(biascode/4)*vdd}
+rbias2 bias2drive bias2 1k
+
+* tuning voltage through the loop filter
+vtunedrive tunedrive 0 {vt}
+rtune tunedrive vtune 10k
+
+* macro and load
+xdut vcc 0 en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp rivertune kick={kick} drive={drive}
+rload outp 0 50

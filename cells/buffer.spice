@@ -1,0 +1,16 @@
+* rivertune output buffer
+.subckt buffer vcc vss in out vbuf
+
+* gain stage
+* Nx=2 keeps the current peaks near peak fT while the base adds about 19 fF to the tank
+XQ out in emit vss npn13G2 Nx=2
+
+* emitter current
+* 200 fingers of the bias cell's 10 uA unit give 2 mA, about 1.5 dB above -10 dBm at slow_cold
+XMS emit vbuf vss vss sg13_lv_nmos w=400u l=0.3u ng=200 as=76.6p ad=76p ps=480.6u pd=476u
+
+* emitter bypass
+* 0.6 pF with the source's drain capacitance, because a larger bypass only adds tank loss
+XCB emit vss cap_cmim w=20u l=20u
+
+.ends

@@ -1,0 +1,30 @@
+* lumped coils with Q = 12 at the centre of each band
+* Each section is L with Rs in series and Rp across both. Rs = L w1 w2 / (12 (w1 + w2)) and
+* Rp = 12 L (w1 + w2) give Q = 12 at w1 = 2 pi 25.875 GHz and at w2 = 2 pi 38.5 GHz.
+
+.subckt coil_section a b l=50p
+.param rseries={l*8.1026e9} rparallel={l*4.8538e12}
+lsection a mid {l}
+rseries mid b {rseries}
+rparallel a b {rparallel}
+.ends coil_section
+
+* tank coil, L1 from collector to tap and L2 from tap to the centre tap at vcc
+.subckt tank_coil vcc tankp tankn tapp tapn l1=75p l2=53p noise=0 drive=0
+xl1p tankp tapp coil_section l={l1}
+xl2p tapp vcc coil_section l={l2}
+xl1n tankn tapn coil_section l={l1}
+xl2n tapn vcc coil_section l={l2}
+
+* start-up noise
+* ngspice resistors are silent in a transient, so the coil's thermal noise is a seeded Gaussian
+* current across the tank, held 1 ps a sample; noise gives its rms value. A sample time equal
+* to the 0.4 ps step stalls the transient, hence 1 ps. Runs stop off the 1 ps grid for the same reason.
+* drive is the AC current of the tank bench
+inoise tankp tankn dc 0 ac {drive} trrandom(2 1p 0 {noise} 0)
+.ends tank_coil
+
+* buffer load coil
+.subckt load_coil vcc out l=290p
+xload out vcc coil_section l={l}
+.ends load_coil

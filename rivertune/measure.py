@@ -1,0 +1,235 @@
+"""Waveform measurements for the rivertune benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that can't give the figure asked for."""
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file, as arrays keyed by the given names.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2 n columns.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no samples")
+    if rows and not _numeric(rows[0]):
+        rows = rows[1:]
+    width = 2 * len(columns)
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != width:
+        raise MeasureError(f"{path} has {data.shape[-1]} columns, not {width} for {', '.join(columns)}")
+    if len(data) < 8 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} is too short or holds a value that is not finite")
+    # ngspice can write the last time point twice, so equal times keep the later sample
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    data = data[keep]
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has time that runs backwards")
+    table = {"time": time}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def _numeric(words):
+    try:
+        [float(word) for word in words]
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Times at which value passes level, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float) - level
+    if edge == "rise":
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    share = value[index] / (value[index] - value[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def window(table, start, stop):
+    """The samples of a table between start and stop, both inside the run."""
+    time = table["time"]
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    keep = (time >= start) & (time <= stop)
+    return {name: column[keep] for name, column in table.items()}
+
+
+def frequency(time, value, least_cycles=5):
+    """Mean frequency of a signal from its rising crossings of its own mean."""
+    value = np.asarray(value, float)
+    edges = crossings(time, value - np.mean(value))
+    if len(edges) < least_cycles + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} whole cycles, {least_cycles} needed")
+    periods = np.diff(edges)
+    if np.max(periods) > 1.5 * np.min(periods):
+        raise MeasureError("the period varies by more than half, so the signal is not one steady tone")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def fundamental(time, value, frequency_hz):
+    """Peak amplitude of the component at frequency_hz, over the whole cycles in the samples."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    period = 1.0 / frequency_hz
+    cycles = math.floor((time[-1] - time[0]) / period)
+    if cycles < 2:
+        raise MeasureError("fewer than two cycles to take the fundamental from")
+    points = 64 * cycles
+    grid = time[0] + np.arange(points) * (cycles * period / points)
+    sampled = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency_hz * (grid - grid[0])
+    in_phase = 2 * np.mean(sampled * np.cos(phase))
+    quadrature = 2 * np.mean(sampled * np.sin(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def dbm(amplitude, load_ohm=50.0):
+    """Power of a sine of the given peak amplitude into a resistive load, in dBm."""
+    if amplitude <= 0:
+        raise MeasureError("no output: the amplitude is zero")
+    return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
+
+
+def cycle_amplitudes(time, value):
+    """(centre time, half peak-to-peak) for each whole cycle between rising crossings of the mean."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    edges = crossings(time, value - np.mean(value))
+    result = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        keep = (time >= first) & (time <= last)
+        if np.count_nonzero(keep) >= 4:
+            span = value[keep]
+            result.append(((first + last) / 2, (np.max(span) - np.min(span)) / 2))
+    return result
+
+
+def settle_pct(time, value, at, final_start, final_stop):
+    """Error of the cycle amplitude at time `at` against its mean over the final window, in percent."""
+    amplitudes = cycle_amplitudes(time, value)
+    final = [amplitude for centre, amplitude in amplitudes if final_start <= centre <= final_stop]
+    if len(final) < 5:
+        raise MeasureError("fewer than five cycles in the final window")
+    near = [amplitude for centre, amplitude in amplitudes if abs(centre - at) <= 0.1e-9]
+    if not near:
+        raise MeasureError(f"no whole cycle within 0.1 ns of {at:g} s")
+    reference = float(np.mean(final))
+    if reference <= 0:
+        raise MeasureError("the final amplitude is zero")
+    return 100 * max(abs(amplitude - reference) for amplitude in near) / reference
+
+
+def coverage(ranges):
+    """(bottom, top, smallest overlap in percent) of a band's codes.
+
+    ranges maps each bank code to (frequency at the lowest Vtune, frequency at the highest Vtune).
+    Frequency falls as the code rises, so code k and code k + 1 overlap where the top of k + 1
+    lies above the bottom of k. The overlap is taken against the bottom of code k.
+    """
+    codes = sorted(ranges)
+    if len(codes) < 2 or codes != list(range(len(codes))):
+        raise MeasureError(f"codes {codes} are not 0 to N with N of 1 or more")
+    for code in codes:
+        low, high = ranges[code]
+        if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= low:
+            raise MeasureError(f"code {code} has no rising tuning range: {low} to {high}")
+    for code in codes[:-1]:
+        if ranges[code + 1][0] >= ranges[code][0]:
+            raise MeasureError(f"code {code + 1} is not below code {code}")
+    bottom = min(low for low, _ in ranges.values())
+    top = max(high for _, high in ranges.values())
+    overlap = min(100 * (ranges[code + 1][1] - ranges[code][0]) / ranges[code][0] for code in codes[:-1])
+    return bottom, top, overlap
+
+
+def edge_setting(ranges, target):
+    """(code, Vtune guess) that puts a band edge target inside a code's range, with the most margin.
+
+    Each entry of ranges is {code: ((vtune_low, f_low), (vtune_high, f_high))}. The guess is linear
+    between the two ends. A target outside every code's range can't be reached.
+    """
+    best = None
+    for code, ((v_low, f_low), (v_high, f_high)) in ranges.items():
+        if f_high <= f_low or v_high <= v_low:
+            raise MeasureError(f"code {code} has no rising tuning range")
+        if f_low <= target <= f_high:
+            margin = min(target - f_low, f_high - target) / (f_high - f_low)
+            if best is None or margin > best[0]:
+                best = (margin, code, v_low + (target - f_low) / (f_high - f_low) * (v_high - v_low))
+    if best is None:
+        raise MeasureError(f"no code reaches {target / 1e9:.3f} GHz")
+    return best[1], best[2]
+
+
+def secant_search(simulate, target, low, high, start, tolerance, steps):
+    """Vtune in [low, high] at which simulate(vtune) gives target, within tolerance, in at most `steps` calls.
+
+    simulate is monotonic and rising. Returns (vtune, frequency) of the closest call.
+    """
+    if not low < high:
+        raise MeasureError("the Vtune bracket is empty")
+    points = []
+    vtune = min(max(start, low), high)
+    for _ in range(steps):
+        found = simulate(vtune)
+        points.append((abs(found - target), vtune, found))
+        if abs(found - target) <= tolerance:
+            break
+        if found < target:
+            low = vtune
+        else:
+            high = vtune
+        if len(points) >= 2 and points[-1][2] != points[-2][2]:
+            (_, v1, f1), (_, v2, f2) = points[-2], points[-1]
+            guess = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+        else:
+            guess = (low + high) / 2
+        vtune = guess if low < guess < high else (low + high) / 2
+    _, vtune, found = min(points)
+    return vtune, found
+
+
+def resonance(frequency, impedance):
+    """(frequency, magnitude) of the impedance peak, refined by a parabola through the three highest points."""
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, float)
+    top = int(np.argmax(impedance))
+    if top in (0, len(impedance) - 1):
+        raise MeasureError("the impedance peak lies at the edge of the sweep")
+    left, middle, right = impedance[top - 1:top + 2]
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    step = frequency[top + 1] - frequency[top]
+    return frequency[top] + shift * step, middle - 0.25 * (left - right) * shift
+
+
+def quality(frequency, impedance):
+    """Q of a parallel resonance: centre frequency over the bandwidth between its -3 dB points."""
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, float)
+    centre, peak = resonance(frequency, impedance)
+    level = peak / math.sqrt(2)
+    top = int(np.argmax(impedance))
+    below = np.nonzero(impedance[:top] < level)[0]
+    above = np.nonzero(impedance[top:] < level)[0]
+    if not len(below) or not len(above):
+        raise MeasureError("the sweep does not reach both -3 dB points")
+    low_index, high_index = below[-1], top + above[0]
+    low = np.interp(level, impedance[low_index:low_index + 2], frequency[low_index:low_index + 2])
+    high = np.interp(level, impedance[high_index - 1:high_index + 1][::-1], frequency[high_index - 1:high_index + 1][::-1])
+    return centre / (high - low)

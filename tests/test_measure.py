@@ -1,0 +1,236 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rivertune import measure
+from rivertune.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def tone(frequency, amplitude, stop, step=0.4e-12, offset=0.0, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    return time, offset + amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+# frequency
+
+def test_frequency_of_known_tone():
+    time, value = tone(26e9, 0.3, 1e-9, offset=1.2)
+    assert measure.frequency(time, value) == pytest.approx(26e9, rel=1e-4)
+
+
+def test_frequency_tells_a_factor_of_two():
+    time, value = tone(38.5e9, 0.1, 1e-9)
+    assert measure.frequency(time, value) == pytest.approx(38.5e9, rel=1e-4)
+    assert measure.frequency(time, value) != pytest.approx(19.25e9, rel=0.1)
+
+
+def test_frequency_needs_cycles():
+    time, value = tone(1e9, 0.3, 1e-9)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        measure.frequency(time, value)
+
+
+def test_frequency_of_flat_line_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.full_like(time, 1.2))
+
+
+def test_crossing_edges_are_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([-1.0, 1.0, 1.0, -1.0, -1.0])
+    assert measure.crossings(time, value, edge="rise") == pytest.approx([0.5])
+    assert measure.crossings(time, value, edge="fall") == pytest.approx([2.5])
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, edge="both")
+
+
+# fundamental and power
+
+def test_fundamental_of_known_tone():
+    time, value = tone(26e9, 0.2, 0.5e-9, offset=0.7)
+    assert measure.fundamental(time, value, 26e9) == pytest.approx(0.2, rel=2e-3)
+
+
+def test_fundamental_ignores_harmonics():
+    time, value = tone(26e9, 0.2, 0.5e-9)
+    value = value + 0.1 * np.sin(2 * math.pi * 52e9 * time)
+    assert measure.fundamental(time, value, 26e9) == pytest.approx(0.2, rel=2e-3)
+
+
+def test_dbm_of_known_amplitude():
+    assert measure.dbm(0.1) == pytest.approx(-10.0, abs=0.01)
+    assert measure.dbm(0.2) == pytest.approx(-3.98, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.dbm(0.0)
+
+
+# start-up settling
+
+def test_settle_of_growing_tone():
+    time, value = tone(26e9, 1.0, 31e-9, step=2e-12)
+    envelope = np.where(time < 5e-9, 1.0, 1.0) * (1 - 0.2 * np.exp(-time / 5e-9))
+    error = measure.settle_pct(time, envelope * value, 5e-9, 30e-9, 31e-9)
+    assert error == pytest.approx(100 * 0.2 * math.exp(-1) / (1 - 0.2 * math.exp(-6)), rel=0.05)
+
+
+def test_settle_of_steady_tone_is_small():
+    time, value = tone(38.5e9, 0.3, 31e-9, step=2e-12)
+    assert measure.settle_pct(time, value, 5e-9, 30e-9, 31e-9) < 0.5
+
+
+def test_settle_needs_final_window():
+    time, value = tone(26e9, 0.3, 10e-9, step=2e-12)
+    with pytest.raises(MeasureError, match="final window"):
+        measure.settle_pct(time, value, 5e-9, 30e-9, 31e-9)
+
+
+# coverage and overlap
+
+LOW = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.5e9)}
+
+
+def test_coverage_of_known_table():
+    bottom, top, overlap = measure.coverage(LOW)
+    assert bottom == 26.2e9
+    assert top == 29.4e9
+    assert overlap == pytest.approx(100 * (27.5 - 27.0) / 27.0)
+
+
+def test_overlap_picks_the_smaller_in_both_orders():
+    first = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.0e9), 2: (26.2e9, 27.5e9)}
+    second = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.05e9)}
+    assert measure.coverage(first)[2] == pytest.approx(100 * (28.0 - 27.9) / 27.9)
+    assert measure.coverage(second)[2] == pytest.approx(100 * (27.05 - 27.0) / 27.0)
+
+
+def test_gap_gives_negative_overlap():
+    gap = {0: (28.0e9, 29.0e9), 1: (26.0e9, 27.5e9)}
+    assert measure.coverage(gap)[2] < 0
+
+
+def test_coverage_refuses_codes_out_of_order():
+    with pytest.raises(MeasureError, match="not below"):
+        measure.coverage({0: (26.0e9, 27.0e9), 1: (27.0e9, 28.0e9)})
+
+
+def test_coverage_refuses_falling_range():
+    with pytest.raises(MeasureError, match="rising"):
+        measure.coverage({0: (28.0e9, 27.0e9), 1: (26.0e9, 27.0e9)})
+
+
+def test_coverage_refuses_missing_code():
+    with pytest.raises(MeasureError):
+        measure.coverage({0: (28.0e9, 29.0e9), 2: (26.0e9, 27.0e9)})
+
+
+# edge search
+
+EDGES = {0: ((0.2, 27.9e9), (0.9, 29.4e9)), 1: ((0.2, 27.0e9), (0.9, 28.5e9))}
+
+
+def test_edge_setting_takes_the_code_with_most_margin():
+    code, vtune = measure.edge_setting(EDGES, 28.0e9)
+    assert code == 1
+    assert vtune == pytest.approx(0.2 + 1.0 / 1.5 * 0.7)
+    code, vtune = measure.edge_setting(EDGES, 29.0e9)
+    assert code == 0
+
+
+def test_edge_setting_out_of_reach():
+    with pytest.raises(MeasureError, match="no code"):
+        measure.edge_setting(EDGES, 30.0e9)
+
+
+def test_secant_search_finds_known_root():
+    calls = []
+
+    def simulate(vtune):
+        calls.append(vtune)
+        return 25e9 + 4e9 * vtune ** 2
+
+    vtune, found = measure.secant_search(simulate, 26.0e9, 0.2, 0.9, 0.55, 1e6, 8)
+    assert vtune == pytest.approx(0.5, abs=1e-3)
+    assert len(calls) <= 8
+
+
+def test_secant_search_keeps_the_closest_when_out_of_steps():
+    vtune, found = measure.secant_search(lambda v: 25e9 + 4e9 * v, 26.0e9, 0.2, 0.9, 0.9, 1.0, 1)
+    assert vtune == 0.9
+    assert found == pytest.approx(28.6e9)
+
+
+# files
+
+def test_read_table_of_case_file():
+    table = measure.read_table(CASES / "two_vectors.data", ["outp", "tankp"])
+    assert list(table) == ["time", "outp", "tankp"]
+    assert table["outp"][1] == pytest.approx(0.05)
+    assert table["outp"][2] == pytest.approx(0.10)
+    assert table["tankp"][-1] == pytest.approx(1.3)
+
+
+def test_read_table_refuses_garbled_file():
+    with pytest.raises(MeasureError, match="not numbers"):
+        measure.read_table(CASES / "garbled.data", ["outp", "tankp"])
+
+
+def test_read_table_refuses_wrong_width():
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_table(CASES / "two_vectors.data", ["outp"])
+
+
+def test_read_table_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_table(tmp_path / "absent.data", ["outp"])
+
+
+def test_read_table_keeps_the_later_of_equal_times(tmp_path):
+    path = tmp_path / "repeat.data"
+    rows = [f"{i * 1e-12:e} {i:e} {i * 1e-12:e} {2 * i:e}" for i in range(10)] + ["9e-12 42 9e-12 43"]
+    path.write_text("\n".join(rows) + "\n")
+    table = measure.read_table(path, ["a", "b"])
+    assert len(table["time"]) == 10
+    assert table["a"][-1] == 42
+
+
+def test_read_table_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "backwards.data"
+    rows = [f"{t:e} 0 {t:e} 0" for t in (0, 1e-12, 2e-12, 1.5e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.read_table(path, ["a", "b"])
+
+
+# tank resonance
+
+def parallel_rlc(frequency, resistance, inductance, capacitance):
+    omega = 2 * np.pi * frequency
+    return np.abs(1 / (1 / resistance + 1 / (1j * omega * inductance) + 1j * omega * capacitance))
+
+
+def test_resonance_and_q_of_known_tank():
+    frequency = np.linspace(15e9, 55e9, 801)
+    impedance = parallel_rlc(frequency, 200.0, 150e-12, 250e-15)
+    centre = 1 / (2 * np.pi * np.sqrt(150e-12 * 250e-15))
+    found, peak = measure.resonance(frequency, impedance)
+    assert found == pytest.approx(centre, rel=1e-3)
+    assert peak == pytest.approx(200.0, rel=1e-3)
+    assert measure.quality(frequency, impedance) == pytest.approx(200.0 / (2 * np.pi * centre * 150e-12), rel=0.01)
+
+
+def test_quality_tells_half_the_resistance():
+    frequency = np.linspace(15e9, 55e9, 801)
+    high = measure.quality(frequency, parallel_rlc(frequency, 200.0, 150e-12, 250e-15))
+    low = measure.quality(frequency, parallel_rlc(frequency, 100.0, 150e-12, 250e-15))
+    assert high / low == pytest.approx(2.0, rel=0.02)
+
+
+def test_resonance_outside_sweep_fails():
+    frequency = np.linspace(15e9, 20e9, 101)
+    with pytest.raises(MeasureError, match="edge"):
+        measure.resonance(frequency, parallel_rlc(frequency, 200.0, 150e-12, 250e-15))
