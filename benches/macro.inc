@@ -1,7 +1,7 @@
 * rivertune with its drivers and loads
 * Codes and en come through 1 kohm, Vtune through the loop filter's 10 kohm, and outp
 * drives 50 ohm. The dummy output is terminated inside the macro.
-.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p kick=14u drive=0
+.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p kick=14u drive=0 tune_ohm=10k
 
 * supply
 vsupply vcc 0 {vdd}
@@ -26,9 +26,9 @@ rbias1 bias1drive bias1 1k
 vbias2 bias2drive 0 {floor(biascode/4)*vdd}
 rbias2 bias2drive bias2 1k
 
-* tuning voltage through the loop filter
+* tuning voltage through the loop filter, or through the tester's 100 ohm
 vtunedrive tunedrive 0 {vt}
-rtune tunedrive vtune 10k
+rtune tunedrive vtune {tune_ohm}
 
 * macro and load
 xdut vcc 0 en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp rivertune kick={kick} drive={drive}

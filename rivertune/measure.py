@@ -122,6 +122,35 @@ def cycle_amplitudes(time, value):
     return result
 
 
+def cycle_means(time, value, edges):
+    """(start, end, mean) of value over each interval between consecutive edges."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    result = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time > first) & (time < last)
+        grid = np.concatenate(([first], time[inside], [last]))
+        mean = np.trapezoid(np.interp(grid, time, value), grid) / (last - first)
+        result.append((first, last, float(mean)))
+    return result
+
+
+def settled_start(time, reference, value, target, tolerance, earliest):
+    """Time from which every cycle mean of value lies within tolerance of target, and not before earliest.
+
+    Cycles run between rising crossings of the reference about its own mean.
+    """
+    reference = np.asarray(reference, float)
+    edges = crossings(time, reference - np.mean(reference))
+    means = [(end, mean) for _, end, mean in cycle_means(time, value, edges)]
+    if not means:
+        raise MeasureError("no whole cycle to average over")
+    start = earliest
+    for end, mean in means:
+        if abs(mean - target) > tolerance and end > start:
+            start = end
+    return start
+
+
 def settle_pct(time, value, at, final_start, final_stop):
     """Error of the cycle amplitude at time `at` against its mean over the final window, in percent."""
     amplitudes = cycle_amplitudes(time, value)

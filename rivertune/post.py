@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rivertune import measure
+from rivertune import refstart, tank
 
 # last part of each oscillator run that is measured
 WINDOW = (1.5e-9, 2.0e-9)
@@ -70,7 +71,7 @@ def power(folder):
     result = {}
     for band in ("low", "high"):
         table = measure.window(measure.read_table(folder / f"power_{band}.data", ["supply"]), *POWER_WINDOW)
-        current = -np.trapz(table["supply"], table["time"]) / (table["time"][-1] - table["time"][0])
+        current = -np.trapezoid(table["supply"], table["time"]) / (table["time"][-1] - table["time"][0])
         if current <= 0:
             raise measure.MeasureError(f"the {band} band draws no supply current")
         result[f"pdc_{band}_mw"] = 1e3 * vdd * current
@@ -78,38 +79,9 @@ def power(folder):
     return result
 
 
-# thermal noise density 4kT of the tank and the 1 ps hold time of the start-up current
-BOLTZMANN = 1.380649e-23
-
-
-def tank(folder):
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    result = {}
-    for band in ("low", "high"):
-        table = measure.read_table(folder / f"tank_{band}.data", ["z"])
-        frequency, impedance = table["time"], table["z"]
-        centre, peak = measure.resonance(frequency, impedance)
-        quality = measure.quality(frequency, impedance)
-        noise = measure.read_table(folder / f"noise_{band}.data", ["onoise"])
-        density = float(np.interp(centre, noise["time"], noise["onoise"]))
-        result |= {f"{band}_f0_ghz": centre / 1e9, f"{band}_rp_ohm": peak / 2, f"{band}_q": quality,
-                   f"{band}_l_ph": 1e12 * peak / (quality * 2 * np.pi * centre) / 2,
-                   f"{band}_kick_ua": 1e6 * density / peak * np.sqrt(1 / (2 * 1e-12)),
-                   f"{band}_thermal_ua": 1e6 * np.sqrt(4 * BOLTZMANN * temperature / peak / (2 * 1e-12))}
-    return result
-
-
-# refstart: vcc settles at 100 ns and the current is read over 195 to 200 ns
-def refstart(folder):
-    ramp = measure.window(measure.read_table(folder / "refstart_ramp.data", ["supply"]), 195e-9, 200e-9)
-    final = measure.window(measure.read_table(folder / "refstart_final.data", ["supply"]), 2e-9, 5e-9)
-    late, settled = -float(np.mean(ramp["supply"])), -float(np.mean(final["supply"]))
-    if settled <= 0:
-        raise measure.MeasureError("the macro draws no current from its operating point")
-    return {"start_pct": 100 * late / settled, "supply_ma": 1e3 * settled}
-
-
-BENCHES = {"refstart": refstart, "osc": osc, "startup": startup, "vce": vce, "power": power, "tank": tank}
+BENCHES = {"osc": osc, "startup": startup, "vce": vce, "power": power,
+           "refstart": lambda folder: refstart.refstart(folder), "tank": lambda folder: tank.tank(folder),
+           "noise": lambda folder: tank.noise(folder)}
 
 
 def main(argv):

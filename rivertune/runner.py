@@ -7,7 +7,11 @@ from pathlib import Path
 from rivertune import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-WAVES = ["outp", "tankp", "tankn", "tail"]
+WAVES = ["outp", "tankp", "tankn", "tail", "vtune"]
+
+# the tester forces vtune through 100 ohm, and a frequency counts once the pin is within 2 mV
+FORCE_OHM = 100
+VTUNE_TOLERANCE = 2e-3
 
 
 class SimulationError(RuntimeError):
@@ -25,7 +29,7 @@ def environment():
 
 def deck(header, netlist, params, stop, waves_file, step="0.4p"):
     """A deck of the macro in its bench drivers, writing the tank and output waveforms."""
-    settings = " ".join(f"{name}={value}" for name, value in params.items())
+    settings = " ".join(f"{name}={value}" for name, value in ({"tune_ohm": FORCE_OHM} | params).items())
     return "\n".join([
         "* rivertune short transient",
         f".include {header}",
@@ -35,8 +39,9 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p"):
         f".include {ROOT / 'benches' / 'macro.inc'}",
         f".param {settings}",
         ".control",
+        "set num_threads=1",
         f"tran {step} {stop} 0 {step}",
-        f"wrdata {waves_file} v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail)",
+        f"wrdata {waves_file} v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)",
         ".endc",
         ".end",
         "",
@@ -58,9 +63,17 @@ class Runner:
         (self.folder / f"{name}.sp").write_text(deck(self.header, self.netlist, params, f"{self.stop:g}", waves.name))
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or "Timestep too small" in done.stdout or not waves.exists():
+        if done.returncode != 0 or "imestep too small" in done.stdout + done.stderr or not waves.exists():
             raise SimulationError(f"ngspice failed in {name} ({params}); see {self.folder / name}.log")
-        table = measure.window(measure.read_table(waves, WAVES), *self.window)
+        table = measure.read_table(waves, WAVES)
+        differential = table["tankp"] - table["tankn"]
+        target = float(params.get("vt", 0.55))
+        start = measure.settled_start(table["time"], differential, table["vtune"], target, VTUNE_TOLERANCE,
+                                      self.window[0])
+        if self.window[1] - start < 0.3 * (self.window[1] - self.window[0]):
+            raise SimulationError(f"{name}: the vtune pin is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
+                                  f"until {start * 1e9:.3f} ns")
+        table = measure.window(table, start, self.window[1])
         frequency = measure.frequency(table["time"], table["tankp"] - table["tankn"])
         amplitude = measure.fundamental(table["time"], table["outp"], frequency)
         waves.unlink()

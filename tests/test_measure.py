@@ -234,3 +234,41 @@ def test_resonance_outside_sweep_fails():
     frequency = np.linspace(15e9, 20e9, 101)
     with pytest.raises(MeasureError, match="edge"):
         measure.resonance(frequency, parallel_rlc(frequency, 200.0, 150e-12, 250e-15))
+
+
+# vtune settling
+
+def test_cycle_means_of_known_ripple():
+    time, reference = tone(25e9, 0.3, 1e-9, step=0.1e-12, phase=0.0)
+    value = 0.55 + 0.02 * np.sin(2 * math.pi * 50e9 * time)
+    edges = measure.crossings(time, reference)
+    means = measure.cycle_means(time, value, edges)
+    assert len(means) == len(edges) - 1
+    assert all(mean == pytest.approx(0.55, abs=1e-5) for _, _, mean in means)
+
+
+def test_settled_start_waits_for_the_pin():
+    time, reference = tone(25e9, 0.3, 1.5e-9, step=0.1e-12)
+    value = 0.55 + 0.05 * np.exp(-time / 0.2e-9)
+    start = measure.settled_start(time, reference, value, 0.55, 2e-3, 0.1e-9)
+    # 50 mV decays to 2 mV at 0.2 ln(25) = 0.644 ns, and the first good cycle is centred just past it
+    assert abs(start + 0.5 / 25e9 - 0.644e-9) < 0.5 / 25e9
+
+
+def test_settled_start_keeps_the_earliest_time_when_settled():
+    time, reference = tone(25e9, 0.3, 1.5e-9, step=0.1e-12)
+    value = np.full_like(time, 0.9)
+    assert measure.settled_start(time, reference, value, 0.9, 2e-3, 1.0e-9) == 1.0e-9
+
+
+def test_settled_start_sees_an_offset_of_either_sign():
+    time, reference = tone(25e9, 0.3, 1.5e-9, step=0.1e-12)
+    for offset in (+3e-3, -3e-3):
+        value = np.full_like(time, 0.2 + offset)
+        assert measure.settled_start(time, reference, value, 0.2, 2e-3, 1.0e-9) > 1.4e-9
+
+
+def test_settled_start_needs_cycles():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError, match="no whole cycle"):
+        measure.settled_start(time, np.zeros_like(time), np.zeros_like(time), 0.0, 2e-3, 0.0)

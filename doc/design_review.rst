@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked by reading and hand calculation from the kit's model cards, and ran no simulation. Each finding below came with a failing case. No limit of the specification was eased to answer one.
+
+The last column names the bench or row of ``signoff/rivertune.toml`` that must show the fix. A row that is not met yet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A band switch sized for 15 fF has 40 to 56 ohm across the taps, more than the reactance of L2, so the high band lands near 26 to 33 GHz. Sized for a switch Q of 8 it puts 200 to 365 fF on each tap, L2 self-resonates at 39 to 47 GHz and the low band's inductance rises from 140 to 165 pH across the band.
+     - serious
+     - PMOS of 500 um, sized for 2.5 ohm a side at slow_cold, L2 of about 50 pH chosen with the tap capacitance included, a wider capacitance ratio. An NMOS behind DC-blocking MIM capacitors is the fallback.
+     - tank bench (Q, Rp and effective L in each band), the coverage rows low_bottom to high_overlap at every corner
+   * - 2
+     - With full DC cross-coupling at 0.35 V single-ended, the on device's internal Vce reaches zero at every peak, so the swing clamps near 0.25 to 0.30 V and the trim runs to its top code.
+     - serious
+     - Bases driven through a capacitive divider of about one half and held at vcc through rppd. Amplitude targets of 0.30 V (low band) and 0.27 V (high band).
+     - osc bench's pair_vce_min_v, vce row
+   * - 3
+     - A reference set by (vcc - Vgs) / R gives 0.60 times the typical current at slow_cold and 1.5 times at fast_hot. The untrimmed buffers then lose 4.4 dB and the output power misses -10 dBm.
+     - serious
+     - Self-biased reference independent of the supply, with a start-up device, feeding the tail and both buffers.
+     - refstart, osc_pout, low_pout and high_pout at slow_cold
+   * - 4
+     - A CE buffer's collector peaks when its emitter current is at its minimum, so Vce reaches vcc plus 2 P / Idc, 1.45 V at -6 dBm from 4 mA at 1.32 V and up to 1.57 V at fast_hot.
+     - serious
+     - Buffer base at vcc and emitter on an NMOS current source bypassed by cap_cmim, so Vce is about Vbe plus the collector swing.
+     - vce row at every corner
+   * - 5
+     - Holding 7 mA in the high band at slow_cold with a resistor reference needs a top code of 11.7 mA at typical, which puts the power row at 24.4 mW.
+     - serious
+     - The stable reference lets the trim span 3.5 to 9.1 mA, about 21.5 mW at the highest code.
+     - power row at the highest bias code, power_mismatch
+   * - 6
+     - Pair, buffer, wiring, varactor minimum and bank off capacitance add to 133 to 157 fF a side, over the 110 fF budgeted.
+     - moderate
+     - Budget of 150 fF, lower inductance and a tank capacitance range of 207 to 375 fF.
+     - tank bench, coverage rows
+   * - 7
+     - The npn13G2 thermal time constant is 5.2 ns, so 40 to 55% of the self-heating is still to come 5 ns after en. A buffer biased from a cool reference gains 3.5 to 13% of amplitude, and a final value read at 10 ns hides 40% of that.
+     - moderate
+     - Buffers run from current sources, the final amplitude is the mean over 30 to 31 ns, and the tail mirror's length is 0.3 um at most.
+     - startup row
+   * - 8
+     - An off bank switch with its gate at 0 V and its node pulled to vcc sees 1.60 to 1.70 V from gate to drain at 1.32 V with the swing.
+     - moderate
+     - Off switch nodes are held at a mid-rail of about 0.6 V.
+     - vce bench's gate_max_v
+   * - 9
+     - Bank bias resistors of 7 to 16 kohm on 75 fF settle in 3 to 6 ns, so stepping every code in one transient costs 50 to 65 ns a sweep and the CI budget.
+     - moderate
+     - One short transient for each band, Vtune end and code, each from its own operating point, with a step of 0.4 ps at most.
+     - tune bench run time, the time-step check in the README
+   * - 10
+     - The varactor's C-V midpoint moves about 0.15 V between the trim point and fast_hot, so a Vtune taken from the trim's table puts the output 1 to 1.5% off the band edge.
+     - moderate
+     - The tune bench searches, at the corner's own supply and temperature, for the code and Vtune that land on each edge, and measures the power there.
+     - low_pout and high_pout
+   * - 11
+     - A model that fits each bank bit on its own follows a mis-sized MSB, so the bank_weight fault would pass the model row.
+     - moderate
+     - The model keeps fixed binary weights with one fitted LSB, leaving about 3% of error at codes 3 and 4 under that fault.
+     - model row and the bank_weight fault (not built yet, listed in ``signoff/pending``)
