@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim test pytest signoff timestep clean
 
 # main job: both bands at the power-up codes, typical corner
 sim:
@@ -13,14 +13,24 @@ pytest:
 
 # every configuration, whole; the last line of each run is its verdict
 signoff:
+	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: pytest
-	@mkdir -p build
 	$(MAKE) signoff
+
+# osc bench at typical with half the time step, beside the plain run
+timestep:
+	@mkdir -p build/timestep
+	sed -e 's/0\.4p/0.2p/g' -e 's#\.\./cells/#../../cells/#' -e 's#^\.include macro\.inc#.include ../../benches/macro.inc#' \
+		benches/osc.sp > build/timestep/osc.sp
+	sed -e 's#^deck = "benches/osc.sp"#deck = "build/timestep/osc.sp"#' -e '1a name = "timestep"' \
+		signoff/rivertune.toml > build/timestep/timestep.toml
+	$(SIGNOFF) sim signoff/rivertune.toml osc --corner tt --samples 0 | tee build/timestep/step_0p4.log
+	$(SIGNOFF) sim build/timestep/timestep.toml osc --corner tt --samples 0 | tee build/timestep/step_0p2.log
 
 clean:
 	rm -rf build

@@ -80,11 +80,14 @@ def tank(folder):
 
 
 def noise(folder):
+    """Leeson estimate of the low band's phase noise at 1 MHz, with its inputs."""
     table = measure.window(measure.read_table(folder / "noise_tran.data", ["tankp", "tankn"]), *WINDOW)
     swing = table["tankp"] - table["tankn"]
     f0 = measure.frequency(table["time"], swing)
     amplitude = measure.fundamental(table["time"], swing, f0)
     _, rp, quality = impedance(folder / "noise_tank.data")
     factor = noise_factor(density_at(folder / "noise_on.data", f0), density_at(folder / "noise_off.data", f0))
+    print("note: pn_1mhz_dbc is a Leeson estimate from tank Q and the .noise of the DC operating point, "
+          "not a periodic noise analysis")
     return {"pn_1mhz_dbc": leeson(f0, quality, rp, amplitude, factor, kelvin()), "f0_ghz": f0 / 1e9,
             "q": quality, "rp_ohm": rp, "amplitude_v": amplitude, "noise_factor": factor}
