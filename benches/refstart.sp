@@ -1,31 +1,39 @@
-rivertune refstart bench: supply current 100 ns after a slow vcc ramp against its value from the operating point
-* en is tied to vcc through 1 kohm. The second run starts from the operating point at full supply
-* and gives the final current. The tank gets no start-up noise, so the core stays balanced and the
-* long run can take 20 ps steps.
-.include ../cells/coils.spice
-.include ../cells/rivertune.spice
+rivertune refstart bench: tail and buffer currents 100 ns after a 1 ms vcc ramp, against the operating point at full supply
+* The bias cell drives the macro's own pair and buffer devices with no tank and no coil, so the
+* slow ramp can take long steps. ramp=0 holds vcc at full supply for the second run.
 .param ramp=1
 
-vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 100n {vdd})
+* supply
+vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
+
+* en high and bias code 4
 ren vcc en 1k
-rband vss_codes band 1k
-rbank0 vcc bank0 1k
-rbank1 vcc bank1 1k
-rbank2 vss_codes bank2 1k
-rbias0 vss_codes bias0 1k
-rbias1 vss_codes bias1 1k
+rbias0 0 bias0 1k
+rbias1 0 bias1 1k
 rbias2 vcc bias2 1k
-vcodes vss_codes 0 0
-vtunedrive tunedrive 0 0.55
-rtune tunedrive vtune 10k
-xdut vcc 0 en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp rivertune
-rload outp 0 50
+
+xbias vcc 0 en bias0 bias1 bias2 tail vbuf bias
+cwiretail tail 0 10f
+cwirevbuf vbuf 0 10f
+
+* pair on the tail
+vtailsense vcc pairc 0
+xpairp pairc basep tail 0 npn13G2 Nx=4
+xpairn pairc basen tail 0 npn13G2 Nx=4
+xbasep vcc basep 0 rppd w=0.5u l=7.5u
+xbasen vcc basen 0 rppd w=0.5u l=7.5u
+
+* buffers on vbuf
+vbuffersense vcc bufferc 0
+xbufferp vcc 0 vcc bufferc vbuf buffer
+xbuffern vcc 0 vcc bufferc vbuf buffer
 
 .control
-tran 20p 200n 0 20p
-wrdata refstart_ramp.data i(vsupply)
+set num_threads=1
+tran 1u 1.0002m
+wrdata refstart_ramp.data i(vtailsense) i(vbuffersense)
 alterparam ramp=0
 reset
-tran 20p 5n 0 20p
-wrdata refstart_final.data i(vsupply)
+tran 1n 200n
+wrdata refstart_final.data i(vtailsense) i(vbuffersense)
 .endc
