@@ -18,7 +18,7 @@ rivertune noise bench: Leeson estimate of the low band's phase noise at the powe
 set num_threads=1
 
 * oscillating
-tran 0.4p 2.0003n 0 0.4p
+tran 0.4p 2.0005n 0 0.4p
 wrdata noise_tran.data v(xdut.tankp) v(xdut.tankn)
 
 * enabled, small signal about the operating point

@@ -6,10 +6,10 @@ rivertune osc bench: both bands at the power-up codes
 .options method=gear reltol=1e-4 maxord=2
 
 .control
-tran 0.4p 2.0003n 0 0.4p
+tran 0.4p 2.0005n 0 0.4p
 wrdata osc_low.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail)
 alterparam band=1
 reset
-tran 0.4p 2.0003n 0 0.4p
+tran 0.4p 2.0005n 0 0.4p
 wrdata osc_high.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail)
 .endc

@@ -5,10 +5,10 @@ rivertune power bench: supply power at the highest bias code, both bands
 .param band=0 bank=3 biascode=7 vt=0.55
 
 .control
-tran 0.4p 2.0003n 0 0.4p
+tran 0.4p 2.0005n 0 0.4p
 wrdata power_low.data i(vsupply)
 alterparam band=1
 reset
-tran 0.4p 2.0003n 0 0.4p
+tran 0.4p 2.0005n 0 0.4p
 wrdata power_high.data i(vsupply)
 .endc

@@ -5,10 +5,10 @@ rivertune startup bench: outp amplitude 5 ns after en against its final value, b
 .param band=0 bank=3 biascode=4 vt=0.55 enstart=0 ten=0.1n
 
 .control
-tran 0.4p 31.2003n 0 0.4p
+tran 0.4p 31.2005n 0 0.4p
 wrdata startup_low.data v(outp)
 alterparam band=1
 reset
-tran 0.4p 31.2003n 0 0.4p
+tran 0.4p 31.2005n 0 0.4p
 wrdata startup_high.data v(outp)
 .endc

@@ -5,10 +5,10 @@ rivertune vce bench: collector-emitter and gate stress over the en step, both ba
 .param band=0 bank=3 biascode=7 vt=0.55 enstart=0 ten=0.1n
 
 .control
-tran 0.4p 3.0003n 0 0.4p
+tran 0.4p 3.0005n 0 0.4p
 wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband.gate) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.platep0) v(xdut.xcore.xbank.platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 alterparam band=1
 reset
-tran 0.4p 3.0003n 0 0.4p
+tran 0.4p 3.0005n 0 0.4p
 wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband.gate) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.platep0) v(xdut.xcore.xbank.platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 .endc

@@ -19,7 +19,7 @@ xl2n tapn vcc coil_section l={l2}
 * start-up noise
 * ngspice resistors are silent in a transient, so the coil's thermal noise is a seeded Gaussian
 * current across the tank, held 1 ps a sample; noise gives its rms value. A sample time equal
-* to the 0.4 ps step stalls the transient, hence 1 ps. Runs stop off the 1 ps grid for the same reason.
+* to the 0.4 ps step stalls the transient, hence 1 ps. Runs stop halfway between two samples for the same reason.
 * drive is the AC current of the tank bench
 inoise tankp tankn dc 0 ac {drive} trrandom(2 1p 0 {noise} 0)
 .ends tank_coil

@@ -69,3 +69,28 @@ The last column names the bench or row of ``signoff/rivertune.toml`` that must s
      - moderate
      - The model keeps fixed binary weights with one fitted LSB, leaving about 3% of error at codes 3 and 4 under that fault.
      - model row and the bank_weight fault (not built yet, listed in ``signoff/pending``)
+
+Second reading of the plan
+--------------------------
+
+Two more cases came from a second reading of the plan and the specification, again without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or outcome
+     - covered by
+   * - R1
+     - A supply ramp of 100 ns injects about 12 uA through each picofarad from vcc into the reference loop, enough to start a reference whose start-up device is dead. A board supply that rises in 1 ms injects about 1 nA per picofarad, so that reference would stay off with en tied high.
+     - serious
+     - The refstart bench runs the bias cell with the pair and buffer transistors as its loads and ramps vcc over 1 ms with en high. Simulation showed that both loops of the reference conduct in subthreshold from the first tens of millivolts of the ramp, so even with its start-up device dead the reference is on after a 1 ms ramp. The start-up device decides how fast the reference starts when en rises at full supply, so the startup_kick fault is aimed at the startup row.
+     - refstart row at every corner, the startup_kick fault against the startup row
+   * - R2
+     - Each tune run starts from the operating point, and at least 130 fF of varactor on vtune behind 10 kohm gives a time constant of 1.3 ns or more. The rectified channel charge lifts vtune by tens of millivolts at 0.9 V while the frequency is read, so each code's range reads high and a true overlap of 0.8% can pass the 1% row.
+     - serious
+     - The tune bench forces vtune through 100 ohm and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source.
+     - coverage and overlap rows, ``rivertune.measure.settled_start`` and its tests

@@ -51,7 +51,7 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p"):
 class Runner:
     """Numbered runs in one folder, one ngspice at a time."""
 
-    def __init__(self, header, netlist, folder, stop=1.5003e-9, window=(1.0e-9, 1.5e-9)):
+    def __init__(self, header, netlist, folder, stop=1.5005e-9, window=(1.0e-9, 1.5e-9)):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
 
