@@ -74,3 +74,12 @@ At bias code 4 the refstart bench read a tail current of 4.53 mA at slow_cold, 6
 Cause: not analysed yet.
 
 Fix: none yet. The rows that it threatens (vce, the output power rows and power) are judged at every corner, and any that fail stand in ``signoff/pending``.
+
+Short runs stalled on their last step
+-------------------------------------
+
+Two of the tune bench's short runs stopped with ``timestep too small`` exactly at their stop time, one at 1.5003 ns in mismatch sample 2 at typical (low band, bank 5, Vtune 0.674 V) and one at 1.5005 ns at fast_hot (low band, bank 0, Vtune 0.838 V). Each voided the whole tune bench at that corner.
+
+Cause: ngspice's last step onto the stop time fails now and then on a pair or buffer npn13G2. Moving the stop time halfway between two of the start-up current's 1 ps samples did not remove it.
+
+Fix: the runner accepts a run that stalls at or after the end of its measured window (1.5 ns), where all that it wrote is a whole solution, and says so in the bench's log. A stall inside the window still fails the run.

@@ -1,6 +1,7 @@
 """Short transients of the whole macro for the command benches."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,14 @@ WAVES = ["outp", "tankp", "tankn", "tail", "vtune"]
 # the tester forces vtune through 100 ohm, and a frequency counts once the pin is within 2 mV
 FORCE_OHM = 100
 VTUNE_TOLERANCE = 2e-3
+
+STALL = re.compile(r"[Tt]imestep too small; time = ([-+0-9.eE]+)")
+
+
+def stall_time(log):
+    """Time at which ngspice gave up with 'timestep too small', or None."""
+    found = STALL.search(log)
+    return None if found is None else float(found.group(1))
 
 
 class SimulationError(RuntimeError):
@@ -62,8 +71,14 @@ class Runner:
         waves = self.folder / f"{name}.data"
         (self.folder / f"{name}.sp").write_text(deck(self.header, self.netlist, params, f"{self.stop:g}", waves.name))
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or "imestep too small" in done.stdout + done.stderr or not waves.exists():
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        stall = stall_time(log)
+        if stall is not None and stall >= self.window[1] and waves.exists():
+            # A short run can stall on its very last step. What it wrote up to there is a whole
+            # solution, so a stall after the measured window costs nothing.
+            print(f"# {name} stalled at {stall * 1e9:.4f} ns, after its window", flush=True)
+        elif done.returncode != 0 or stall is not None or "rror" in log or not waves.exists():
             raise SimulationError(f"ngspice failed in {name} ({params}); see {self.folder / name}.log")
         table = measure.read_table(waves, WAVES)
         differential = table["tankp"] - table["tankn"]

@@ -46,6 +46,56 @@ make test    # pytest, then `signoff run` on every configuration in signoff/, th
 
 While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`.
 
+## Results
+
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with wire-load estimates, in the whole `make test` run of the commit that holds this table. The core is not drawn yet, so no row is judged on an extracted layout.
+
+| row | limit | worst figure | at | status |
+|---|---|---|---|---|
+| osc_low_tt | 24.25 to 27.5 GHz | 25.47 GHz | tt | met |
+| osc_high_tt | 37 to 40 GHz | 37.30 GHz | tt | met |
+| osc_pout | -10 dBm at least | -5.83 dBm | slow_cold | met |
+| low_bottom | 24.25 GHz at most | 22.29 GHz | slow_cold | met |
+| low_top | 27.5 GHz at least | 27.74 GHz | fast_hot | met |
+| low_overlap | 1% at least | 1.45% | fast_hot | met |
+| high_bottom | 37 GHz at most | 31.85 GHz | fast_hot | met |
+| high_top | 40 GHz at least | 44.69 GHz | fast_hot | met |
+| high_overlap | 1% at least | 1.84% | fast_hot | met |
+| low_overlap_mismatch | 1% at least | 2.32% | tt, 5 samples | met |
+| high_overlap_mismatch | 1% at least | 4.14% | tt, 5 samples | met |
+| low_pout | -10 dBm at least | -3.77 dBm | slow_cold | met |
+| high_pout | -10 dBm at least | -5.78 dBm | slow_cold | met |
+| startup | 10% at most | 77.9% | slow_cold | not met |
+| vce | 1.5 V at most | 1.97 V | fast_hot | not met |
+| power | 24 mW at most | 20.04 mW | tt | met |
+| power_mismatch | 24 mW at most | 20.48 mW | tt, 5 samples | met |
+| refstart | 95% at least | 100% | every corner | met |
+| model | 2% at most | | | not built |
+| phase_noise (stretch) | -92 dBc/Hz at most | -96.3 dBc/Hz, Leeson estimate | fast_hot | met |
+
+The tuning rows run the bank codes at bias code 4 in both bands, because the production trim is not written yet. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each.
+
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row (27.5 mW in a copy at typical). The fault startup_kick (the reference's start-up device with its gate tied off) is not counted yet, because the startup row already fails at slow_cold and fast_hot without it.
+
+## Run times
+
+Measured on this machine's 8 cores. The whole `make test` took 18 minutes: 13 minutes for the rows and 5 minutes for the planted faults, run side by side by signoff. One bench at one corner takes:
+
+| bench | wall time |
+|---|---|
+| osc | 22 s |
+| tune | 6.0 to 6.4 min (44 short transients) |
+| startup | 5.8 min |
+| vce | 28 s |
+| power | 24 s |
+| refstart | 3 s |
+| tank | 2 s |
+| noise | 12 s |
+
+## Time step
+
+`make timestep` runs the osc bench at typical with the step halved to 0.2 ps. The low band moved from 25.466 to 25.608 GHz (+0.56%) and the high band from 37.296 to 37.397 GHz (+0.27%). Every band should move by less than 0.1%, so the transient frequencies read low, by about 1% in the low band. This is listed in `signoff/pending` and described in `doc/failures.rst`.
+
 ## Benches
 
 Every bench simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank. Transients use a step of 0.4 ps.
