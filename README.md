@@ -48,7 +48,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with wire-load estimates, in the whole `make test` run of the commit that holds this table. The core is not drawn yet, so no row is judged on an extracted layout.
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with wire-load estimates, in one whole CI run (`.ci/run` on a clean clone). The core is not drawn yet, so no row is judged on an extracted layout.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The planted fault tail_ratio (the tail mirror's reference device with half its f
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `make test` took 18 minutes: 13 minutes for the rows and 5 minutes for the planted faults, run side by side by signoff. One bench at one corner takes:
+Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 minutes for the rows and 5.3 minutes for the planted faults, each run side by side by signoff. One bench at one corner takes:
 
 | bench | wall time |
 |---|---|
