@@ -6,7 +6,7 @@
 XQ out in emit vss npn13G2 Nx=2
 
 * emitter current
-* 200 fingers of the bias cell's 10 uA unit give 2 mA, about 1.5 dB above -10 dBm at slow_cold
+* 200 fingers on vbuf give 2.48 mA at typical, 1.62 mA at slow_cold and 3.73 mA at fast_hot (refstart bench)
 XMS emit vbuf vss vss sg13_lv_nmos w=400u l=0.3u ng=200 as=76.6p ad=76p ps=480.6u pd=476u
 
 * emitter bypass
