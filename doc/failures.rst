@@ -6,9 +6,9 @@ Each failure met while building rivertune is kept here with its cause and its fi
 Pair Vce over the limit at the highest bias code
 ------------------------------------------------
 
-The vce bench read 1.94 V across the pair at bias code 7 in the low band at typical (``signoff sim signoff/rivertune.toml vce --corner tt``), over the specification's 1.5 V. The osc bench at the power-up codes read a smallest pair Vce of 0.18 V in the same run set, so the pair saturates at the default code.
+The vce bench (``signoff sim signoff/rivertune.toml vce --corner C``) read 1.54 V at slow_cold, 1.94 V at typical and 1.97 V at fast_hot, over the specification's 1.5 V. At fast_hot its waveforms put the largest Vce on the pair at bias code 7, 1.97 V in the low band and 1.82 V in the high band, while the buffers stay under 1.0 V. The osc bench at the power-up codes read a smallest pair Vce of 0.18 V at typical, so the pair saturates at the default code.
 
-Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band.
+Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band. At fast_hot the reference's 37% rise in current (see below) takes the high band over the limit too.
 
 Fix: the tail mirror is to be scaled by the band pin, about 2.5 to 4.5 mA in the low band and 5 to 9 mA in the high band. Open, and listed in ``signoff/pending``.
 
@@ -33,7 +33,7 @@ Fix: the noise runs take the tank coil's own AC current source as their input, s
 Vtune pulled by the varactors
 -----------------------------
 
-In the first cut, with 0.55 V applied through 10 kohm and only the varactors' capacitance on vtune, the node swung from 0.48 to 0.80 V once the core oscillated. A 1.5 ns tune run read its frequency before the node settled, so each code's range read high.
+With 0.55 V applied through 10 kohm and only the varactors' capacitance on vtune, the node swung from 0.48 to 0.80 V once the core oscillated. That figure is the first cut's, as recorded in the design review of the architecture plan (second round, finding 13), and was not run again here. A 1.5 ns tune run read its frequency before the node settled, so each code's range read high.
 
 Cause: the varactors inject channel charge into vtune at twice the oscillation frequency, and the rectified part moves the node's mean.
 
@@ -42,16 +42,16 @@ Fix: the tune bench forces vtune through 100 ohm, as the tester does during trim
 Frequency moves with the time step
 ----------------------------------
 
-At typical with the power-up codes and vtune forced through 100 ohm, the low band read 25.370 GHz with a 0.4 ps step, 25.511 GHz with 0.2 ps and 25.569 GHz with 0.1 ps. The high band read 37.223, 37.320 and 37.338 GHz. Halving the step from 0.4 ps moves the low band by 0.55% and the high band by 0.26%, over the 0.1% that the benches' step must hold. The osc bench (``make timestep``) moved by the same amounts.
+In short runs written by the tune bench's runner and run by hand at typical, with the power-up codes and vtune forced through 100 ohm, the low band read 25.370 GHz with a 0.4 ps step, 25.511 GHz with 0.2 ps and 25.569 GHz with 0.1 ps. The high band read 37.223, 37.320 and 37.338 GHz. Halving the step from 0.4 ps moves the low band by 0.55% and the high band by 0.26%, over the 0.1% that the benches' step must hold. The osc bench (``make timestep``) moved by the same amounts.
 
-Cause: partly Gear integration's own error, which is 0.14% (low band) and 0.29% (high band) at 0.4 ps for a lossless tank, and in the low band a further error of about 0.6% of unknown origin. Trapezoidal integration gave the same shift, and shrinking the band switch to 5 um did not remove it.
+Cause: partly Gear integration's own error, which works out at 0.14% (low band) and 0.29% (high band) at 0.4 ps for a lossless tank, and in the low band a further error of about 0.6% of unknown origin. In two more runs by hand, trapezoidal integration gave the same shift, and shrinking the band switch to 5 um did not remove it.
 
 Fix: none yet. Every transient frequency at 0.4 ps reads about 1% low in the low band and 0.3% low in the high band. Open, and listed in ``signoff/pending``.
 
 Supply ramp of the whole macro stopped
 --------------------------------------
 
-The first refstart deck ramped the whole macro's vcc from 0 to 1.2 V in 100 ns. At typical it stopped with ``timestep too small`` at 1.015 ns on a pair transistor, and a ramp that fast can start a reference whose start-up device is dead.
+The first refstart deck ramped the whole macro's vcc from 0 to 1.2 V in 100 ns. At typical (``signoff sim signoff/rivertune.toml refstart --corner tt``) it stopped with ``timestep too small`` at 1.015 ns on a pair transistor, and a ramp that fast can start a reference whose start-up device is dead.
 
 Cause: the oscillating core and a fast ramp in one run, with steps of 20 ps forced on a tank that needs 0.4 ps.
 
@@ -60,11 +60,11 @@ Fix: the refstart bench runs the bias cell alone, loaded by the pair and buffer 
 Dead start-up device not seen by refstart
 -----------------------------------------
 
-With the PTAT loop's start-up device gate tied to vss, the refstart bench still read 100% at every corner.
+With the PTAT loop's start-up device gate tied to vss, the refstart bench still read 100% at every corner, in ``signoff sim`` runs on a patched copy of the project.
 
 Cause: both loops of the reference conduct in subthreshold from the first tens of millivolts of the ramp, and the PTAT loop's 8:1 width ratio gives it gain there. In the healthy run the start-up node never rose above 5 mV. Forced into its off state at 1.2 V, the loop came back on leakage within about 10 us.
 
-Fix: the startup_kick fault is aimed at the startup row, where en rises at full supply. There the faulted reference takes microseconds to start, and settle_pct read 95.1% at typical and 82.6% at fast_hot, and gave no value at slow_cold because the core had not started by 5 ns.
+Fix: the startup_kick fault is aimed at the startup row, where en rises at full supply. There the faulted reference takes microseconds to start, and the startup bench on a patched copy read a settle_pct of 95.1% at typical and 82.6% at fast_hot, and gave no value at slow_cold because the core had not started by 5 ns.
 
 Reference currents move with the corner
 ---------------------------------------
@@ -83,3 +83,12 @@ Two of the tune bench's short runs stopped with ``timestep too small`` exactly a
 Cause: ngspice's last step onto the stop time fails now and then on a pair or buffer npn13G2. Moving the stop time halfway between two of the start-up current's 1 ps samples did not remove it.
 
 Fix: the runner accepts a run that stalls at or after the end of its measured window (1.5 ns), where all that it wrote is a whole solution, and says so in the bench's log. A stall inside the window still fails the run.
+
+Start-up too slow at slow_cold and overshooting at fast_hot
+-----------------------------------------------------------
+
+The startup bench (``signoff sim signoff/rivertune.toml startup --corner C``) read a settle_pct of 8.99% at typical, 77.9% at slow_cold and 15.5% at fast_hot. Its waveforms show two faults. At slow_cold the outp amplitude is only 46% (low band) and 23% (high band) of its final value 5 ns after en, and first reaches it near 8 ns. At fast_hot it has already passed its final value by 4 ns, rises to 121% (low band) and 123% (high band) at 8 ns, and decays until about 25 ns.
+
+Cause: not analysed beyond the waveforms yet. The design review traced the first cut's overshoot at typical to the bias cell's slow nodes (ptat_p and vbuf) being overdriven by the start-up path.
+
+Fix: none yet. The bias is to settle within 3 ns without overshoot. Open, and listed in ``signoff/pending``.

@@ -75,11 +75,11 @@ Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 
 
 The tuning rows run the bank codes at bias code 4 in both bands, because the production trim is not written yet. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row (27.5 mW in a copy at typical). The fault startup_kick (the reference's start-up device with its gate tied off) is not counted yet, because the startup row already fails at slow_cold and fast_hot without it.
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row in the CI run. The same patch read 27.5 mW at typical in `signoff sim signoff/rivertune.toml power --corner tt` on a patched clone. The fault startup_kick (the reference's start-up device with its gate tied off) is not counted yet, because the startup row already fails at slow_cold and fast_hot without it.
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 minutes for the rows and 5.3 minutes for the planted faults, each run side by side by signoff. One bench at one corner takes:
+Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 minutes for the rows and 5.3 minutes for the planted faults, each run side by side by signoff. One bench at one corner, from `signoff sim` at typical, takes the times below. The tune, startup, osc, vce and power times were measured while other runs shared the machine.
 
 | bench | wall time |
 |---|---|
@@ -98,7 +98,7 @@ Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 mi
 
 ## Benches
 
-Every bench simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank. Transients use a step of 0.4 ps.
+Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank. Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
 
 | bench | what it measures |
 |---|---|
