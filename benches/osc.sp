@@ -7,9 +7,9 @@ rivertune osc bench: both bands at the power-up codes
 
 .control
 tran 0.4p 2.0005n 0 0.4p
-wrdata osc_low.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail)
+wrdata osc_low.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)
 alterparam band=1
 reset
 tran 0.4p 2.0005n 0 0.4p
-wrdata osc_high.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail)
+wrdata osc_high.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)
 .endc

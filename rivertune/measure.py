@@ -151,19 +151,53 @@ def settled_start(time, reference, value, target, tolerance, earliest):
     return start
 
 
-def settle_pct(time, value, at, final_start, final_stop):
-    """Error of the cycle amplitude at time `at` against its mean over the final window, in percent."""
+def settle_pct(time, value, start, stop, final_start, final_stop):
+    """Largest error of any cycle amplitude centred from start to stop, against the mean over the final window, in percent.
+
+    A stretch of more than two final periods with no whole cycle counts as no oscillation, an error of 100%.
+    """
     amplitudes = cycle_amplitudes(time, value)
     final = [amplitude for centre, amplitude in amplitudes if final_start <= centre <= final_stop]
     if len(final) < 5:
         raise MeasureError("fewer than five cycles in the final window")
-    near = [amplitude for centre, amplitude in amplitudes if abs(centre - at) <= 0.1e-9]
-    if not near:
-        raise MeasureError(f"no whole cycle within 0.1 ns of {at:g} s")
     reference = float(np.mean(final))
     if reference <= 0:
         raise MeasureError("the final amplitude is zero")
-    return 100 * max(abs(amplitude - reference) for amplitude in near) / reference
+    centres = [centre for centre, _ in amplitudes if final_start <= centre <= final_stop]
+    period = (centres[-1] - centres[0]) / (len(centres) - 1)
+    inside = [(centre, amplitude) for centre, amplitude in amplitudes if start <= centre <= stop]
+    marks = [start] + [centre for centre, _ in inside] + [stop]
+    if max(np.diff(marks)) > 2 * period:
+        return 100.0
+    return 100 * max(abs(amplitude - reference) for _, amplitude in inside) / reference
+
+
+def settle_time(time, value, start, final_start, final_stop, tolerance, average):
+    """(settling time after start, overshoot in percent) of a slow node against its mean over the final window.
+
+    The node is first averaged over `average` seconds, so that the ripple of the oscillation drops out. It has
+    settled once it stays within tolerance (a fraction) of its final value. Overshoot is the largest excursion
+    past the final value, away from where the node stood at start, as a share of the final value.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < final_start < final_stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"start {start:g} s and final window {final_start:g} to {final_stop:g} s don't fit the run")
+    grid = np.arange(start, final_stop - average / 2, average / 8)
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    smooth = (np.interp(grid + average / 2, time, integral) - np.interp(grid - average / 2, time, integral)) / average
+    tail = smooth[grid >= final_start]
+    final = float(np.mean(tail))
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    if np.ptp(tail) > tolerance * abs(final):
+        raise MeasureError(f"the node has not settled within {100 * tolerance:g}% in its final window")
+    outside = np.nonzero(np.abs(smooth - final) > tolerance * abs(final))[0]
+    settled = grid[outside[-1] + 1] if len(outside) else grid[0]
+    if settled >= final_start:
+        raise MeasureError(f"the node has not settled within {100 * tolerance:g}% before {final_start:g} s")
+    direction = np.sign(final - np.interp(start, time, value)) or 1.0
+    overshoot = max(0.0, float(np.max(direction * (smooth - final)))) / abs(final)
+    return settled - start, 100 * overshoot
 
 
 def coverage(ranges):

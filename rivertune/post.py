@@ -11,35 +11,46 @@ from rivertune import refstart, tank
 
 # last part of each oscillator run that is measured
 WINDOW = (1.5e-9, 2.0e-9)
-TANK = ["outp", "tankp", "tankn", "tail"]
+TANK = ["outp", "tankp", "tankn", "tail", "vtune"]
 
 
 def tone(path, start=WINDOW[0], stop=WINDOW[1]):
-    """(frequency, outp amplitude, smallest pair Vce) of one steady run."""
+    """(frequency, outp amplitude, smallest pair Vce, vtune ripple peak to peak) of one steady run."""
     table = measure.window(measure.read_table(path, TANK), start, stop)
     frequency = measure.frequency(table["time"], table["tankp"] - table["tankn"])
     amplitude = measure.fundamental(table["time"], table["outp"], frequency)
     vce = min(np.min(table["tankp"] - table["tail"]), np.min(table["tankn"] - table["tail"]))
-    return frequency, amplitude, vce
+    return frequency, amplitude, vce, float(np.ptp(table["vtune"]))
 
 
 def osc(folder):
     low, high = tone(folder / "osc_low.data"), tone(folder / "osc_high.data")
     pout = [measure.dbm(low[1]), measure.dbm(high[1])]
     return {"low_ghz": low[0] / 1e9, "high_ghz": high[0] / 1e9, "pout_low_dbm": pout[0], "pout_high_dbm": pout[1],
-            "pout_min_dbm": min(pout), "pair_vce_min_v": min(low[2], high[2])}
+            "pout_min_dbm": min(pout), "pair_vce_min_v": min(low[2], high[2]),
+            "vtune_ripple_mv": 1e3 * max(low[3], high[3])}
 
 
-# start-up: en rises at 0.1 ns, the amplitude is read 5 ns later against 30 to 31 ns
+# start-up: en rises at 0.1 ns; every cycle from 5 ns after en to 30 ns is held against 30 to 31 ns
 EN_TIME = 0.1e-9
+FINAL = (30e-9, 31e-9)
+GATES = {"tgate": 0.02, "vbuf": 0.02}
+GATE_AVERAGE = 0.1e-9
 
 
 def startup(folder):
-    errors = []
+    result = {}
     for band in ("low", "high"):
-        table = measure.read_table(folder / f"startup_{band}.data", ["outp"])
-        errors.append(measure.settle_pct(table["time"], table["outp"], EN_TIME + 5e-9, 30e-9, 31e-9))
-    return {"settle_low_pct": errors[0], "settle_high_pct": errors[1], "settle_pct": max(errors)}
+        table = measure.read_table(folder / f"startup_{band}.data", ["outp", *GATES])
+        result[f"settle_{band}_pct"] = measure.settle_pct(table["time"], table["outp"], EN_TIME + 5e-9, FINAL[0], *FINAL)
+        for gate, tolerance in GATES.items():
+            settle, overshoot = measure.settle_time(table["time"], table[gate], EN_TIME, *FINAL, tolerance, GATE_AVERAGE)
+            result[f"{gate}_settle_{band}_ns"] = 1e9 * settle
+            result[f"{gate}_overshoot_{band}_pct"] = overshoot
+    result["settle_pct"] = max(result["settle_low_pct"], result["settle_high_pct"])
+    for gate in GATES:
+        result[f"{gate}_settle_ns"] = max(result[f"{gate}_settle_low_ns"], result[f"{gate}_settle_high_ns"])
+    return result
 
 
 STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", "tapn", "bandgate",

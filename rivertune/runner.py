@@ -3,7 +3,10 @@
 import os
 import re
 import subprocess
+from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 from rivertune import measure
 
@@ -13,6 +16,12 @@ WAVES = ["outp", "tankp", "tankn", "tail", "vtune"]
 # the tester forces vtune through 100 ohm, and a frequency counts once the pin is within 2 mV
 FORCE_OHM = 100
 VTUNE_TOLERANCE = 2e-3
+
+# production trim conditions
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+
+Tone = namedtuple("Tone", "frequency amplitude swing vce")
 
 STALL = re.compile(r"[Tt]imestep too small; time = ([-+0-9.eE]+)")
 
@@ -34,6 +43,18 @@ def environment():
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
     return {key: Path(os.environ[variable]) for key, variable in names.items()}
+
+
+def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
+    """A corner's header moved to the trim's supply and temperature, its models and seed kept."""
+    lines = text.splitlines()
+    temps = [index for index, line in enumerate(lines) if re.match(r"\.temp\s+\S+\s*$", line.strip(), re.I)]
+    supplies = [index for index, line in enumerate(lines) if re.match(r"\.param\s+vdd\s*=\s*\S+\s*$", line.strip(), re.I)]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise SimulationError("the header needs exactly one '.temp' line and one '.param vdd=' line")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[supplies[0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
 
 
 def deck(header, netlist, params, stop, waves_file, step="0.4p"):
@@ -64,12 +85,13 @@ class Runner:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
 
-    def tone(self, **params):
-        """(frequency in Hz, outp amplitude in V) of one steady run."""
+    def tone(self, header=None, **params):
+        """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run."""
         self.count += 1
         name = f"run{self.count:03d}"
         waves = self.folder / f"{name}.data"
-        (self.folder / f"{name}.sp").write_text(deck(self.header, self.netlist, params, f"{self.stop:g}", waves.name))
+        text = deck(header or self.header, self.netlist, params, f"{self.stop:g}", waves.name)
+        (self.folder / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
@@ -89,7 +111,14 @@ class Runner:
             raise SimulationError(f"{name}: the vtune pin is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
                                   f"until {start * 1e9:.3f} ns")
         table = measure.window(table, start, self.window[1])
-        frequency = measure.frequency(table["time"], table["tankp"] - table["tankn"])
-        amplitude = measure.fundamental(table["time"], table["outp"], frequency)
         waves.unlink()
-        return frequency, amplitude
+        return measure_tone(table)
+
+
+def measure_tone(table):
+    """Tone of a run's window: the tank swing is half the differential fundamental."""
+    differential = table["tankp"] - table["tankn"]
+    frequency = measure.frequency(table["time"], differential)
+    vce = min(np.min(table["tankp"] - table["tail"]), np.min(table["tankn"] - table["tail"]))
+    return Tone(frequency, measure.fundamental(table["time"], table["outp"], frequency),
+                measure.fundamental(table["time"], differential, frequency) / 2, float(vce))

@@ -73,20 +73,75 @@ def test_dbm_of_known_amplitude():
 
 def test_settle_of_growing_tone():
     time, value = tone(26e9, 1.0, 31e-9, step=2e-12)
-    envelope = np.where(time < 5e-9, 1.0, 1.0) * (1 - 0.2 * np.exp(-time / 5e-9))
-    error = measure.settle_pct(time, envelope * value, 5e-9, 30e-9, 31e-9)
+    envelope = 1 - 0.2 * np.exp(-time / 5e-9)
+    error = measure.settle_pct(time, envelope * value, 5e-9, 30e-9, 30e-9, 31e-9)
     assert error == pytest.approx(100 * 0.2 * math.exp(-1) / (1 - 0.2 * math.exp(-6)), rel=0.05)
+
+
+def test_settle_sees_a_late_overshoot():
+    # 18% above final at 8 ns, while the cycle at 5 ns is within 1%
+    time, value = tone(26e9, 1.0, 31e-9, step=2e-12)
+    envelope = 1 + 0.18 * np.exp(-((time - 8e-9) / 1.2e-9) ** 2)
+    error = measure.settle_pct(time, envelope * value, 5e-9, 30e-9, 30e-9, 31e-9)
+    assert error == pytest.approx(18.0, abs=0.5)
+
+
+def test_settle_of_a_late_start_is_total():
+    time, value = tone(26e9, 0.3, 31e-9, step=2e-12)
+    value = np.where(time < 7e-9, 0.0, value)
+    assert measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9) == 100.0
 
 
 def test_settle_of_steady_tone_is_small():
     time, value = tone(38.5e9, 0.3, 31e-9, step=2e-12)
-    assert measure.settle_pct(time, value, 5e-9, 30e-9, 31e-9) < 0.5
+    assert measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9) < 0.5
 
 
 def test_settle_needs_final_window():
     time, value = tone(26e9, 0.3, 10e-9, step=2e-12)
     with pytest.raises(MeasureError, match="final window"):
-        measure.settle_pct(time, value, 5e-9, 30e-9, 31e-9)
+        measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9)
+
+
+# settling of the bias nodes
+
+def gate(stop=31.2e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    return time, np.where(time < 0.1e-9, 0.0, 1.0)
+
+
+def test_settle_time_of_first_order_rise():
+    time, on = gate()
+    value = 0.5 * on * (1 - np.exp(-(time - 0.1e-9) / 0.5e-9)) + 0.01 * np.sin(2 * math.pi * 52e9 * time)
+    settle, overshoot = measure.settle_time(time, value, 0.1e-9, 30e-9, 31e-9, 0.02, 0.1e-9)
+    # 0.5 ln 50 = 1.96 ns, and a factor of 2 in the time constant would read 3.9 ns
+    assert settle == pytest.approx(1.96e-9, abs=0.1e-9)
+    assert overshoot < 0.2
+
+
+def test_settle_time_sees_overshoot_of_either_direction():
+    time, on = gate()
+    ring = np.exp(-(time - 0.1e-9) / 2e-9) * np.cos(2 * math.pi * (time - 0.1e-9) / 4e-9)
+    rising = on * 0.5 * (1 - ring)
+    falling = 1.0 - on * 0.5 * (1 - ring)
+    for value, final in ((rising, 0.5), (falling, 0.5)):
+        settle, overshoot = measure.settle_time(time, value, 0.1e-9, 30e-9, 31e-9, 0.02, 0.1e-9)
+        # first extreme where tan(pi t / 4 ns) = -1 / pi, 1.80 ns past en: exp(-0.902) cos(2.834) = -0.386
+        assert overshoot == pytest.approx(38.6, abs=1.0)
+        assert settle > 4e-9
+
+
+def test_settle_time_needs_a_settled_node():
+    time = np.arange(0.0, 31.2e-9, 2e-12)
+    value = time / 31e-9
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settle_time(time, value, 0.1e-9, 30e-9, 31e-9, 0.02, 0.1e-9)
+
+
+def test_settle_time_needs_the_final_window():
+    time, on = gate(stop=10e-9)
+    with pytest.raises(MeasureError, match="don't fit"):
+        measure.settle_time(time, on, 0.1e-9, 30e-9, 31e-9, 0.02, 0.1e-9)
 
 
 # coverage and overlap

@@ -1,3 +1,8 @@
+import math
+
+import numpy as np
+import pytest
+
 from rivertune import runner
 
 STALLED = """No. of Data Rows : 4089
@@ -28,3 +33,39 @@ def test_deck_forces_vtune_and_one_thread():
 def test_deck_keeps_a_given_vtune_resistance():
     text = runner.deck("header.spice", "cells.spice", {"tune_ohm": "10k"}, "1n", "run001.data")
     assert ".param tune_ohm=10k" in text
+
+
+HEADER = """* fast_hot
+.lib /kit/cornerMOSlv.lib mos_ff
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.param vdd=1.32
+"""
+
+
+def test_trim_header_moves_supply_and_temperature_only():
+    text = runner.trim_header(HEADER)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".temp 85" not in text and "vdd=1.32" not in text
+    assert ".lib /kit/cornerMOSlv.lib mos_ff" in text and "seed=1" in text
+
+
+def test_trim_header_needs_its_lines():
+    for line in (".temp 85\n", ".param vdd=1.32\n"):
+        with pytest.raises(runner.SimulationError, match="exactly one"):
+            runner.trim_header(HEADER.replace(line, ""))
+    with pytest.raises(runner.SimulationError, match="exactly one"):
+        runner.trim_header(HEADER + ".temp 27\n")
+
+
+def test_tone_of_known_tank():
+    time = np.arange(0.0, 0.5e-9, 0.4e-12)
+    phase = 2 * math.pi * 26e9 * time
+    table = {"time": time, "tankp": 1.2 + 0.3 * np.sin(phase), "tankn": 1.2 - 0.3 * np.sin(phase),
+             "outp": 0.2 * np.sin(phase + 1.0), "tail": 0.4 - 0.05 * np.cos(2 * phase)}
+    tone = runner.measure_tone(table)
+    assert tone.frequency == pytest.approx(26e9, rel=1e-4)
+    assert tone.amplitude == pytest.approx(0.2, rel=1e-3)
+    assert tone.swing == pytest.approx(0.3, rel=1e-3)
+    # the tank's trough of 0.9 V against the tail's crest of 0.45 V
+    assert tone.vce == pytest.approx(0.9 - 0.45, abs=2e-3)

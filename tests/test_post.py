@@ -1,0 +1,77 @@
+import math
+
+import numpy as np
+import pytest
+
+from rivertune import post
+from rivertune.measure import MeasureError
+
+
+def write(path, time, *columns):
+    data = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, data)
+
+
+def startup_run(folder, band, overshoot, gate_tau):
+    time = np.arange(0.0, 31.2e-9, 2e-12)
+    envelope = 1 + overshoot * np.exp(-((time - 8e-9) / 1.2e-9) ** 2)
+    outp = 0.3 * envelope * np.sin(2 * math.pi * 26e9 * time + 0.3)
+    rise = np.where(time < post.EN_TIME, 0.0, 1 - np.exp(-(time - post.EN_TIME) / gate_tau))
+    write(folder / f"startup_{band}.data", time, outp, 0.5 * rise, 0.6 * rise)
+
+
+@pytest.mark.parametrize("low, high", [((0.12, 0.3e-9), (0.04, 0.8e-9)), ((0.04, 0.8e-9), (0.12, 0.3e-9))])
+def test_startup_takes_the_worse_band(tmp_path, low, high):
+    startup_run(tmp_path, "low", *low)
+    startup_run(tmp_path, "high", *high)
+    figures = post.startup(tmp_path)
+    assert figures["settle_pct"] == pytest.approx(12.0, abs=0.5)
+    # 0.8 ns ln 50 = 3.13 ns against 0.3 ns ln 50 = 1.17 ns
+    assert figures["tgate_settle_ns"] == pytest.approx(3.13, abs=0.1)
+    assert figures["vbuf_settle_ns"] == pytest.approx(3.13, abs=0.1)
+
+
+def test_startup_needs_both_bands(tmp_path):
+    startup_run(tmp_path, "low", 0.1, 0.3e-9)
+    with pytest.raises(MeasureError, match="startup_high"):
+        post.startup(tmp_path)
+
+
+def power_run(folder, band, current):
+    time = np.arange(0.0, 2.0e-9, 1e-12)
+    write(folder / f"power_{band}.data", time, -current * (1 + 0.2 * np.sin(2 * math.pi * 52e9 * time)))
+
+
+@pytest.mark.parametrize("low, high", [(10e-3, 15e-3), (15e-3, 10e-3)])
+def test_power_takes_the_worse_band(tmp_path, monkeypatch, low, high):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    power_run(tmp_path, "low", low)
+    power_run(tmp_path, "high", high)
+    assert post.power(tmp_path)["pdc_mw"] == pytest.approx(18.0, rel=0.01)
+
+
+def test_power_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    power_run(tmp_path, "low", 10e-3)
+    power_run(tmp_path, "high", 10e-3)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        post.power(tmp_path)
+
+
+def osc_run(folder, band, frequency, amplitude, ripple):
+    time = np.arange(0.0, 2.0005e-9, 0.4e-12)
+    phase = 2 * math.pi * frequency * time
+    write(folder / f"osc_{band}.data", time, amplitude * np.sin(phase), 1.2 + 0.3 * np.sin(phase),
+          1.2 - 0.3 * np.sin(phase), np.full_like(time, 0.4), 0.55 + ripple / 2 * np.sin(2 * phase))
+
+
+@pytest.mark.parametrize("low, high", [((0.2, 0.010), (0.1, 0.004)), ((0.1, 0.004), (0.2, 0.010))])
+def test_osc_takes_the_worse_band(tmp_path, low, high):
+    osc_run(tmp_path, "low", 25.5e9, *low)
+    osc_run(tmp_path, "high", 38.5e9, *high)
+    figures = post.osc(tmp_path)
+    assert figures["low_ghz"] == pytest.approx(25.5, rel=1e-3)
+    assert figures["high_ghz"] == pytest.approx(38.5, rel=1e-3)
+    assert figures["pout_min_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["vtune_ripple_mv"] == pytest.approx(10.0, rel=0.02)
+    assert figures["pair_vce_min_v"] == pytest.approx(0.5, abs=1e-3)
