@@ -7,6 +7,7 @@ xinvn gate band vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xinvp gate band vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * switch
-* 500 um keeps Ron under 2.5 ohm per side at slow_cold; its tap capacitance is part of L2's design
-xswitch tapp gate tapn vcc sg13_lv_pmos w=500u l=0.13u ng=100 as=96.5p ad=95p ps=549u pd=538u
+* 540 um gives 2.4 ohm per side at slow_cold. Its tap capacitance sets L2's self-resonance near the
+* low band's top, so the coil's L2 must be retuned whenever this width changes.
+xswitch tapp gate tapn vcc sg13_lv_pmos w=540u l=0.13u ng=108 as=104.1p ad=102.6p ps=591.8u pd=581u
 .ends band_switch

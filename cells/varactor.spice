@@ -1,7 +1,14 @@
-* inversion-mode MOS varactor pair
+* inversion-mode MOS varactor pair with vtune decoupling
 .subckt varactor vss vtune tankp tankn
 
-* 22 um x 0.25 um a side gives each code about 6% of range, so adjacent codes overlap by 2%
-xvarp vtune tankp vtune vss sg13_lv_nmos w=22u l=0.25u ng=11 as=4.48p ad=4.48p ps=28.5u pd=28.5u
-xvarn vtune tankn vtune vss sg13_lv_nmos w=22u l=0.25u ng=11 as=4.48p ad=4.48p ps=28.5u pd=28.5u
+* varactors
+* 24 um a side keeps adjacent low-band codes overlapping by more than 1.7% at fast_hot
+xvarp vtune tankp vtune vss sg13_lv_nmos w=24u l=0.25u ng=12 as=5.2p ad=4.56p ps=33.2u pd=28.6u
+xvarn vtune tankn vtune vss sg13_lv_nmos w=24u l=0.25u ng=12 as=5.2p ad=4.56p ps=33.2u pd=28.6u
+
+* vtune decoupling
+* The varactors pump charge into vtune at twice the tank frequency. Behind the loop filter's
+* 10 kohm, 2.1 pF (one MIM beside each varactor) holds that ripple to about 12 mV peak to peak.
+xdecouplep vtune vss cap_cmim w=26.5u l=26.5u
+xdecouplen vtune vss cap_cmim w=26.5u l=26.5u
 .ends varactor
