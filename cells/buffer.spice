@@ -6,8 +6,8 @@
 XQ out in emit vss npn13G2 Nx=2
 
 * emitter current
-* 200 fingers on vbuf give 2.48 mA at typical, 1.62 mA at slow_cold and 3.73 mA at fast_hot (refstart bench)
-XMS emit vbuf vss vss sg13_lv_nmos w=400u l=0.3u ng=200 as=76.6p ad=76p ps=480.6u pd=476u
+* 84 fingers on vbuf give 2.61 mA at typical, 2.05 mA at slow_cold and 3.07 mA at fast_hot (refstart bench)
+XMS emit vbuf vss vss sg13_lv_nmos w=168u l=0.3u ng=84 as=32.52p ad=31.92p ps=204.52u pd=199.92u
 
 * emitter bypass
 * 0.6 pF with the source's drain capacitance, because a larger bypass only adds tank loss
