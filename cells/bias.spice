@@ -42,7 +42,7 @@ Xroff ref_o en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * Leakage alone starts the core on a slow supply ramp, but only after many nanoseconds on an en
 * step. Xsu pulls ref_p down while kick is high, and Xsk releases it as soon as ref_o carries
 * current. Xkick lifts kick on the en edge, so the weak pull-up does not delay the start.
-Xsu ref_p kick vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsu ref_p kick vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xsk kick ref_o vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xkickup kick en_n vcc vcc sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xkickoff kick en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
