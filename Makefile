@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff timestep clean
+.PHONY: sim test pytest signoff timestep crossings clean
 
 # main job: both bands at the power-up codes, typical corner
 sim:
@@ -31,6 +31,20 @@ timestep:
 		signoff/rivertune.toml > build/timestep/timestep.toml
 	$(SIGNOFF) sim signoff/rivertune.toml osc --corner tt --samples 0 | tee build/timestep/step_0p4.log
 	$(SIGNOFF) sim build/timestep/timestep.toml osc --corner tt --samples 0 | tee build/timestep/step_0p2.log
+
+# each block's shortest bench at the crossings, outside CI; results in build/crossings/summary.txt
+CROSSINGS := slow_cold_high fast_hot_low sf fs ss_bcs ff_wcs
+CROSSING_BENCHES ?= osc vce refstart
+crossings:
+	@mkdir -p build/crossings
+	sed -e '1a name = "crossings"' signoff/rivertune.toml > build/crossings/crossings.toml
+	cat benches/crossings.toml >> build/crossings/crossings.toml
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+		xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim build/crossings/crossings.toml $$1 --corner $$0 --samples 0 \
+			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$corner $$bench"; grep -E '^(row|$$bench |error)' build/crossings/$$corner.$$bench.log || echo "no result"; \
+	done; done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

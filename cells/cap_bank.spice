@@ -16,8 +16,8 @@ xmidn0 drive0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmidp0 drive0 gate0 mid vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp0 platep0 drive0 vss rppd w=0.5u l=19u
 xbiasn0 platen0 drive0 vss rppd w=0.5u l=19u
-xcp0_0 tankp platep0 cap_cmim w=4.2u l=4.2u  $ 4.2 um square, about 26 fF, for a 19 fF effective step
-xcn0_0 tankn platen0 cap_cmim w=4.2u l=4.2u
+xcp0_0 tankp platep0 cap_cmim w=4.3u l=4.3u  $ 4.3 um square, about 28 fF, for a 20 fF effective step
+xcn0_0 tankn platen0 cap_cmim w=4.3u l=4.3u
 xsw0 platep0 gate0 platen0 vss sg13_lv_nmos w=18u l=0.13u ng=9 as=3.72p ad=3.72p ps=23.7u pd=23.7u  $ off node near 0.4 of the MIM, a switch Q near 9 at 38 GHz
 
 * bit 1
@@ -29,10 +29,10 @@ xmidn1 drive1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmidp1 drive1 gate1 mid vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp1 platep1 drive1 vss rppd w=0.5u l=19u
 xbiasn1 platen1 drive1 vss rppd w=0.5u l=19u
-xcp1_0 tankp platep1 cap_cmim w=4.2u l=4.2u
-xcn1_0 tankn platen1 cap_cmim w=4.2u l=4.2u
-xcp1_1 tankp platep1 cap_cmim w=4.2u l=4.2u
-xcn1_1 tankn platen1 cap_cmim w=4.2u l=4.2u
+xcp1_0 tankp platep1 cap_cmim w=4.3u l=4.3u
+xcn1_0 tankn platen1 cap_cmim w=4.3u l=4.3u
+xcp1_1 tankp platep1 cap_cmim w=4.3u l=4.3u
+xcn1_1 tankn platen1 cap_cmim w=4.3u l=4.3u
 xsw1 platep1 gate1 platen1 vss sg13_lv_nmos w=36u l=0.13u ng=18 as=7.44p ad=6.84p ps=47.4u pd=42.8u
 
 * bit 2
@@ -44,14 +44,14 @@ xmidn2 drive2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmidp2 drive2 gate2 mid vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp2 platep2 drive2 vss rppd w=0.5u l=19u
 xbiasn2 platen2 drive2 vss rppd w=0.5u l=19u
-xcp2_0 tankp platep2 cap_cmim w=4.2u l=4.2u
-xcn2_0 tankn platen2 cap_cmim w=4.2u l=4.2u
-xcp2_1 tankp platep2 cap_cmim w=4.2u l=4.2u
-xcn2_1 tankn platen2 cap_cmim w=4.2u l=4.2u
-xcp2_2 tankp platep2 cap_cmim w=4.2u l=4.2u
-xcn2_2 tankn platen2 cap_cmim w=4.2u l=4.2u
-xcp2_3 tankp platep2 cap_cmim w=4.2u l=4.2u
-xcn2_3 tankn platen2 cap_cmim w=4.2u l=4.2u
+xcp2_0 tankp platep2 cap_cmim w=4.3u l=4.3u
+xcn2_0 tankn platen2 cap_cmim w=4.3u l=4.3u
+xcp2_1 tankp platep2 cap_cmim w=4.3u l=4.3u
+xcn2_1 tankn platen2 cap_cmim w=4.3u l=4.3u
+xcp2_2 tankp platep2 cap_cmim w=4.3u l=4.3u
+xcn2_2 tankn platen2 cap_cmim w=4.3u l=4.3u
+xcp2_3 tankp platep2 cap_cmim w=4.3u l=4.3u
+xcn2_3 tankn platen2 cap_cmim w=4.3u l=4.3u
 xsw2 platep2 gate2 platen2 vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.3p ad=13.7p ps=90.3u pd=85.7u
 
 .ends cap_bank

@@ -21,21 +21,22 @@ xmatchn vcc vss band loadn dummy out_match
 xdummy dummy vss vss rppd w=4u l=0.5u
 
 * wire loads
-* Core floorplan, about 73 x 73 um: band switch 550 um2, bank 1250 um2 (28 MIM units, switches,
-* mid-rail), varactors 100 um2, vtune MIM 1570 um2, pair with coupling caps 300 um2, and 40% for
-* routing. Inside the core each tank node runs 90 um and each tap 30 um of 3 um Metal5
-* (76 aF/um to substrate). Outside it each tank node runs 40 um to the coil and 40 um to its
-* buffer's base, and each tap 50 um to the coil, on 6 um TopMetal2 (82 aF/um). Per-micron
-* figures are area plus both fringes from the kit's Magic extraction rules.
-* The cwirecore loads go when the drawn core is extracted, and the cwireroute loads stay.
-cwirecoretankp tankp vss 7f
-cwirecoretankn tankn vss 7f
+* The core loads are the capacitance that the drawn core's extraction found on these nets
+* (layout/vco_core.py, 51 x 82 um), scaled to the 540 um band switch. The switch's interleaved
+* Metal1 source and drain strips put 77 fF between the taps. The route loads are 40 um from each
+* tank pin to the coil and 40 um to its buffer's base, and 50 um from each tap to the coil, on
+* 6 um TopMetal2 (82 aF/um, area and both fringes from the kit's extraction rules).
+* Only the cwirecore loads go when the drawn core is extracted.
+cwirecoretankp tankp vss 25f
+cwirecoretankn tankn vss 25f
+cwirecoretaps tapp tapn 77f
+cwirecoretapp tapp vss 12f
+cwirecoretapn tapn vss 12f
 cwireroutetankp tankp vss 6.5f
 cwireroutetankn tankn vss 6.5f
-cwirecoretapp tapp vss 2.3f
-cwirecoretapn tapn vss 2.3f
 cwireroutetapp tapp vss 4.1f
 cwireroutetapn tapn vss 4.1f
+
 * tail and vbuf about 100 um
 cwiretail tail vss 10f
 cwirevbuf vbuf vss 10f

@@ -87,10 +87,65 @@ Two more cases came from a second reading of the plan and the specification, aga
    * - R1
      - A supply ramp of 100 ns injects about 12 uA through each picofarad from vcc into the reference loop, enough to start a reference whose start-up device is dead. A board supply that rises in 1 ms injects about 1 nA per picofarad, so that reference would stay off with en tied high.
      - serious
-     - The refstart bench runs the bias cell with the pair and buffer transistors as its loads and ramps vcc over 1 ms with en high. Simulation showed that both loops of the reference conduct in subthreshold from the first tens of millivolts of the ramp, so even with its start-up device dead the reference is on after a 1 ms ramp. The start-up device decides how fast the reference starts when en rises at full supply, so the startup_kick fault is aimed at the startup row.
+     - The refstart bench runs the bias cell with the pair and buffer transistors as its loads and ramps vcc over 1 ms with en high. Simulation showed that both loops of the reference conduct in subthreshold from the first tens of millivolts of the ramp, so even with its start-up device dead the reference is on after a 1 ms ramp. The start-up device decides how fast the reference starts when en rises at full supply, so the startup_kick fault is aimed at the startup row. The Vbe/R reference that replaced the first cut's behaves the same way: with its start-up device dead it still starts on the 1 ms ramp, and never starts on an en step.
      - refstart row at every corner, the startup_kick fault against the startup row
    * - R2
      - Each tune run starts from the operating point, and at least 130 fF of varactor on vtune behind 10 kohm gives a time constant of 1.3 ns or more. The rectified channel charge lifts vtune by tens of millivolts at 0.9 V while the frequency is read, so each code's range reads high and a true overlap of 0.8% can pass the 1% row.
      - serious
      - The tune bench forces vtune through 100 ohm and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source.
      - coverage and overlap rows, ``rivertune.measure.settled_start`` and its tests
+
+Second round
+------------
+
+The first cut was then simulated bench by bench at typical, slow_cold and fast_hot, and its waveforms were read as a review reads them. The revised plan went to one more reviewer with the specification, the locked limits and those figures. Findings 12 to 19 came from that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - One tail range served two tanks of 335 and 145 ohm differential. At bias code 7 the low band put 1.94 V across the pair at typical and 1.97 V at fast_hot, and at the power-up code the pair's smallest Vce was 0.18 V.
+     - serious
+     - The tail mirror is scaled by the band pin, with its own range in each band.
+     - vce row at bias code 7 in both bands at every corner, and the own row pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least)
+   * - 13
+     - With only the varactors on vtune and 0.55 V through 10 kohm, the node swung from 0.48 to 0.80 V once the core oscillated.
+     - serious
+     - A cap_cmim of at least 2 pF from vtune to vss inside the varactor cell, and the tune bench forces vtune through 100 ohm and waits for the pin to settle.
+     - own row vtune_ripple (osc bench, 20 mV peak to peak at most), coverage rows
+   * - 14
+     - The low band's top code reached 27.88 GHz at fast_hot, 1.4% above its edge, and a capacitance ratio of 1.8 reaches only 29.0 GHz at typical with the low band's rising inductance.
+     - serious
+     - A capacitance ratio of about 1.94, tank wire loads in two parts from the floorplan, and 3% margin at every band edge.
+     - coverage rows at every corner and the overlap rows over five samples, the tank bench
+   * - 15
+     - Replacing every tank wire load by the extracted core drops the route to the coil and the buffers, 10 to 20 fF that move the low band's top by 1.7 to 3.4%.
+     - serious
+     - Only the loads inside the core leave when it is drawn; the route loads stay in ``cells/rivertune.spice``.
+     - coverage rows on the extracted core, and the record with and without route loads in ``doc/crossings.rst``
+   * - 16
+     - The plan's two 4 mA buffers and 9 mA tail would draw about 24.4 mW in oscillation, because the current sources' drains ride up with the swing.
+     - serious
+     - Buffers of 2.5 to 3 mA, and power taken from the oscillating transient.
+     - power and power_mismatch rows at bias code 7
+   * - 17
+     - The output amplitude overshot by 18% at 8 ns and settled at 25 ns, while the bench read only the cycle at 5 ns.
+     - serious
+     - settle_pct is the largest error of any cycle from 5 ns after en to 30 ns, and the bias nodes settle within 3 ns without overshoot.
+     - startup row, and the startup bench's tgate and vbuf settling times and overshoots
+   * - 18
+     - A 100 ns supply ramp can start a reference whose start-up device is dead, and the whole macro's ramp stopped with 'timestep too small'.
+     - serious
+     - refstart runs the bias cell with the pair and buffer transistors as its loads, with vcc ramped over 1 ms and en high.
+     - refstart row at every corner, the startup_kick fault
+   * - 19
+     - outp compresses once the buffer's base swing passes about 0.2 V, so a trim that watches outp alone settles at the buffer's knee and can't see the tank's swing.
+     - moderate
+     - The trim picks the lowest bias code that meets the output power at the weakest bank code and checks the swing at the strongest, and the tune bench prints the tank swing beside outp.
+     - tune bench's trim lines and code lines, the pair_vce row

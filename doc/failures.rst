@@ -10,7 +10,7 @@ The vce bench (``signoff sim signoff/rivertune.toml vce --corner C``) read 1.54 
 
 Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band. At fast_hot the reference's 37% rise in current (see below) takes the high band over the limit too.
 
-Fix: the tail mirror is to be scaled by the band pin, about 2.5 to 4.5 mA in the low band and 5 to 9 mA in the high band. Open, and listed in ``signoff/pending``.
+Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``).
 
 Power bench crashed on numpy 2
 ------------------------------
@@ -37,16 +37,66 @@ With 0.55 V applied through 10 kohm and only the varactors' capacitance on vtune
 
 Cause: the varactors inject channel charge into vtune at twice the oscillation frequency, and the rectified part moves the node's mean.
 
-Fix: the tune bench forces vtune through 100 ohm, as the tester does during trim, and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source. At least 2 pF of cap_cmim on vtune beside the varactors is still to be added to the varactor cell.
+Fix: the varactor cell holds 2.1 pF of cap_cmim from vtune to vss, and the osc bench's vtune ripple with 0.55 V through 10 kohm is now 3.3 mV peak to peak at typical and 7.7 mV at fast_hot (``signoff sim signoff/rivertune.toml osc --corner C``). The tune bench also forces vtune through 100 ohm, as the tester does during trim, and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source.
 
 Frequency moves with the time step
 ----------------------------------
 
 In short runs written by the tune bench's runner and run by hand at typical, with the power-up codes and vtune forced through 100 ohm, the low band read 25.370 GHz with a 0.4 ps step, 25.511 GHz with 0.2 ps and 25.569 GHz with 0.1 ps. The high band read 37.223, 37.320 and 37.338 GHz. Halving the step from 0.4 ps moves the low band by 0.55% and the high band by 0.26%, over the 0.1% that the benches' step must hold. The osc bench (``make timestep``) moved by the same amounts.
 
-Cause: partly Gear integration's own error, which works out at 0.14% (low band) and 0.29% (high band) at 0.4 ps for a lossless tank, and in the low band a further error of about 0.6% of unknown origin. In two more runs by hand, trapezoidal integration gave the same shift, and shrinking the band switch to 5 um did not remove it.
+We took the low band apart in more runs by hand of the same deck (1.5 ns, frequency over 1.0 to 1.5 ns):
 
-Fix: none yet. Every transient frequency at 0.4 ps reads about 1% low in the low band and 0.3% low in the high band. Open, and listed in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 0.4 ps
+     - 0.2 ps
+     - 0.1 ps
+     - 0.05 ps
+     - 0.025 ps
+   * - oscillating, trrandom kick, Gear
+     - 25.370
+     - 25.511
+     - 25.569
+     -
+     -
+   * - oscillating, one PWL kick, Gear
+     - 25.377
+     - 25.446
+     - 25.528
+     - 25.632
+     - 25.745
+   * - oscillating, trrandom kick, trapezoidal
+     - 25.407
+     - 25.528
+     - 25.596
+     -
+     -
+   * - oscillating, PWL kick, no self-heating in the npn13G2
+     - 25.384
+     - 25.448
+     - 25.523
+     -
+     -
+   * - oscillating, PWL kick, bias code 0 (0.34 V swing)
+     - 25.690
+     - 25.718
+     - 25.735
+     -
+     -
+   * - disabled, ringing after a PWL kick of 1 V peak to peak
+     - 26.450
+     - 26.487
+     - 26.496
+     - 26.498
+     -
+
+The passive tank converges as the square of the step, and its error at 0.4 ps is Gear's own, 0.18%. The oscillating core does not converge at all down to 0.025 ps. With each smaller step the tail node's mean falls (406 mV at 0.4 ps, 393 mV at 0.1 ps, 372 mV at 0.025 ps), so the pair's base and emitter settle to another DC level, and the pair's smallest Vce moves from 0.185 to 0.220 V. The integration method, the kick and the HBT's self-heating don't change this. At bias code 0, where the pair saturates less, the shift falls to 0.11% and then 0.07%.
+
+Cause: the pair saturates at the troughs, and its base-collector charge is then integrated with an error that depends on the step and rectifies into the DC level of the high-impedance base nodes. This is our reading of the runs above, not a proven mechanism inside the model.
+
+Fix: the pair is kept out of saturation by the band-scaled tail, and that took most of the low band's error away. With the centred tank, ``make timestep`` now moves the low band from 25.807 to 25.839 GHz (+0.12%) and the high band from 35.227 to 35.307 GHz (+0.23%). Neither is under 0.1%, and the passive tank alone shows why: Gear's own error at 0.4 ps is 0.18% at 26 GHz and grows as the square of the frequency. The three attempts above that kept the 0.4 ps step (trapezoidal integration, a single PWL kick, no self-heating) did not help. What is left is a step of 0.2 ps, which doubles the run time of every bench and takes CI past its 30 minutes. Open, and listed in ``signoff/pending`` with these figures.
 
 Supply ramp of the whole macro stopped
 --------------------------------------
@@ -64,16 +114,16 @@ With the PTAT loop's start-up device gate tied to vss, the refstart bench still 
 
 Cause: both loops of the reference conduct in subthreshold from the first tens of millivolts of the ramp, and the PTAT loop's 8:1 width ratio gives it gain there. In the healthy run the start-up node never rose above 5 mV. Forced into its off state at 1.2 V, the loop came back on leakage within about 10 us.
 
-Fix: the startup_kick fault is aimed at the startup row, where en rises at full supply. There the faulted reference takes microseconds to start, and the startup bench on a patched copy read a settle_pct of 95.1% at typical and 82.6% at fast_hot, and gave no value at slow_cold because the core had not started by 5 ns.
+Fix: the startup_kick fault is aimed at the startup row, where en rises at full supply. There the faulted reference takes microseconds to start, and the startup bench on a patched copy read a settle_pct of 95.1% at typical and 82.6% at fast_hot, and gave no value at slow_cold because the core had not started by 5 ns. The reference that replaced it (below) behaves the same way: on a patched copy refstart still read 100% at every corner, and the startup bench at typical gave no value because the core never started.
 
 Reference currents move with the corner
 ---------------------------------------
 
 At bias code 4 the refstart bench read a tail current of 4.53 mA at slow_cold, 6.27 mA at typical and 8.61 mA at fast_hot, and buffer currents of 1.62, 2.48 and 3.73 mA each. That is -28% to +37% of typical, where the plan asks for a reference independent of the supply, and the buffers leave their budget of 2.5 to 3 mA at both extremes.
 
-Cause: not analysed yet.
+Cause: the first cut's reference was in effect a PTAT current through rppd. The sign-off corners pair the slow resistor case with cold and the fast one with hot, and a PTAT current falls with cold and a high resistance, so both effects add.
 
-Fix: none yet. The rows that it threatens (vce, the output power rows and power) are judged at every corner, and any that fail stand in ``signoff/pending``.
+Fix: the reference is now Vbe across rppd, whose fall with temperature offsets the resistor's corners. At bias code 4 in the low band the refstart bench reads a tail current of 2.73, 3.35 and 3.90 mA (slow_cold, typical, fast_hot), -19% to +16%, and 2.05, 2.61 and 3.07 mA a buffer. Most of what is left comes from the tail mirror's drain, which sits at 0.14 to 0.2 V at slow_cold and about 0.5 V at fast_hot with 0.3 um devices.
 
 Short runs stalled on their last step
 -------------------------------------
@@ -92,3 +142,42 @@ The startup bench (``signoff sim signoff/rivertune.toml startup --corner C``) re
 Cause: not analysed beyond the waveforms yet. The design review traced the first cut's overshoot at typical to the bias cell's slow nodes (ptat_p and vbuf) being overdriven by the start-up path.
 
 Fix: none yet. The bias is to settle within 3 ns without overshoot. Open, and listed in ``signoff/pending``.
+
+Drawn core's tap and tank loads
+-------------------------------
+
+The first drawing of the core (``layout/vco_core.py``, DRC clean and LVS matched) moved the low band's top code from 31.87 GHz on the schematic to 26.42 GHz on the extracted core at typical (core bench, bank 0 and Vtune 0.9 V, pair idle). With every extracted wiring capacitor removed by hand it went back to 31.91 GHz, and with only the tap-to-tap capacitance removed to 28.95 GHz.
+
+Cause: the 500 um band switch's interleaved Metal1 source and drain strips put 71 fF between tapp and tapn, which the transistor model does not hold, and the tank wiring adds about 25 fF a side against the 4 fF estimate. The taps' capacitance brings L2's self-resonance down toward the low band's top, so the low band's inductance rises faster across the band and its range shrinks.
+
+Fix: the core's wire loads in ``cells/rivertune.spice`` are now those of the extraction (25 fF a tank net, 77 fF between the taps for the 540 um switch, 12 fF a tap), and the tank was centred again with them. L1 and L2 went from 75 and 46 pH to 73 and 37 pH, and the bank unit from 4.2 to 4.3 um. With the trim at 1.2 V and 27 C, every band edge keeps the 3% margin at all three corners on the schematic (tune bench, below).
+
+Default code of the high band below its band
+--------------------------------------------
+
+After the tank was centred with the drawn core's loads, the osc bench at the power-up codes (bank 3, Vtune 0.55 V, bias 4) read 35.23 GHz in the high band at typical, under the osc_high_tt row's 37 GHz (``signoff sim signoff/rivertune.toml osc --corner tt``). The low band reads 25.81 GHz, inside its row. The tune rows are met, because codes 1 and 2 cover 37 to 40 GHz.
+
+Cause: the high band's frequency at a given bank code against the low band's is set by sqrt((L1 + L2 effective) / L1). With the taps' large capacitance the low band needs a small L2 to keep its top, and then L1 must stay large to keep its inductance, so the ratio falls to 1.37 where bank 3 would need 1.49.
+
+Three attempts, each in short runs by hand of the tune runner's deck at typical, slow_cold and fast_hot, with the trim's likely codes (0 in the low band, 4 in the high band at bank 3 and 7 at bank 7):
+
+1. L1 62 pH with L2 46 or 50 pH: bank 3 of the high band read 37.9 GHz at typical, but the low band's top code reached only 26.56 and 25.60 GHz at fast_hot, under the specification's 27.5 GHz.
+2. L1 56 pH and L2 42.5 pH with a 400 um band switch (57 fF between the taps), a 4.6 um bank unit and 28 um varactors: the low band covered 23.20 to 28.91 GHz at fast_hot with its margins, but the high band's bank 7 did not oscillate at typical (bias 4) nor at slow_cold (bias 7), because the smaller switch and L1 leave that code's tank too lossy.
+3. L1 66 pH and L2 40 pH with the 540 um switch: bank 3 of the high band read 36.90 GHz at typical, still short, the low band's top fell to 28.05 GHz at fast_hot, and the high band's bank 7 stopped at slow_cold.
+
+Best figure: 35.23 GHz at typical with the design as built, which keeps every coverage row and its 3% margins. The way out that we see is a band switch with less capacitance for its on-resistance, the NMOS behind DC-blocking MIM capacitors that the plan names as the alternative, or a drawn switch whose source and drain strips couple less. Open, and listed in ``signoff/pending``.
+
+High band slow to start at slow_cold
+------------------------------------
+
+The startup bench (``signoff sim signoff/rivertune.toml startup --corner C``) reads 0.98% at typical and 0.88% at fast_hot, but 98.0% at slow_cold, in the high band. There the outp amplitude is 0.5% of its final value at 5.0 ns and 93% at 5.5 ns. The tail gate reaches 95% of its final voltage by 3 ns and then creeps up by another 5% until 6 ns.
+
+Cause: at bias code 4 the high band's tank (Q about 3.9) is at its oscillation threshold at slow_cold. The tail sections sit near the edge of saturation there (the tail node is at about 0.15 V), so their current creeps up as the pair warms and its Vbe falls, and the core starts only once that creep has lifted the current past the threshold.
+
+Three attempts, in 9 ns runs by hand of the startup deck's high band at slow_cold:
+
+1. A stronger start-up pull on the reference (the start-up device widened to 2 um): the tail gate settles about 1 ns sooner, and the startup bench read 80.5% at slow_cold.
+2. The tail sections and the mirror's diode doubled in width at the same current, so that the tail is saturated: the gate's capacitance doubled as well, and the core had not started by 6 ns.
+3. 20% more current in the high band (a narrower diode): still no oscillation at 4.5 ns, full amplitude at 5.1 ns, so the cycles around 5 ns still fail. Twice the current started the core by 4.5 ns (96% at 5.1 ns), but then the power bench read 28.6 mW at typical, over the specification's 24 mW.
+
+Best figure: 98.0% at slow_cold, with the design as built. The fix that we see is more start-up margin in the high band's tank (a band switch with less loss for its capacitance, as for the default code above) rather than more current. Open, and listed in ``signoff/pending``.

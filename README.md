@@ -19,7 +19,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc.
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.4 of the high band's current. At bias code 4 and typical the low band's tail is 3.35 mA and the buffers take 2.6 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
 
 | pin | direction | function |
 |---|---|---|
@@ -102,16 +102,24 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 
 | bench | what it measures |
 |---|---|
-| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce |
-| tune | every bank code at both Vtune ends in both bands, coverage and overlap, and the output power at each band edge found by a search |
-| startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns |
+| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm |
+| tune | first-cut trim at 1.2 V and 27 C, then every bank code at both Vtune ends in both bands, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
+| startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns, and the settling time and overshoot of the tail gate and vbuf |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
 | vce | largest collector-emitter voltage of any npn13G2 over both bands and the en step at the highest bias code, and the largest thin-oxide gate voltage |
 | power | supply power from the oscillating transient at the highest bias code |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. It first trims each band as production would, at 1.2 V and 27 C on the corner's own process. The trim takes the weaker of bank codes 0 and 7 by output amplitude, picks the lowest bias code that gives -7 dBm there (-10 dBm with 3 dB for the drift to 1.08 V and -20 C), and prints the tank swing at the stronger code against its 0.33 V limit. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the single-ended tank swing and the pair's smallest Vce beside the frequencies.
+
+Two rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation) and vtune_ripple (20 mV peak to peak at most).
+
+The tank nets carry two kinds of wire load in `cells/rivertune.spice`. The core loads are the capacitance that the extraction of the drawn core found on the tank nets and the coil taps, including 77 fF between the taps from the band switch's own source and drain strips. The route loads stand for 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base. Once the drawn core is simulated extracted, only the core loads leave.
+
+## Crossings
+
+`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives). `doc/crossings.rst` records the results.
 
 ## Repository
 
