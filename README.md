@@ -48,43 +48,45 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with wire-load estimates, in one whole CI run (`.ci/run` on a clean clone). The core is not drawn yet, so no row is judged on an extracted layout.
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The core is not yet simulated extracted, so no row is judged on an extracted layout.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| osc_low_tt | 24.25 to 27.5 GHz | 25.47 GHz | tt | met |
-| osc_high_tt | 37 to 40 GHz | 37.30 GHz | tt | met |
-| osc_pout | -10 dBm at least | -5.83 dBm | slow_cold | met |
-| low_bottom | 24.25 GHz at most | 22.29 GHz | slow_cold | met |
-| low_top | 27.5 GHz at least | 27.74 GHz | fast_hot | met |
-| low_overlap | 1% at least | 1.45% | fast_hot | met |
-| high_bottom | 37 GHz at most | 31.85 GHz | fast_hot | met |
-| high_top | 40 GHz at least | 44.69 GHz | fast_hot | met |
-| high_overlap | 1% at least | 1.84% | fast_hot | met |
-| low_overlap_mismatch | 1% at least | 2.32% | tt, 5 samples | met |
-| high_overlap_mismatch | 1% at least | 4.14% | tt, 5 samples | met |
-| low_pout | -10 dBm at least | -3.77 dBm | slow_cold | met |
-| high_pout | -10 dBm at least | -5.78 dBm | slow_cold | met |
-| startup | 10% at most | 77.9% | slow_cold | not met |
-| vce | 1.5 V at most | 1.97 V | fast_hot | not met |
-| power | 24 mW at most | 20.04 mW | tt | met |
-| power_mismatch | 24 mW at most | 20.48 mW | tt, 5 samples | met |
+| osc_low_tt | 24.25 to 27.5 GHz | 25.81 GHz | tt | met |
+| osc_high_tt | 37 to 40 GHz | 35.23 GHz | tt | not met |
+| osc_pout | -10 dBm at least | -4.43 dBm | slow_cold | met |
+| low_bottom | 24.25 GHz at most | 23.33 GHz | fast_hot | met |
+| low_top | 27.5 GHz at least | 28.64 GHz | fast_hot | met |
+| low_overlap | 1% at least | 1.26% | fast_hot | met |
+| high_bottom | 37 GHz at most | 30.80 GHz | fast_hot | met |
+| high_top | 40 GHz at least | 42.34 GHz | fast_hot | met |
+| high_overlap | 1% at least | 1.69% | fast_hot | met |
+| low_overlap_mismatch | 1% at least | 2.81% | tt, 5 samples | met |
+| high_overlap_mismatch | 1% at least | 4.21% | tt, 5 samples | met |
+| low_pout | -10 dBm at least | -5.20 dBm | slow_cold | met |
+| high_pout | -10 dBm at least | -3.18 dBm | slow_cold | met |
+| startup | 10% at most | 98.0% | slow_cold | not met |
+| vce | 1.5 V at most | 1.14 V | fast_hot | met |
+| power | 24 mW at most | 19.59 mW | tt | met |
+| power_mismatch | 24 mW at most | 23.01 mW | tt, 5 samples | met |
 | refstart | 95% at least | 100% | every corner | met |
 | model | 2% at most | | | not built |
-| phase_noise (stretch) | -92 dBc/Hz at most | -96.3 dBc/Hz, Leeson estimate | fast_hot | met |
+| phase_noise (stretch) | -92 dBc/Hz at most | -96.5 dBc/Hz, Leeson estimate | slow_cold | met |
+| pair_vce (own row) | 0.3 V at least | 0.330 V | fast_hot | met |
+| vtune_ripple (own row) | 20 mV at most | 7.7 mV | fast_hot | met |
 
-The tuning rows run the bank codes at bias code 4 in both bands, because the production trim is not written yet. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each.
+The tuning rows run the tune bench's first-cut trim, which picked bias codes 0, 1 and 0 in the low band and 0, 7 and 0 in the high band at typical, slow_cold and fast_hot. Every band edge keeps the plan's 3% margin at every corner. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each with the attempts made. The power over the mismatch samples spreads from 17.6 to 23.0 mW, so the bias mirrors' mismatch takes up most of the margin to 24 mW.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row in the CI run. The same patch read 27.5 mW at typical in `signoff sim signoff/rivertune.toml power --corner tt` on a patched clone. The fault startup_kick (the reference's start-up device with its gate tied off) is not counted yet, because the startup row already fails at slow_cold and fast_hot without it.
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step at every corner, but signoff does not count it while the startup row fails at slow_cold without it.
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 minutes for the rows and 5.3 minutes for the planted faults, each run side by side by signoff. One bench at one corner, from `signoff sim` at typical, takes the times below. The tune, startup, osc, vce and power times were measured while other runs shared the machine.
+Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit eb88cc6 took 14 minutes: 11.7 minutes for the rows and 2.4 minutes for the planted faults, each run side by side by signoff. One bench at one corner, from `signoff sim` at typical, takes the times below, measured while other runs shared the machine.
 
 | bench | wall time |
 |---|---|
 | osc | 22 s |
-| tune | 6.0 to 6.4 min (44 short transients) |
+| tune | 6.3 min in the CI run (58 short transients with the trim) |
 | startup | 5.8 min |
 | vce | 28 s |
 | power | 24 s |
@@ -94,7 +96,7 @@ Measured on this machine's 8 cores. The whole `.ci/run` took 19 minutes: 13.5 mi
 
 ## Time step
 
-`make timestep` runs the osc bench at typical with the step halved to 0.2 ps. The low band moved from 25.466 to 25.608 GHz (+0.56%) and the high band from 37.296 to 37.397 GHz (+0.27%). Every band should move by less than 0.1%, so the transient frequencies read low, by about 1% in the low band. This is listed in `signoff/pending` and described in `doc/failures.rst`.
+`make timestep` runs the osc bench at typical with the step halved to 0.2 ps. The low band moved from 25.807 to 25.839 GHz (+0.12%) and the high band from 35.227 to 35.307 GHz (+0.23%). Every band should move by less than 0.1%, so this stands in `signoff/pending`. Gear integration's own error on the passive tank is 0.18% at 0.4 ps, and `doc/failures.rst` gives the runs behind that.
 
 ## Benches
 
