@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff timestep crossings clean
+.PHONY: sim test pytest signoff timestep crossings layout clean
 
 # main job: both bands at the power-up codes, typical corner
 sim:
@@ -45,6 +45,10 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		echo "== $$corner $$bench"; grep -E '^(row|$$bench |error)' build/crossings/$$corner.$$bench.log || echo "no result"; \
 	done; done | tee build/crossings/summary.txt
+
+# drawn core, build/gds/vco_core.gds and its picture
+layout:
+	KLAYOUT_PATH=$${KLAYOUT_PATH:-$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout} $${PYTHON_EXE:-python3} layout/vco_core.py
 
 clean:
 	rm -rf build
