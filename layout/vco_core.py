@@ -38,7 +38,7 @@ VCC_RAIL_X = (23.2, 24.4)
 GATE_TRACK_X = (-1.6, -2.2, -2.8)
 DRIVE_TRACK_X = (1.6, 2.2, 2.8)
 BAND_TRACK_X = -3.4
-TRACK = 0.3
+JOGS = [12.0 + 0.65 * n for n in range(7)]   # Metal4 from the logic to the tracks: band, then gate and drive per bit
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -47,8 +47,8 @@ LAYERS = {
     "topvia2": (133, 0), "tm2": (134, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-# via between METALS[i] and METALS[i + 1]: name, size, space, enclosure
-# Via arrays use the 0.29 um space that arrays of more than three by three need.
+# vias between neighbouring metals (name, size, space, enclosure); the lower four use the
+# 0.29 um space that arrays of more than three by three need
 VIAS = [("via1", 0.19, 0.29, 0.05), ("via2", 0.19, 0.29, 0.05), ("via3", 0.19, 0.29, 0.05),
         ("via4", 0.19, 0.29, 0.05), ("topvia1", 0.42, 0.42, 0.42), ("topvia2", 0.9, 1.06, 0.5)]
 
@@ -205,12 +205,11 @@ def draw_logic(core):
     mid_rail = (9.5, 9.9)
     nmos_top, pmos_bottom = 3.6, 5.6
     columns = [-25.0, -22.8, -20.8, -18.8, -16.8, -13.4, -11.4, -9.4, -7.4, -5.4]
-    jogs = [12.0 + 0.65 * n for n in range(7)]
 
     # rails and well
-    r("m2", -26.9, *vcc_rail[:1], -3.85, vcc_rail[1])
+    r("m2", -25.2, vcc_rail[0], -3.85, vcc_rail[1])
     # The well reaches 1.24 um past its tie, so that the tie's nBuLay lies inside what the deck derives.
-    r("nwell", -27.2, pmos_bottom - 0.4, -4.5, 10.5)
+    r("nwell", -25.5, pmos_bottom - 0.4, -4.5, 10.5)
     core.tap("ntap1", -15.4, 8.21)
     core.stack(-15.2, 8.2, -14.6, 9.0, "m1", "m2")
 
@@ -264,7 +263,7 @@ def draw_logic(core):
     nets = [(0, BAND_TRACK_X)]
     for bit in range(3):
         nets += [(2 + 3 * bit, GATE_TRACK_X[bit]), (3 + 3 * bit, DRIVE_TRACK_X[bit])]
-    for (column, track), jog in zip(nets, jogs):
+    for (column, track), jog in zip(nets, JOGS):
         out = outputs[column][1]
         core.stack(out - 0.15, pmos_bottom + 1.4, out + 0.15, pmos_bottom + 1.9, "m2", "m3")
         r("m3", out - 0.15, pmos_bottom + 1.4, out + 0.15, jog + 0.3)
@@ -363,7 +362,7 @@ def draw_bank(core):
         switch = core.mos("nmos", width, 0.13, fingers, trans, gate_extend=(0.3, 0.3))
         track = GATE_TRACK_X[bit]
         core.stack(track - 0.15, y_switch + 2.2, track + 0.15, y_switch + 2.7, "m1", "m3")
-        r("m3", track - 0.15, 11.0, track + 0.15, y_switch + 2.7)
+        r("m3", track - 0.15, JOGS[1 + 2 * bit] - 0.1, track + 0.15, y_switch + 2.7)
 
         # plates: switch bar, tab stack and bias rppd
         for mirror, bar in ((1, switch["b"]), (-1, switch["a"])):
@@ -381,7 +380,7 @@ def draw_bank(core):
         track = DRIVE_TRACK_X[bit]
         r("m1", -1.3, y_res + 0.55, track + 0.15, y_res + 0.85)
         core.stack(track - 0.15, y_res + 0.45, track + 0.15, y_res + 0.95, "m1", "m3")
-        r("m3", track - 0.15, 11.0, track + 0.15, y_res + 0.95)
+        r("m3", track - 0.15, JOGS[2 + 2 * bit] - 0.1, track + 0.15, y_res + 0.95)
     return bases
 
 
@@ -423,6 +422,7 @@ PAIR_COLUMNS = (5.0, 12.2)
 def draw_pair(core):
     """Eight kit npn13G2 cells, one emitter each, in two rows of four about the axis."""
     r = core.rect
+    assert len(PAIR_ROWS) * len(PAIR_COLUMNS) == PAIR_EMITTERS
     for y in PAIR_ROWS:
         for mirror in (1, -1):
             for x in PAIR_COLUMNS:
@@ -483,7 +483,18 @@ def draw_band_switch(core):
 
     # gate from the band inverter
     core.stack(BAND_TRACK_X - 0.15, BAND_ROW + height + 0.35, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85, "m1", "m3")
-    r("m3", BAND_TRACK_X - 0.15, 11.0, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85)
+    r("m3", BAND_TRACK_X - 0.15, JOGS[0] - 0.1, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85)
+
+
+def picture(path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(KLAYOUT_PATH / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 480, 760)
 
 
 def main():
@@ -491,6 +502,9 @@ def main():
     GDS.parent.mkdir(parents=True, exist_ok=True)
     core.layout.write(str(GDS))
     print(f"wrote {GDS}")
+    if len(sys.argv) > 1:
+        picture(sys.argv[1])
+        print(f"wrote {sys.argv[1]}")
 
 
 if __name__ == "__main__":
