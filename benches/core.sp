@@ -27,10 +27,10 @@ xcoil vcc tankp tankn tapp tapn tank_coil drive=1
 xtail tail 0 0 rppd w=0.5u l=50u
 
 * route from the core's pins to the coil and the buffers, as in rivertune.spice
-cwiretankp tankp 0 4f
-cwiretankn tankn 0 4f
-cwiretapp tapp 0 3f
-cwiretapn tapn 0 3f
+cwireroutetankp tankp 0 6.5f
+cwireroutetankn tankn 0 6.5f
+cwireroutetapp tapp 0 4.1f
+cwireroutetapn tapn 0 4.1f
 
 .control
 set num_threads=1

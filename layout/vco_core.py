@@ -20,18 +20,21 @@ COUPLE_SIDE = 5.2                 # coupling cap_cmim, square
 BASE_RES_L = 7.5                  # base bias rppd, w 0.5
 MID_RES_L = 57.0                  # each half of the mid-rail divider, drawn as four pieces in series
 MID_CAP_SIDE = 10.0
-BANK_UNIT_SIDE = 4.2              # one bank MIM unit, square
+BANK_UNIT_SIDE = 4.3              # one bank MIM unit, square
 BANK_UNITS = (1, 2, 4)            # units per side for bits 0, 1, 2
 BANK_SWITCH = ((18, 9), (36, 18), (72, 36))   # NMOS width (um) and fingers per bit
 BIAS_RES_L = 19.0                 # plate bias rppd
 INV_NMOS_W, INV_PMOS_W = 1.0, 2.0
-VARACTOR_W, VARACTOR_L, VARACTOR_NG = 22.0, 0.25, 11
-BAND_SWITCH_W, BAND_SWITCH_NG = 500.0, 100    # drawn as two rows of half the fingers
+VARACTOR_W, VARACTOR_L, VARACTOR_NG = 24.0, 0.25, 12
+DECOUPLE_SIDE = 26.5              # vtune cap_cmim, one a side
+BAND_SWITCH_W, BAND_SWITCH_NG = 540.0, 108    # drawn as two rows of half the fingers
 BAND_INV_NMOS_W, BAND_INV_PMOS_W, BAND_INV_PMOS_NG = 2.0, 4.0, 2
 RES_W = 0.5
 
 # floorplan (um); x = 0 is the axis, tankn is drawn on the right and mirrored to tankp
-HALF_WIDTH = 25.0
+HALF_WIDTH = 28.0
+LIFT = 0.4                        # the bank's growth with its 4.3 um units, added to all above it
+TAP_X = 14.4                     # inner edge of the tap connectors, clear of the band switch
 COLUMN_X = 11.6                   # inner edge of the MIM columns, under the tank bus
 UNIT_PITCH = BANK_UNIT_SIDE + 1.2
 VCC_RAIL_X = (23.2, 24.4)
@@ -192,6 +195,7 @@ def draw():
     draw_coupling(core, rows)
     draw_pair(core)
     draw_band_switch(core)
+    draw_decoupling(core)
 
     core.label("vss", "m1", 0.0, 0.5)
     core.label("vcc", "m3", sum(VCC_RAIL_X) / 2, 30.0)
@@ -334,7 +338,7 @@ def draw_varactors(core):
         gate = device["gate"]
         r("m1", gate.left, gate.bottom, gate.right, 19.0)
         core.stack(14.0 * mirror, gate.bottom, 17.0 * mirror, 19.0, "m1", "tm1")
-        core.tap("ptap1", 20.0 if mirror > 0 else -21.5, y, 1.5)
+        core.tap("ptap1", 20.6 if mirror > 0 else -22.1, y, 1.5)
     r("m2", -12.7, 14.2, 12.7, 14.7)
     core.label("vtune", "m2", 0.0, 14.45)
 
@@ -387,20 +391,20 @@ def draw_bank(core):
 def draw_coupling(core, bases):
     """Coupling caps under the opposite tank bus, their plates crossing the axis on Metal5 and Metal4."""
     r = core.rect
-    base = 43.0
+    base = 43.0 + LIFT
     for mirror in (1, -1):
         core.mim(COUPLE_SIDE, COLUMN_X, base, mirror)
 
     # tankn's cap to basep on Metal5, tankp's cap to basen on Metal4
-    r("m5", -1.25, 46.8, COLUMN_X + 0.1, 47.4)
-    core.stack(-1.25, 46.85, -0.95, 47.35, "m1", "m5")
-    r("m5", -COLUMN_X - 0.1, 45.5, -COLUMN_X + 1.0, 46.3)
-    core.stack(-COLUMN_X + 0.2, 45.6, -COLUMN_X + 0.9, 46.2, "m4", "m5")
-    r("m4", -COLUMN_X + 0.2, 45.6, 1.25, 46.2)
-    core.stack(0.95, 45.65, 1.25, 46.15, "m1", "m4")
+    r("m5", -1.25, 46.8 + LIFT, COLUMN_X + 0.1, 47.4 + LIFT)
+    core.stack(-1.25, 46.85 + LIFT, -0.95, 47.35 + LIFT, "m1", "m5")
+    r("m5", -COLUMN_X - 0.1, 45.5 + LIFT, -COLUMN_X + 1.0, 46.3 + LIFT)
+    core.stack(-COLUMN_X + 0.2, 45.6 + LIFT, -COLUMN_X + 0.9, 46.2 + LIFT, "m4", "m5")
+    r("m4", -COLUMN_X + 0.2, 45.6 + LIFT, 1.25, 46.2 + LIFT)
+    core.stack(0.95, 45.65 + LIFT, 1.25, 46.15 + LIFT, "m1", "m4")
 
     # base bias from vcc
-    y = 44.0
+    y = 44.0 + LIFT
     for mirror in (1, -1):
         inner, outer = core.resistor(BASE_RES_L, 2.0, y, mirror)
         r("m1", 0.95, y - 0.23, inner + 0.15, y + 0.23, mirror)
@@ -409,13 +413,13 @@ def draw_coupling(core, bases):
     core.stack(VCC_RAIL_X[0] + 0.1, y - 0.3, VCC_RAIL_X[1] - 0.1, y + 0.3, "m3", "m4")
 
     # tail leaves the pair on Metal2 and runs down the axis on Metal3
-    r("m2", -0.5, 42.6, 0.5, 61.4)
-    core.stack(-1.0, 42.6, 1.0, 43.4, "m2", "m3")
-    r("m3", -1.0, 0.0, 1.0, 43.4)
+    r("m2", -0.5, 42.6 + LIFT, 0.5, 61.4 + LIFT)
+    core.stack(-1.0, 42.6 + LIFT, 1.0, 43.4 + LIFT, "m2", "m3")
+    r("m3", -1.0, 0.0, 1.0, 43.4 + LIFT)
     core.label("tail", "m3", 0.0, 0.5)
 
 
-PAIR_ROWS = (53.8, 61.4)
+PAIR_ROWS = (53.8 + LIFT, 61.4 + LIFT)
 PAIR_COLUMNS = (5.0, 12.2)
 
 
@@ -437,17 +441,17 @@ def draw_pair(core):
         # collectors up to the tank bus, bases down to the coupling row
         r("m1", 15.9, PAIR_ROWS[0] + 1.02, 17.6, PAIR_ROWS[1] + 1.26, mirror)
         core.stack(15.9, PAIR_ROWS[0] + 0.6, 17.6, PAIR_ROWS[1] + 1.26, "m1", "tm1", mirror)
-        r("m1", 0.95, 43.77, 1.25, PAIR_ROWS[1] - 1.01, mirror)
+        r("m1", 0.95, 43.77 + LIFT, 1.25, PAIR_ROWS[1] - 1.01, mirror)
 
         # tank bus over the MIM columns and up to TopMetal2
-        r("tm1", COLUMN_X, 17.5, COLUMN_X + 2 * UNIT_PITCH, 64.0, mirror)
-        core.stack(18.4, 56.0, COLUMN_X + 2 * UNIT_PITCH, 64.0, "tm1", "tm2", mirror)
-        r("tm2", 18.4, 56.0, 22.4, TOP_EDGE, mirror)
+        r("tm1", COLUMN_X, 17.5, COLUMN_X + 2 * UNIT_PITCH, 64.0 + LIFT, mirror)
+        core.stack(18.4, 56.0 + LIFT, COLUMN_X + 2 * UNIT_PITCH, 64.0 + LIFT, "tm1", "tm2", mirror)
+        r("tm2", 18.4, 56.0 + LIFT, 22.4, TOP_EDGE, mirror)
     core.label("tankn", "tm2", 20.4, TOP_EDGE - 1.0)
     core.label("tankp", "tm2", -20.4, TOP_EDGE - 1.0)
 
 
-BAND_ROW = 68.0
+BAND_ROW = 68.0 + LIFT
 TOP_EDGE = BAND_ROW + 13.5
 BAND_FEED = BAND_ROW + 2.5
 
@@ -462,28 +466,46 @@ def draw_band_switch(core):
     upper = core.mos("pmos", BAND_SWITCH_W / 2, 0.13, fingers,
                      db.DCplxTrans(1, 0, True, -span / 2, BAND_ROW + 2 * height + 1.2))
     r("m1", lower["gate"].left, lower["gate"].bottom, lower["gate"].right, upper["gate"].top)
-    r("nwell", -18.2, BAND_ROW - 1.8, 18.2, BAND_ROW + 2 * height + 1.8)
+    r("nwell", -18.8, BAND_ROW - 1.8, 18.8, BAND_ROW + 2 * height + 1.8)
 
     # taps: bars to a connector on each side, then up to TopMetal2
     for device in (lower, upper):
-        r("m2", device["a"].left - 0.5, device["a"].bottom, device["a"].left, device["a"].top)
-        r("m2", device["b"].right, device["b"].bottom, 13.35 + 0.1, device["b"].top)
+        r("m2", -TAP_X - 0.1, device["a"].bottom, device["a"].left, device["a"].top)
+        r("m2", device["b"].right, device["b"].bottom, TAP_X + 0.1, device["b"].top)
     y1, y2 = BAND_ROW + 0.15, BAND_ROW + 2 * height + 1.05
     for mirror, name in ((1, "tapn"), (-1, "tapp")):
-        r("m2", 13.35, y1, 14.05, y2, mirror)
-        core.stack(13.35, BAND_ROW + 7.0, 15.35, BAND_ROW + 9.0, "m2", "tm2", mirror)
-        r("tm2", 13.35, BAND_ROW + 7.0, 15.35, TOP_EDGE, mirror)
-        core.label(name, "tm2", 14.35 * mirror, TOP_EDGE - 1.0)
+        r("m2", TAP_X, y1, TAP_X + 0.7, y2, mirror)
+        core.stack(TAP_X, BAND_ROW + 7.0, TAP_X + 2.0, BAND_ROW + 9.0, "m2", "tm2", mirror)
+        r("tm2", TAP_X, BAND_ROW + 7.0, TAP_X + 2.0, TOP_EDGE, mirror)
+        core.label(name, "tm2", (TAP_X + 1.0) * mirror, TOP_EDGE - 1.0)
 
         # well ties to vcc
-        core.tap("ntap1", 15.9 if mirror > 0 else -16.9, BAND_FEED - 0.5)
-        core.stack(15.9, BAND_FEED - 0.3, 16.9, BAND_FEED + 0.3, "m1", "m4", mirror)
-    r("m4", -16.9, BAND_FEED - 0.3, VCC_RAIL_X[1], BAND_FEED + 0.3)
+        core.tap("ntap1", 16.5 if mirror > 0 else -17.5, BAND_FEED - 0.5)
+        core.stack(16.5, BAND_FEED - 0.3, 17.5, BAND_FEED + 0.3, "m1", "m4", mirror)
+    r("m4", -17.5, BAND_FEED - 0.3, VCC_RAIL_X[1], BAND_FEED + 0.3)
     core.stack(VCC_RAIL_X[0] + 0.1, BAND_FEED - 0.3, VCC_RAIL_X[1] - 0.1, BAND_FEED + 0.3, "m3", "m4")
 
     # gate from the band inverter
     core.stack(BAND_TRACK_X - 0.15, BAND_ROW + height + 0.35, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85, "m1", "m3")
     r("m3", BAND_TRACK_X - 0.15, JOGS[0] - 0.1, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85)
+
+
+def draw_decoupling(core):
+    """vtune's two MIMs below the supply rail, bottom plates on vss, top plates up to the vtune bus on TopMetal2."""
+    r = core.rect
+    plate = DECOUPLE_SIDE + 1.2
+    top = -1.5
+    for mirror in (1, -1):
+        core.mim(DECOUPLE_SIDE, 0.3, top - plate, mirror)
+        r("tm1", 0.9, top - plate + 0.6, 0.3 + plate - 0.6, top - 0.6, mirror)
+        core.stack(1.0, top - 0.55, plate - 0.5, top - 0.05, "m1", "m5", mirror)
+    r("m1", -HALF_WIDTH, top - 0.55, HALF_WIDTH, 1.0)
+
+    # top plates to the vtune bus
+    r("tm1", -plate + 0.3, top - 2.6, plate - 0.3, top - 0.6)
+    core.stack(9.05, top - 2.6, 11.05, top - 0.6, "tm1", "tm2")
+    r("tm2", 9.05, top - 2.6, 11.05, 15.4)
+    core.stack(9.05, 13.4, 11.05, 15.4, "m2", "tm2")
 
 
 def picture(path):
