@@ -19,7 +19,7 @@ signoff:
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest
+test: pytest layout
 	$(MAKE) signoff
 
 # osc bench at typical with half the time step, beside the plain run

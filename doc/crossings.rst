@@ -123,3 +123,8 @@ The tune bench at the two passive crossings (``signoff sim build/crossings/cross
      - 0.45
 
 At ff_wcs the overlap rows fail in both bands. Each low-band code tunes over only about 4.2% there (code 3 from 24.69 to 25.56 GHz), while the bank's larger MIM capacitors (wcs) widen its steps, so adjacent codes barely meet. The high band's code 6 also nearly stops at Vtune 0.2 V (-28.6 dBm). The varactor's gates sit at vcc, so at 1.32 V and 85 C less of its C-V step falls inside 0.2 to 0.9 V. The mend is more varactor range against the bank step (a wider varactor with a finer bank), which moves the band edges again. It is not done yet, and the case stands in ``signoff/pending`` as crossing_ff_wcs. At ss_bcs the low band's bottom of 23.95 GHz keeps only 1.2% below 24.25 GHz.
+
+Route loads on the extracted core
+---------------------------------
+
+With the drawn core extracted and the first-cut trim's codes at fast_hot (low band, bank 0, Vtune 0.9 V, bias code 0), the low band's top code read 27.83 GHz with the route loads of ``cells/rivertune.spice`` and 28.17 GHz without them, in short runs of the tune runner's deck on the extracted netlist of the tune bench at that corner. The route to the coil and the buffers is worth 1.2% at the band's top, and it stays in ``cells/rivertune.spice`` when the core is extracted.

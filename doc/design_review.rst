@@ -128,7 +128,7 @@ The first cut was then simulated bench by bench at typical, slow_cold and fast_h
      - Replacing every tank wire load by the extracted core drops the route to the coil and the buffers, 10 to 20 fF that move the low band's top by 1.7 to 3.4%.
      - serious
      - Only the loads inside the core leave when it is drawn; the route loads stay in ``cells/rivertune.spice``.
-     - coverage rows on the extracted core, and the record with and without route loads in ``doc/crossings.rst``
+     - the record with and without route loads in ``doc/crossings.rst``; the coverage rows move to the extracted core once the tank is centred on it (``signoff/pending``, layout)
    * - 16
      - The plan's two 4 mA buffers and 9 mA tail would draw about 24.4 mW in oscillation, because the current sources' drains ride up with the swing.
      - serious

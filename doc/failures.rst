@@ -181,3 +181,12 @@ Three attempts, in 9 ns runs by hand of the startup deck's high band at slow_col
 3. 20% more current in the high band (a narrower diode): still no oscillation at 4.5 ns, full amplitude at 5.1 ns, so the cycles around 5 ns still fail. Twice the current started the core by 4.5 ns (96% at 5.1 ns), but then the power bench read 28.6 mW at typical, over the specification's 24 mW.
 
 Best figure: 98.0% at slow_cold, with the design as built. The fix that we see is more start-up margin in the high band's tank (a band switch with less loss for its capacitance, as for the default code above) rather than more current. Open, and listed in ``signoff/pending``.
+
+Extracted core lowers the high band
+-----------------------------------
+
+The core drawn at the centred sizes (``layout/vco_core.py``) passes its own configuration (``signoff run signoff/vco_core.toml``: DRC clean, LVS matched, the core_low_top row at 28.92 GHz or more). Its extraction holds 76.7 fF between the taps, 14.1 to 14.6 fF from each tank net to vss and about 10 fF more to the bank plates, vtune and vcc, close to the core loads in ``cells/rivertune.spice``. With the extracted core in place of the schematic and its core loads, in tune bench runs at the first-cut trim's codes (``signoff sim`` with the layout keys on vco_core), the low band's top code read 28.51 GHz at typical and 27.83 GHz at fast_hot, and the high band's top code 40.67 GHz at typical, 40.37 GHz at slow_cold and 39.81 GHz at fast_hot, under the specification's 40 GHz. At slow_cold the high band's bank 7 gave -34.5 dBm at the trim, so it barely oscillates.
+
+Cause: the extracted netlist simulates the large transistors finger by finger, which adds gate capacitance that the schematic's core loads don't hold. In the high band the band switch is on, and its gate capacitance loads the taps, so the high band loses about 8% where the low band loses about 3%.
+
+Fix: not done yet. The tank is to be centred again on the extraction (a smaller L1, with L2 chosen again), which meets the limits on the high band's start-up margin described above. Until then ``signoff/rivertune.toml`` judges the schematic with the core loads, and the ``layout`` row of ``signoff/pending`` says so.

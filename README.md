@@ -39,16 +39,16 @@ The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/op
 
 ```
 make sim     # main job: the VCO at typical in both bands at the power-up codes
-make test    # pytest, then `signoff run` on every configuration in signoff/, then the pending list
+make test    # pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs the packages (make and patch from Debian, pinned pytest 9.2.0 and numpy 2.4.6 from PyPI) and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
+`.ci/run` installs the packages (make and patch from Debian, pinned pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
 While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`.
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The core is not yet simulated extracted, so no row is judged on an extracted layout.
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The macro's rows are not yet judged on the extracted core (see Drawn core below).
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
@@ -119,6 +119,14 @@ Two rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune 
 
 The tank nets carry two kinds of wire load in `cells/rivertune.spice`. The core loads are the capacitance that the extraction of the drawn core found on the tank nets and the coil taps, including 77 fF between the taps from the band switch's own source and drain strips. The route loads stand for 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base. Once the drawn core is simulated extracted, only the core loads leave.
 
+## Drawn core
+
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The core is 56 x 111 um, 6222 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads, 28.92 GHz or more at every corner against 28.33 GHz. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there.
+
+![core layout](doc/vco_core_layout.png)
+
+`signoff/rivertune.toml` still judges the macro with the schematic core and the extraction's loads in its place, because the extracted core puts the high band's top at 39.81 GHz at fast_hot (see `doc/failures.rst`). This stands in `signoff/pending`.
+
 ## Crossings
 
 `make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives). `doc/crossings.rst` records the results.
@@ -132,4 +140,5 @@ The tank nets carry two kinds of wire load in `cells/rivertune.spice`. The core 
 | rivertune/ | Python: measurements, the posts of the decks, the tune bench |
 | signoff/ | the configuration, the locked copy of the limits, and `pending` |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, failure notes |
+| layout/ | the core's klayout.db script |
+| doc/ | design review table, failure notes, crossings, the layout picture |
