@@ -39,7 +39,7 @@ Xron ref_p en_p vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 Xroff ref_o en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up
-* Leakage alone starts the core on a slow supply ramp, but only after many nanoseconds on an en
+* Leakage alone starts the reference on a slow supply ramp, but only after many nanoseconds on an en
 * step. Xsu pulls ref_p down while kick is high, and Xsk releases it as soon as ref_o carries
 * current. Xkick lifts kick on the en edge, so the weak pull-up does not delay the start.
 Xsu ref_p kick vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
