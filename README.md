@@ -48,7 +48,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The macro's rows are not yet judged on the extracted core (see Drawn core below).
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The run at commit 094cd4e, with the same circuits, gave the same rows. The macro's rows are not yet judged on the extracted core (see Drawn core below).
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The planted fault tail_ratio (the tail mirror's reference device with half its f
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit eb88cc6 took 14 minutes: 11.7 minutes for the rows and 2.4 minutes for the planted faults, each run side by side by signoff. One bench at one corner, from `signoff sim` at typical, takes the times below, measured while other runs shared the machine.
+Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 094cd4e took 17.4 minutes: 14.1 minutes for the macro's rows, 3.0 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. At commit eb88cc6, with the same circuits and no drawn core, it took 14 minutes. One bench at one corner, from `signoff sim` at typical, takes the times below, measured while other runs shared the machine.
 
 | bench | wall time |
 |---|---|
