@@ -190,3 +190,12 @@ The core drawn at the centred sizes (``layout/vco_core.py``) passes its own conf
 Cause: the extracted netlist simulates the large transistors finger by finger, which adds gate capacitance that the schematic's core loads don't hold. In the high band the band switch is on, and its gate capacitance loads the taps, so the high band loses about 8% where the low band loses about 3%.
 
 Fix: not done yet. The tank is to be centred again on the extraction (a smaller L1, with L2 chosen again), which meets the limits on the high band's start-up margin described above. Until then ``signoff/rivertune.toml`` judges the schematic with the core loads, and the ``layout`` row of ``signoff/pending`` says so.
+
+Bias settles later than 3 ns
+----------------------------
+
+The plan asks the tail gate and vbuf to settle within 2% of their final values by 3 ns after en, without overshoot. In the CI run at commit 094cd4e the startup bench read a tail gate settling time of 3.34 ns at typical, 4.75 ns at slow_cold and 3.49 ns at fast_hot, and a vbuf settling time of 3.51, 4.66 and 3.69 ns, each the worse band. The overshoot is 0.8% at most. At typical and fast_hot the amplitude still settles within 1% by 5 ns.
+
+Cause: the tail and buffer sources' gates hold about 1 pF, driven by diodes of 130 to 150 uA, and the bias branch budget of 0.5 mA leaves no room for more current. At slow_cold the tail's own creep, described above, adds to this.
+
+Fix: none yet. The settling times are printed by the startup bench. No row holds them, and the startup row that they feed stands in ``signoff/pending``.
