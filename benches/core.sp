@@ -38,10 +38,16 @@ ac lin 4001 15g 55g
 let zdiff = mag(v(tankp)-v(tankn))
 meas ac zpeak max zdiff
 meas ac fpeak max_at zdiff
+
+* A peak on either end of the sweep is no resonance, so nothing is printed and the row fails.
 if zpeak > 0
-  let low_top_ghz = fpeak/1e9
-  let zpeak_ohm = zpeak
-  echo "low_top_ghz = $&low_top_ghz"
-  echo "zpeak_ohm = $&zpeak_ohm"
+  if fpeak > 16e9
+    if fpeak < 54e9
+      let low_top_ghz = fpeak/1e9
+      let zpeak_ohm = zpeak
+      echo "low_top_ghz = $&low_top_ghz"
+      echo "zpeak_ohm = $&zpeak_ohm"
+    end
+  end
 end
 .endc

@@ -64,6 +64,8 @@ Xbd vbuf vbuf vss vss sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u 
 Xboff vbuf en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail sections
+* 69 base fingers and 8, 16 and 32 for the code bits put code 0 at 0.55 of code 7, so the trim
+* can take out the process part of the reference's spread.
 Xtbase tail tgate vss vss sg13_lv_nmos w=138u l=0.3u ng=69 as=26.52p ad=26.52p ps=166.52u pd=166.52u
 Xt0 tail sgate0 vss vss sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 Xsw0n sgate0 code0_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -16,7 +16,7 @@ xmidn0 drive0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmidp0 drive0 gate0 mid vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp0 platep0 drive0 vss rppd w=0.5u l=19u
 xbiasn0 platen0 drive0 vss rppd w=0.5u l=19u
-xcp0_0 tankp platep0 cap_cmim w=4.3u l=4.3u  $ 4.3 um square, about 28 fF, for a 20 fF effective step
+xcp0_0 tankp platep0 cap_cmim w=4.3u l=4.3u  $ 4.3 um square, widened from 4.2 um to keep the low band's range with the drawn core's loads
 xcn0_0 tankn platen0 cap_cmim w=4.3u l=4.3u
 xsw0 platep0 gate0 platen0 vss sg13_lv_nmos w=18u l=0.13u ng=9 as=3.72p ad=3.72p ps=23.7u pd=23.7u  $ off node near 0.4 of the MIM, a switch Q near 9 at 38 GHz
 

@@ -21,9 +21,9 @@ xmatchn vcc vss band loadn dummy out_match
 xdummy dummy vss vss rppd w=4u l=0.5u
 
 * wire loads
-* The core loads are the capacitance that the drawn core's extraction found on these nets
-* (layout/vco_core.py, 51 x 82 um), scaled to the 540 um band switch. The switch's interleaved
-* Metal1 source and drain strips put 77 fF between the taps. The route loads are 40 um from each
+* The core loads are the capacitance that the drawn core's extraction finds on these nets
+* (layout/vco_core.py, 56 x 111 um): 77 fF between the taps from the band switch's interleaved
+* Metal1 source and drain strips, about 25 fF on each tank net and 12 to 15 fF on each tap. The route loads are 40 um from each
 * tank pin to the coil and 40 um to its buffer's base, and 50 um from each tap to the coil, on
 * 6 um TopMetal2 (82 aF/um, area and both fringes from the kit's extraction rules).
 * Only the cwirecore loads go when the drawn core is extracted.
