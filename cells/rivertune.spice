@@ -26,13 +26,7 @@ xdummy dummy vss vss rppd w=4u l=0.5u
 * Metal1 source and drain strips, about 25 fF on each tank net and 12 to 15 fF on each tap. The route loads are 40 um from each
 * tank pin to the coil and 40 um to its buffer's base, and 50 um from each tap to the coil, on
 * 6 um TopMetal2 (82 aF/um, area and both fringes from the kit's extraction rules).
-* Only the cwirecore loads go when the drawn core is extracted.
-cwirecoretankp tankp vss 25f
-cwirecoretankn tankn vss 25f
-cwirecoretaps tapp tapn 77f
-cwirecoretapp tapp vss 12f
-cwirecoretapn tapn vss 12f
-cwireroutetankp tankp vss 6.5f
+* Only the cwireroutetankp tankp vss 6.5f
 cwireroutetankn tankn vss 6.5f
 cwireroutetapp tapp vss 4.1f
 cwireroutetapn tapn vss 4.1f

@@ -3,8 +3,8 @@
 
 * varactors
 * 24 um a side keeps adjacent low-band codes overlapping by 1.26% at fast_hot, the worst corner (tune bench)
-xvarp vtune tankp vtune vss sg13_lv_nmos w=24u l=0.25u ng=12 as=5.2p ad=4.56p ps=33.2u pd=28.6u
-xvarn vtune tankn vtune vss sg13_lv_nmos w=24u l=0.25u ng=12 as=5.2p ad=4.56p ps=33.2u pd=28.6u
+xvarp vtune tankp vtune vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xvarn vtune tankn vtune vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * vtune decoupling
 * The varactors pump charge into vtune at twice the tank frequency. Behind the loop filter's

@@ -48,24 +48,26 @@ def lowest_passing(codes, passes):
 
 def trim_band(simulate, header, name, band):
     """Bias code of one band at the trim's supply and temperature on the corner's process."""
-    ends = {code: simulate(header=header, band=band, bank=code, biascode=DEFAULT_BIAS, vt=TRIM_VTUNE)
-            for code in (CODES[0], CODES[-1])}
-    weakest, strongest = pick_banks(ends)
+    ends = (CODES[0], CODES[-1])
     tones = {}
 
+    # The weaker end can change with the bias code, because the lossier code nears its threshold
+    # first, so both ends are run at every code that the search tries.
     def meets(code):
-        tones[code] = simulate(header=header, band=band, bank=weakest, biascode=code, vt=TRIM_VTUNE)
-        return measure.dbm(tones[code].amplitude) >= TRIM_TARGET_DBM
+        tones[code] = {bank: simulate(header=header, band=band, bank=bank, biascode=code, vt=TRIM_VTUNE)
+                       for bank in ends}
+        return min(measure.dbm(tone.amplitude) for tone in tones[code].values()) >= TRIM_TARGET_DBM
 
     code = lowest_passing(BIAS_CODES, meets)
     if code is None:
         code = BIAS_CODES[-1]
-        print(f"# {name} trim: no bias code gives {TRIM_TARGET_DBM:g} dBm at bank {weakest}; code {code} is used",
+        print(f"# {name} trim: no bias code gives {TRIM_TARGET_DBM:g} dBm at both bank ends; code {code} is used",
               flush=True)
-    check = simulate(header=header, band=band, bank=strongest, biascode=code, vt=TRIM_VTUNE)
-    print(f"# {name} trim: bias code {code}, bank {weakest} {measure.dbm(tones[code].amplitude):.2f} dBm, "
-          f"bank {strongest} swing {check.swing:.3f} V (limit {SWING_LIMIT:g} V)", flush=True)
-    if check.swing > SWING_LIMIT:
+    weakest, strongest = pick_banks(tones[code])
+    power, swing = measure.dbm(tones[code][weakest].amplitude), tones[code][strongest].swing
+    print(f"# {name} trim: bias code {code}, bank {weakest} {power:.2f} dBm, "
+          f"bank {strongest} swing {swing:.3f} V (limit {SWING_LIMIT:g} V)", flush=True)
+    if swing > SWING_LIMIT:
         print(f"# {name} trim: bank {strongest} swings past {SWING_LIMIT:g} V at bias code {code}", flush=True)
     return code
 

@@ -39,3 +39,27 @@ def test_pick_banks_in_both_orders(order):
 def test_pick_banks_needs_tones():
     with pytest.raises(MeasureError):
         tune.pick_banks({})
+
+
+@pytest.mark.parametrize("thresholds, above, trimmed, weaker", [
+    ({0: 3, 7: 5}, {0: 0.335, 7: 0.2}, 5, 7),
+    ({0: 6, 7: 2}, {0: 0.2, 7: 0.335}, 6, 0),
+    # bank 0 is the weaker end at the default code 4, yet bank 7 is the one that fails at code 2
+    ({0: 2, 7: 3}, {0: 0.2, 7: 0.335}, 3, 0),
+])
+def test_trim_band_holds_both_ends(thresholds, above, trimmed, weaker, capsys):
+    # under its threshold a bank end gives -30 dBm, over it -4 dBm or +0.5 dBm into 50 ohm
+    def simulate(header, band, bank, biascode, vt):
+        amplitude = above[bank] if biascode >= thresholds[bank] else 0.01
+        return Tone(38e9, amplitude, 0.3 if bank == 0 else 0.2, 0.5)
+
+    assert tune.trim_band(simulate, "trim.spice", "high", 1) == trimmed
+    assert f"bank {weaker} -3.98 dBm" in capsys.readouterr().out
+
+
+def test_trim_band_uses_top_code_when_none_meets(capsys):
+    def simulate(header, band, bank, biascode, vt):
+        return Tone(38e9, 0.01, 0.2, 0.5)
+
+    assert tune.trim_band(simulate, "trim.spice", "high", 1) == 7
+    assert "no bias code" in capsys.readouterr().out
