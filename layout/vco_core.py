@@ -22,21 +22,22 @@ MID_RES_L = 57.0                  # each half of the mid-rail divider, drawn as 
 MID_CAP_SIDE = 10.0
 BANK_UNIT_SIDE = 4.3              # one bank MIM unit, square
 BANK_UNITS = (1, 2, 4)            # units per side for bits 0, 1, 2
-BANK_SWITCH = ((18, 9), (36, 18), (72, 36))   # NMOS width (um) and fingers per bit
+BANK_SWITCH = ((18, 2), (36, 4), (72, 8))     # NMOS width (um) and fingers per bit
 BIAS_RES_L = 19.0                 # plate bias rppd
 INV_NMOS_W, INV_PMOS_W = 1.0, 2.0
-VARACTOR_W, VARACTOR_L, VARACTOR_NG = 24.0, 0.25, 12
+VARACTOR_W, VARACTOR_L, VARACTOR_NG = 24.0, 0.25, 6
 DECOUPLE_SIDE = 26.5              # vtune cap_cmim, one a side
-BAND_SWITCH_W, BAND_SWITCH_NG = 540.0, 108    # drawn as two rows of half the fingers
+BAND_SWITCH_W, BAND_SWITCH_NG = 540.0, 36
 BAND_INV_NMOS_W, BAND_INV_PMOS_W, BAND_INV_PMOS_NG = 2.0, 4.0, 2
 RES_W = 0.5
 
 # floorplan (um); x = 0 is the axis, tankn is drawn on the right and mirrored to tankp
 HALF_WIDTH = 28.0
 LIFT = 0.4                        # the bank's growth with its 4.3 um units, added to all above it
-TAP_X = 14.4                     # inner edge of the tap connectors, clear of the band switch
+TAP_X = 11.0                      # inner edge of the tap stacks, clear of the band switch and the tank risers
 COLUMN_X = 11.6                   # inner edge of the MIM columns, under the tank bus
 UNIT_PITCH = BANK_UNIT_SIDE + 1.2
+BANK_BAR_GAP = 2.0                # between a bank switch's two plate bars, across the tail on the axis
 VCC_RAIL_X = (23.2, 24.4)
 GATE_TRACK_X = (-1.6, -2.2, -2.8)
 DRIVE_TRACK_X = (1.6, 2.2, 2.8)
@@ -108,8 +109,11 @@ class Core:
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
 
-    def mos(self, kind, width, length, fingers, trans, bars=True, gate_extend=(0.0, 0.0)):
-        """A PCell MOS with a strapped gate above its fingers and two Metal2 bars on alternate strips."""
+    def mos(self, kind, width, length, fingers, trans, bars=True, gate_extend=(0.0, 0.0), gap=0.3):
+        """A PCell MOS with a strapped gate above its fingers and two Metal2 bars on alternate strips.
+
+        The bars sit end to end along the fingers, gap apart, so that source and drain don't run side by side.
+        """
         cell = self.place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, trans)
         height = width / fingers
         pitch = length + 0.38
@@ -136,7 +140,7 @@ class Core:
             if fingers == 1:
                 bands = [(0.1, height - 0.1), (0.1, height - 0.1)]
             else:
-                bands = [(0.1, height / 2 - 0.15), (height / 2 + 0.15, height - 0.1)]
+                bands = [(0.1, height / 2 - gap / 2), (height / 2 + gap / 2, height - 0.1)]
             for side, (low, high) in zip("ab", bands):
                 centres = strips[0 if side == "a" else 1::2]
                 for centre in centres:
@@ -322,7 +326,7 @@ def draw_mid_rail(core):
 
 def draw_varactors(core):
     r = core.rect
-    y = 15.4
+    y = 13.4
     width = VARACTOR_NG * (VARACTOR_L + 0.38) + 0.3
     for mirror in (1, -1):
         x = 12.2 if mirror > 0 else -12.2 - width
@@ -334,7 +338,7 @@ def draw_varactors(core):
 
         # source and drain to vtune, gate up to the tank bus
         inner = x if mirror > 0 else x + width
-        r("m2", inner - 0.2 * mirror, 14.2, inner + 0.5 * mirror, y + 0.5)
+        r("m2", inner - 0.2 * mirror, 14.2, inner + 0.5 * mirror, 14.7)
         gate = device["gate"]
         r("m1", gate.left, gate.bottom, gate.right, 19.0)
         core.stack(14.0 * mirror, gate.bottom, 17.0 * mirror, 19.0, "m1", "tm1")
@@ -360,25 +364,32 @@ def draw_bank(core):
             for column, row in places:
                 core.mim(BANK_UNIT_SIDE, COLUMN_X + column * UNIT_PITCH, base + row * UNIT_PITCH, mirror)
 
-        # switch
+        # switch, turned so that its fingers run across the axis and each plate takes one end
         span = fingers * 0.51 + 0.3
-        trans = db.DCplxTrans(1, 0, False, -span / 2, y_switch)
-        switch = core.mos("nmos", width, 0.13, fingers, trans, gate_extend=(0.3, 0.3))
-        track = GATE_TRACK_X[bit]
-        core.stack(track - 0.15, y_switch + 2.2, track + 0.15, y_switch + 2.7, "m1", "m3")
-        r("m3", track - 0.15, JOGS[1 + 2 * bit] - 0.1, track + 0.15, y_switch + 2.7)
+        height = width / fingers
+        trans = db.DCplxTrans(1, 90, False, height / 2, y_switch)
+        switch = core.mos("nmos", width, 0.13, fingers, trans, gate_extend=(0.3, 0.3), gap=BANK_BAR_GAP)
+        gate, track, y_gate = switch["gate"], GATE_TRACK_X[bit], y_switch + span + 0.3
+        r("m1", gate.left, gate.top - 0.1, gate.right, y_gate + 0.3)
+        r("m1", gate.left, y_gate, track + 0.15, y_gate + 0.3)
+        core.stack(track - 0.15, y_gate, track + 0.15, y_gate + 0.5, "m1", "m3")
+        r("m3", track - 0.15, JOGS[1 + 2 * bit] - 0.1, track + 0.15, y_gate + 0.5)
 
-        # plates: switch bar, tab stack and bias rppd
-        for mirror, bar in ((1, switch["b"]), (-1, switch["a"])):
-            low, high = bar.bottom, bar.top
-            inner = bar.right if mirror > 0 else -bar.left
-            r("m2", inner - 0.1, low, 20.9, high, mirror)
+        # plates: switch bar, tab stack and a thin run to the bias rppd
+        low, high = y_switch + 0.1, y_switch + span - 0.1
+        for mirror, bar in ((1, switch["a"]), (-1, switch["b"])):
+            outer = bar.right if mirror > 0 else -bar.left
+            r("m2", outer - 0.1, low, COLUMN_X - 0.4, high, mirror)
             r("m5", COLUMN_X - 1.4, low, COLUMN_X, high, mirror)
             core.stack(COLUMN_X - 1.3, low, COLUMN_X - 0.4, high, "m2", "m5", mirror)
+            r("m2", COLUMN_X - 1.3, low, 20.9, low + 0.4, mirror)
             start, end = core.resistor(BIAS_RES_L, 1.3, y_res, mirror)
-            r("m2", 20.4, y_res - 0.25, 20.9, high, mirror)
+            r("m2", 20.4, y_res - 0.25, 20.9, low + 0.4, mirror)
             core.stack(end - 0.15, y_res - 0.22, end + 0.15, y_res + 0.22, "m1", "m2", mirror)
             r("m1", start - 0.15, y_res - 0.23, start + 0.15, y_res + 0.85, mirror)
+
+        # substrate tie on the axis above the switch, for latch-up
+        core.tap("ptap1", -0.5, y_gate + 0.25, 1.0)
 
         # drive joins both rppd on the axis
         track = DRIVE_TRACK_X[bit]
@@ -452,42 +463,39 @@ def draw_pair(core):
 
 
 BAND_ROW = 68.0 + LIFT
-TOP_EDGE = BAND_ROW + 13.5
-BAND_FEED = BAND_ROW + 2.5
+BAND_FINGER = BAND_SWITCH_W / BAND_SWITCH_NG
+BAND_BAR_GAP = 3.0
+TOP_EDGE = BAND_ROW + BAND_FINGER + 2.6
+BAND_FEED = BAND_ROW - 0.3
 
 
 def draw_band_switch(core):
-    """Band switch as two mirrored rows of PMOS fingers, tapp bars leaving left and tapn bars right."""
+    """Band switch as one row of PMOS fingers on the axis, gate strap below, tapn bar in the lower half and tapp above."""
     r = core.rect
-    fingers = BAND_SWITCH_NG // 2
-    span = fingers * 0.51 + 0.3
-    height = BAND_SWITCH_W / BAND_SWITCH_NG
-    lower = core.mos("pmos", BAND_SWITCH_W / 2, 0.13, fingers, db.DCplxTrans(1, 0, False, -span / 2, BAND_ROW))
-    upper = core.mos("pmos", BAND_SWITCH_W / 2, 0.13, fingers,
-                     db.DCplxTrans(1, 0, True, -span / 2, BAND_ROW + 2 * height + 1.2))
-    r("m1", lower["gate"].left, lower["gate"].bottom, lower["gate"].right, upper["gate"].top)
-    r("nwell", -18.8, BAND_ROW - 1.8, 18.8, BAND_ROW + 2 * height + 1.8)
+    span = BAND_SWITCH_NG * 0.51 + 0.3
+    height = BAND_FINGER
+    switch = core.mos("pmos", BAND_SWITCH_W, 0.13, BAND_SWITCH_NG,
+                      db.DCplxTrans(1, 0, True, -span / 2, BAND_ROW + height + 0.6), gap=BAND_BAR_GAP)
+    r("nwell", -18.8, BAND_ROW - 2.1, 18.8, BAND_ROW + height + 1.6)
 
-    # taps: bars to a connector on each side, then up to TopMetal2
-    for device in (lower, upper):
-        r("m2", -TAP_X - 0.1, device["a"].bottom, device["a"].left, device["a"].top)
-        r("m2", device["b"].right, device["b"].bottom, TAP_X + 0.1, device["b"].top)
-    y1, y2 = BAND_ROW + 0.15, BAND_ROW + 2 * height + 1.05
-    for mirror, name in ((1, "tapn"), (-1, "tapp")):
-        r("m2", TAP_X, y1, TAP_X + 0.7, y2, mirror)
-        core.stack(TAP_X, BAND_ROW + 7.0, TAP_X + 2.0, BAND_ROW + 9.0, "m2", "tm2", mirror)
-        r("tm2", TAP_X, BAND_ROW + 7.0, TAP_X + 2.0, TOP_EDGE, mirror)
+    # taps: each bar out to its own side, then up to TopMetal2
+    for mirror, bar, name in ((-1, switch["a"], "tapp"), (1, switch["b"], "tapn")):
+        inner = bar.right if mirror > 0 else -bar.left
+        r("m2", inner - 0.1, bar.bottom, TAP_X + 2.0, bar.top, mirror)
+        core.stack(TAP_X, bar.bottom, TAP_X + 2.0, bar.top, "m2", "tm2", mirror)
+        r("tm2", TAP_X, BAND_ROW + 0.7, TAP_X + 2.0, TOP_EDGE, mirror)
         core.label(name, "tm2", (TAP_X + 1.0) * mirror, TOP_EDGE - 1.0)
 
-        # well ties to vcc
+        # well ties to vcc, below the bars
         core.tap("ntap1", 16.5 if mirror > 0 else -17.5, BAND_FEED - 0.5)
         core.stack(16.5, BAND_FEED - 0.3, 17.5, BAND_FEED + 0.3, "m1", "m4", mirror)
     r("m4", -17.5, BAND_FEED - 0.3, VCC_RAIL_X[1], BAND_FEED + 0.3)
     core.stack(VCC_RAIL_X[0] + 0.1, BAND_FEED - 0.3, VCC_RAIL_X[1] - 0.1, BAND_FEED + 0.3, "m3", "m4")
 
     # gate from the band inverter
-    core.stack(BAND_TRACK_X - 0.15, BAND_ROW + height + 0.35, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85, "m1", "m3")
-    r("m3", BAND_TRACK_X - 0.15, JOGS[0] - 0.1, BAND_TRACK_X + 0.15, BAND_ROW + height + 0.85)
+    gate = switch["gate"]
+    core.stack(BAND_TRACK_X - 0.15, BAND_ROW - 0.3, BAND_TRACK_X + 0.15, gate.top, "m1", "m3")
+    r("m3", BAND_TRACK_X - 0.15, JOGS[0] - 0.1, BAND_TRACK_X + 0.15, gate.top)
 
 
 def draw_decoupling(core):
