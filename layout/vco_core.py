@@ -375,17 +375,21 @@ def draw_bank(core):
         core.stack(track - 0.15, y_gate, track + 0.15, y_gate + 0.5, "m1", "m3")
         r("m3", track - 0.15, JOGS[1 + 2 * bit] - 0.1, track + 0.15, y_gate + 0.5)
 
-        # plates: switch bar, tab stack and a thin run to the bias rppd
+        # plates: switch bar, tab stack and bias rppd
         low, high = y_switch + 0.1, y_switch + span - 0.1
         for mirror, bar in ((1, switch["a"]), (-1, switch["b"])):
             outer = bar.right if mirror > 0 else -bar.left
             r("m2", outer - 0.1, low, COLUMN_X - 0.4, high, mirror)
             r("m5", COLUMN_X - 1.4, low, COLUMN_X, high, mirror)
             core.stack(COLUMN_X - 1.3, low, COLUMN_X - 0.4, high, "m2", "m5", mirror)
-            r("m2", COLUMN_X - 1.3, low, 20.9, low + 0.4, mirror)
             start, end = core.resistor(BIAS_RES_L, 1.3, y_res, mirror)
-            r("m2", 20.4, y_res - 0.25, 20.9, low + 0.4, mirror)
-            core.stack(end - 0.15, y_res - 0.22, end + 0.15, y_res + 0.22, "m1", "m2", mirror)
+            if units > 1:
+                # The rppd ends under the second MIM column, so it rises straight into the plate.
+                core.stack(end - 0.2, y_res - 0.22, end + 0.2, y_res + 0.22, "m1", "m5", mirror)
+            else:
+                r("m2", COLUMN_X - 1.3, low, 20.9, low + 0.4, mirror)
+                r("m2", 20.4, y_res - 0.25, 20.9, low + 0.4, mirror)
+                core.stack(end - 0.15, y_res - 0.22, end + 0.15, y_res + 0.22, "m1", "m2", mirror)
             r("m1", start - 0.15, y_res - 0.23, start + 0.15, y_res + 0.85, mirror)
 
         # substrate tie on the axis above the switch, for latch-up
@@ -464,7 +468,7 @@ def draw_pair(core):
 
 BAND_ROW = 68.0 + LIFT
 BAND_FINGER = BAND_SWITCH_W / BAND_SWITCH_NG
-BAND_BAR_GAP = 3.0
+BAND_BAR_GAP = 9.0                # tapp and tapn bars take 2.9 um at each end of the 15 um fingers
 TOP_EDGE = BAND_ROW + BAND_FINGER + 2.6
 BAND_FEED = BAND_ROW - 0.3
 
