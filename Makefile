@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test pytest signoff timestep crossings layout clean
 
 # main job: both bands at the power-up codes, typical corner
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/rivertune.toml osc --corner tt
 
 pytest:
@@ -23,7 +23,7 @@ test: pytest layout
 	$(MAKE) signoff
 
 # osc bench at typical with half the time step, beside the plain run
-timestep:
+timestep: layout
 	@mkdir -p build/timestep
 	sed -e 's/0\.4p/0.2p/g' -e 's#\.\./cells/#../../cells/#' -e 's#^\.include macro\.inc#.include ../../benches/macro.inc#' \
 		benches/osc.sp > build/timestep/osc.sp
@@ -35,7 +35,7 @@ timestep:
 # each block's shortest bench at the crossings, outside CI; results in build/crossings/summary.txt
 CROSSINGS := slow_cold_high fast_hot_low sf fs ss_bcs ff_wcs
 CROSSING_BENCHES ?= osc vce refstart
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	sed -e '1a name = "crossings"' signoff/rivertune.toml > build/crossings/crossings.toml
 	cat benches/crossings.toml >> build/crossings/crossings.toml

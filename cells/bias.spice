@@ -49,10 +49,10 @@ Xkickoff kick en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 Xkick kick en_p cap_cmim w=3.0u l=3.0u
 
 * tail reference
-* The low band adds Xtdl to the diode, so the same tail sections give 0.4 of the high band's current.
+* The low band adds Xtdl to the diode, so the same tail sections give 0.35 of the high band's current.
 Xtr tgate ref_p vcc vcc sg13_lv_pmos w=15u l=0.3u ng=15 as=3p ad=3p ps=22u pd=22u
 Xtd tgate tgate vss vss sg13_lv_nmos w=3.6u l=0.3u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
-Xtdl tgate sgate_l vss vss sg13_lv_nmos w=5.4u l=0.3u ng=3 as=1.296p ad=1.296p ps=8.64u pd=8.64u
+Xtdl tgate sgate_l vss vss sg13_lv_nmos w=6.6u l=0.3u ng=3 as=1.584p ad=1.584p ps=10.24u pd=10.24u
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

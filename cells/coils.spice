@@ -11,9 +11,9 @@ rparallel a b {rparallel}
 
 * tank coil, L1 from collector to tap and L2 from tap to the centre tap at vcc
 * L2 resonates with the band switch's off capacitance and its fingers' coupling a little above the
-* low band, so the low band's inductance rises toward its top. L2 was chosen with the 540 um switch
-* and the drawn core's tap loads in place, and must be chosen again whenever either changes.
-.subckt tank_coil vcc tankp tankn tapp tapn l1=73p l2=37p noise=0 drive=0
+* low band, so the low band's inductance rises toward its top. L1 and L2 were chosen on the
+* extracted core and must be chosen again whenever the core's drawing or the switch changes.
+.subckt tank_coil vcc tankp tankn tapp tapn l1=59p l2=40p noise=0 drive=0
 xl1p tankp tapp coil_section l={l1}
 xl2p tapp vcc coil_section l={l2}
 xl1n tankn tapn coil_section l={l1}

@@ -21,12 +21,10 @@ xmatchn vcc vss band loadn dummy out_match
 xdummy dummy vss vss rppd w=4u l=0.5u
 
 * wire loads
-* The core loads are the capacitance that the drawn core's extraction finds on these nets
-* (layout/vco_core.py, 56 x 111 um): 77 fF between the taps from the band switch's interleaved
-* Metal1 source and drain strips, about 25 fF on each tank net and 12 to 15 fF on each tap. The route loads are 40 um from each
-* tank pin to the coil and 40 um to its buffer's base, and 50 um from each tap to the coil, on
-* 6 um TopMetal2 (82 aF/um, area and both fringes from the kit's extraction rules).
-* Only the cwireroutetankp tankp vss 6.5f
+* The core's own wiring comes from its extraction, so only the route from its pins remains here:
+* 40 um from each tank pin to the coil and 40 um to its buffer's base, and 50 um from each tap to
+* the coil, on 6 um TopMetal2 (82 aF/um, area and both fringes from the kit's extraction rules).
+cwireroutetankp tankp vss 6.5f
 cwireroutetankn tankn vss 6.5f
 cwireroutetapp tapp vss 4.1f
 cwireroutetapn tapn vss 4.1f

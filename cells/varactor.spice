@@ -2,9 +2,10 @@
 .subckt varactor vss vtune tankp tankn
 
 * varactors
-* 24 um a side keeps adjacent low-band codes overlapping by 1.26% at fast_hot, the worst corner (tune bench)
-xvarp vtune tankp vtune vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xvarn vtune tankn vtune vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* At 1.32 V and 85 C part of the C-V step falls outside Vtune 0.2 to 0.9 V, so 32 um a side is what
+* keeps adjacent low-band codes overlapping there with the wcs MIMs (ff_wcs crossing)
+xvarp vtune tankp vtune vss sg13_lv_nmos w=32u l=0.25u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xvarn vtune tankn vtune vss sg13_lv_nmos w=32u l=0.25u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * vtune decoupling
 * The varactors pump charge into vtune at twice the tank frequency. Behind the loop filter's

@@ -7,9 +7,10 @@ xpairp tankp basep tail vss npn13G2 Nx=4
 xpairn tankn basen tail vss npn13G2 Nx=4
 
 * capacitive cross-coupling
-* 40 fF against the base's own 35 to 45 fF gives a divider near one half
-xcouplep tankn basep cap_cmim w=5.2u l=5.2u
-xcouplen tankp basen cap_cmim w=5.2u l=5.2u
+* 78 fF against the base's own 35 to 45 fF gives a divider near 0.65. With 40 fF the high band's
+* lowest bank codes did not start at slow_cold on the extracted core.
+xcouplep tankn basep cap_cmim w=7.2u l=7.2u
+xcouplen tankp basen cap_cmim w=7.2u l=7.2u
 
 * base bias at vcc
 * 4 kohm is far above the base's reactance and drops under 20 mV of base current

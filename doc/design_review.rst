@@ -128,7 +128,7 @@ The first cut was then simulated bench by bench at typical, slow_cold and fast_h
      - Replacing every tank wire load by the extracted core drops the route to the coil and the buffers, 10 to 20 fF that move the low band's top by 1.7 to 3.4%.
      - serious
      - Only the loads inside the core leave when it is drawn; the route loads stay in ``cells/rivertune.spice``.
-     - the record with and without route loads in ``doc/crossings.rst``; the coverage rows move to the extracted core once the tank is centred on it (``signoff/pending``, layout)
+     - every tune and pout row, judged on the extracted core at every corner, and the record with and without route loads in ``doc/crossings.rst``
    * - 16
      - The plan's two 4 mA buffers and 9 mA tail would draw about 24.4 mW in oscillation, because the current sources' drains ride up with the swing.
      - serious
@@ -147,5 +147,5 @@ The first cut was then simulated bench by bench at typical, slow_cold and fast_h
    * - 19
      - outp compresses once the buffer's base swing passes about 0.2 V, so a trim that watches outp alone settles at the buffer's knee and can't see the tank's swing.
      - moderate
-     - The trim picks the lowest bias code that meets the output power at the weakest bank code and checks the swing at the strongest, and the tune bench prints the tank swing beside outp.
+     - The trim picks the lowest bias code that meets the output power at both ends of the bank, so at the weaker end for that code, and checks the swing at the stronger, and the tune bench prints the tank swing beside outp.
      - tune bench's trim lines and code lines, the pair_vce row

@@ -165,7 +165,9 @@ Three attempts, each in short runs by hand of the tune runner's deck at typical,
 2. L1 56 pH and L2 42.5 pH with a 400 um band switch (57 fF between the taps), a 4.6 um bank unit and 28 um varactors: the low band covered 23.20 to 28.91 GHz at fast_hot with its margins, but the high band's bank 7 did not oscillate at typical (bias 4) nor at slow_cold (bias 7), because the smaller switch and L1 leave that code's tank too lossy.
 3. L1 66 pH and L2 40 pH with the 540 um switch: bank 3 of the high band read 36.90 GHz at typical, still short, the low band's top fell to 28.05 GHz at fast_hot, and the high band's bank 7 stopped at slow_cold.
 
-Best figure: 35.23 GHz at typical with the design as built, which keeps every coverage row and its 3% margins. The way out that we see is a band switch with less capacitance for its on-resistance, the NMOS behind DC-blocking MIM capacitors that the plan names as the alternative, or a drawn switch whose source and drain strips couple less. Open, and listed in ``signoff/pending``.
+Best figure then: 35.23 GHz at typical, with every coverage row and its 3% margins kept.
+
+Fix: the core was drawn again with fewer, wider fingers and with the band switch's tap bars at opposite ends of its fingers (see below), which cut the capacitance between the taps from 76.7 to 61.0 fF and took away most of the model's per-finger overhead. L2's self-resonance then moved up far enough for L1 59.5 pH and L2 40.5 pH, and the osc bench on the extracted core reads 37.37 GHz in the high band and 25.80 GHz in the low band at typical (``signoff sim signoff/rivertune.toml osc --corner tt``).
 
 High band slow to start at slow_cold
 ------------------------------------
@@ -189,7 +191,9 @@ The core drawn at the centred sizes (``layout/vco_core.py``) passes its own conf
 
 Cause: the extracted netlist simulates the large transistors finger by finger, which adds gate capacitance that the schematic's core loads don't hold. In the high band the band switch is on, and its gate capacitance loads the taps, so the high band loses about 8% where the low band loses about 3%.
 
-Fix: not done yet. The tank is to be centred again on the extraction (a smaller L1, with L2 chosen again), which meets the limits on the high band's start-up margin described above. Until then ``signoff/rivertune.toml`` judges the schematic with the core loads, and the ``layout`` row of ``signoff/pending`` says so.
+Cause, found later in AC runs of the tank with the macro disabled: the extraction moved only the top code. With the extracted core at typical the high band's bank 0 resonance fell from 42.3 to 39.9 GHz and the low band's from 28.45 to 27.75 GHz, while bank 7 stayed at 31.8 and 23.6 GHz in both. With the extracted wiring capacitors of the bank's plates deleted by hand, bank 0 came back to 42.3 GHz. The plates carried 11.6, 5.8 and 2.8 fF between the two sides of bits 2, 1 and 0, mostly from the switches' side-by-side Metal2 bars, and that raises the bank's capacitance when its switches are off.
+
+Fix: the core was drawn again. The bank switches are turned so that each plate takes one end of the fingers, which brings the plate-to-plate capacitance down to 8.9, 4.4 and 2.2 fF, and the band switch's tap bars sit at opposite ends of its fingers. ``signoff/rivertune.toml`` now gives vco_core its layout with capacitance-only parasitics, the core's wire loads left ``cells/rivertune.spice``, and the tank was centred on the extraction (below).
 
 Bias settles later than 3 ns
 ----------------------------
@@ -199,3 +203,26 @@ The plan asks the tail gate and vbuf to settle within 2% of their final values b
 Cause: the tail and buffer sources' gates hold about 1 pF, driven by diodes of 130 to 150 uA, and the bias branch budget of 0.5 mA leaves no room for more current. At slow_cold the tail's own creep, described above, adds to this.
 
 Fix: none yet. The settling times are printed by the startup bench. No row holds them, and the startup row that they feed stands in ``signoff/pending``.
+
+Extracted core three times slower
+---------------------------------
+
+With the core extracted, one 1.5 ns run of the tune bench's deck took 21.5 s where the schematic took 6.7 s (typical, low band, run by hand one at a time). The tune bench makes about 60 such runs at each corner and mismatch sample, and took 8 to 9 minutes a run in CI with the schematic, so the extracted core would have taken CI well past 30 minutes.
+
+Cause: Magic extracts every gate finger as a transistor of its own, and the PSP model's cost goes with the number of instances. The core held about 215 MOS instances, 108 of them in the band switch's 5 um fingers. With the band switch's fingers merged by hand into one device the run took 13.8 s, and with every finger of the core merged 7.2 s.
+
+Fix: the core is drawn with fewer, wider fingers: the band switch as 36 fingers of 15 um, the bank switches with 9 um fingers (2, 4 and 8) and the varactors with 4 um fingers. The extraction now holds 87 MOS instances.
+
+High band's lowest codes stopped at slow_cold
+---------------------------------------------
+
+On the extracted core the tune bench's trim at slow_cold found no bias code that gave -7 dBm at the high band's bank 7 (``signoff sim signoff/rivertune.toml tune --corner slow_cold``). At bias code 7, at the trim's 1.2 V and 27 C on the ss process, bank 7 gave -35.9 dBm with the first drawing's 40 fF coupling capacitors, and -28.0 dBm with 54 fF and L1 61 pH, so it had not started within the run. The first-cut trim searched only the end that was weaker at the power-up bias code, so a lossier end could stop at the code that it picked without being seen.
+
+Cause: the high band's tank is at its lowest impedance at bank 7, 89 ohm at typical and 75 ohm at slow_cold in AC runs of the extracted core with the macro disabled. Most of the loss is the band switch's on-resistance: with the switch doubled by hand the impedance at slow_cold rose to 97 ohm, and with the bank switches doubled only to 83 ohm. The capacitive divider to the bases gave too little loop gain for that tank at the trim's highest tail current.
+
+Fix: the coupling capacitors went to 69 fF (6.8 um), where bank 7 gave -4.0 dBm at bias code 7 in the same short run, and the trim now requires the target at both bank ends at every bias code that it tries. A wider band switch would have helped as much, but its capacitance at the taps costs the low band its range. The larger divider lowers the pair's smallest Vce at fast_hot in the low band, to 0.314 V at bias code 0 in a short run against the pair_vce row's 0.3 V.
+
+NMOS band switch behind DC-blocking MIMs
+----------------------------------------
+
+The plan names an NMOS behind DC-blocking cap_cmim capacitors, with its channel held at vss, as the alternative band switch. In AC runs by hand of the switch alone a 200 um NMOS behind two 30 um MIMs (about 1.35 pF each) gave 3.7 ohm across the taps at slow_cold and 38.5 GHz against the 540 um PMOS's 4.5 ohm, and 52 fF between the taps at 26 GHz against 158 fF. In the whole tank, with the macro disabled and the core's wire loads at typical, it did worse than the PMOS. The blocking MIMs resonate with L2 near 20 GHz, which put a second peak of 62 to 77 ohm at 19 to 20 GHz in the high band, larger than the wanted peak at bank 7 (62 ohm at 37.8 GHz, against 108 ohm at 31.8 GHz with the PMOS). The resonance also multiplies the switch's resistance as seen by the tank. With 50 um MIMs the second peak moved to 13 GHz, and the PMOS's impedance came back only with 70 um MIMs (7.35 pF each, about 10,000 um2 for the pair, more than the whole core). The PMOS stays.

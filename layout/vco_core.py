@@ -16,16 +16,16 @@ GDS = ROOT / "build/gds/vco_core.gds"
 
 # device sizes, as in cells/vco_core.spice, band_switch.spice, cap_bank.spice and varactor.spice
 PAIR_EMITTERS = 4                 # Nx of each pair device, one kit cell per emitter
-COUPLE_SIDE = 5.2                 # coupling cap_cmim, square
+COUPLE_SIDE = 7.2                 # coupling cap_cmim, square
 BASE_RES_L = 7.5                  # base bias rppd, w 0.5
 MID_RES_L = 57.0                  # each half of the mid-rail divider, drawn as four pieces in series
 MID_CAP_SIDE = 10.0
-BANK_UNIT_SIDE = 4.3              # one bank MIM unit, square
+BANK_UNIT_SIDE = 4.0              # one bank MIM unit, square
 BANK_UNITS = (1, 2, 4)            # units per side for bits 0, 1, 2
 BANK_SWITCH = ((18, 2), (36, 4), (72, 8))     # NMOS width (um) and fingers per bit
 BIAS_RES_L = 19.0                 # plate bias rppd
 INV_NMOS_W, INV_PMOS_W = 1.0, 2.0
-VARACTOR_W, VARACTOR_L, VARACTOR_NG = 24.0, 0.25, 6
+VARACTOR_W, VARACTOR_L, VARACTOR_NG = 32.0, 0.25, 8
 DECOUPLE_SIDE = 26.5              # vtune cap_cmim, one a side
 BAND_SWITCH_W, BAND_SWITCH_NG = 540.0, 36
 BAND_INV_NMOS_W, BAND_INV_PMOS_W, BAND_INV_PMOS_NG = 2.0, 4.0, 2
@@ -37,6 +37,7 @@ LIFT = 0.4                        # the bank's growth with its 4.3 um units, add
 TAP_X = 11.0                      # inner edge of the tap stacks, clear of the band switch and the tank risers
 COLUMN_X = 11.6                   # inner edge of the MIM columns, under the tank bus
 UNIT_PITCH = BANK_UNIT_SIDE + 1.2
+ROW_PITCH = 5.5                   # bank rows keep the 4.3 um units' spacing, which the switches and rppd need
 BANK_BAR_GAP = 2.0                # between a bank switch's two plate bars, across the tail on the axis
 VCC_RAIL_X = (23.2, 24.4)
 GATE_TRACK_X = (-1.6, -2.2, -2.8)
@@ -353,7 +354,7 @@ def draw_bank(core):
     bases, y = [], 19.6
     for units in BANK_UNITS:
         bases.append(y)
-        y += (2 if units == 4 else 1) * UNIT_PITCH + 0.6
+        y += (2 if units == 4 else 1) * ROW_PITCH + 0.6
 
     for bit, (units, (width, fingers), base) in enumerate(zip(BANK_UNITS, BANK_SWITCH, bases)):
         y_res, y_switch = base + 0.4, base + 2.0

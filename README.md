@@ -113,19 +113,19 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. It first trims each band as production would, at 1.2 V and 27 C on the corner's own process. The trim takes the weaker of bank codes 0 and 7 by output amplitude, picks the lowest bias code that gives -7 dBm there (-10 dBm with 3 dB for the drift to 1.08 V and -20 C), and prints the tank swing at the stronger code against its 0.33 V limit. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the single-ended tank swing and the pair's smallest Vce beside the frequencies.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. It first trims each band as production would, at 1.2 V and 27 C on the corner's own process. The trim picks the lowest bias code that gives -7 dBm at both bank codes 0 and 7 (-10 dBm with 3 dB for the drift to 1.08 V and -20 C), because the weaker end can change with the code, and prints the tank swing at the stronger end against its 0.33 V limit. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the single-ended tank swing and the pair's smallest Vce beside the frequencies.
 
 Two rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation) and vtune_ripple (20 mV peak to peak at most).
 
-The tank nets carry two kinds of wire load in `cells/rivertune.spice`. The core loads are the capacitance that the extraction of the drawn core found on the tank nets and the coil taps, including 77 fF between the taps from the band switch's own source and drain strips. The route loads stand for 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base. Once the drawn core is simulated extracted, only the core loads leave.
+The macro's configuration simulates the drawn core extracted, with capacitance only, so the wiring inside the core comes from its layout. `cells/rivertune.spice` keeps the wire loads of the route outside the core, 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base and 50 um from each tap to the coil.
 
 ## Drawn core
 
-`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The core is 56 x 111 um, 6222 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads, 28.92 GHz or more at every corner against 28.33 GHz. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there.
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction holds 61 fF between the taps and 2 to 9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core).
+
+The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, against 28.33 GHz. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
-
-`signoff/rivertune.toml` still judges the macro with the schematic core and the extraction's loads in its place, because the extracted core puts the high band's top at 39.81 GHz at fast_hot (see `doc/failures.rst`). This stands in `signoff/pending`.
 
 ## Crossings
 
