@@ -1,7 +1,10 @@
 * rivertune with its drivers and loads
 * Codes and en come through 1 kohm, Vtune through the loop filter's 10 kohm, and outp
 * drives 50 ohm. The dummy output is terminated inside the macro.
-.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p kick=14u drive=0 tune_ohm=10k
+.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p drive=0 tune_ohm=10k
+
+* start-up current, the tank's thermal noise in each band (tank bench, typical)
+.param kick={5.8u + band*4.8u}
 
 * supply
 vsupply vcc 0 {vdd}

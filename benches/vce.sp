@@ -1,4 +1,5 @@
 rivertune vce bench: collector-emitter and gate stress over the en step, both bands, highest bias code
+* The core is simulated extracted, so its inner nets carry the extraction's flat names.
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
@@ -6,9 +7,9 @@ rivertune vce bench: collector-emitter and gate stress over the en step, both ba
 
 .control
 tran 0.4p 3.0005n 0 0.4p
-wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband.gate) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.platep0) v(xdut.xcore.xbank.platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 alterparam band=1
 reset
 tran 0.4p 3.0005n 0 0.4p
-wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband.gate) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.platep0) v(xdut.xcore.xbank.platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 .endc

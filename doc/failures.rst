@@ -226,3 +226,18 @@ NMOS band switch behind DC-blocking MIMs
 ----------------------------------------
 
 The plan names an NMOS behind DC-blocking cap_cmim capacitors, with its channel held at vss, as the alternative band switch. In AC runs by hand of the switch alone a 200 um NMOS behind two 30 um MIMs (about 1.35 pF each) gave 3.7 ohm across the taps at slow_cold and 38.5 GHz against the 540 um PMOS's 4.5 ohm, and 52 fF between the taps at 26 GHz against 158 fF. In the whole tank, with the macro disabled and the core's wire loads at typical, it did worse than the PMOS. The blocking MIMs resonate with L2 near 20 GHz, which put a second peak of 62 to 77 ohm at 19 to 20 GHz in the high band, larger than the wanted peak at bank 7 (62 ohm at 37.8 GHz, against 108 ohm at 31.8 GHz with the PMOS). The resonance also multiplies the switch's resistance as seen by the tank. With 50 um MIMs the second peak moved to 13 GHz, and the PMOS's impedance came back only with 70 um MIMs (7.35 pF each, about 10,000 um2 for the pair, more than the whole core). The PMOS stays.
+
+Overlap lost at the ff_wcs crossing
+-----------------------------------
+
+At the ff_wcs crossing (ff, 1.32 V, 85 C, wcs passives) the tune bench read overlaps of 0.09% in the low band and 0.05% in the high band with the schematic core (``doc/crossings.rst``). With the first centring on the extracted core (24 um varactors, 4.3 um bank units) short runs of the low band's codes 0, 1, 6 and 7 at both Vtune ends gave 0.50% between codes 0 and 1 and 0.16% between codes 6 and 7.
+
+Cause: the varactors' gates sit at vcc, so at 1.32 V and 85 C part of their C-V step falls outside Vtune 0.2 to 0.9 V and each code tunes over only about 2.3%, while the wcs MIMs widen the bank's steps.
+
+The same short runs at ff_wcs, on the extracted netlist edited by hand:
+
+1. 32 um varactors: 1.52% and 0.89%.
+2. 40 um varactors: 2.45% and 1.53%, but the extra fixed capacitance takes the bands down by several percent, and L1 would have to fall far enough to weaken the high band's lowest codes again.
+3. 32 um varactors with 4.0 um bank units: 1.99% and 1.42%.
+
+Fix: the third, which keeps most of the bands' range. The tank was then centred again with L1 59 pH and L2 40 pH.
