@@ -2,13 +2,18 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff timestep crossings layout clean
+.PHONY: deps sim test pytest signoff timestep crossings layout clean
+
+# Python packages that the project imports, pinned
+PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
+deps:
+	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # main job: both bands at the power-up codes, typical corner
-sim: layout
+sim: deps layout
 	$(SIGNOFF) sim signoff/rivertune.toml osc --corner tt
 
-pytest:
+pytest: deps
 	python3 -m pytest -q tests
 
 # every configuration, whole; the last line of each run is its verdict
@@ -19,7 +24,7 @@ signoff:
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest layout
+test: deps pytest layout
 	$(MAKE) signoff
 
 # osc bench at typical with half the time step, beside the plain run

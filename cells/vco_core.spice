@@ -7,10 +7,10 @@ xpairp tankp basep tail vss npn13G2 Nx=4
 xpairn tankn basen tail vss npn13G2 Nx=4
 
 * capacitive cross-coupling
-* 78 fF against the base's own 35 to 45 fF gives a divider near 0.65. With 40 fF the high band's
+* 87 fF against the base's own 35 to 45 fF gives a divider near 0.68. With 40 fF the high band's
 * lowest bank codes did not start at slow_cold on the extracted core.
-xcouplep tankn basep cap_cmim w=7.2u l=7.2u
-xcouplen tankp basen cap_cmim w=7.2u l=7.2u
+xcouplep tankn basep cap_cmim w=7.6u l=7.6u
+xcouplen tankp basen cap_cmim w=7.6u l=7.6u
 
 * base bias at vcc
 * 4 kohm is far above the base's reactance and drops under 20 mV of base current

@@ -10,7 +10,7 @@ The vce bench (``signoff sim signoff/rivertune.toml vce --corner C``) read 1.54 
 
 Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band. At fast_hot the reference's 37% rise in current (see below) takes the high band over the limit too.
 
-Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``).
+Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``). When the coupling capacitors were later enlarged for the high band's start-up, the low band's share went down to 0.35, which holds the pair's smallest Vce at the trimmed code at 0.35 V at fast_hot on the extracted core.
 
 Power bench crashed on numpy 2
 ------------------------------
@@ -96,7 +96,7 @@ The passive tank converges as the square of the step, and its error at 0.4 ps is
 
 Cause: the pair saturates at the troughs, and its base-collector charge is then integrated with an error that depends on the step and rectifies into the DC level of the high-impedance base nodes. This is our reading of the runs above, not a proven mechanism inside the model.
 
-Fix: the pair is kept out of saturation by the band-scaled tail, and that took most of the low band's error away. With the centred tank, ``make timestep`` now moves the low band from 25.807 to 25.839 GHz (+0.12%) and the high band from 35.227 to 35.307 GHz (+0.23%). Neither is under 0.1%, and the passive tank alone shows why: Gear's own error at 0.4 ps is 0.18% at 26 GHz and grows as the square of the frequency. The three attempts above that kept the 0.4 ps step (trapezoidal integration, a single PWL kick, no self-heating) did not help. What is left is a step of 0.2 ps, which doubles the run time of every bench and takes CI past its 30 minutes. Open, and listed in ``signoff/pending`` with these figures.
+Fix: the pair is kept out of saturation by the band-scaled tail, and that took most of the low band's error away. With the tank centred on the extracted core, ``make timestep`` now moves the low band from 25.796 to 25.828 GHz (+0.12%) and the high band from 37.289 to 37.379 GHz (+0.24%). Neither is under 0.1%, and the passive tank alone shows why: Gear's own error at 0.4 ps is 0.18% at 26 GHz and grows as the square of the frequency. The three attempts above that kept the 0.4 ps step (trapezoidal integration, a single PWL kick, no self-heating) did not help. What is left is a step of 0.2 ps, which doubles the run time of every bench and takes CI past its 30 minutes. Open, and listed in ``signoff/pending`` with these figures.
 
 Supply ramp of the whole macro stopped
 --------------------------------------
@@ -182,7 +182,9 @@ Three attempts, in 9 ns runs by hand of the startup deck's high band at slow_col
 2. The tail sections and the mirror's diode doubled in width at the same current, so that the tail is saturated: the gate's capacitance doubled as well, and the core had not started by 6 ns.
 3. 20% more current in the high band (a narrower diode): still no oscillation at 4.5 ns, full amplitude at 5.1 ns, so the cycles around 5 ns still fail. Twice the current started the core by 4.5 ns (96% at 5.1 ns), but then the power bench read 28.6 mW at typical, over the specification's 24 mW.
 
-Best figure: 98.0% at slow_cold, with the design as built. The fix that we see is more start-up margin in the high band's tank (a band switch with less loss for its capacitance, as for the default code above) rather than more current. Open, and listed in ``signoff/pending``.
+Best figure then: 98.0% at slow_cold.
+
+Fix: more loop gain rather than more current. The coupling capacitors grew from 40 to 87 fF as the core was centred on its extraction (see below), so the pair's bases see about 0.68 of the opposite collector's swing instead of one half. On the extracted core the startup bench now reads 1.11% at typical, 6.16% at slow_cold and 0.93% at fast_hot (``signoff sim signoff/rivertune.toml startup --corner C``). At slow_cold the high band reads 5.08%. With 78 fF and the start-up current sized to the tank's noise it read 13.0% there, so the margin is small. The tail gate still takes 4.66 ns to settle at slow_cold, against the plan's 3 ns.
 
 Extracted core lowers the high band
 -----------------------------------

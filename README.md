@@ -19,7 +19,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.4 of the high band's current. At bias code 4 and typical the low band's tail is 3.35 mA and the buffers take 2.6 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 2.93 mA and the buffers take 2.6 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
 
 | pin | direction | function |
 |---|---|---|
@@ -35,14 +35,14 @@ The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with numpy and pytest, and the sign-off command `signoff`, which the project does not ship. On a fresh machine two commands do everything:
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with pip, make, and the sign-off command `signoff`, which the project does not ship. Both make targets below first install the pinned Python packages that the project imports (pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and draw the core, which the macro's benches simulate extracted. On a fresh machine two commands do everything:
 
 ```
 make sim     # main job: the VCO at typical in both bands at the power-up codes
 make test    # pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs the packages (make and patch from Debian, pinned pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
+`.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
 While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`.
 
@@ -96,11 +96,11 @@ Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at comm
 
 ## Time step
 
-`make timestep` runs the osc bench at typical with the step halved to 0.2 ps. The low band moved from 25.807 to 25.839 GHz (+0.12%) and the high band from 35.227 to 35.307 GHz (+0.23%). Every band should move by less than 0.1%, so this stands in `signoff/pending`. Gear integration's own error on the passive tank is 0.18% at 0.4 ps, and `doc/failures.rst` gives the runs behind that.
+`make timestep` runs the osc bench at typical with the step halved to 0.2 ps, on the extracted core. The low band moved from 25.796 to 25.828 GHz (+0.12%) and the high band from 37.289 to 37.379 GHz (+0.24%). Every band should move by less than 0.1%, so this stands in `signoff/pending`. Gear integration's own error on the passive tank is 0.18% at 0.4 ps, and `doc/failures.rst` gives the runs behind that.
 
 ## Benches
 
-Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank. Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
+Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
 
 | bench | what it measures |
 |---|---|
