@@ -10,7 +10,7 @@ The vce bench (``signoff sim signoff/rivertune.toml vce --corner C``) read 1.54 
 
 Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band. At fast_hot the reference's 37% rise in current (see below) takes the high band over the limit too.
 
-Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``). When the coupling capacitors were later enlarged for the high band's start-up, the low band's share went down to 0.35, which holds the pair's smallest Vce at the trimmed code at 0.35 V at fast_hot on the extracted core.
+Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``). When the coupling capacitors were later enlarged for the high band's start-up, the low band's share went down to 0.35, which holds the pair's smallest Vce at the trimmed code at 0.339 V at fast_hot on the extracted core.
 
 Power bench crashed on numpy 2
 ------------------------------
@@ -141,7 +141,7 @@ The startup bench (``signoff sim signoff/rivertune.toml startup --corner C``) re
 
 Cause: not analysed beyond the waveforms yet. The design review traced the first cut's overshoot at typical to the bias cell's slow nodes (ptat_p and vbuf) being overdriven by the start-up path.
 
-Fix: none yet. The bias is to settle within 3 ns without overshoot. Open, and listed in ``signoff/pending``.
+Fix: the Vbe/R reference that replaced the first cut's (below) took the overshoot away, to 0.8% at most on the tail gate and vbuf. The late start at slow_cold had its own cause and fix, described under the high band's slow start below.
 
 Drawn core's tap and tank loads
 -------------------------------
@@ -204,7 +204,7 @@ The plan asks the tail gate and vbuf to settle within 2% of their final values b
 
 Cause: the tail and buffer sources' gates hold about 1 pF, driven by diodes of 130 to 150 uA, and the bias branch budget of 0.5 mA leaves no room for more current. At slow_cold the tail's own creep, described above, adds to this.
 
-Fix: none yet. The settling times are printed by the startup bench. No row holds them, and the startup row that they feed stands in ``signoff/pending``.
+Fix: none yet. The settling times are printed by the startup bench, and no row holds them. The startup row is met, with the small margin at slow_cold described above.
 
 Extracted core three times slower
 ---------------------------------
@@ -222,7 +222,7 @@ On the extracted core the tune bench's trim at slow_cold found no bias code that
 
 Cause: the high band's tank is at its lowest impedance at bank 7, 89 ohm at typical and 75 ohm at slow_cold in AC runs of the extracted core with the macro disabled. Most of the loss is the band switch's on-resistance: with the switch doubled by hand the impedance at slow_cold rose to 97 ohm, and with the bank switches doubled only to 83 ohm. The capacitive divider to the bases gave too little loop gain for that tank at the trim's highest tail current.
 
-Fix: the coupling capacitors went to 69 fF (6.8 um), where bank 7 gave -4.0 dBm at bias code 7 in the same short run, and the trim now requires the target at both bank ends at every bias code that it tries. A wider band switch would have helped as much, but its capacitance at the taps costs the low band its range. The larger divider lowers the pair's smallest Vce at fast_hot in the low band, to 0.314 V at bias code 0 in a short run against the pair_vce row's 0.3 V.
+Fix: the coupling capacitors went to 69 fF (6.8 um), where bank 7 gave -4.0 dBm at bias code 7 in the same short run, and later to 87 fF for the startup row (above). The trim now requires the target at both bank ends at every bias code that it tries. A wider band switch would have helped as much, but its capacitance at the taps costs the low band its range. The larger divider swings the pair harder, so the low band's share of the tail went from 0.4 to 0.35, and the tune bench's smallest pair Vce at the trimmed code is 0.339 V at fast_hot (``signoff sim signoff/rivertune.toml tune --corner fast_hot``).
 
 NMOS band switch behind DC-blocking MIMs
 ----------------------------------------
@@ -242,4 +242,19 @@ The same short runs at ff_wcs, on the extracted netlist edited by hand:
 2. 40 um varactors: 2.45% and 1.53%, but the extra fixed capacitance takes the bands down by several percent, and L1 would have to fall far enough to weaken the high band's lowest codes again.
 3. 32 um varactors with 4.0 um bank units: 1.99% and 1.42%.
 
-Fix: the third, which keeps most of the bands' range. The tank was then centred again with L1 59 pH and L2 40 pH.
+Fix: the third, which keeps most of the bands' range. The tank was then centred again with L1 59 pH and L2 40 pH, and the tune bench at ff_wcs reads overlaps of 1.27% and 1.71% (``doc/crossings.rst``). The low band's edges at the passive crossings are described next.
+
+Low band's span at the passive crossings
+----------------------------------------
+
+With the tank centred on the extracted core, the tune bench at the two passive crossings (``signoff sim build/crossings/crossings.toml tune --corner C`` after ``make crossings``) reads the low band from 22.96 to 27.28 GHz at ff_wcs and from 24.59 to 29.31 GHz at ss_bcs. The top misses 27.5 GHz at ff_wcs and the bottom misses 24.25 GHz at ss_bcs. Both overlaps are met at ff_wcs (1.27% and 1.71%), and the high band covers its edges at both crossings.
+
+Cause: the sign-off corners pair slow transistors with slow passives and fast with fast, and the two pull the band in opposite directions. At the crossings they add, and the low band's centre moves by about 7% between ff_wcs and ss_bcs, against about 0.4% between slow_cold and fast_hot. Covering both crossings would take a span of about 1.22 in one corner, and the low band spans 1.19 at each. The span is set by the bank against the fixed capacitance of the tank, chiefly the band switch seen through the taps, so it can't be widened without losing the ff_wcs overlap mended above.
+
+Three attempts at the ff_wcs edge, in short runs of the tune runner's deck on the extracted netlist (fast_hot for its bottom edge, ff_wcs for the top):
+
+1. L2 38.5 pH instead of 40 pH: the top code reached 27.68 GHz at ff_wcs, but the bottom code rose to 24.29 GHz at fast_hot, a sign-off corner.
+2. L2 38 pH: 27.82 GHz at ff_wcs and 24.39 GHz at fast_hot.
+3. 40 um varactors with L1 57 pH and L2 38.5 pH: 27.20 GHz at ff_wcs with the low band from 23.85 to 27.72 GHz at fast_hot. The span from fast_hot's bottom to ff_wcs's top grew only from 1.137 to 1.141, against 1.134 for both edges with no margin at all.
+
+Each shift that helps ff_wcs takes ss_bcs further from its edge. Best figures: 27.28 GHz at ff_wcs and 24.59 GHz at ss_bcs, with every sign-off corner met with about 1% margin at fast_hot. Both crossings stand in ``signoff/pending``.

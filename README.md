@@ -77,7 +77,7 @@ Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 
 
 The tuning rows run the tune bench's first-cut trim, which picked bias codes 0, 1 and 0 in the low band and 0, 7 and 0 in the high band at typical, slow_cold and fast_hot. Every band edge keeps the plan's 3% margin at every corner. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each with the attempts made. The power over the mismatch samples spreads from 17.6 to 23.0 mW, so the bias mirrors' mismatch takes up most of the margin to 24 mW.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step at every corner, but signoff does not count it while the startup row fails at slow_cold without it.
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench finds too few cycles in its final window and the startup row fails.
 
 ## Run times
 
