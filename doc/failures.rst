@@ -258,3 +258,12 @@ Three attempts at the ff_wcs edge, in short runs of the tune runner's deck on th
 3. 40 um varactors with L1 57 pH and L2 38.5 pH: 27.20 GHz at ff_wcs with the low band from 23.85 to 27.72 GHz at fast_hot. The span from fast_hot's bottom to ff_wcs's top grew only from 1.137 to 1.141, against 1.134 for both edges with no margin at all.
 
 Each shift that helps ff_wcs takes ss_bcs further from its edge. Best figures: 27.28 GHz at ff_wcs and 24.59 GHz at ss_bcs, with every sign-off corner met with about 1% margin at fast_hot. Both crossings stand in ``signoff/pending``.
+
+startup_kick fault not counted
+------------------------------
+
+In the CI run at commit ccd9fbf every row but the model was met, and the startup_kick fault was not counted: with the reference's start-up device dead the core never started, the startup bench's post stopped with ``fewer than five cycles in the final window``, and signoff counts a run that gives no value as an error, not as a row that went from pass to fail.
+
+Cause: the start-up measurement treated a core that had not started by the end of the run as a broken input.
+
+Fix: a final window with fewer than five cycles, or under 1 mV of amplitude, now reads as an error of 100%, since the oscillator has not started. A run that ends before the final window still fails, and the tail gate and vbuf figures are left out, with a note, only for a band whose core never started. On the patched copy's startup run at typical the post now reads 100% in both bands.

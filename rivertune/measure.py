@@ -151,18 +151,25 @@ def settled_start(time, reference, value, target, tolerance, earliest):
     return start
 
 
+# amplitude under which a final window counts as no oscillation
+NO_OSCILLATION = 1e-3
+
+
 def settle_pct(time, value, start, stop, final_start, final_stop):
     """Largest error of any cycle amplitude centred from start to stop, against the mean over the final window, in percent.
 
     A stretch of more than two final periods with no whole cycle counts as no oscillation, an error of 100%.
+    So does a final window with fewer than five cycles or under 1 mV of amplitude, because then the
+    oscillator has not started by the end of the run.
     """
+    time = np.asarray(time, float)
+    if time[-1] < final_stop - 0.05 * (final_stop - final_start):
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the final window ends at {final_stop:g} s")
     amplitudes = cycle_amplitudes(time, value)
     final = [amplitude for centre, amplitude in amplitudes if final_start <= centre <= final_stop]
-    if len(final) < 5:
-        raise MeasureError("fewer than five cycles in the final window")
+    if len(final) < 5 or float(np.mean(final)) < NO_OSCILLATION:
+        return 100.0
     reference = float(np.mean(final))
-    if reference <= 0:
-        raise MeasureError("the final amplitude is zero")
     centres = [centre for centre, _ in amplitudes if final_start <= centre <= final_stop]
     period = (centres[-1] - centres[0]) / (len(centres) - 1)
     inside = [(centre, amplitude) for centre, amplitude in amplitudes if start <= centre <= stop]

@@ -44,12 +44,23 @@ def startup(folder):
         table = measure.read_table(folder / f"startup_{band}.data", ["outp", *GATES])
         result[f"settle_{band}_pct"] = measure.settle_pct(table["time"], table["outp"], EN_TIME + 5e-9, FINAL[0], *FINAL)
         for gate, tolerance in GATES.items():
-            settle, overshoot = measure.settle_time(table["time"], table[gate], EN_TIME, *FINAL, tolerance, GATE_AVERAGE)
+            try:
+                settle, overshoot = measure.settle_time(table["time"], table[gate], EN_TIME, *FINAL, tolerance,
+                                                        GATE_AVERAGE)
+            except measure.MeasureError as error:
+                # With the core still dead at the end of the run the bias has not come up either, and
+                # the startup row already fails at 100%.
+                if result[f"settle_{band}_pct"] < 100:
+                    raise
+                print(f"# {band} band: no oscillation, and {gate} has no settling time: {error}", flush=True)
+                continue
             result[f"{gate}_settle_{band}_ns"] = 1e9 * settle
             result[f"{gate}_overshoot_{band}_pct"] = overshoot
     result["settle_pct"] = max(result["settle_low_pct"], result["settle_high_pct"])
     for gate in GATES:
-        result[f"{gate}_settle_ns"] = max(result[f"{gate}_settle_low_ns"], result[f"{gate}_settle_high_ns"])
+        times = [result[key] for key in (f"{gate}_settle_low_ns", f"{gate}_settle_high_ns") if key in result]
+        if times:
+            result[f"{gate}_settle_ns"] = max(times)
     return result
 
 

@@ -97,6 +97,19 @@ def test_settle_of_steady_tone_is_small():
     assert measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9) < 0.5
 
 
+def test_settle_of_a_core_that_never_starts_is_total():
+    time = np.arange(0.0, 31e-9, 2e-12)
+    assert measure.settle_pct(time, np.full_like(time, 0.9), 5e-9, 30e-9, 30e-9, 31e-9) == 100.0
+
+
+def test_settle_of_a_noise_floor_is_total():
+    # 0.5 mV of steady tone stands for a core that never grew past its start-up kick
+    time, value = tone(26e9, 0.5e-3, 31e-9, step=2e-12)
+    assert measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9) == 100.0
+    time, value = tone(26e9, 2e-3, 31e-9, step=2e-12)
+    assert measure.settle_pct(time, value, 5e-9, 30e-9, 30e-9, 31e-9) < 0.5
+
+
 def test_settle_needs_final_window():
     time, value = tone(26e9, 0.3, 10e-9, step=2e-12)
     with pytest.raises(MeasureError, match="final window"):

@@ -31,6 +31,29 @@ def test_startup_takes_the_worse_band(tmp_path, low, high):
     assert figures["vbuf_settle_ns"] == pytest.approx(3.13, abs=0.1)
 
 
+def dead_run(folder, band):
+    # no oscillation and a bias that is still creeping up at the end of the run
+    time = np.arange(0.0, 31.2e-9, 2e-12)
+    creep = np.where(time < post.EN_TIME, 0.0, 1e-3 * (time - post.EN_TIME) / 1e-9)
+    write(folder / f"startup_{band}.data", time, np.full_like(time, 0.9), creep, creep)
+
+
+def test_startup_of_a_dead_core_is_total(tmp_path, capsys):
+    startup_run(tmp_path, "low", 0.04, 0.8e-9)
+    dead_run(tmp_path, "high")
+    figures = post.startup(tmp_path)
+    assert figures["settle_pct"] == 100.0
+    assert figures["tgate_settle_ns"] == pytest.approx(3.13, abs=0.1)
+    assert "high band: no oscillation" in capsys.readouterr().out
+
+
+def test_startup_of_a_running_core_needs_settled_gates(tmp_path):
+    startup_run(tmp_path, "low", 0.04, 0.8e-9)
+    startup_run(tmp_path, "high", 0.04, 40e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.startup(tmp_path)
+
+
 def test_startup_needs_both_bands(tmp_path):
     startup_run(tmp_path, "low", 0.1, 0.3e-9)
     with pytest.raises(MeasureError, match="startup_high"):

@@ -77,7 +77,7 @@ Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 
 
 The tuning rows run the tune bench's first-cut trim, which picked bias codes 0, 1 and 0 in the low band and 0, 7 and 0 in the high band at typical, slow_cold and fast_hot. Every band edge keeps the plan's 3% margin at every corner. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each with the attempts made. The power over the mismatch samples spreads from 17.6 to 23.0 mW, so the bias mirrors' mismatch takes up most of the margin to 24 mW.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench finds too few cycles in its final window and the startup row fails.
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench reads 100% and the startup row fails.
 
 ## Run times
 
@@ -106,7 +106,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 |---|---|
 | osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm |
 | tune | first-cut trim at 1.2 V and 27 C, then every bank code at both Vtune ends in both bands, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
-| startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns, and the settling time and overshoot of the tail gate and vbuf |
+| startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
 | vce | largest collector-emitter voltage of any npn13G2 over both bands and the en step at the highest bias code, and the largest thin-oxide gate voltage |
 | power | supply power from the oscillating transient at the highest bias code |
@@ -129,7 +129,7 @@ The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, 
 
 ## Crossings
 
-`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives). `doc/crossings.rst` records the results.
+`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench was run by hand at the two passive crossings. `doc/crossings.rst` records the results. Every crossing meets the vce, osc_pout, refstart and vtune_ripple rows, and the overlaps hold at both passive crossings. The low band's edges don't: its top reaches only 27.28 GHz at ff_wcs and its bottom only 24.59 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
 
 ## Repository
 
