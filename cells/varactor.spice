@@ -9,7 +9,7 @@ xvarn vtune tankn vtune vss sg13_lv_nmos w=32u l=0.25u ng=8 as=7.28p ad=6.08p ps
 
 * vtune decoupling
 * The varactors pump charge into vtune at twice the tank frequency. Behind the loop filter's
-* 10 kohm, 2.1 pF (one MIM beside each varactor) holds that ripple under 8 mV peak to peak (osc bench).
+* 10 kohm, 2.1 pF (one MIM beside each varactor) holds that ripple under 10 mV peak to peak (osc bench).
 xdecouplep vtune vss cap_cmim w=26.5u l=26.5u
 xdecouplen vtune vss cap_cmim w=26.5u l=26.5u
 .ends varactor

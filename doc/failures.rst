@@ -37,7 +37,7 @@ With 0.55 V applied through 10 kohm and only the varactors' capacitance on vtune
 
 Cause: the varactors inject channel charge into vtune at twice the oscillation frequency, and the rectified part moves the node's mean.
 
-Fix: the varactor cell holds 2.1 pF of cap_cmim from vtune to vss, and the osc bench's vtune ripple with 0.55 V through 10 kohm is now 3.3 mV peak to peak at typical and 7.7 mV at fast_hot (``signoff sim signoff/rivertune.toml osc --corner C``). The tune bench also forces vtune through 100 ohm, as the tester does during trim, and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source.
+Fix: the varactor cell holds 2.1 pF of cap_cmim from vtune to vss, and the osc bench's vtune ripple with 0.55 V through 10 kohm was then 3.3 mV peak to peak at typical and 7.7 mV at fast_hot (``signoff sim signoff/rivertune.toml osc --corner C``). The tune bench also forces vtune through 100 ohm, as the tester does during trim, and reads a frequency only once the cycle-averaged vtune pin is within 2 mV of its source. With the extracted core and the 32 um varactors it reads 9.6 mV at fast_hot in the CI run at commit 46934a2.
 
 Frequency moves with the time step
 ----------------------------------

@@ -48,51 +48,52 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from the schematic, with the wire loads that the extraction of the drawn core found on the tank nets, in one whole CI run (`.ci/run` on a clean clone at commit eb88cc6). The run at commit 094cd4e, with the same circuits, gave the same rows. The macro's rows are not yet judged on the extracted core (see Drawn core below).
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from one whole CI run (`.ci/run` on a clean clone at commit 46934a2), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| osc_low_tt | 24.25 to 27.5 GHz | 25.81 GHz | tt | met |
-| osc_high_tt | 37 to 40 GHz | 35.23 GHz | tt | not met |
-| osc_pout | -10 dBm at least | -4.43 dBm | slow_cold | met |
-| low_bottom | 24.25 GHz at most | 23.33 GHz | fast_hot | met |
-| low_top | 27.5 GHz at least | 28.64 GHz | fast_hot | met |
-| low_overlap | 1% at least | 1.26% | fast_hot | met |
-| high_bottom | 37 GHz at most | 30.80 GHz | fast_hot | met |
-| high_top | 40 GHz at least | 42.34 GHz | fast_hot | met |
-| high_overlap | 1% at least | 1.69% | fast_hot | met |
-| low_overlap_mismatch | 1% at least | 2.81% | tt, 5 samples | met |
-| high_overlap_mismatch | 1% at least | 4.21% | tt, 5 samples | met |
-| low_pout | -10 dBm at least | -5.20 dBm | slow_cold | met |
-| high_pout | -10 dBm at least | -3.18 dBm | slow_cold | met |
-| startup | 10% at most | 98.0% | slow_cold | not met |
-| vce | 1.5 V at most | 1.14 V | fast_hot | met |
-| power | 24 mW at most | 19.59 mW | tt | met |
-| power_mismatch | 24 mW at most | 23.01 mW | tt, 5 samples | met |
+| osc_low_tt | 24.25 to 27.5 GHz | 25.79 GHz | tt | met |
+| osc_high_tt | 37 to 40 GHz | 37.30 GHz | tt | met |
+| osc_pout | -10 dBm at least | -4.45 dBm | slow_cold | met |
+| low_bottom | 24.25 GHz at most | 24.00 GHz | fast_hot | met |
+| low_top | 27.5 GHz at least | 27.80 GHz | fast_hot | met |
+| low_overlap | 1% at least | 2.24% | fast_hot | met |
+| high_bottom | 37 GHz at most | 34.08 GHz | fast_hot | met |
+| high_top | 40 GHz at least | 42.85 GHz | fast_hot | met |
+| high_overlap | 1% at least | 3.16% | fast_hot | met |
+| low_overlap_mismatch | 1% at least | 4.28% | tt, 5 samples | met |
+| high_overlap_mismatch | 1% at least | 6.69% | tt, 5 samples | met |
+| low_pout | -10 dBm at least | -6.34 dBm | slow_cold | met |
+| high_pout | -10 dBm at least | -4.60 dBm | slow_cold | met |
+| startup | 10% at most | 6.16% | slow_cold | met |
+| vce | 1.5 V at most | 1.11 V | tt | met |
+| power | 24 mW at most | 19.63 mW | tt | met |
+| power_mismatch | 24 mW at most | 21.43 mW | tt, 5 samples | met |
 | refstart | 95% at least | 100% | every corner | met |
 | model | 2% at most | | | not built |
-| phase_noise (stretch) | -92 dBc/Hz at most | -96.5 dBc/Hz, Leeson estimate | slow_cold | met |
-| pair_vce (own row) | 0.3 V at least | 0.330 V | fast_hot | met |
-| vtune_ripple (own row) | 20 mV at most | 7.7 mV | fast_hot | met |
+| phase_noise (stretch) | -92 dBc/Hz at most | -97.1 dBc/Hz, Leeson estimate | slow_cold | met |
+| pair_vce (own row) | 0.3 V at least | 0.339 V | fast_hot | met |
+| vtune_ripple (own row) | 20 mV at most | 9.6 mV | fast_hot | met |
 
-The tuning rows run the tune bench's first-cut trim, which picked bias codes 0, 1 and 0 in the low band and 0, 7 and 0 in the high band at typical, slow_cold and fast_hot. Every band edge keeps the plan's 3% margin at every corner. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each with the attempts made. The power over the mismatch samples spreads from 17.6 to 23.0 mW, so the bias mirrors' mismatch takes up most of the margin to 24 mW.
+The tuning rows run the tune bench's first-cut trim, which picked bias code 0 in the low band at every corner, and codes 0, 3 and 0 in the high band at typical, slow_cold and fast_hot. The low band's edges keep about 1% margin at fast_hot, its narrowest corner, and the high band covers 34.1 to 42.8 GHz or more at every corner. The startup row's margin is small at slow_cold, where the high band reads 5.1% and the tail gate takes 4.7 ns to settle. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each failure met on the way, with the attempts made. The power over the mismatch samples spreads from 17.6 to 21.4 mW.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.1 mW in `signoff sim signoff/rivertune.toml power --corner tt` on a patched copy. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench reads 100% and the startup row fails.
+The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.3 mW at typical in the same CI run. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench reads 100% at every corner and the startup row fails.
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 094cd4e took 17.4 minutes: 14.1 minutes for the macro's rows, 3.0 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. At commit eb88cc6, with the same circuits and no drawn core, it took 14 minutes. One bench at one corner, from `signoff sim` at typical, takes the times below, measured while other runs shared the machine.
+Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 46934a2 took 23.8 minutes: 19.5 minutes for the macro's rows, 4.1 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. With the core extracted the tune and startup benches take 1.3 to 1.4 times as long as with the schematic core in the CI run at commit 094cd4e, even with few, wide fingers in the drawing (`doc/failures.rst`). Each bench at one corner took the times below in that run, with the other benches sharing the machine.
 
 | bench | wall time |
 |---|---|
-| osc | 22 s |
-| tune | 6.3 min in the CI run (58 short transients with the trim) |
-| startup | 5.8 min |
-| vce | 28 s |
-| power | 24 s |
-| refstart | 3 s |
-| tank | 2 s |
-| noise | 12 s |
+| osc | 28 to 35 s |
+| tune | 9.8 to 11.8 min (60 short transients with the trim) |
+| startup | 7.3 to 9.0 min |
+| vce | 33 to 38 s |
+| power | 29 to 32 s |
+| refstart | 1 to 2 s |
+| noise | 15 to 17 s |
+
+The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
 
 ## Time step
 
@@ -123,7 +124,7 @@ The macro's configuration simulates the drawn core extracted, with capacitance o
 
 `layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction holds 61 fF between the taps and 2 to 9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core).
 
-The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, against 28.33 GHz. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
+The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.55 GHz or more at every corner against 28.33 GHz in the same CI run. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
 
