@@ -267,3 +267,28 @@ In the CI run at commit ccd9fbf every row but the model was met, and the startup
 Cause: the start-up measurement treated a core that had not started by the end of the run as a broken input.
 
 Fix: a final window with fewer than five cycles, or under 1 mV of amplitude, now reads as an error of 100%, since the oscillator has not started. A run that ends before the final window still fails, and the tail gate and vbuf figures are left out, with a note, only for a band whose core never started. On the patched copy's startup run at typical the post now reads 100% in both bands.
+
+vce bench lost its probes on the extracted core
+-----------------------------------------------
+
+With the core extracted the vce bench stopped at every crossing with ``no such vector xdut.xcore.xband.gate`` (``make crossings``), so the vce row had no value.
+
+Cause: the extraction flattens the band switch and the bank into the core, so their inner nets are named ``xband_gate``, ``xbank_gate0`` and so on, one level below the core's instance.
+
+Fix: the bench probes ``xdut.xcore.xband_gate``, ``xdut.xcore.xbank_gate0``, ``xdut.xcore.xbank_platep0`` and ``xdut.xcore.xbank_platen0``. It read 1.11 V at typical (``signoff sim signoff/rivertune.toml vce --corner tt``).
+
+Start-up current above the tank's noise
+---------------------------------------
+
+The benches started the oscillator from a 14 uA trrandom current, while the tank bench on the extracted core gives the tank's thermal noise as 5.8 uA in the low band and 10.6 uA in the high band at typical. A larger kick starts the core sooner, so the startup row read better than the tank's own noise would allow. With the 78 fF coupling capacitors the startup bench read 4.9% at slow_cold with 14 uA and 13.0% with the tank's noise.
+
+Fix: ``benches/macro.inc`` sizes the kick to each band's figure from the tank bench, and the coupling capacitors went to 87 fF, where the row reads 6.16% at slow_cold in the CI run at commit 46934a2.
+
+Bank rows too close for the drawn units
+---------------------------------------
+
+With the bank units shrunk from 4.3 to 4.0 um, the layout script's DRC failed pSD.b (pSD space 0.31 um) at four places on the axis, between a bank switch's substrate tie and the next bit's plate rppd.
+
+Cause: the bank's rows were spaced by the unit's pitch, so the smaller units pulled the switches and rppd of adjacent bits together.
+
+Fix: the rows keep the spacing of the 4.3 um units (``ROW_PITCH`` in ``layout/vco_core.py``), while the units inside a bit use their own pitch. DRC and LVS pass (``signoff run signoff/vco_core.toml``).
