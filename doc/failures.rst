@@ -184,7 +184,7 @@ Three attempts, in 9 ns runs by hand of the startup deck's high band at slow_col
 
 Best figure then: 98.0% at slow_cold.
 
-Fix: more loop gain rather than more current. The coupling capacitors grew from 40 to 87 fF as the core was centred on its extraction (see below), so the pair's bases see about 0.68 of the opposite collector's swing instead of one half. On the extracted core the startup bench now reads 1.11% at typical, 6.16% at slow_cold and 0.93% at fast_hot (``signoff sim signoff/rivertune.toml startup --corner C``). At slow_cold the high band reads 5.08%. With 78 fF and the start-up current sized to the tank's noise it read 13.0% there, so the margin is small. The tail gate still takes 4.66 ns to settle at slow_cold, against the plan's 3 ns.
+Fix: more loop gain rather than more current. The coupling capacitors grew from 40 to 87 fF as the core was centred on its extraction (see below), so the pair's bases see about 0.68 of the opposite collector's swing instead of one half. On the extracted core the startup bench now reads 1.11% at typical, 6.16% at slow_cold and 0.93% at fast_hot (``signoff sim signoff/rivertune.toml startup --corner C``). At slow_cold the high band reads 5.08%. With 78 fF and the start-up current sized to the tank's noise the high band read 13.0% there, so the margin is small. The tail gate still takes 4.66 ns to settle at slow_cold, against the plan's 3 ns.
 
 Extracted core lowers the high band
 -----------------------------------
@@ -280,7 +280,7 @@ Fix: the bench probes ``xdut.xcore.xband_gate``, ``xdut.xcore.xbank_gate0``, ``x
 Start-up current above the tank's noise
 ---------------------------------------
 
-The benches started the oscillator from a 14 uA trrandom current, while the tank bench on the extracted core gives the tank's thermal noise as 5.8 uA in the low band and 10.6 uA in the high band at typical. A larger kick starts the core sooner, so the startup row read better than the tank's own noise would allow. With the 78 fF coupling capacitors the startup bench read 4.9% at slow_cold with 14 uA and 13.0% with the tank's noise.
+The benches started the oscillator from a 14 uA trrandom current, while the tank bench on the extracted core gives the tank's thermal noise as 5.8 uA in the low band and 10.6 uA in the high band at typical. A larger kick starts the core sooner, so the startup row read better than the tank's own noise would allow. With the 78 fF coupling capacitors the startup bench's high band read 4.9% at slow_cold with 14 uA (L1 59.5 pH, L2 40.5 pH), and 13.0% with the tank's noise (L1 59 pH, L2 40 pH).
 
 Fix: ``benches/macro.inc`` sizes the kick to each band's figure from the tank bench, and the coupling capacitors went to 87 fF, where the row reads 6.16% at slow_cold in the CI run at commit 46934a2.
 
