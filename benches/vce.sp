@@ -1,15 +1,16 @@
 rivertune vce bench: collector-emitter and gate stress over the en step, both bands, highest bias code
 * The core is simulated extracted, so its inner nets carry the extraction's flat names.
+* At slow_cold the core starts only after about 4.5 ns, so the run lasts 8 ns.
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
 .param band=0 bank=3 biascode=7 vt=0.55 enstart=0 ten=0.1n
 
 .control
-tran 0.4p 3.0005n 0 0.4p
+tran 0.4p 8.0005n 0 0.4p
 wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 alterparam band=1
 reset
-tran 0.4p 3.0005n 0 0.4p
+tran 0.4p 8.0005n 0 0.4p
 wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 .endc

@@ -18,7 +18,7 @@ xbiasp0 platep0 drive0 vss rppd w=0.5u l=19u
 xbiasn0 platen0 drive0 vss rppd w=0.5u l=19u
 xcp0_0 tankp platep0 cap_cmim w=4u l=4u  $ 4.0 um square, a step that the 32 um varactors still overlap at ff_wcs
 xcn0_0 tankn platen0 cap_cmim w=4u l=4u
-xsw0 platep0 gate0 platen0 vss sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u  $ off node near 0.4 of the MIM, a switch Q near 9 at 38 GHz, 9 um fingers
+xsw0 platep0 gate0 platen0 vss sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u  $ off node near 0.5 of the MIM, a switch Q near 10 at 38 GHz, 9 um fingers
 
 * bit 1
 xinva1 gaten1 bank1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

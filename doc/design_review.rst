@@ -122,7 +122,7 @@ The first cut was then simulated bench by bench at typical, slow_cold and fast_h
    * - 14
      - The low band's top code reached 27.88 GHz at fast_hot, 1.4% above its edge, and a capacitance ratio of 1.8 reaches only 29.0 GHz at typical with the low band's rising inductance.
      - serious
-     - A capacitance ratio of about 1.94, tank wire loads in two parts from the floorplan, and 3% margin at every band edge.
+     - A capacitance ratio of about 1.94, tank wire loads in two parts from the floorplan, and 3% margin at every band edge on the schematic. With the core extracted the rows are judged on the extraction itself, where the low band keeps about 1% at each edge at fast_hot (CI run at commit 46934a2).
      - coverage rows at every corner and the overlap rows over five samples, the tank bench
    * - 15
      - Replacing every tank wire load by the extracted core drops the route to the coil and the buffers, 10 to 20 fF that move the low band's top by 1.7 to 3.4%.

@@ -150,7 +150,7 @@ The first drawing of the core (``layout/vco_core.py``, DRC clean and LVS matched
 
 Cause: the 500 um band switch's interleaved Metal1 source and drain strips put 71 fF between tapp and tapn, which the transistor model does not hold, and the tank wiring adds about 25 fF a side against the 4 fF estimate. The taps' capacitance brings L2's self-resonance down toward the low band's top, so the low band's inductance rises faster across the band and its range shrinks.
 
-Fix: the core's wire loads in ``cells/rivertune.spice`` are now those of the extraction (25 fF a tank net, 77 fF between the taps for the 540 um switch, 12 fF a tap), and the tank was centred again with them. L1 and L2 went from 75 and 46 pH to 73 and 37 pH, and the bank unit from 4.2 to 4.3 um. With the trim at 1.2 V and 27 C, every band edge keeps the 3% margin at all three corners on the schematic (tune bench, below).
+Fix: the core's wire loads in ``cells/rivertune.spice`` were set to those of the extraction (25 fF a tank net, 77 fF between the taps for the 540 um switch, 12 fF a tap), and the tank was centred again with them. L1 and L2 went from 75 and 46 pH to 73 and 37 pH, and the bank unit from 4.2 to 4.3 um. With the trim at 1.2 V and 27 C, every band edge kept the 3% margin at all three corners on the schematic (tune bench, below). These core loads left ``cells/rivertune.spice`` once the macro was simulated with the core extracted (below).
 
 Default code of the high band below its band
 --------------------------------------------
@@ -292,3 +292,12 @@ With the bank units shrunk from 4.3 to 4.0 um, the layout script's DRC failed pS
 Cause: the bank's rows were spaced by the unit's pitch, so the smaller units pulled the switches and rppd of adjacent bits together.
 
 Fix: the rows keep the spacing of the 4.3 um units (``ROW_PITCH`` in ``layout/vco_core.py``), while the units inside a bit use their own pitch. DRC and LVS pass (``signoff run signoff/vco_core.toml``).
+
+vce bench ended before the core started
+---------------------------------------
+
+Reading the vce bench's waveforms from the CI run at commit 46934a2 showed that its 3 ns run after the en step ended before the core oscillated in the high band at typical and in both bands at slow_cold. There the row judged only the start-up, without the stress of the full swing, and read 1.11 V at worst.
+
+Cause: with the extracted core, the start-up current sized to the tank's noise and the slow bias at slow_cold, the core starts 2.5 to 4.6 ns after en. The bench's length dated from a core that started in about 1.5 ns, and its post did not check that the core oscillated.
+
+Fix: the bench runs 8 ns, and its post fails unless the tank swings at least 50 mV in each band's last nanosecond. It now reads 1.13 V at slow_cold, 1.16 V at typical and 1.17 V at fast_hot (``signoff sim signoff/rivertune.toml vce --corner C``). The post has tests of its own now, with a known answer in both band orders, a core that never starts and a missing band.

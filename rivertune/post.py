@@ -68,10 +68,19 @@ STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", 
           "bankgate", "platep", "platen", "vtune", "matchgate", "shunt"]
 
 
+# the core must oscillate over the last nanosecond, so that the stress of the full swing is seen
+VCE_OSCILLATION = 0.05
+
+
 def vce(folder):
     collector, gate = [], []
     for band in ("low", "high"):
         table = measure.read_table(folder / f"vce_{band}.data", STRESS)
+        last = table["time"] >= table["time"][-1] - 1e-9
+        swing = np.ptp((table["tankp"] - table["tankn"])[last]) / 4
+        if swing < VCE_OSCILLATION:
+            raise measure.MeasureError(f"{band} band: the tank swings {1e3 * swing:.1f} mV in the last nanosecond, "
+                                       f"so the core has not started and its stress is not seen")
         collector += [table["tankp"] - table["tail"], table["tankn"] - table["tail"],
                       table["loadp"] - table["emitp"], table["loadn"] - table["emitn"]]
         gate += [table["bandgate"] - table["tapp"], table["bandgate"] - table["tapn"],

@@ -98,3 +98,39 @@ def test_osc_takes_the_worse_band(tmp_path, low, high):
     assert figures["pout_min_dbm"] == pytest.approx(-10.0, abs=0.05)
     assert figures["vtune_ripple_mv"] == pytest.approx(10.0, rel=0.02)
     assert figures["pair_vce_min_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def vce_run(folder, band, swing, stop=8.0005e-9):
+    # pair collectors about the 1.2 V tank, tail at 0.4 V, buffers idle, switch gates at their rails
+    time = np.arange(0.0, stop, 0.4e-12)
+    wave = swing * np.sin(2 * math.pi * 26e9 * time)
+    flat = np.zeros_like(time)
+    columns = {"tankp": 1.2 + wave, "tankn": 1.2 - wave, "tail": flat + 0.4, "loadp": flat + 1.2,
+               "emitp": flat + 0.35, "loadn": flat + 1.2, "emitn": flat + 0.35, "tapp": flat + 1.2,
+               "tapn": flat + 1.2, "bandgate": flat, "bankgate": flat + 1.2, "platep": flat, "platen": flat,
+               "vtune": flat + 0.55, "matchgate": flat, "shunt": flat + 0.6}
+    write(folder / f"vce_{band}.data", time, *(columns[name] for name in post.STRESS))
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.2), (0.2, 0.3)])
+def test_vce_takes_the_larger_swing(tmp_path, low, high):
+    vce_run(tmp_path, "low", low)
+    vce_run(tmp_path, "high", high)
+    figures = post.vce(tmp_path)
+    # 1.2 + 0.3 - 0.4 on the pair, and 1.2 V from tapp to the band switch's gate
+    assert figures["vce_max_v"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["vce_pair_min_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["gate_max_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_vce_needs_an_oscillating_core(tmp_path):
+    vce_run(tmp_path, "low", 0.3)
+    vce_run(tmp_path, "high", 0.01)
+    with pytest.raises(MeasureError, match="high band"):
+        post.vce(tmp_path)
+
+
+def test_vce_needs_both_bands(tmp_path):
+    vce_run(tmp_path, "low", 0.3)
+    with pytest.raises(MeasureError, match="vce_high"):
+        post.vce(tmp_path)
