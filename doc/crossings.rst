@@ -38,7 +38,7 @@ The sign-off corners pair slow transistors with cold, low supply and slow passiv
 Results
 -------
 
-The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vce bench bias code 7 with the en step.
+The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vce bench bias code 7 with the en step. The vce columns come from the 8 ns vce bench at commit 8c7ee57, which checks that the core oscillates by its end; the 3 ns bench of the first run ended before the core started at some crossings.
 
 .. list-table::
    :header-rows: 1
@@ -54,42 +54,42 @@ The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vc
      - 25.35
      - 36.24
      - -2.80
-     - 1.16
+     - 1.23
      - 1.36
      - 100
    * - fast_hot_low
      - 26.20
      - 38.52
      - -2.74
-     - 0.81
-     - 1.08
+     - 1.09
+     - 1.12
      - 100
    * - sf
      - 25.92
      - 37.76
      - -2.77
-     - 0.91
-     - 1.20
+     - 1.17
+     - 1.24
      - 100
    * - fs
      - 25.66
      - 36.88
      - -2.54
-     - 1.11
-     - 1.23
+     - 1.16
+     - 1.25
      - 100
    * - ss_bcs
      - 26.97
      - 40.02
      - -2.32
-     - 0.87
-     - 1.08
+     - 1.15
+     - 1.13
      - 100
    * - ff_wcs
      - 24.90
      - 35.51
      - -3.38
-     - 1.10
+     - 1.20
      - 1.35
      - 100
 

@@ -10,7 +10,7 @@ The vce bench (``signoff sim signoff/rivertune.toml vce --corner C``) read 1.54 
 
 Cause: one tail range serves two tanks. The low band's tank is 335 ohm differential and the high band's 145 ohm (tank bench, typical), so a tail that gives the high band its swing overdrives the low band. At fast_hot the reference's 37% rise in current (see below) takes the high band over the limit too.
 
-Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 now reads 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code is 0.33 V at fast_hot (``signoff sim signoff/rivertune.toml vce|tune --corner C``). When the coupling capacitors were later enlarged for the high band's start-up, the low band's share went down to 0.35, which holds the pair's smallest Vce at the trimmed code at 0.339 V at fast_hot on the extracted core.
+Fix: the tail mirror is scaled by the band pin. In the low band a second diode device joins the mirror's reference, so the same trim sections give 0.4 of the high band's current. The vce bench at bias code 7 then read 1.02 V at typical, 0.89 V at slow_cold and 1.14 V at fast_hot, and the tune bench's smallest pair Vce at the trimmed code was 0.33 V at fast_hot, with the schematic core (``signoff sim signoff/rivertune.toml vce|tune --corner C``). When the coupling capacitors were later enlarged for the high band's start-up, the low band's share went down to 0.35, which holds the pair's smallest Vce at the trimmed code at 0.339 V at fast_hot on the extracted core.
 
 Power bench crashed on numpy 2
 ------------------------------
@@ -123,7 +123,7 @@ At bias code 4 the refstart bench read a tail current of 4.53 mA at slow_cold, 6
 
 Cause: the first cut's reference was in effect a PTAT current through rppd. The sign-off corners pair the slow resistor case with cold and the fast one with hot, and a PTAT current falls with cold and a high resistance, so both effects add.
 
-Fix: the reference is now Vbe across rppd, whose fall with temperature offsets the resistor's corners. At bias code 4 in the low band the refstart bench reads a tail current of 2.73, 3.35 and 3.90 mA (slow_cold, typical, fast_hot), -19% to +16%, and 2.05, 2.61 and 3.07 mA a buffer. Most of what is left comes from the tail mirror's drain, which sits at 0.14 to 0.2 V at slow_cold and about 0.5 V at fast_hot with 0.3 um devices.
+Fix: the reference is now Vbe across rppd, whose fall with temperature offsets the resistor's corners. At bias code 4 in the low band the refstart bench then read a tail current of 2.73, 3.35 and 3.90 mA (slow_cold, typical, fast_hot), before the low band's share went from 0.4 to 0.35, -19% to +16%, and 2.05, 2.61 and 3.07 mA a buffer. Most of what is left comes from the tail mirror's drain, which sits at 0.14 to 0.2 V at slow_cold and about 0.5 V at fast_hot with 0.3 um devices.
 
 Short runs stalled on their last step
 -------------------------------------

@@ -48,7 +48,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from one whole CI run (`.ci/run` on a clean clone at commit 46934a2), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist.
+Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from one whole CI run (`.ci/run` on a clean clone at commit 8c7ee57), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 
 | low_pout | -10 dBm at least | -6.34 dBm | slow_cold | met |
 | high_pout | -10 dBm at least | -4.60 dBm | slow_cold | met |
 | startup | 10% at most | 6.16% | slow_cold | met |
-| vce | 1.5 V at most | 1.11 V | tt | met |
+| vce | 1.5 V at most | 1.17 V | fast_hot | met |
 | power | 24 mW at most | 19.63 mW | tt | met |
 | power_mismatch | 24 mW at most | 21.43 mW | tt, 5 samples | met |
 | refstart | 95% at least | 100% | every corner | met |
@@ -81,17 +81,17 @@ The planted fault tail_ratio (the tail mirror's reference device with half its f
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 46934a2 took 23.8 minutes: 19.5 minutes for the macro's rows, 4.1 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. With the core extracted the tune and startup benches take 1.3 to 1.4 times as long as with the schematic core in the CI run at commit 094cd4e, even with few, wide fingers in the drawing (`doc/failures.rst`). Each bench at one corner took the times below in that run, with the other benches sharing the machine.
+Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 8c7ee57 took 25.7 minutes: 21.5 minutes for the macro's rows, 3.9 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. With the core extracted the tune and startup benches take about 1.5 times as long as with the schematic core in the CI run at commit 094cd4e, even with few, wide fingers in the drawing (`doc/failures.rst`). Each bench at one corner took the times below in that run, with the other benches sharing the machine.
 
 | bench | wall time |
 |---|---|
-| osc | 28 to 35 s |
-| tune | 9.8 to 11.8 min (60 short transients with the trim) |
-| startup | 7.3 to 9.0 min |
-| vce | 33 to 38 s |
-| power | 29 to 32 s |
+| osc | 31 to 37 s |
+| tune | 11.4 to 14.4 min (60 short transients with the trim) |
+| startup | 7.8 to 9.1 min |
+| vce | 1.9 to 2.5 min |
+| power | 33 to 38 s |
 | refstart | 1 to 2 s |
-| noise | 15 to 17 s |
+| noise | 16 to 18 s |
 
 The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
 
@@ -109,7 +109,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | tune | first-cut trim at 1.2 V and 27 C, then every bank code at both Vtune ends in both bands, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
 | startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
-| vce | largest collector-emitter voltage of any npn13G2 over both bands and the en step at the highest bias code, and the largest thin-oxide gate voltage |
+| vce | largest collector-emitter voltage of any npn13G2 over both bands, from the en step to 8 ns at the highest bias code with the core oscillating by the end, and the largest thin-oxide gate voltage |
 | power | supply power from the oscillating transient at the highest bias code |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
