@@ -1,4 +1,4 @@
-rivertune power bench: supply power at the highest bias code, both bands
+rivertune power bench: supply power at the highest bias code, both bands, from an oscillating core
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
@@ -6,9 +6,9 @@ rivertune power bench: supply power at the highest bias code, both bands
 
 .control
 tran 0.4p 2.0005n 0 0.4p
-wrdata power_low.data i(vsupply)
+wrdata power_low.data i(vsupply) v(xdut.tankp) v(xdut.tankn)
 alterparam band=1
 reset
 tran 0.4p 2.0005n 0 0.4p
-wrdata power_high.data i(vsupply)
+wrdata power_high.data i(vsupply) v(xdut.tankp) v(xdut.tankn)
 .endc

@@ -1,6 +1,8 @@
-rivertune vce bench: collector-emitter and gate stress over the en step, both bands, highest bias code
+rivertune vce bench: collector-emitter and gate stress over the en step, highest bias code
 * The core is simulated extracted, so its inner nets carry the extraction's flat names.
-* At slow_cold the core starts only after about 4.5 ns, so the run lasts 8 ns.
+* At slow_cold the core starts only after about 4.5 ns, so each run lasts 8 ns.
+* Vtune 0.2 V puts the most voltage across the varactors' oxide, bank 0 leaves every bank bit off
+* and bank 7 gives the high band its lowest tank impedance.
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
@@ -8,9 +10,29 @@ rivertune vce bench: collector-emitter and gate stress over the en step, both ba
 
 .control
 tran 0.4p 8.0005n 0 0.4p
-wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
-alterparam band=1
+wrdata vce_low.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(xdut.xcore.xbank_gate2) v(xdut.xcore.xbank_platep2) v(xdut.xcore.xbank_platen2) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+
+alterparam bank=0
+alterparam vt=0.2
 reset
 tran 0.4p 8.0005n 0 0.4p
-wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+wrdata vce_low_bank0.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(xdut.xcore.xbank_gate2) v(xdut.xcore.xbank_platep2) v(xdut.xcore.xbank_platen2) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+
+alterparam band=1
+alterparam bank=3
+alterparam vt=0.55
+reset
+tran 0.4p 8.0005n 0 0.4p
+wrdata vce_high.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(xdut.xcore.xbank_gate2) v(xdut.xcore.xbank_platep2) v(xdut.xcore.xbank_platen2) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+
+alterparam bank=0
+alterparam vt=0.2
+reset
+tran 0.4p 8.0005n 0 0.4p
+wrdata vce_high_bank0.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(xdut.xcore.xbank_gate2) v(xdut.xcore.xbank_platep2) v(xdut.xcore.xbank_platen2) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
+
+alterparam bank=7
+reset
+tran 0.4p 8.0005n 0 0.4p
+wrdata vce_high_bank7.data v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.loadp) v(xdut.xbufferp.emit) v(xdut.loadn) v(xdut.xbuffern.emit) v(xdut.tapp) v(xdut.tapn) v(xdut.xcore.xband_gate) v(xdut.xcore.xbank_gate0) v(xdut.xcore.xbank_platep0) v(xdut.xcore.xbank_platen0) v(xdut.xcore.xbank_gate2) v(xdut.xcore.xbank_platep2) v(xdut.xcore.xbank_platen2) v(vtune) v(xdut.xmatchp.gate) v(xdut.xmatchp.shunt)
 .endc

@@ -154,6 +154,15 @@ def settled_start(time, reference, value, target, tolerance, earliest):
 # amplitude under which a final window counts as no oscillation
 NO_OSCILLATION = 1e-3
 
+# single-ended tank swing under which a run counts as not oscillating: far above the start-up
+# noise (about 1 mV) and far below the 0.2 to 0.33 V of a running core
+OSCILLATION_V = 0.05
+
+
+def tank_swing(tankp, tankn):
+    """Single-ended tank swing, a quarter of the differential peak to peak."""
+    return float(np.ptp(np.asarray(tankp, float) - np.asarray(tankn, float))) / 4
+
 
 def settle_pct(time, value, start, stop, final_start, final_stop):
     """Largest error of any cycle amplitude centred from start to stop, against the mean over the final window, in percent.
@@ -210,23 +219,29 @@ def settle_time(time, value, start, final_start, final_stop, tolerance, average)
 def coverage(ranges):
     """(bottom, top, smallest overlap in percent) of a band's codes.
 
-    ranges maps each bank code to (frequency at the lowest Vtune, frequency at the highest Vtune).
-    Frequency falls as the code rises, so code k and code k + 1 overlap where the top of k + 1
-    lies above the bottom of k. The overlap is taken against the bottom of code k.
+    ranges maps each bank code to (frequency at the lowest Vtune, frequency at the highest Vtune), or to
+    None for a code whose tank did not swing at both ends. Such a code covers nothing, so its neighbours
+    are held against each other and a gap shows as a negative overlap. Frequency falls as the code
+    rises, so code k and the next live code overlap where the top of the latter lies above the bottom
+    of k. The overlap is taken against the bottom of code k.
     """
     codes = sorted(ranges)
     if len(codes) < 2 or codes != list(range(len(codes))):
         raise MeasureError(f"codes {codes} are not 0 to N with N of 1 or more")
-    for code in codes:
+    live = [code for code in codes if ranges[code] is not None]
+    if len(live) < 2:
+        raise MeasureError(f"only {len(live)} of {len(codes)} codes oscillate at both Vtune ends")
+    for code in live:
         low, high = ranges[code]
         if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= low:
             raise MeasureError(f"code {code} has no rising tuning range: {low} to {high}")
-    for code in codes[:-1]:
-        if ranges[code + 1][0] >= ranges[code][0]:
-            raise MeasureError(f"code {code + 1} is not below code {code}")
-    bottom = min(low for low, _ in ranges.values())
-    top = max(high for _, high in ranges.values())
-    overlap = min(100 * (ranges[code + 1][1] - ranges[code][0]) / ranges[code][0] for code in codes[:-1])
+    pairs = list(zip(live[:-1], live[1:]))
+    for code, after in pairs:
+        if ranges[after][0] >= ranges[code][0]:
+            raise MeasureError(f"code {after} is not below code {code}")
+    bottom = min(ranges[code][0] for code in live)
+    top = max(ranges[code][1] for code in live)
+    overlap = min(100 * (ranges[after][1] - ranges[code][0]) / ranges[code][0] for code, after in pairs)
     return bottom, top, overlap
 
 

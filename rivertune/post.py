@@ -65,29 +65,36 @@ def startup(folder):
 
 
 STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", "tapn", "bandgate",
-          "bankgate", "platep", "platen", "vtune", "matchgate", "shunt"]
+          "bankgate0", "platep0", "platen0", "bankgate2", "platep2", "platen2", "vtune", "matchgate", "shunt"]
+
+# band, bank and Vtune of each vce run, all at the highest bias code
+STRESS_RUNS = {"low": "low band, bank 3, Vtune 0.55 V", "low_bank0": "low band, bank 0, Vtune 0.2 V",
+               "high": "high band, bank 3, Vtune 0.55 V", "high_bank0": "high band, bank 0, Vtune 0.2 V",
+               "high_bank7": "high band, bank 7, Vtune 0.2 V"}
 
 
-# the core must oscillate over the last nanosecond, so that the stress of the full swing is seen
-VCE_OSCILLATION = 0.05
+def last_swing(table, what):
+    """Tank swing over the last nanosecond of a run, which must show a running core."""
+    last = table["time"] >= table["time"][-1] - 1e-9
+    swing = measure.tank_swing(table["tankp"][last], table["tankn"][last])
+    if swing < measure.OSCILLATION_V:
+        raise measure.MeasureError(f"{what}: the tank swings {1e3 * swing:.1f} mV in the last nanosecond, "
+                                   f"so the core is not oscillating")
+    return swing
 
 
 def vce(folder):
-    collector, gate = [], []
-    for band in ("low", "high"):
-        table = measure.read_table(folder / f"vce_{band}.data", STRESS)
-        last = table["time"] >= table["time"][-1] - 1e-9
-        swing = np.ptp((table["tankp"] - table["tankn"])[last]) / 4
-        if swing < VCE_OSCILLATION:
-            raise measure.MeasureError(f"{band} band: the tank swings {1e3 * swing:.1f} mV in the last nanosecond, "
-                                       f"so the core has not started and its stress is not seen")
-        collector += [table["tankp"] - table["tail"], table["tankn"] - table["tail"],
-                      table["loadp"] - table["emitp"], table["loadn"] - table["emitn"]]
+    collector, pair, gate = [], [], []
+    for run, what in STRESS_RUNS.items():
+        table = measure.read_table(folder / f"vce_{run}.data", STRESS)
+        last_swing(table, f"vce_{run} ({what})")
+        pair += [table["tankp"] - table["tail"], table["tankn"] - table["tail"]]
+        collector += pair[-2:] + [table["loadp"] - table["emitp"], table["loadn"] - table["emitn"]]
         gate += [table["bandgate"] - table["tapp"], table["bandgate"] - table["tapn"],
-                 table["bankgate"] - table["platep"], table["bankgate"] - table["platen"],
                  table["tankp"] - table["vtune"], table["tankn"] - table["vtune"],
                  table["matchgate"] - table["shunt"]]
-    return {"vce_max_v": max(np.max(v) for v in collector), "vce_pair_min_v": min(np.min(v) for v in collector[0::4] + collector[1::4]),
+        gate += [table[f"bankgate{bit}"] - table[f"plate{side}{bit}"] for bit in (0, 2) for side in "pn"]
+    return {"vce_max_v": max(np.max(v) for v in collector), "vce_pair_min_v": min(np.min(v) for v in pair),
             "gate_max_v": max(np.max(np.abs(v)) for v in gate)}
 
 
@@ -101,7 +108,9 @@ def power(folder):
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     result = {}
     for band in ("low", "high"):
-        table = measure.window(measure.read_table(folder / f"power_{band}.data", ["supply"]), *POWER_WINDOW)
+        table = measure.read_table(folder / f"power_{band}.data", ["supply", "tankp", "tankn"])
+        last_swing(table, f"power_{band}")
+        table = measure.window(table, *POWER_WINDOW)
         current = -np.trapezoid(table["supply"], table["time"]) / (table["time"][-1] - table["time"][0])
         if current <= 0:
             raise measure.MeasureError(f"the {band} band draws no supply current")

@@ -57,8 +57,13 @@ def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, params, stop, waves_file, step="0.4p"):
-    """A deck of the macro in its bench drivers, writing the tank and output waveforms."""
+# what each waveform name probes in the macro's deck
+PROBES = {"outp": "v(outp)", "tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "tail": "v(xdut.tail)",
+          "vtune": "v(vtune)", "tgate": "v(xdut.xbias.tgate)", "vbuf": "v(xdut.vbuf)"}
+
+
+def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES):
+    """A deck of the macro in its bench drivers, writing the named waveforms."""
     settings = " ".join(f"{name}={value}" for name, value in ({"tune_ohm": FORCE_OHM} | params).items())
     return "\n".join([
         "* rivertune short transient",
@@ -71,7 +76,7 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p"):
         ".control",
         "set num_threads=1",
         f"tran {step} {stop} 0 {step}",
-        f"wrdata {waves_file} v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)",
+        f"wrdata {waves_file} {' '.join(PROBES[name] for name in waves)}",
         ".endc",
         ".end",
         "",
@@ -85,24 +90,34 @@ class Runner:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
 
-    def tone(self, header=None, **params):
-        """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run."""
+    def run(self, params, stop, until, waves=WAVES, header=None, keep=False):
+        """Waveforms of one transient; a stall after `until` keeps what was written up to there."""
         self.count += 1
         name = f"run{self.count:03d}"
-        waves = self.folder / f"{name}.data"
-        text = deck(header or self.header, self.netlist, params, f"{self.stop:g}", waves.name)
+        data = self.folder / f"{name}.data"
+        text = deck(header or self.header, self.netlist, params, f"{stop:g}", data.name, waves=waves)
         (self.folder / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         stall = stall_time(log)
-        if stall is not None and stall >= self.window[1] and waves.exists():
-            # A short run can stall on its very last step. What it wrote up to there is a whole
-            # solution, so a stall after the measured window costs nothing.
+        if stall is not None and stall >= until and data.exists():
+            # A run can stall on its very last step. What it wrote up to there is a whole solution,
+            # so a stall after the measured window costs nothing.
             print(f"# {name} stalled at {stall * 1e9:.4f} ns, after its window", flush=True)
-        elif done.returncode != 0 or stall is not None or "rror" in log or not waves.exists():
+        elif done.returncode != 0 or stall is not None or "rror" in log or not data.exists():
             raise SimulationError(f"ngspice failed in {name} ({params}); see {self.folder / name}.log")
-        table = measure.read_table(waves, WAVES)
+        table = measure.read_table(data, waves)
+        if not keep:
+            data.unlink()
+        return name, table
+
+    def tone(self, header=None, **params):
+        """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run."""
+        name, table = self.run(params, self.stop, self.window[1], header=header)
+        dead = dead_tone(measure.window(table, *self.window))
+        if dead is not None:
+            return dead
         differential = table["tankp"] - table["tankn"]
         target = float(params.get("vt", 0.55))
         start = measure.settled_start(table["time"], differential, table["vtune"], target, VTUNE_TOLERANCE,
@@ -110,15 +125,31 @@ class Runner:
         if self.window[1] - start < 0.3 * (self.window[1] - self.window[0]):
             raise SimulationError(f"{name}: the vtune pin is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
                                   f"until {start * 1e9:.3f} ns")
-        table = measure.window(table, start, self.window[1])
-        waves.unlink()
-        return measure_tone(table)
+        return measure_tone(measure.window(table, start, self.window[1]))
+
+
+def pair_vce(table):
+    return float(min(np.min(table["tankp"] - table["tail"]), np.min(table["tankn"] - table["tail"])))
+
+
+def dead_tone(table):
+    """Tone of a window whose tank does not swing, or None when it does.
+
+    A tank rung only by the start-up noise still crosses its mean, so it would give a frequency near
+    its resonance. It gives none here, and its outp amplitude is read as it is.
+    """
+    swing = measure.tank_swing(table["tankp"], table["tankn"])
+    if swing >= measure.OSCILLATION_V:
+        return None
+    return Tone(None, float(np.ptp(table["outp"])) / 2, swing, pair_vce(table))
 
 
 def measure_tone(table):
     """Tone of a run's window: the tank swing is half the differential fundamental."""
+    dead = dead_tone(table)
+    if dead is not None:
+        return dead
     differential = table["tankp"] - table["tankn"]
     frequency = measure.frequency(table["time"], differential)
-    vce = min(np.min(table["tankp"] - table["tail"]), np.min(table["tankn"] - table["tail"]))
     return Tone(frequency, measure.fundamental(table["time"], table["outp"], frequency),
-                measure.fundamental(table["time"], differential, frequency) / 2, float(vce))
+                measure.fundamental(table["time"], differential, frequency) / 2, pair_vce(table))

@@ -72,36 +72,57 @@ def trim_band(simulate, header, name, band):
     return code
 
 
+class NoOscillation(Exception):
+    """A run of the edge search whose tank did not swing."""
+
+
+def describe(tone):
+    if tone.frequency is None:
+        return "no oscillation"
+    return f"{tone.frequency / 1e9:.3f} GHz"
+
+
 def band_figures(simulate, name, band, edges, bias):
-    """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band."""
+    """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band.
+
+    A code whose tank does not swing at both Vtune ends covers nothing.
+    """
     table, lowest_vce = {}, float("inf")
     for code in CODES:
         ends = [simulate(band=band, bank=code, biascode=bias, vt=vtune) for vtune in VTUNE]
-        table[code] = tuple(zip(VTUNE, (tone.frequency for tone in ends)))
+        live = all(tone.frequency is not None for tone in ends)
+        table[code] = tuple(zip(VTUNE, (tone.frequency for tone in ends))) if live else None
         lowest_vce = min([lowest_vce] + [tone.vce for tone in ends])
-        print(f"# {name} code {code}: {ends[0].frequency / 1e9:.3f} to {ends[1].frequency / 1e9:.3f} GHz, outp "
+        print(f"# {name} code {code}: {describe(ends[0])} to {describe(ends[1])}, outp "
               f"{measure.dbm(ends[0].amplitude):.2f} / {measure.dbm(ends[1].amplitude):.2f} dBm, tank swing "
               f"{ends[0].swing:.3f} / {ends[1].swing:.3f} V, pair Vce {min(t.vce for t in ends):.3f} V", flush=True)
-    bottom, top, overlap = measure.coverage({code: (low[1], high[1]) for code, (low, high) in table.items()})
+    bottom, top, overlap = measure.coverage({code: None if ends is None else (ends[0][1], ends[1][1])
+                                             for code, ends in table.items()})
+    live = {code: ends for code, ends in table.items() if ends is not None}
     powers = []
     for edge in edges:
         try:
-            code, guess = measure.edge_setting(table, edge)
+            code, guess = measure.edge_setting(live, edge)
         except measure.MeasureError:
             # the coverage rows already fail here, so the power is taken at the nearest end
-            code, guess = min(((code, vtune) for code, ends in table.items() for vtune, _ in ends),
-                              key=lambda pair: abs(dict(table[pair[0]])[pair[1]] - edge))
+            code, guess = min(((code, vtune) for code, ends in live.items() for vtune, _ in ends),
+                              key=lambda pair: abs(dict(live[pair[0]])[pair[1]] - edge))
             print(f"# {name} edge {edge / 1e9:g} GHz is not reached; its power is taken at the nearest end", flush=True)
         tones = {}
 
         def at(vtune, code=code):
             tones[vtune] = simulate(band=band, bank=code, biascode=bias, vt=f"{vtune:.4f}")
+            if tones[vtune].frequency is None:
+                raise NoOscillation(vtune)
             return tones[vtune].frequency
 
-        vtune, found = measure.secant_search(at, edge, VTUNE[0], VTUNE[1], guess, 0.001 * edge, 3)
+        try:
+            vtune, found = measure.secant_search(at, edge, VTUNE[0], VTUNE[1], guess, 0.001 * edge, 3)
+        except NoOscillation as stop:
+            vtune, found = stop.args[0], None
         powers.append(measure.dbm(tones[vtune].amplitude))
         lowest_vce = min([lowest_vce] + [tone.vce for tone in tones.values()])
-        print(f"# {name} edge {edge / 1e9:g} GHz: code {code}, Vtune {vtune:.3f} V, {found / 1e9:.3f} GHz, "
+        print(f"# {name} edge {edge / 1e9:g} GHz: code {code}, Vtune {vtune:.3f} V, {describe(tones[vtune])}, "
               f"{powers[-1]:.2f} dBm, tank swing {tones[vtune].swing:.3f} V", flush=True)
     return {f"{name}_bottom_ghz": bottom / 1e9, f"{name}_top_ghz": top / 1e9, f"{name}_overlap_pct": overlap,
             f"{name}_pout_dbm": min(powers), f"{name}_bias_code": bias, f"{name}_pair_vce_min_v": lowest_vce}

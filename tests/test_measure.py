@@ -191,6 +191,36 @@ def test_coverage_refuses_falling_range():
         measure.coverage({0: (28.0e9, 27.0e9), 1: (26.0e9, 27.0e9)})
 
 
+@pytest.mark.parametrize("dead", [1, 2])
+def test_dead_code_covers_nothing(dead):
+    ranges = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.5e9), 3: (25.5e9, 26.6e9)}
+    ranges[dead] = None
+    bottom, top, overlap = measure.coverage(ranges)
+    assert (bottom, top) == (25.5e9, 29.4e9)
+    # the neighbours of the dead code are held against each other
+    if dead == 1:
+        assert overlap == pytest.approx(100 * (27.5 - 27.9) / 27.9)
+    else:
+        assert overlap == pytest.approx(100 * (26.6 - 27.0) / 27.0)
+
+
+def test_dead_end_code_shrinks_the_band():
+    ranges = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: None}
+    bottom, top, overlap = measure.coverage(ranges)
+    assert bottom == 27.0e9 and top == 29.4e9
+    assert overlap == pytest.approx(100 * (28.5 - 27.9) / 27.9)
+
+
+def test_coverage_needs_two_live_codes():
+    with pytest.raises(MeasureError, match="only 1 of 3"):
+        measure.coverage({0: None, 1: (27.0e9, 28.5e9), 2: None})
+
+
+def test_tank_swing_is_a_quarter_of_the_differential():
+    time, value = tone(26e9, 0.3, 1e-9)
+    assert measure.tank_swing(1.2 + value, 1.2 - value) == pytest.approx(0.3, rel=1e-3)
+
+
 def test_coverage_refuses_missing_code():
     with pytest.raises(MeasureError):
         measure.coverage({0: (28.0e9, 29.0e9), 2: (26.0e9, 27.0e9)})

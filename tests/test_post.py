@@ -60,9 +60,11 @@ def test_startup_needs_both_bands(tmp_path):
         post.startup(tmp_path)
 
 
-def power_run(folder, band, current):
+def power_run(folder, band, current, swing=0.3):
     time = np.arange(0.0, 2.0e-9, 1e-12)
-    write(folder / f"power_{band}.data", time, -current * (1 + 0.2 * np.sin(2 * math.pi * 52e9 * time)))
+    wave = swing * np.sin(2 * math.pi * 26e9 * time)
+    write(folder / f"power_{band}.data", time, -current * (1 + 0.2 * np.sin(2 * math.pi * 52e9 * time)),
+          1.2 + wave, 1.2 - wave)
 
 
 @pytest.mark.parametrize("low, high", [(10e-3, 15e-3), (15e-3, 10e-3)])
@@ -71,6 +73,16 @@ def test_power_takes_the_worse_band(tmp_path, monkeypatch, low, high):
     power_run(tmp_path, "low", low)
     power_run(tmp_path, "high", high)
     assert post.power(tmp_path)["pdc_mw"] == pytest.approx(18.0, rel=0.01)
+
+
+@pytest.mark.parametrize("dead", ["low", "high"])
+def test_power_needs_an_oscillating_core(tmp_path, monkeypatch, dead):
+    # an idle core draws less, so its power would flatter the row
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    for band in ("low", "high"):
+        power_run(tmp_path, band, 10e-3, 0.002 if band == dead else 0.3)
+    with pytest.raises(MeasureError, match=f"power_{dead}"):
+        post.power(tmp_path)
 
 
 def test_power_needs_the_supply(tmp_path, monkeypatch):
@@ -100,37 +112,58 @@ def test_osc_takes_the_worse_band(tmp_path, low, high):
     assert figures["pair_vce_min_v"] == pytest.approx(0.5, abs=1e-3)
 
 
-def vce_run(folder, band, swing, stop=8.0005e-9):
-    # pair collectors about the 1.2 V tank, tail at 0.4 V, buffers idle, switch gates at their rails
+def vce_run(folder, run, swing, stop=8.0005e-9, vtune=0.55, off_plate=0.6):
+    # pair collectors about the 1.2 V tank, tail at 0.4 V, buffers idle, switch gates at their rails,
+    # bank bit 0 on and bit 2 off with its plates at the mid-rail
     time = np.arange(0.0, stop, 0.4e-12)
     wave = swing * np.sin(2 * math.pi * 26e9 * time)
     flat = np.zeros_like(time)
     columns = {"tankp": 1.2 + wave, "tankn": 1.2 - wave, "tail": flat + 0.4, "loadp": flat + 1.2,
                "emitp": flat + 0.35, "loadn": flat + 1.2, "emitn": flat + 0.35, "tapp": flat + 1.2,
-               "tapn": flat + 1.2, "bandgate": flat, "bankgate": flat + 1.2, "platep": flat, "platen": flat,
-               "vtune": flat + 0.55, "matchgate": flat, "shunt": flat + 0.6}
-    write(folder / f"vce_{band}.data", time, *(columns[name] for name in post.STRESS))
+               "tapn": flat + 1.2, "bandgate": flat, "bankgate0": flat + 1.2, "platep0": flat, "platen0": flat,
+               "bankgate2": flat, "platep2": off_plate + wave / 2, "platen2": off_plate - wave / 2,
+               "vtune": flat + vtune, "matchgate": flat, "shunt": flat + 0.6}
+    write(folder / f"vce_{run}.data", time, *(columns[name] for name in post.STRESS))
 
 
-@pytest.mark.parametrize("low, high", [(0.3, 0.2), (0.2, 0.3)])
-def test_vce_takes_the_larger_swing(tmp_path, low, high):
-    vce_run(tmp_path, "low", low)
-    vce_run(tmp_path, "high", high)
+def vce_runs(folder, **changes):
+    for run in post.STRESS_RUNS:
+        vce_run(folder, run, **({"swing": 0.2} | changes.get(run, {})))
+
+
+@pytest.mark.parametrize("big, small", [("low", "high_bank7"), ("high_bank7", "low")])
+def test_vce_takes_the_larger_swing(tmp_path, big, small):
+    vce_runs(tmp_path, **{big: {"swing": 0.3}, small: {"swing": 0.25}})
     figures = post.vce(tmp_path)
-    # 1.2 + 0.3 - 0.4 on the pair, and 1.2 V from tapp to the band switch's gate
+    # 1.2 + 0.3 - 0.4 on the pair
     assert figures["vce_max_v"] == pytest.approx(1.1, abs=1e-3)
     assert figures["vce_pair_min_v"] == pytest.approx(0.5, abs=1e-3)
+    # 1.2 V from tapp to the band switch's gate, and from bit 0's gate to its plates
     assert figures["gate_max_v"] == pytest.approx(1.2, abs=1e-3)
 
 
-def test_vce_needs_an_oscillating_core(tmp_path):
-    vce_run(tmp_path, "low", 0.3)
-    vce_run(tmp_path, "high", 0.01)
-    with pytest.raises(MeasureError, match="high band"):
+@pytest.mark.parametrize("stressed, other", [("high_bank0", "low_bank0"), ("low_bank0", "high_bank0")])
+def test_vce_sees_the_varactor_at_low_vtune(tmp_path, stressed, other):
+    # 1.2 + 0.3 - 0.2 across the varactor's oxide, above the switches' 1.2 V
+    vce_runs(tmp_path, **{stressed: {"swing": 0.3, "vtune": 0.2}, other: {"swing": 0.2, "vtune": 0.2}})
+    assert post.vce(tmp_path)["gate_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_vce_sees_an_off_bank_bit(tmp_path):
+    # the off bit's plates ride 0.2 V about 1.5 V with its gate at 0 V
+    vce_runs(tmp_path, high_bank0={"swing": 0.4, "off_plate": 1.5})
+    assert post.vce(tmp_path)["gate_max_v"] == pytest.approx(1.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("dead", list(post.STRESS_RUNS))
+def test_vce_needs_an_oscillating_core(tmp_path, dead):
+    vce_runs(tmp_path, **{dead: {"swing": 0.01}})
+    with pytest.raises(MeasureError, match=f"vce_{dead} "):
         post.vce(tmp_path)
 
 
-def test_vce_needs_both_bands(tmp_path):
-    vce_run(tmp_path, "low", 0.3)
-    with pytest.raises(MeasureError, match="vce_high"):
+def test_vce_needs_every_run(tmp_path):
+    vce_runs(tmp_path)
+    (tmp_path / "vce_high_bank7.data").unlink()
+    with pytest.raises(MeasureError, match="vce_high_bank7"):
         post.vce(tmp_path)

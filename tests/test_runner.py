@@ -69,3 +69,15 @@ def test_tone_of_known_tank():
     assert tone.swing == pytest.approx(0.3, rel=1e-3)
     # the tank's trough of 0.9 V against the tail's crest of 0.45 V
     assert tone.vce == pytest.approx(0.9 - 0.45, abs=2e-3)
+
+
+def test_tone_of_a_tank_that_does_not_swing():
+    # 2 mV of start-up noise ringing at the tank's resonance gives no frequency
+    time = np.arange(0.0, 0.5e-9, 0.4e-12)
+    phase = 2 * math.pi * 31e9 * time
+    table = {"time": time, "tankp": 1.2 + 0.002 * np.sin(phase), "tankn": 1.2 - 0.002 * np.sin(phase),
+             "outp": 0.001 * np.sin(phase), "tail": np.full_like(time, 0.4)}
+    tone = runner.measure_tone(table)
+    assert tone.frequency is None
+    assert tone.amplitude == pytest.approx(0.001, rel=1e-2)
+    assert tone.swing == pytest.approx(0.002, rel=1e-2)

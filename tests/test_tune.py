@@ -63,3 +63,33 @@ def test_trim_band_uses_top_code_when_none_meets(capsys):
 
     assert tune.trim_band(simulate, "trim.spice", "high", 1) == 7
     assert "no bias code" in capsys.readouterr().out
+
+
+def test_band_figures_leave_a_dead_code_out(capsys):
+    # codes step by 0.9 GHz and tune over 1.4 GHz; code 3 does not swing at Vtune 0.2 V
+    def simulate(band, bank, biascode, vt):
+        vtune = float(vt)
+        if bank == 3 and vtune < 0.5:
+            return Tone(None, 0.001, 0.002, 0.9)
+        return Tone((28.0 - 0.9 * bank + 2.0 * (vtune - 0.2)) * 1e9, 0.2, 0.3, 0.5)
+
+    figures = tune.band_figures(simulate, "low", 0, (24.25e9, 27.5e9), 2)
+    # codes 2 and 4 are held against each other: (28.0 - 3.6 + 1.4) - (28.0 - 1.8) = -0.4 GHz over 26.2 GHz
+    assert figures["low_overlap_pct"] == pytest.approx(100 * -0.4 / 26.2, abs=1e-3)
+    assert figures["low_bottom_ghz"] == pytest.approx(28.0 - 6.3)
+    assert figures["low_top_ghz"] == pytest.approx(29.4)
+    assert "code 3: no oscillation" in capsys.readouterr().out
+
+
+def test_band_figures_read_the_power_of_a_dead_edge(capsys):
+    # the top code reaches the edge at both ends, but goes dead in between
+    def simulate(band, bank, biascode, vt):
+        vtune = float(vt)
+        if bank == 0 and 0.3 < vtune < 0.8:
+            return Tone(None, 0.001, 0.002, 0.9)
+        return Tone((28.0 - 0.9 * bank + 2.0 * (vtune - 0.2)) * 1e9, 0.2, 0.3, 0.5)
+
+    figures = tune.band_figures(simulate, "low", 0, (24.25e9, 28.5e9), 2)
+    # 1 mV peak into 50 ohm is -50 dBm
+    assert figures["low_pout_dbm"] == pytest.approx(-50.0, abs=0.01)
+    assert "no oscillation, -50.00 dBm" in capsys.readouterr().out
