@@ -1,0 +1,122 @@
+Production trim
+===============
+
+Each part is trimmed on the tester at 1.2 V and 27 C. The tester sets a band, a bias code, a bank code and a Vtune, and records the frequency and the output amplitude into 50 ohm. ``rivertune/trim.py`` reads these records and picks the bias code of each band. For any frequency in the band it then gives the bank code and the Vtune that reach it. The module takes simulated records as well, so a bench can trim exactly as production does.
+
+Bias code
+---------
+
+In each band we take the lowest bias code among the records that meets two conditions:
+
+- the output power at its weakest bank code (smallest ``outp_v`` over all of that code's records) is at least -10 dBm, the specification's limit, plus ``ALLOWANCE_DB`` of 3 dB for the drift from 1.2 V and 27 C to the worst of the operating range;
+- the single-ended tank swing at its strongest bank code (largest ``swing_v``) is at most 0.33 V.
+
+The power is checked at the weakest bank because the limit holds at every bank, and which bank is weakest can change from one bias code to the next. The swing is checked at the strongest bank because that bank drives the pair hardest. Above 0.33 V the on device of the pair keeps less than 0.1 V of internal Vce and the swing clamps. The lowest code that meets both is taken because it draws the least current.
+
+A tester cannot probe the tank, so its records have no ``swing_v`` column. The swing limit is then not checked, and the printout says so in place of the swing line. A simulation bench can probe the tank, and its records then carry the swing.
+
+Every threshold is a keyword argument of ``bias_code`` and ``trim``, with the module's constants as defaults.
+
+Channel lookup
+--------------
+
+``channel(records, band, bias, frequency_ghz)`` returns ``(bank, vtune)``. Only bank codes with frequencies at two or more Vtune values in the band and bias take part. Of those whose range contains the frequency, the one with the most margin wins, the margin being the distance to the nearer end of the range over the range's span. The Vtune is interpolated linearly between the two records on either side of the frequency. Note that a record without a frequency splits a bank's range, so the interpolation never runs across a Vtune at which the tank did not swing.
+
+Records
+-------
+
+The records are a CSV file with a header line. Columns can come in any order, lines starting with ``#`` are comments, and extra columns are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - contents
+   * - band
+     - 0 for 24.25 to 27.5 GHz, 1 for 37 to 40 GHz
+   * - bank
+     - bank code 0 to 7 (frequency falls as the code rises)
+   * - bias
+     - bias code 0 to 7 (tail current rises with the code)
+   * - vtune
+     - tuning voltage in V, 0.2 to 0.9 V in the specification
+   * - frequency_ghz
+     - oscillation frequency in GHz, empty when the tank did not swing
+   * - outp_v
+     - output amplitude in V peak into 50 ohm (0.1 V is -10 dBm)
+   * - swing_v
+     - single-ended tank swing in V peak, optional
+
+A record whose tank did not swing (a dead record) has an empty ``frequency_ghz`` field and the amplitude that was read, usually near zero. Its bank code covers nothing at that Vtune, and its amplitude counts towards the weakest bank as usual, so a dead record at a bias code makes that code miss the power. In the example below bank 0 of the high band is dead at 0.2 V on bias code 2:
+
+.. code-block:: text
+
+   # tune bench at 1.2 V and 27 C, typical
+   band,bias,bank,vtune,frequency_ghz,outp_v,swing_v
+   0,2,0,0.2,26.80,0.15,0.26
+   0,2,0,0.9,27.80,0.16,0.27
+   1,2,0,0.2,,0.0,0.0
+   1,2,0,0.9,40.60,0.15,0.20
+
+A bench writes its records with ``write_records(path, records)``, and ``read_records`` reads them back equal. ``swing_v`` is either given for every record or left out as a column.
+
+Command
+-------
+
+.. code-block:: text
+
+   python3 -m rivertune.trim tests/cases/trim_bench.csv
+
+prints, for each band, the chosen code with its weakest and strongest bank, then the range of every bank code at that code:
+
+.. code-block:: text
+
+   band 0 (24.25 to 27.5 GHz): bias code 2
+     weakest bank 0: -6.48 dBm, target -7.00 dBm (-10 dBm with 3 dB allowance)
+     strongest bank 2: swing 0.310 V, limit 0.33 V
+     bank   from GHz     to GHz   Vtune V
+        0     26.800     27.800   0.20 to 0.90
+        1     25.600     26.900   0.20 to 0.90
+        2     24.100     25.700   0.20 to 0.90
+
+   band 1 (37 to 40 GHz): bias code 3
+     weakest bank 0: -4.89 dBm, target -7.00 dBm (-10 dBm with 3 dB allowance)
+     strongest bank 1: swing 0.300 V, limit 0.33 V
+     bank   from GHz     to GHz   Vtune V
+        0     39.200     40.600   0.20 to 0.90
+        1     36.600     39.500   0.20 to 0.90
+
+On a tester file the strongest bank's line reads ``swing not measured, the 0.33 V limit is not checked``. The command exits with 0 on a trim, 1 on an error and 2 on a wrong command line.
+
+Failures
+--------
+
+Every failure raises ``TrimError``, which the command prints as ``error: trim: ...`` on stderr. Messages about a file name the file and the line of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - example message
+   * - no bias code meets both conditions
+     - ``band 0: no bias code gives -7.00 dBm at its weakest bank with at most 0.3 V of swing at its strongest. Short of power: bias 1 (bank 0, -8.42 dBm). Over the swing limit: bias 2 (bank 2, 0.310 V), bias 3 (bank 2, 0.360 V).``
+   * - no bank code reaches a frequency
+     - ``band 0, bias 2: no bank code reaches 24.000 GHz``
+   * - a required column is missing
+     - ``records.csv line 2: missing column outp_v``
+   * - an empty file, or a header alone
+     - ``records.csv holds no records``, ``records.csv has a header but no records``
+   * - a word, nan or inf in a number field
+     - ``records.csv line 4: vtune 'high' is not a number``
+   * - the same band, bank, bias and Vtune twice
+     - ``records.csv: line 6 duplicates line 3 (band 0, bank 0, bias 2, vtune 0.2 V)``
+   * - a code out of range
+     - ``records.csv line 4: bank 8 is not an integer from 0 to 7``
+   * - frequency not falling as the bank code rises, at one band, bias and Vtune
+     - ``records.csv: frequency must fall as the bank code rises, but line 6 (bank 2, 26.95 GHz) is not below line 4 (bank 1, 26.9 GHz) at band 0, bias 2, vtune 0.9 V``
+   * - a frequency outside 5 to 100 GHz, or 1000 or more
+     - ``records.csv line 4: frequency_ghz 27800 looks like MHz (or Hz), not GHz``
+   * - a negative amplitude or swing
+     - ``records.csv line 4: outp_v -0.16 is negative``
+   * - frequency not rising with Vtune within a bank's range
+     - ``bank 1 at bias 2: line 7 (26.5 GHz at 0.9 V) is not above line 5 (26.8 GHz at 0.2 V), but frequency must rise with Vtune``

@@ -1,0 +1,387 @@
+"""Production trim: the bias code of each band and the bank code and Vtune for a channel, from measured records."""
+
+import csv
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+FIELDS = ("band", "bank", "bias", "vtune", "frequency_ghz", "outp_v", "swing_v")
+REQUIRED = FIELDS[:-1]
+BANDS = {0: (24.25, 27.5), 1: (37.0, 40.0)}
+CODES = range(8)
+
+# the specification's output power limit
+TARGET_DBM = -10.0
+# drift from 1.2 V and 27 C to the worst of the operating range
+ALLOWANCE_DB = 3.0
+# largest single-ended tank swing, where the pair keeps 0.1 V of internal Vce
+SWING_LIMIT_V = 0.33
+
+PLAUSIBLE_GHZ = (5.0, 100.0)
+LOAD_OHM = 50.0
+
+# 0.1 V works out at -9.999999999999998 dBm, so a record exactly at the limit is compared with this to spare
+SLACK_DB = 1e-9
+
+
+class TrimError(ValueError):
+    """Records that can't be trimmed, or a trim that no code meets."""
+
+
+@dataclass(frozen=True)
+class Record:
+    line: int | None = field(compare=False)
+    band: int
+    bank: int
+    bias: int
+    vtune: float
+    frequency_ghz: float | None
+    outp_v: float
+    swing_v: float | None = None
+
+
+@dataclass(frozen=True)
+class BiasChoice:
+    band: int
+    code: int
+    weakest_bank: int
+    weakest_dbm: float
+    strongest_bank: int | None
+    strongest_swing_v: float | None
+    swing_measured: bool
+    target_dbm: float
+    allowance_db: float
+    swing_limit_v: float
+
+
+@dataclass(frozen=True)
+class Segment:
+    vtune_low: float
+    vtune_high: float
+    low_ghz: float
+    high_ghz: float
+
+
+@dataclass(frozen=True)
+class BandTrim:
+    band: int
+    bias: BiasChoice
+    ranges: dict
+
+
+def dbm(amplitude):
+    """Power of a peak amplitude into 50 ohm in dBm, -inf for no output."""
+    if amplitude <= 0:
+        return -math.inf
+    return 10 * math.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3)
+
+
+# reading
+
+def read_records(path):
+    try:
+        with open(path, newline="") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise TrimError(f"{path} is not a text file") from None
+    return parse_records(text, str(path))
+
+
+def parse_records(text, source="records"):
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise TrimError(f"{source} holds no records")
+
+    header_line, header_text = lines[0]
+    header = [name.strip() for name in next(csv.reader([header_text]))]
+    for name in header:
+        if header.count(name) > 1:
+            raise TrimError(f"{source} line {header_line}: column {name} appears twice")
+    missing = [name for name in REQUIRED if name not in header]
+    if missing:
+        raise TrimError(f"{source} line {header_line}: missing column {', '.join(missing)}")
+    if len(lines) == 1:
+        raise TrimError(f"{source} has a header but no records")
+
+    records = []
+    for number, line in lines[1:]:
+        values = [value.strip() for value in next(csv.reader([line]))]
+        where = f"{source} line {number}"
+        if len(values) != len(header):
+            raise TrimError(f"{where}: {len(values)} fields under a header of {len(header)}")
+        row = dict(zip(header, values))
+        swing = _number(row, "swing_v", where) if "swing_v" in row else None
+        records.append(Record(line=number,
+                              band=_code(row, "band", where, (0, 1)),
+                              bank=_code(row, "bank", where, CODES),
+                              bias=_code(row, "bias", where, CODES),
+                              vtune=_number(row, "vtune", where),
+                              frequency_ghz=_number(row, "frequency_ghz", where, empty=True),
+                              outp_v=_number(row, "outp_v", where),
+                              swing_v=swing))
+    check_records(records, source)
+    return records
+
+
+def _number(row, name, where, empty=False):
+    text = row[name]
+    if not text:
+        if empty:
+            return None
+        if name == "swing_v":
+            raise TrimError(f"{where}: swing_v is empty (leave the column out when the tank is not probed)")
+        raise TrimError(f"{where}: {name} is empty")
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{where}: {name} {text!r} is not a number") from None
+    # float() takes 'nan' and 'inf' as numbers
+    if not math.isfinite(value):
+        raise TrimError(f"{where}: {name} {text!r} is not a finite number")
+    return value
+
+
+def _code(row, name, where, allowed):
+    value = _number(row, name, where)
+    if value != int(value) or int(value) not in allowed:
+        raise TrimError(f"{where}: {name} {row[name]} is not {_allowed(name)}")
+    return int(value)
+
+
+def _allowed(name):
+    return "0 or 1" if name == "band" else "an integer from 0 to 7"
+
+
+def _name(record, index=None):
+    if record.line is not None:
+        return f"line {record.line}"
+    return f"record {index + 1}" if index is not None else f"the record at {record.vtune:g} V"
+
+
+def check_records(records, source="records"):
+    """The checks of parse_records that look at values, for records that were never in a file."""
+    low, high = PLAUSIBLE_GHZ
+    for index, record in enumerate(records):
+        where = f"{source} {_name(record, index)}"
+        if record.band not in (0, 1):
+            raise TrimError(f"{where}: band {record.band} is not {_allowed('band')}")
+        for name in ("bank", "bias"):
+            if getattr(record, name) not in CODES:
+                raise TrimError(f"{where}: {name} {getattr(record, name)} is not {_allowed(name)}")
+        for name in ("vtune", "frequency_ghz", "outp_v", "swing_v"):
+            value = getattr(record, name)
+            if value is not None and not math.isfinite(value):
+                raise TrimError(f"{where}: {name} {value} is not a finite number")
+        frequency = record.frequency_ghz
+        if frequency is not None and frequency >= 1000:
+            raise TrimError(f"{where}: frequency_ghz {frequency:g} looks like MHz (or Hz), not GHz")
+        if frequency is not None and not low <= frequency <= high:
+            raise TrimError(f"{where}: frequency_ghz {frequency:g} is outside the plausible {low:g} to {high:g} GHz")
+        if record.outp_v < 0:
+            raise TrimError(f"{where}: outp_v {record.outp_v:g} is negative")
+        if record.swing_v is not None and record.swing_v < 0:
+            raise TrimError(f"{where}: swing_v {record.swing_v:g} is negative")
+
+    seen = {}
+    for index, record in enumerate(records):
+        key = (record.band, record.bank, record.bias, record.vtune)
+        if key in seen:
+            raise TrimError(f"{source}: {_name(record, index)} duplicates {_name(records[seen[key]], seen[key])} "
+                            f"(band {record.band}, bank {record.bank}, bias {record.bias}, vtune {record.vtune:g} V)")
+        seen[key] = index
+
+    groups = {}
+    for index, record in enumerate(records):
+        if record.frequency_ghz is not None:
+            groups.setdefault((record.band, record.bias, record.vtune), []).append((record.bank, index, record))
+    for (band, bias, vtune), group in groups.items():
+        group.sort()
+        for (_, first, lower), (_, second, higher) in zip(group[:-1], group[1:]):
+            if higher.frequency_ghz >= lower.frequency_ghz:
+                raise TrimError(f"{source}: frequency must fall as the bank code rises, but {_name(higher, second)} "
+                                f"(bank {higher.bank}, {higher.frequency_ghz:g} GHz) is not below {_name(lower, first)} "
+                                f"(bank {lower.bank}, {lower.frequency_ghz:g} GHz) at band {band}, bias {bias}, "
+                                f"vtune {vtune:g} V")
+
+
+def write_records(path, records):
+    swings = {record.swing_v is None for record in records}
+    if len(swings) > 1:
+        raise TrimError(f"cannot write {path}: swing_v is given for some records and not for others")
+    columns = FIELDS if swings != {True} else REQUIRED
+    lines = [",".join(columns)]
+    for record in records:
+        values = []
+        for name in columns:
+            value = getattr(record, name)
+            if value is None:
+                values.append("")
+            elif name in ("band", "bank", "bias"):
+                values.append(str(int(value)))
+            else:
+                # float() first, because repr of a numpy float is not a number
+                values.append(repr(float(value)))
+        lines.append(",".join(values))
+    try:
+        with open(path, "w", newline="") as handle:
+            handle.write("\n".join(lines) + "\n")
+    except OSError as error:
+        raise TrimError(f"cannot write {path}: {error.strerror}") from None
+
+
+# bias code
+
+def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=ALLOWANCE_DB, swing_limit_v=SWING_LIMIT_V):
+    """Lowest bias code whose weakest bank meets the power target and whose strongest bank keeps the swing limit."""
+    chosen = [record for record in records if record.band == band]
+    if not chosen:
+        raise TrimError(f"band {band} has no records")
+    floor = target_dbm + allowance_db
+    short_power, over_swing = [], []
+    for code in sorted({record.bias for record in chosen}):
+        at_code = [record for record in chosen if record.bias == code]
+
+        weakest = min(at_code, key=lambda record: (record.outp_v, record.bank))
+        power = dbm(weakest.outp_v)
+        if power < floor - SLACK_DB:
+            short_power.append(f"bias {code} (bank {weakest.bank}, {_power_text(power)})")
+            continue
+
+        probed = [record for record in at_code if record.swing_v is not None]
+        if not probed:
+            return BiasChoice(band, code, weakest.bank, power, None, None, False,
+                              target_dbm, allowance_db, swing_limit_v)
+        strongest = max(probed, key=lambda record: (record.swing_v, -record.bank))
+        if strongest.swing_v > swing_limit_v:
+            over_swing.append(f"bias {code} (bank {strongest.bank}, {strongest.swing_v:.3f} V)")
+            continue
+        return BiasChoice(band, code, weakest.bank, power, strongest.bank, strongest.swing_v, True,
+                          target_dbm, allowance_db, swing_limit_v)
+
+    message = (f"band {band}: no bias code gives {floor:.2f} dBm at its weakest bank with at most "
+               f"{swing_limit_v:g} V of swing at its strongest.")
+    if short_power:
+        message += f" Short of power: {', '.join(short_power)}."
+    if over_swing:
+        message += f" Over the swing limit: {', '.join(over_swing)}."
+    raise TrimError(message)
+
+
+def _power_text(power):
+    return "no output" if power == -math.inf else f"{power:.2f} dBm"
+
+
+# channel lookup
+
+def bank_ranges(records, band, bias):
+    """Tuning segments of each bank code at one band and bias, split wherever a record gives no frequency."""
+    banks = {}
+    for record in records:
+        if record.band == band and record.bias == bias:
+            banks.setdefault(record.bank, []).append(record)
+    ranges = {}
+    for bank, group in sorted(banks.items()):
+        group.sort(key=lambda record: record.vtune)
+        runs, run = [], []
+        for record in group + [None]:
+            if record is not None and record.frequency_ghz is not None:
+                run.append(record)
+                continue
+            if len(run) >= 2:
+                runs.append(run)
+            run = []
+        ranges[bank] = [_segment(run) for run in runs]
+    return ranges
+
+
+def _segment(run):
+    for lower, higher in zip(run[:-1], run[1:]):
+        if higher.frequency_ghz <= lower.frequency_ghz:
+            raise TrimError(f"bank {higher.bank} at bias {higher.bias}: {_name(higher)} ({higher.frequency_ghz:g} GHz "
+                            f"at {higher.vtune:g} V) is not above {_name(lower)} ({lower.frequency_ghz:g} GHz at "
+                            f"{lower.vtune:g} V), but frequency must rise with Vtune")
+    return Segment(run[0].vtune, run[-1].vtune, run[0].frequency_ghz, run[-1].frequency_ghz)
+
+
+def channel(records, band, bias, frequency_ghz):
+    """(bank, vtune) that reaches frequency_ghz with the most margin to the ends of the bank's range."""
+    if not math.isfinite(frequency_ghz):
+        raise TrimError(f"frequency {frequency_ghz} GHz is not a finite number")
+    if not any(record.band == band and record.bias == bias for record in records):
+        raise TrimError(f"band {band} has no records at bias code {bias}")
+    best = None
+    for bank, segments in bank_ranges(records, band, bias).items():
+        for segment in segments:
+            if segment.low_ghz <= frequency_ghz <= segment.high_ghz:
+                span = segment.high_ghz - segment.low_ghz
+                margin = min(frequency_ghz - segment.low_ghz, segment.high_ghz - frequency_ghz) / span
+                if best is None or margin > best[0]:
+                    best = (margin, bank, segment)
+    if best is None:
+        raise TrimError(f"band {band}, bias {bias}: no bank code reaches {frequency_ghz:.3f} GHz")
+
+    # only the segment's own records, so that the line never bridges a dead record
+    _, bank, segment = best
+    curve = sorted((record.vtune, record.frequency_ghz) for record in records
+                   if (record.band, record.bias, record.bank) == (band, bias, bank)
+                   and record.frequency_ghz is not None and segment.vtune_low <= record.vtune <= segment.vtune_high)
+    vtunes, frequencies = zip(*curve)
+    return bank, float(np.interp(frequency_ghz, frequencies, vtunes))
+
+
+# whole trim
+
+def trim(records, bands=tuple(BANDS), target_dbm=TARGET_DBM, allowance_db=ALLOWANCE_DB,
+         swing_limit_v=SWING_LIMIT_V):
+    results = {}
+    for band in bands:
+        choice = bias_code(records, band, target_dbm, allowance_db, swing_limit_v)
+        results[band] = BandTrim(band, choice, bank_ranges(records, band, choice.code))
+    return results
+
+
+def report(results):
+    lines = []
+    for band, result in results.items():
+        choice = result.bias
+        low, high = BANDS[band]
+        floor = choice.target_dbm + choice.allowance_db
+        lines.append(f"band {band} ({low:g} to {high:g} GHz): bias code {choice.code}")
+        lines.append(f"  weakest bank {choice.weakest_bank}: {_power_text(choice.weakest_dbm)}, target {floor:.2f} dBm "
+                     f"({choice.target_dbm:g} dBm with {choice.allowance_db:g} dB allowance)")
+        if choice.swing_measured:
+            lines.append(f"  strongest bank {choice.strongest_bank}: swing {choice.strongest_swing_v:.3f} V, "
+                         f"limit {choice.swing_limit_v:g} V")
+        else:
+            lines.append(f"  swing not measured, the {choice.swing_limit_v:g} V limit is not checked")
+        lines.append("  bank   from GHz     to GHz   Vtune V")
+        for bank, segments in result.ranges.items():
+            if not segments:
+                lines.append(f"  {bank:4d}   no tuning range")
+            for segment in segments:
+                lines.append(f"  {bank:4d} {segment.low_ghz:10.3f} {segment.high_ghz:10.3f}   "
+                             f"{segment.vtune_low:.2f} to {segment.vtune_high:.2f}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m rivertune.trim RECORDS.csv", file=sys.stderr)
+        return 2
+    try:
+        results = trim(read_records(argv[1]))
+    except TrimError as error:
+        print(f"error: trim: {error}", file=sys.stderr)
+        return 1
+    print(report(results), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
