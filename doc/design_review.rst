@@ -149,3 +149,58 @@ The first cut was then simulated bench by bench at typical, slow_cold and fast_h
      - moderate
      - The trim picks the lowest bias code that meets the output power at both ends of the bank, so at the weaker end for that code, and checks the swing at the stronger, and the tune bench prints the tank swing beside outp.
      - tune bench's trim lines and code lines, the pair_vce row
+
+Third round
+-----------
+
+The macro with its core drawn and extracted was read again as a review reads it: the cells, benches, measurement code, layout script and configuration, with the CI run's waveforms at every corner. Two sets of figures were simulated for this round, the osc bench at typical with vcc at 1.15, 1.2 and 1.25 V, and the osc, vce, tune, tank and refstart benches at slow process and passives with 85 C and 1.08 V. Findings 20 to 27 came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - The varactors' gates sit on the tank at vcc and their channels on vtune, so the frequency follows vcc about as strongly as it follows Vtune: -3.1 GHz/V in the low band and -4.0 GHz/V in the high band at the power-up codes at typical (25.954, 25.792 and 25.648 GHz at 1.15, 1.2 and 1.25 V). A 10 mV supply ripple moves the carrier by 31 to 40 MHz.
+     - serious
+     - The pushing is stated in the datasheet. The fix is a change of the tank, with the varactors coupled through cap_cmim and their gates biased from a node that does not follow vcc, and it comes with its own row once the tank is centred and the core drawn again.
+     - the datasheet's supply pushing, then the tank change and its row
+   * - 21
+     - The startup row was judged at bias code 4, which the trim never picks. At code 0, where the trim lands, the amplitude follows the tail current and the tail gate's 4.7 ns settling at slow_cold shows.
+     - serious
+     - The startup bench runs the production trim on the corner's process, then the en step at the trimmed bias code and the trim's weakest bank in each band, and holds the row on the worse of outp and the differential tank amplitude.
+     - startup row at every corner (``rivertune/startup.py``), its tests in ``tests/test_startup.py``
+   * - 22
+     - The thin-oxide stress was probed only on an on bank switch at Vtune 0.55 V. The varactor's gate to channel at Vtune 0.2 V, 1.32 V and the high band's largest swing reaches 1.45 to 1.60 V by hand calculation and was not measured.
+     - serious
+     - The vce bench adds runs at Vtune 0.2 V with bank 0 and bank 7 in the high band and bank 0 in the low band, all at bias code 7, and probes the varactors' gate to channel and the plates of bit 0 and bit 2, one of which is off in every run.
+     - own row gate_max_v (vce bench, 1.65 V at most, every corner)
+   * - 23
+     - The first-cut trim landed on its lowest code in both bands at typical and fast_hot, so a stronger die had no code to step down to, and a swing over the pair's limit was only printed.
+     - serious
+     - The trim (``rivertune/trim.py``) fails with a message that names the band and its figures when no code meets both the power target and the swing limit. The tail range is re-centred with the new reference.
+     - ``tests/test_trim.py``, the tune bench's trim lines, pair_vce
+   * - 24
+     - The power bench and the tune runs had no swing check, so a power or a frequency could come from a core that does not oscillate.
+     - serious
+     - The power bench fails unless both bands' tanks swing 50 mV in the last nanosecond. A tune run whose tank swings less gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap.
+     - power row, coverage and overlap rows, tests on non-oscillating waveforms in ``tests/test_post.py``, ``tests/test_runner.py``, ``tests/test_tune.py`` and ``tests/test_measure.py``
+   * - 25
+     - With en low the bank's mid-rail divider and the output match's drain dividers still draw about 65 uA at 1.32 V, while the pin table said en 0 powers everything down.
+     - moderate
+     - The current with en low is stated in the datasheet and the pin table.
+     - the datasheet
+   * - 26
+     - Each buffer's base-collector junction is forward biased by about 0.6 V at the swing's peaks, so the buffer saturates, and the output's second harmonic is 13 to 25 dB below the carrier.
+     - moderate
+     - The harmonics of outp are stated in the datasheet. A buffer with its collector's DC above the base comes with the tank change.
+     - the datasheet
+   * - 27
+     - At slow process, 85 C and 1.08 V the high band had not started 8 ns after en at bias code 7, and after trim the output read -25.6 dBm in the low band and -16.3 dBm in the high band. The high band's tank was 89 ohm differential (Q 2.8) there.
+     - serious
+     - The corner slow_hot is in the limits, so every row holds there. The reference's current now rises with temperature, so the pair's transconductance holds at 85 C, and the trim's allowance covers the drift to 85 C as well as to -20 C.
+     - every row at slow_hot

@@ -245,25 +245,6 @@ def coverage(ranges):
     return bottom, top, overlap
 
 
-def edge_setting(ranges, target):
-    """(code, Vtune guess) that puts a band edge target inside a code's range, with the most margin.
-
-    Each entry of ranges is {code: ((vtune_low, f_low), (vtune_high, f_high))}. The guess is linear
-    between the two ends. A target outside every code's range can't be reached.
-    """
-    best = None
-    for code, ((v_low, f_low), (v_high, f_high)) in ranges.items():
-        if f_high <= f_low or v_high <= v_low:
-            raise MeasureError(f"code {code} has no rising tuning range")
-        if f_low <= target <= f_high:
-            margin = min(target - f_low, f_high - target) / (f_high - f_low)
-            if best is None or margin > best[0]:
-                best = (margin, code, v_low + (target - f_low) / (f_high - f_low) * (v_high - v_low))
-    if best is None:
-        raise MeasureError(f"no code reaches {target / 1e9:.3f} GHz")
-    return best[1], best[2]
-
-
 def secant_search(simulate, target, low, high, start, tolerance, steps):
     """Vtune in [low, high] at which simulate(vtune) gives target, within tolerance, in at most `steps` calls.
 

@@ -31,39 +31,6 @@ def osc(folder):
             "vtune_ripple_mv": 1e3 * max(low[3], high[3])}
 
 
-# start-up: en rises at 0.1 ns; every cycle from 5 ns after en to 30 ns is held against 30 to 31 ns
-EN_TIME = 0.1e-9
-FINAL = (30e-9, 31e-9)
-GATES = {"tgate": 0.02, "vbuf": 0.02}
-GATE_AVERAGE = 0.1e-9
-
-
-def startup(folder):
-    result = {}
-    for band in ("low", "high"):
-        table = measure.read_table(folder / f"startup_{band}.data", ["outp", *GATES])
-        result[f"settle_{band}_pct"] = measure.settle_pct(table["time"], table["outp"], EN_TIME + 5e-9, FINAL[0], *FINAL)
-        for gate, tolerance in GATES.items():
-            try:
-                settle, overshoot = measure.settle_time(table["time"], table[gate], EN_TIME, *FINAL, tolerance,
-                                                        GATE_AVERAGE)
-            except measure.MeasureError as error:
-                # With the core still dead at the end of the run the bias has not come up either, and
-                # the startup row already fails at 100%.
-                if result[f"settle_{band}_pct"] < 100:
-                    raise
-                print(f"# {band} band: no oscillation, and {gate} has no settling time: {error}", flush=True)
-                continue
-            result[f"{gate}_settle_{band}_ns"] = 1e9 * settle
-            result[f"{gate}_overshoot_{band}_pct"] = overshoot
-    result["settle_pct"] = max(result["settle_low_pct"], result["settle_high_pct"])
-    for gate in GATES:
-        times = [result[key] for key in (f"{gate}_settle_low_ns", f"{gate}_settle_high_ns") if key in result]
-        if times:
-            result[f"{gate}_settle_ns"] = max(times)
-    return result
-
-
 STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", "tapn", "bandgate",
           "bankgate0", "platep0", "platen0", "bankgate2", "platep2", "platen2", "vtune", "matchgate", "shunt"]
 
@@ -119,7 +86,7 @@ def power(folder):
     return result
 
 
-BENCHES = {"osc": osc, "startup": startup, "vce": vce, "power": power,
+BENCHES = {"osc": osc, "vce": vce, "power": power,
            "refstart": lambda folder: refstart.refstart(folder), "tank": lambda folder: tank.tank(folder),
            "noise": lambda folder: tank.noise(folder)}
 

@@ -1,29 +1,22 @@
-"""Tuning bench: first-cut trim, then coverage, overlap and edge power of both bands at one corner."""
+"""Tuning bench: the production trim, then coverage, overlap and edge power of both bands at one corner."""
 
+import math
 import sys
 
-from rivertune import measure, runner
+from rivertune import measure, runner, trim
 
 BANDS = {"low": (0, (24.25e9, 27.5e9)), "high": (1, (37.0e9, 40.0e9))}
 VTUNE = (0.2, 0.9)
 CODES = range(8)
 BIAS_CODES = range(8)
-DEFAULT_BIAS = 4
 TRIM_VTUNE = 0.55
-
-# -10 dBm, with 3 dB for the drift from the trim's 1.2 V and 27 C to 1.08 V and -20 C
-TRIM_TARGET_DBM = -7.0
-# largest single-ended tank swing at the trimmed code, where the on device keeps 0.1 V of internal Vce
-SWING_LIMIT = 0.33
+TRIM_BANKS = (0, 7)
 
 
-def pick_banks(tones):
-    """(weakest, strongest) bank code: the smallest output amplitude and the largest tank swing."""
-    if not tones:
-        raise measure.MeasureError("no bank code to pick from")
-    weakest = min(tones, key=lambda code: tones[code].amplitude)
-    strongest = max(tones, key=lambda code: tones[code].swing)
-    return weakest, strongest
+def record(tone, band, bank, bias, vtune):
+    """Trim record of one run, with no frequency when the tank did not swing."""
+    frequency = None if tone.frequency is None else tone.frequency / 1e9
+    return trim.Record(None, band, bank, bias, float(vtune), frequency, tone.amplitude, tone.swing)
 
 
 def lowest_passing(codes, passes):
@@ -46,30 +39,43 @@ def lowest_passing(codes, passes):
     return codes[low]
 
 
-def trim_band(simulate, header, name, band):
-    """Bias code of one band at the trim's supply and temperature on the corner's process."""
-    ends = (CODES[0], CODES[-1])
-    tones = {}
+def trim_band(simulate, header, name, band, records):
+    """Production trim of one band at 1.2 V and 27 C on the corner's process, adding the records it ran.
 
-    # The weaker end can change with the bias code, because the lossier code nears its threshold
-    # first, so both ends are run at every code that the search tries.
+    Both bank ends are run at every bias code that the search tries, because the weaker end can change
+    with the code. The search follows the power rule alone, which holds from some code upward, and the
+    trim then applies both of its rules to what was run. It raises TrimError when no code meets them.
+    """
     def meets(code):
-        tones[code] = {bank: simulate(header=header, band=band, bank=bank, biascode=code, vt=TRIM_VTUNE)
-                       for bank in ends}
-        return min(measure.dbm(tone.amplitude) for tone in tones[code].values()) >= TRIM_TARGET_DBM
+        taken = [record(simulate(header=header, band=band, bank=bank, biascode=code, vt=TRIM_VTUNE),
+                        band, bank, code, TRIM_VTUNE) for bank in TRIM_BANKS]
+        records.extend(taken)
+        try:
+            trim.bias_code(taken, band, swing_limit_v=math.inf)
+        except trim.TrimError:
+            return False
+        return True
 
-    code = lowest_passing(BIAS_CODES, meets)
-    if code is None:
-        code = BIAS_CODES[-1]
-        print(f"# {name} trim: no bias code gives {TRIM_TARGET_DBM:g} dBm at both bank ends; code {code} is used",
-              flush=True)
-    weakest, strongest = pick_banks(tones[code])
-    power, swing = measure.dbm(tones[code][weakest].amplitude), tones[code][strongest].swing
-    print(f"# {name} trim: bias code {code}, bank {weakest} {power:.2f} dBm, "
-          f"bank {strongest} swing {swing:.3f} V (limit {SWING_LIMIT:g} V)", flush=True)
-    if swing > SWING_LIMIT:
-        print(f"# {name} trim: bank {strongest} swings past {SWING_LIMIT:g} V at bias code {code}", flush=True)
-    return code
+    lowest_passing(BIAS_CODES, meets)
+    choice = trim.bias_code(records, band)
+    print(f"# {name} trim: bias code {choice.code}, bank {choice.weakest_bank} {choice.weakest_dbm:.2f} dBm "
+          f"(target {choice.target_dbm + choice.allowance_db:g} dBm), bank {choice.strongest_bank} swing "
+          f"{choice.strongest_swing_v:.3f} V (limit {choice.swing_limit_v:g} V)", flush=True)
+    return choice
+
+
+def trim_bands(run, folder):
+    """The trim of both bands on the corner's process, its records written to trim_records.csv."""
+    header = folder / "trim_header.spice"
+    header.write_text(runner.trim_header(run.header.read_text()))
+    records, choices = [], {}
+    try:
+        for name, (band, _) in BANDS.items():
+            choices[name] = trim_band(run.tone, header, name, band, records)
+    finally:
+        if records:
+            trim.write_records(folder / "trim_records.csv", records)
+    return choices
 
 
 class NoOscillation(Exception):
@@ -83,30 +89,32 @@ def describe(tone):
 
 
 def band_figures(simulate, name, band, edges, bias):
-    """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band.
+    """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band at the trimmed bias.
 
-    A code whose tank does not swing at both Vtune ends covers nothing.
+    A code whose tank does not swing at both Vtune ends covers nothing. Each edge is searched from the
+    trim's channel lookup on this corner's own table, as the PLL would settle there.
     """
-    table, lowest_vce = {}, float("inf")
+    records, ranges, lowest_vce = [], {}, float("inf")
     for code in CODES:
         ends = [simulate(band=band, bank=code, biascode=bias, vt=vtune) for vtune in VTUNE]
+        records += [record(tone, band, code, bias, vtune) for tone, vtune in zip(ends, VTUNE)]
         live = all(tone.frequency is not None for tone in ends)
-        table[code] = tuple(zip(VTUNE, (tone.frequency for tone in ends))) if live else None
+        ranges[code] = (ends[0].frequency, ends[1].frequency) if live else None
         lowest_vce = min([lowest_vce] + [tone.vce for tone in ends])
         print(f"# {name} code {code}: {describe(ends[0])} to {describe(ends[1])}, outp "
               f"{measure.dbm(ends[0].amplitude):.2f} / {measure.dbm(ends[1].amplitude):.2f} dBm, tank swing "
               f"{ends[0].swing:.3f} / {ends[1].swing:.3f} V, pair Vce {min(t.vce for t in ends):.3f} V", flush=True)
-    bottom, top, overlap = measure.coverage({code: None if ends is None else (ends[0][1], ends[1][1])
-                                             for code, ends in table.items()})
-    live = {code: ends for code, ends in table.items() if ends is not None}
+    trim.check_records(records, f"{name} band table")
+    bottom, top, overlap = measure.coverage(ranges)
+    ends = [(code, vtune, frequency) for code, pair in ranges.items() if pair is not None
+            for vtune, frequency in zip(VTUNE, pair)]
     powers = []
     for edge in edges:
         try:
-            code, guess = measure.edge_setting(live, edge)
-        except measure.MeasureError:
+            code, guess = trim.channel(records, band, bias, edge / 1e9)
+        except trim.TrimError:
             # the coverage rows already fail here, so the power is taken at the nearest end
-            code, guess = min(((code, vtune) for code, ends in live.items() for vtune, _ in ends),
-                              key=lambda pair: abs(dict(live[pair[0]])[pair[1]] - edge))
+            code, guess, _ = min(ends, key=lambda end: abs(end[2] - edge))
             print(f"# {name} edge {edge / 1e9:g} GHz is not reached; its power is taken at the nearest end", flush=True)
         tones = {}
 
@@ -119,7 +127,7 @@ def band_figures(simulate, name, band, edges, bias):
         try:
             vtune, found = measure.secant_search(at, edge, VTUNE[0], VTUNE[1], guess, 0.001 * edge, 3)
         except NoOscillation as stop:
-            vtune, found = stop.args[0], None
+            vtune = stop.args[0]
         powers.append(measure.dbm(tones[vtune].amplitude))
         lowest_vce = min([lowest_vce] + [tone.vce for tone in tones.values()])
         print(f"# {name} edge {edge / 1e9:g} GHz: code {code}, Vtune {vtune:.3f} V, {describe(tones[vtune])}, "
@@ -132,14 +140,12 @@ def main():
     try:
         where = runner.environment()
         run = runner.Runner(where["header"], where["netlist"], where["folder"])
-        trim = where["folder"] / "trim_header.spice"
-        trim.write_text(runner.trim_header(where["header"].read_text()))
+        choices = trim_bands(run, where["folder"])
         figures = {}
         for name, (band, edges) in BANDS.items():
-            code = trim_band(run.tone, trim, name, band)
-            figures |= band_figures(run.tone, name, band, edges, code)
+            figures |= band_figures(run.tone, name, band, edges, choices[name].code)
         figures["pair_vce_min_v"] = min(figures["low_pair_vce_min_v"], figures["high_pair_vce_min_v"])
-    except (runner.SimulationError, measure.MeasureError, OSError) as error:
+    except (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError) as error:
         print(f"error: tune: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -228,22 +228,6 @@ def test_coverage_refuses_missing_code():
 
 # edge search
 
-EDGES = {0: ((0.2, 27.9e9), (0.9, 29.4e9)), 1: ((0.2, 27.0e9), (0.9, 28.5e9))}
-
-
-def test_edge_setting_takes_the_code_with_most_margin():
-    code, vtune = measure.edge_setting(EDGES, 28.0e9)
-    assert code == 1
-    assert vtune == pytest.approx(0.2 + 1.0 / 1.5 * 0.7)
-    code, vtune = measure.edge_setting(EDGES, 29.0e9)
-    assert code == 0
-
-
-def test_edge_setting_out_of_reach():
-    with pytest.raises(MeasureError, match="no code"):
-        measure.edge_setting(EDGES, 30.0e9)
-
-
 def test_secant_search_finds_known_root():
     calls = []
 

@@ -12,54 +12,6 @@ def write(path, time, *columns):
     np.savetxt(path, data)
 
 
-def startup_run(folder, band, overshoot, gate_tau):
-    time = np.arange(0.0, 31.2e-9, 2e-12)
-    envelope = 1 + overshoot * np.exp(-((time - 8e-9) / 1.2e-9) ** 2)
-    outp = 0.3 * envelope * np.sin(2 * math.pi * 26e9 * time + 0.3)
-    rise = np.where(time < post.EN_TIME, 0.0, 1 - np.exp(-(time - post.EN_TIME) / gate_tau))
-    write(folder / f"startup_{band}.data", time, outp, 0.5 * rise, 0.6 * rise)
-
-
-@pytest.mark.parametrize("low, high", [((0.12, 0.3e-9), (0.04, 0.8e-9)), ((0.04, 0.8e-9), (0.12, 0.3e-9))])
-def test_startup_takes_the_worse_band(tmp_path, low, high):
-    startup_run(tmp_path, "low", *low)
-    startup_run(tmp_path, "high", *high)
-    figures = post.startup(tmp_path)
-    assert figures["settle_pct"] == pytest.approx(12.0, abs=0.5)
-    # 0.8 ns ln 50 = 3.13 ns against 0.3 ns ln 50 = 1.17 ns
-    assert figures["tgate_settle_ns"] == pytest.approx(3.13, abs=0.1)
-    assert figures["vbuf_settle_ns"] == pytest.approx(3.13, abs=0.1)
-
-
-def dead_run(folder, band):
-    # no oscillation and a bias that is still creeping up at the end of the run
-    time = np.arange(0.0, 31.2e-9, 2e-12)
-    creep = np.where(time < post.EN_TIME, 0.0, 1e-3 * (time - post.EN_TIME) / 1e-9)
-    write(folder / f"startup_{band}.data", time, np.full_like(time, 0.9), creep, creep)
-
-
-def test_startup_of_a_dead_core_is_total(tmp_path, capsys):
-    startup_run(tmp_path, "low", 0.04, 0.8e-9)
-    dead_run(tmp_path, "high")
-    figures = post.startup(tmp_path)
-    assert figures["settle_pct"] == 100.0
-    assert figures["tgate_settle_ns"] == pytest.approx(3.13, abs=0.1)
-    assert "high band: no oscillation" in capsys.readouterr().out
-
-
-def test_startup_of_a_running_core_needs_settled_gates(tmp_path):
-    startup_run(tmp_path, "low", 0.04, 0.8e-9)
-    startup_run(tmp_path, "high", 0.04, 40e-9)
-    with pytest.raises(MeasureError, match="not settled"):
-        post.startup(tmp_path)
-
-
-def test_startup_needs_both_bands(tmp_path):
-    startup_run(tmp_path, "low", 0.1, 0.3e-9)
-    with pytest.raises(MeasureError, match="startup_high"):
-        post.startup(tmp_path)
-
-
 def power_run(folder, band, current, swing=0.3):
     time = np.arange(0.0, 2.0e-9, 1e-12)
     wave = swing * np.sin(2 * math.pi * 26e9 * time)

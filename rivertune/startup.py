@@ -1,0 +1,78 @@
+"""Start-up bench: the production trim on the corner's process, then the en step at the trimmed codes in each band."""
+
+import sys
+
+from rivertune import measure, runner, trim, tune
+
+# en rises at 0.1 ns; every cycle from 5 ns after en to 30 ns is held against 30 to 31 ns
+EN_TIME = 0.1e-9
+STOP = 31.2005e-9
+FINAL = (30e-9, 31e-9)
+WAVES = ["outp", "tankp", "tankn", "tgate", "vbuf"]
+GATES = {"tgate": 0.02, "vbuf": 0.02}
+GATE_AVERAGE = 0.1e-9
+VTUNE = 0.55
+
+
+def band_settle(table, band):
+    """Settling figures of one band's en step: the worse of outp and the differential tank, and the bias gates."""
+    start = EN_TIME + 5e-9
+    outp = measure.settle_pct(table["time"], table["outp"], start, FINAL[0], *FINAL)
+    tank = measure.settle_pct(table["time"], table["tankp"] - table["tankn"], start, FINAL[0], *FINAL)
+    result = {f"settle_outp_{band}_pct": outp, f"settle_tank_{band}_pct": tank, f"settle_{band}_pct": max(outp, tank)}
+    for gate, tolerance in GATES.items():
+        try:
+            settle, overshoot = measure.settle_time(table["time"], table[gate], EN_TIME, *FINAL, tolerance, GATE_AVERAGE)
+        except measure.MeasureError as error:
+            # With the core still dead at the end of the run the bias has not come up either, and
+            # the startup row already fails at 100%.
+            if max(outp, tank) < 100:
+                raise
+            print(f"# {band} band: no oscillation, and {gate} has no settling time: {error}", flush=True)
+            continue
+        result[f"{gate}_settle_{band}_ns"] = 1e9 * settle
+        result[f"{gate}_overshoot_{band}_pct"] = overshoot
+    return result
+
+
+def combine(results):
+    """Worse band of each figure."""
+    figures = {}
+    for result in results.values():
+        figures |= result
+    figures["settle_pct"] = max(result[f"settle_{band}_pct"] for band, result in results.items())
+    for gate in GATES:
+        times = [result[f"{gate}_settle_{band}_ns"] for band, result in results.items()
+                 if f"{gate}_settle_{band}_ns" in result]
+        if times:
+            figures[f"{gate}_settle_ns"] = max(times)
+    return figures
+
+
+def main():
+    try:
+        where = runner.environment()
+        run = runner.Runner(where["header"], where["netlist"], where["folder"])
+        choices = tune.trim_bands(run, where["folder"])
+        results = {}
+        for name, (band, _) in tune.BANDS.items():
+            # the weakest bank of the trim starts last
+            choice = choices[name]
+            params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
+                      "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
+            print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
+            _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True)
+            results[name] = band_settle(table, name)
+            print(f"# {name}: outp {results[name][f'settle_outp_{name}_pct']:.2f}%, tank "
+                  f"{results[name][f'settle_tank_{name}_pct']:.2f}%", flush=True)
+        figures = combine(results)
+    except (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError) as error:
+        print(f"error: startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
