@@ -9,8 +9,8 @@ xpairn tankn basen tail vss npn13G2 Nx=4
 * capacitive cross-coupling
 * 87 fF against the base's own 35 to 45 fF gives a divider near 0.68. With 40 fF the high band's
 * lowest bank codes did not start at slow_cold on the extracted core.
-xcouplep tankn basep cap_cmim w=7.6u l=7.6u
-xcouplen tankp basen cap_cmim w=7.6u l=7.6u
+xcouplep tankn basep cap_cmim w=9.8u l=9.8u
+xcouplen tankp basen cap_cmim w=9.8u l=9.8u
 
 * base bias at vcc
 * 4 kohm is far above the base's reactance and drops under 20 mV of base current

@@ -16,7 +16,7 @@ GDS = ROOT / "build/gds/vco_core.gds"
 
 # device sizes, as in cells/vco_core.spice, band_switch.spice, cap_bank.spice and varactor.spice
 PAIR_EMITTERS = 4                 # Nx of each pair device, one kit cell per emitter
-COUPLE_SIDE = 7.6                 # coupling cap_cmim, square
+COUPLE_SIDE = 9.8                 # coupling cap_cmim, square
 BASE_RES_L = 7.5                  # base bias rppd, w 0.5
 MID_RES_L = 57.0                  # each half of the mid-rail divider, drawn as four pieces in series
 MID_CAP_SIDE = 10.0
