@@ -23,36 +23,62 @@ Xc2ap code2_n bias2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 Xc2bn code2_p code2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xc2bp code2_p code2_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Vbe/R reference
+* PTAT reference for the tail
+* The pair's gm per unit current falls as 1/T, so the tail follows absolute temperature. Xpq2 has eight
+* times Xpq1's emitter, and the loop settles where Xpr drops VT ln 8 (54 mV), 19 uA a branch at typical.
+Xpp1 ptat_a ptat_p vcc vcc sg13_lv_pmos w=4u l=0.3u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+Xpq1 ptat_a ptat_a vss vss npn13G2 Nx=1
+Xpp2 ptat_p ptat_p vcc vcc sg13_lv_pmos w=4u l=0.3u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+Xpq2 ptat_p ptat_a ptat_e vss npn13G2 Nx=8
+Xpr ptat_e vss vss rppd w=1u l=11u  $ about 2.9 kohm
+Xpon ptat_p en_p vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpoff ptat_a en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Vbe/R reference for the buffers
 * Xrq2 takes Xrq1's collector current out of Xrp3's, so the diode at ref_o carries Vbe/R alone and Xrnk
-* returns twice that to ref_p. We use Vbe/R because its fall with temperature offsets the rppd
-* corners (wcs cold, bcs hot). Every node is a diode, so the loop needs no compensation.
-Xrp2 ref_p ref_p vcc vcc sg13_lv_pmos w=4u l=0.3u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* returns twice that to ref_p. The buffers keep Vbe/R because its fall with temperature offsets the
+* rppd corners (wcs cold, bcs hot). Every node is a diode, so the loop needs no compensation.
+Xrp2 ref_p ref_p vcc vcc sg13_lv_pmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 Xrnk ref_p ref_o vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ 1 um lifts ref_o toward Vbe, so Xrp1 and Xrp3 see similar drain voltages
-Xrp1 ref_a ref_p vcc vcc sg13_lv_pmos w=4u l=0.3u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+Xrp1 ref_a ref_p vcc vcc sg13_lv_pmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 Xrq1 ref_a ref_a vss vss npn13G2 Nx=1
-Xrr ref_a vss vss rppd w=0.5u l=72u  $ about 37 kohm for 20 uA
-Xrp3 ref_o ref_p vcc vcc sg13_lv_pmos w=4u l=0.3u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+Xrr ref_a vss vss rppd w=0.5u l=144u  $ about 74 kohm for 10 uA
+Xrp3 ref_o ref_p vcc vcc sg13_lv_pmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 Xrq2 ref_o ref_a vss vss npn13G2 Nx=1
 Xrno ref_o ref_o vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xron ref_p en_p vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xroff ref_o en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* start-up
-* Leakage alone starts the reference on a slow supply ramp, but only after many nanoseconds on an en
-* step. Xsu pulls ref_p down while kick is high, and Xsk releases it as soon as ref_o carries
-* current. Xkick lifts kick on the en edge, so the weak pull-up does not delay the start.
-Xsu ref_p kick vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsk kick ref_o vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* start-up of the tail reference
+* Xsu pulls ptat_p down while kick is high, and Xsk releases kick once the monitor branch Xpp3 carries
+* current. No node of the loop will do for that, because ptat_a sits near Vbe from a fraction of a
+* microampere and ptat_e holds only 54 mV. Xpka lifts ptat_a on the en edge. Without it Xpp1 charges
+* that node only after the kick has gone, and the loop drops back to a low current that takes several
+* nanoseconds to recover at the slow corners.
+Xsu ptat_p kick vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsk kick ptat_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpp3 ptat_s ptat_p vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpns ptat_s ptat_s vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, so ptat_s clears Xsk's threshold well before the loop's full current
 Xkickup kick en_n vcc vcc sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xkickoff kick en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xkick kick en_p cap_cmim w=3.0u l=3.0u
+Xpka ptat_a en_p cap_cmim w=6u l=6u
+
+* start-up of the buffer reference
+* Leakage alone starts the reference on a slow supply ramp, but only after many nanoseconds on an en
+* step. Xbsu pulls ref_p down while bkick is high, and Xbsk releases it as soon as ref_o carries
+* current. Xbkick lifts bkick on the en edge, so the weak pull-up does not delay the start.
+Xbsu ref_p bkick vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbsk bkick ref_o vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbkickup bkick en_n vcc vcc sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xbkickoff bkick en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbkick bkick en_p cap_cmim w=3.0u l=3.0u
 
 * tail reference
 * The low band adds Xtdl to the diode, so the same tail sections give 0.35 of the high band's current.
-Xtr tgate ref_p vcc vcc sg13_lv_pmos w=15u l=0.3u ng=15 as=3p ad=3p ps=22u pd=22u
-Xtd tgate tgate vss vss sg13_lv_nmos w=3.6u l=0.3u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
-Xtdl tgate sgate_l vss vss sg13_lv_nmos w=6.6u l=0.3u ng=3 as=1.584p ad=1.584p ps=10.24u pd=10.24u
+Xtr tgate ptat_p vcc vcc sg13_lv_pmos w=32u l=0.3u ng=32 as=6.4p ad=6.4p ps=46.9u pd=46.9u
+Xtd tgate tgate vss vss sg13_lv_nmos w=3.2u l=0.3u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u
+Xtdl tgate sgate_l vss vss sg13_lv_nmos w=5.9u l=0.3u ng=3 as=1.416p ad=1.416p ps=8.84u pd=8.84u
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

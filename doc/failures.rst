@@ -301,3 +301,32 @@ Reading the vce bench's waveforms from the CI run at commit 46934a2 showed that 
 Cause: with the extracted core, the start-up current sized to the tank's noise and the slow bias at slow_cold, the core starts 2.5 to 4.6 ns after en. The bench's length dated from a core that started in about 1.5 ns, and its post did not check that the core oscillated.
 
 Fix: the bench runs 8 ns, and its post fails unless the tank swings at least 50 mV in each band's last nanosecond. It now reads 1.13 V at slow_cold, 1.16 V at typical and 1.17 V at fast_hot (``signoff sim signoff/rivertune.toml vce --corner C``). The post has tests of its own now, with a known answer in both band orders, a core that never starts and a missing band.
+
+High band dead at slow_hot
+--------------------------
+
+At slow_hot (ss with wcs passives and HBT, 1.08 V, 85 C) the high band did not start at bank 7 even at bias code 7, and its output power after trim missed -10 dBm. In 3 ns runs by hand of the whole macro with the extracted core (high band, bank 7, bias 7, Vtune 0.55 V) outp read -86 dBm. The same run read -6.3 dBm with the temperature moved to 27 C, and -7.7 dBm with tt MOS at 85 C. A tail 1.29 times larger (Xtd 2.8 um) read -15 dBm and was still growing, 1.5 times (Xtd 2.4 um) read -7.2 dBm, and a band switch a third wider read -35 dBm.
+
+Cause: the Vbe/R reference loses current with heat, because Vbe falls about 2 mV/K and rppd rises by 170 ppm/K, and the pair's gm for a given current falls as 1/T on top of that. The refstart bench at bias code 4 read a low-band tail of 2.23 mA at slow_hot moved to 27 C and 2.08 mA at 85 C (``signoff sim signoff/rivertune.toml refstart --corner slow_hot --at temp=27``), so the pair kept about 0.78 of its gm. The band switch's on-resistance also rises with heat. The trim sets the code at 1.2 V and 27 C on the corner's own process, which takes out the process spread but not the drift with temperature.
+
+Fix: the tail now follows absolute temperature. Its reference is a delta-Vbe loop of two npn13G2 (Xpq1 and Xpq2, one and eight emitters) whose PMOS mirror forces equal currents, so that the rppd in Xpq2's emitter (Xpr) drops VT ln 8. It runs at 19 uA a branch at typical. The buffers keep the Vbe/R reference at half its former current, because a PTAT current would take them below 2.0 mA at slow_cold and above 3.6 mA at fast_hot. The tail diode went from 3.6 to 3.2 um (Xtdl from 6.6 to 5.9 um), which lifts every code by 9 to 10% at typical, so that slow_hot starts with margin. In DC runs by hand of the bias cell with the refstart loads, the cell draws 410 uA at typical and 495 uA at fast_hot, not counting the tail and buffer sources.
+
+The refstart bench (``signoff sim signoff/rivertune.toml refstart --corner C``) now reads, at bias code 4 in the low band:
+
+============================ ============== ============== =================
+corner                       tail before    tail now       buffer now, each
+============================ ============== ============== =================
+tt                           2.93 mA        3.22 mA        2.67 mA
+slow_cold                    2.36 mA        2.01 mA        2.10 mA
+slow_hot                     2.08 mA        3.09 mA        1.88 mA
+slow_hot at 27 C             2.23 mA        2.49 mA        2.00 mA
+fast_hot                     3.44 mA        4.86 mA        3.16 mA
+============================ ============== ============== =================
+
+Against the same process at 27 C the tail reads 1.24 at 85 C and 0.81 at -20 C at slow_hot, and 1.22 and 0.82 at typical. The refstart row stays at 100% at every corner. Note that the high band's largest codes follow less at slow_hot, because their tail node sits at 0.16 V and the sections leave saturation. A DC run of the bias cell with the refstart loads read 1.13 times the 27 C current at 85 C at code 7 in the high band.
+
+In the same 3 ns runs at slow_hot (bank 7, bias 7) outp now reads -7.2 dBm at Vtune 0.55 V and -8.5 dBm at 0.2 V. At typical the osc bench reads 25.80 and 37.27 GHz and -2.5 and -1.9 dBm, against 25.79 and 37.30 GHz and -2.6 and -2.1 dBm before. The vce bench reads 1.32 V at fast_hot, up from 1.17 V. The startup bench reads 3.97% at slow_cold with the tail gate settled in 3.80 ns and vbuf in 3.26 ns, against 6.16%, 4.66 ns and 4.66 ns before. At slow_hot the low band reads 0.84%, but the high band at the power-up codes starts only between 5 and 8 ns after en and reads 100%. Before the change the high band started there between 10 and 20 ns, at half the amplitude.
+
+The PTAT loop needed a start-up of its own, found in en steps by hand on the bias cell alone with the refstart bench's loads. Its currents are small and the tail mirror loads ptat_p heavily, so the loop gains current slowly until it is near its operating point. A kick released from ref_o, or from the loop's own current before ptat_a had charged, let the loop fall back to a few percent of its current, and the tail gate took 10 to 12 ns to settle at slow_cold. In an earlier loop with an NMOS mirror, a kick released from a node inside the loop latched on in the operating point at typical and -20 C, with 17 mA of tail. Xsk now releases the kick from a monitor branch (Xpp3 into a weak diode), and Xpka lifts ptat_a on the en edge so that Xpq2 conducts as soon as the kick lets go. What remains is an overshoot of the tail gate in the low band. The startup bench reads 0.26% at typical and 0.34% at fast_hot, with the tail gate settled in 4.60 and 4.13 ns (3.34 and 3.49 ns before) and overshooting by 11.1% and 12.8%, and vbuf settled in 1.99 and 2.20 ns. With the start-up device tied off the reference did not start within 15 ns of an en step at typical and slow_cold and started after about 11 ns at fast_hot, and the startup bench on a patched copy read 100% in both bands at typical.
+
+One sizing on the way (Xtd 3.2 um with Xtdl 5.85 um) stopped the refstart ramp at slow_hot at its first time point, with Xpq1 named at zero supply. The sizes kept ran through at every corner, and so did 18 netlists with small changes around a nearby sizing (Xtd 3.25 um) at slow_hot and fast_hot. Our reading is that ptat_a has no DC path at zero supply other than the HBT junctions, so the first point depends on the solver's luck.

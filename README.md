@@ -19,7 +19,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 2.93 mA and the buffers take 2.6 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 3.22 mA and the buffers take 2.67 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
 
 | pin | direction | function |
 |---|---|---|
