@@ -90,18 +90,18 @@ Xbd vbuf vbuf vss vss sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u 
 Xboff vbuf en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail sections
-* 69 base fingers and 8, 16 and 32 for the code bits put code 0 at 0.55 of code 7, so the trim
-* can take out the process part of the reference's spread.
-Xtbase tail tgate vss vss sg13_lv_nmos w=138u l=0.3u ng=69 as=26.52p ad=26.52p ps=166.52u pd=166.52u
-Xt0 tail sgate0 vss vss sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* 16 base fingers and 14, 28 and 56 for the code bits span 16 to 114 fingers, so the trim lands on about
+* code 3 at typical, code 6 on a slow die that must hold 85 C, and code 1 or 2 on a fast one.
+Xtbase tail tgate vss vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.38p ad=6.08p ps=48.8u pd=48u
+Xt0 tail sgate0 vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=5.62p ad=5.32p ps=42.8u pd=42u
 Xsw0n sgate0 code0_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw0p sgate0 code0_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw0off sgate0 code0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xt1 tail sgate1 vss vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+Xt1 tail sgate1 vss vss sg13_lv_nmos w=56u l=0.3u ng=28 as=10.94p ad=10.64p ps=84.8u pd=84u
 Xsw1n sgate1 code1_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw1p sgate1 code1_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw1off sgate1 code1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xt2 tail sgate2 vss vss sg13_lv_nmos w=64u l=0.3u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+Xt2 tail sgate2 vss vss sg13_lv_nmos w=112u l=0.3u ng=56 as=21.58p ad=21.28p ps=168.8u pd=168u
 Xsw2n sgate2 code2_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw2p sgate2 code2_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw2off sgate2 code2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

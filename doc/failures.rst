@@ -330,3 +330,19 @@ In the same 3 ns runs at slow_hot (bank 7, bias 7) outp now reads -7.2 dBm at Vt
 The PTAT loop needed a start-up of its own, found in en steps by hand on the bias cell alone with the refstart bench's loads. Its currents are small and the tail mirror loads ptat_p heavily, so the loop gains current slowly until it is near its operating point. A kick released from ref_o, or from the loop's own current before ptat_a had charged, let the loop fall back to a few percent of its current, and the tail gate took 10 to 12 ns to settle at slow_cold. In an earlier loop with an NMOS mirror, a kick released from a node inside the loop latched on in the operating point at typical and -20 C, with 17 mA of tail. Xsk now releases the kick from a monitor branch (Xpp3 into a weak diode), and Xpka lifts ptat_a on the en edge so that Xpq2 conducts as soon as the kick lets go. What remains is an overshoot of the tail gate in the low band. The startup bench reads 0.26% at typical and 0.34% at fast_hot, with the tail gate settled in 4.60 and 4.13 ns (3.34 and 3.49 ns before) and overshooting by 11.1% and 12.8%, and vbuf settled in 1.99 and 2.20 ns. With the start-up device tied off the reference did not start within 15 ns of an en step at typical and slow_cold and started after about 11 ns at fast_hot, and the startup bench on a patched copy read 100% in both bands at typical.
 
 One sizing on the way (Xtd 3.2 um with Xtdl 5.85 um) stopped the refstart ramp at slow_hot at its first time point, with Xpq1 named at zero supply. The sizes kept ran through at every corner, and so did 18 netlists with small changes around a nearby sizing (Xtd 3.25 um) at slow_hot and fast_hot. Our reading is that ptat_a has no DC path at zero supply other than the HBT junctions, so the first point depends on the solver's luck.
+
+Figures from cores that did not oscillate
+-----------------------------------------
+
+At slow_hot the tune bench's first-cut trim picked bias codes 0 and 3, and its code lines then gave frequencies for the high band's codes 3 to 7 while their tanks had no swing, so the coverage rows read met there. The power bench had no swing check either, and an idle core draws less than an oscillating one (16.5 against 20 mW in the first cut).
+
+Cause: the tune runs took the frequency from the tank's zero crossings, and a tank rung only by the start-up noise still crosses its mean near its resonance.
+
+Fix: a run whose single-ended tank swing (a quarter of the differential peak to peak) stays under 50 mV in its window gives no frequency. Its code covers nothing, so the coverage and overlap figures show the gap, and its output power is read as it is. The power bench fails unless both bands swing 50 mV in their last nanosecond, as the vce bench already did. At slow_hot, before the mend below, the tune bench then read the high band's codes 2 to 7 and the low band's codes 4 to 7 as dead at the trimmed codes, and low_bottom, low_pout and high_pout missed (``signoff sim signoff/rivertune.toml tune --corner slow_hot`` at commit 0441433's parent).
+
+Start-up judged at a code the trim never picks
+----------------------------------------------
+
+The startup bench ran the en step at bias code 4, while the trim picked code 0 in the low band at every corner and codes 0, 3 and 0 in the high band. At code 4 the low band's pair runs toward saturation and its amplitude is clamped, which hides the bias cell's settling.
+
+Fix: the startup bench is now a command bench (``rivertune/startup.py``). It runs the production trim on the corner's process, then the en step in each band at the trimmed bias code and at the trim's weakest bank, and holds the row on the worse of outp and the differential tank amplitude. Before the mend below it read 1.46% at typical and 100% at slow_hot, where neither band started at its trimmed code. With the reference's start-up device tied off it read 100% at typical on a patched copy, so the startup_kick fault is still caught.

@@ -14,8 +14,10 @@ CODES = range(8)
 
 # the specification's output power limit
 TARGET_DBM = -10.0
-# drift from 1.2 V and 27 C to the worst of the operating range
-ALLOWANCE_DB = 3.0
+# Drift of the weakest bank's output from 1.2 V and 27 C to the worst of 1.08 V at 85 C and at -20 C,
+# by band. Near its threshold the core's output falls far faster than the tail current, so these come
+# from sweeps of the tail over every process (doc/trim.rst), not from the output's slope.
+ALLOWANCE_DB = {0: 5.0, 1: 6.0}
 # largest single-ended tank swing, where the pair keeps 0.1 V of internal Vce
 SWING_LIMIT_V = 0.33
 
@@ -236,8 +238,13 @@ def write_records(path, records):
 
 # bias code
 
-def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=ALLOWANCE_DB, swing_limit_v=SWING_LIMIT_V):
-    """Lowest bias code whose weakest bank meets the power target and whose strongest bank keeps the swing limit."""
+def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_limit_v=SWING_LIMIT_V):
+    """Lowest bias code whose weakest bank meets the power target and whose strongest bank keeps the swing limit.
+
+    allowance_db defaults to the band's own ALLOWANCE_DB.
+    """
+    if allowance_db is None:
+        allowance_db = ALLOWANCE_DB[band]
     chosen = [record for record in records if record.band == band]
     if not chosen:
         raise TrimError(f"band {band} has no records")
@@ -336,7 +343,7 @@ def channel(records, band, bias, frequency_ghz):
 
 # whole trim
 
-def trim(records, bands=tuple(BANDS), target_dbm=TARGET_DBM, allowance_db=ALLOWANCE_DB,
+def trim(records, bands=tuple(BANDS), target_dbm=TARGET_DBM, allowance_db=None,
          swing_limit_v=SWING_LIMIT_V):
     results = {}
     for band in bands:
