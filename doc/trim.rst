@@ -1,14 +1,14 @@
 Production trim
 ===============
 
-Each part is trimmed on the tester at 1.2 V and 27 C. The tester sets a band, a bias code, a bank code and a Vtune, and records the frequency and the output amplitude into 50 ohm. ``rivertune/trim.py`` reads these records and picks the bias code of each band. For any frequency in the band it then gives the bank code and the Vtune that reach it. The module takes simulated records as well, so a bench can trim exactly as production does.
+Each part is trimmed on the tester at 1.2 V and 27 C. The tester sets a band, a bias code, a bank code and a Vtune, and records the frequency and the output amplitude into 50 ohm. ``rivertune/trim.py`` reads these records and picks the bias code of each band. For any frequency in the band it then gives the bank code and the Vtune that reach it. The tune and startup benches run it on simulated records of the corner's process, so every row that holds after trim is judged at the codes that production would pick.
 
 Bias code
 ---------
 
 In each band we take the lowest bias code among the records that meets two conditions:
 
-- the output power at its weakest bank code (smallest ``outp_v`` over all of that code's records) is at least -10 dBm, the specification's limit, plus ``ALLOWANCE_DB`` of 3 dB for the drift from 1.2 V and 27 C to the worst of the operating range;
+- the output power at its weakest bank code (smallest ``outp_v`` over all of that code's records) is at least -10 dBm, the specification's limit, plus the band's allowance for the drift from 1.2 V and 27 C to the worst of the operating range (5 dB in the low band and 6 dB in the high band, ``ALLOWANCE_DB``);
 - the single-ended tank swing at its strongest bank code (largest ``swing_v``) is at most 0.33 V.
 
 The power is checked at the weakest bank because the limit holds at every bank, and which bank is weakest can change from one bias code to the next. The swing is checked at the strongest bank because that bank drives the pair hardest. Above 0.33 V the on device of the pair keeps less than 0.1 V of internal Vce and the swing clamps. The lowest code that meets both is taken because it draws the least current.
@@ -16,6 +16,47 @@ The power is checked at the weakest bank because the limit holds at every bank, 
 A tester cannot probe the tank, so its records have no ``swing_v`` column. The swing limit is then not checked, and the printout says so in place of the swing line. A simulation bench can probe the tank, and its records then carry the swing.
 
 Every threshold is a keyword argument of ``bias_code`` and ``trim``, with the module's constants as defaults.
+
+Allowance
+---------
+
+The output compresses once the tank swings more than about 0.1 V, so it sits near -3 dBm over most of the tail range and falls steeply only near the core's threshold. That threshold moves with temperature and supply far more than the output does above it. At 1.08 V and 85 C a slow die needs about 2.5 times the tail that just starts it at 1.2 V and 27 C, even with the tail following absolute temperature. So the allowance is set from sweeps of the tail, not from the output's slope.
+
+We swept the tail from 16 to 128 fingers in short runs of the whole macro (the tune bench's deck, extracted core, banks 0 and 7, Vtune 0.55 V) at 1.2 V and 27 C and at 1.08 V with 85 C and -20 C, on each process with its own passives. For each band and process the table gives the smallest tail that keeps both banks at -9.5 dBm or more at both worst conditions, and the weakest bank's output at 1.2 V and 27 C with that tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - process
+     - fingers needed
+     - output at the trim there
+   * - low
+     - tt
+     - 33
+     - -5.7 dBm
+   * - low
+     - ss, wcs
+     - 48
+     - -6.6 dBm
+   * - low
+     - ff, bcs
+     - 30
+     - -5.2 dBm
+   * - high
+     - tt
+     - 48
+     - -4.0 dBm
+   * - high
+     - ss, wcs
+     - 89
+     - -4.4 dBm
+   * - high
+     - ff, bcs
+     - 31
+     - -4.0 dBm
+
+A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process, hence -5 dBm in the low band and -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die, and the pair's swing limit caps the low band at about 88 fingers there.
 
 Channel lookup
 --------------
@@ -65,22 +106,22 @@ Command
 
 .. code-block:: text
 
-   python3 -m rivertune.trim tests/cases/trim_bench.csv
+   python3 -m rivertune.trim tests/cases/trim_command.csv
 
 prints, for each band, the chosen code with its weakest and strongest bank, then the range of every bank code at that code:
 
 .. code-block:: text
 
-   band 0 (24.25 to 27.5 GHz): bias code 2
-     weakest bank 0: -6.48 dBm, target -7.00 dBm (-10 dBm with 3 dB allowance)
+   band 0 (24.25 to 27.5 GHz): bias code 3
+     weakest bank 0: -4.42 dBm, target -5.00 dBm (-10 dBm with 5 dB allowance)
      strongest bank 2: swing 0.310 V, limit 0.33 V
      bank   from GHz     to GHz   Vtune V
         0     26.800     27.800   0.20 to 0.90
         1     25.600     26.900   0.20 to 0.90
         2     24.100     25.700   0.20 to 0.90
 
-   band 1 (37 to 40 GHz): bias code 3
-     weakest bank 0: -4.89 dBm, target -7.00 dBm (-10 dBm with 3 dB allowance)
+   band 1 (37 to 40 GHz): bias code 4
+     weakest bank 0: -3.56 dBm, target -4.00 dBm (-10 dBm with 6 dB allowance)
      strongest bank 1: swing 0.300 V, limit 0.33 V
      bank   from GHz     to GHz   Vtune V
         0     39.200     40.600   0.20 to 0.90

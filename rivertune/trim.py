@@ -16,8 +16,9 @@ CODES = range(8)
 TARGET_DBM = -10.0
 # Drift of the weakest bank's output from 1.2 V and 27 C to the worst of 1.08 V at 85 C and at -20 C,
 # by band. Near its threshold the core's output falls far faster than the tail current, so these come
-# from sweeps of the tail over every process (doc/trim.rst), not from the output's slope.
-ALLOWANCE_DB = {0: 5.0, 1: 6.0}
+# from sweeps of the tail over every process (doc/trim.rst), not from the output's slope. The low band
+# can't take more, because a slow die would then trim to a code whose bank 0 saturates the pair at 85 C.
+ALLOWANCE_DB = {0: 4.3, 1: 6.0}
 # largest single-ended tank swing, where the pair keeps 0.1 V of internal Vce
 SWING_LIMIT_V = 0.33
 

@@ -327,12 +327,12 @@ def test_trim_of_bench_file():
 
 
 def test_command_on_a_trimmed_file(capsys):
-    # floors of -5 dBm (low band) and -4 dBm (high band): bias 2 and 3 give 0.16 V (-5.92 dBm) and 0.19 V
+    # floors of -5.7 dBm (low band) and -4 dBm (high band): bias 2 and 3 give 0.16 V (-5.92 dBm) and 0.19 V
     # (-4.42 dBm) at their weakest bank, so the low band takes 3 and the high band 4 (0.21 V, -3.56 dBm)
     assert trim.main(["trim", str(CASES / "trim_command.csv")]) == 0
     out = capsys.readouterr().out
     assert "band 0 (24.25 to 27.5 GHz): bias code 3" in out
-    assert "weakest bank 0: -4.42 dBm, target -5.00 dBm (-10 dBm with 5 dB allowance)" in out
+    assert "weakest bank 0: -4.42 dBm, target -5.70 dBm (-10 dBm with 4.3 dB allowance)" in out
     assert "strongest bank 2: swing 0.310 V, limit 0.33 V" in out
     assert "band 1 (37 to 40 GHz): bias code 4" in out
     assert "weakest bank 0: -3.56 dBm, target -4.00 dBm (-10 dBm with 6 dB allowance)" in out
@@ -340,10 +340,10 @@ def test_command_on_a_trimmed_file(capsys):
 
 
 def test_command_on_bench_file(capsys):
-    # with the low band's 5 dB allowance bias 3 is the first to reach -5 dBm, but bank 2 swings 0.36 V there
+    # with the low band's 4.3 dB allowance bias 3 is the first to reach -5.7 dBm, but bank 2 swings 0.36 V there
     assert trim.main(["trim", str(CASES / "trim_bench.csv")]) == 1
     err = capsys.readouterr().err
-    assert err.startswith("error: trim: band 0: no bias code gives -5.00 dBm")
+    assert err.startswith("error: trim: band 0: no bias code gives -5.70 dBm")
     assert "bias 3 (bank 2, 0.360 V)" in err
 
 
@@ -352,7 +352,7 @@ def test_default_allowance_by_band():
     records = [Record(None, band, 0, 0, 0.55, 26.0 + 12.0 * band, 0.15, 0.2) for band in (0, 1)]
     with pytest.raises(TrimError, match="band 1: no bias code gives -4.00 dBm"):
         trim.bias_code(records, 1)
-    with pytest.raises(TrimError, match="band 0: no bias code gives -5.00 dBm"):
+    with pytest.raises(TrimError, match="band 0: no bias code gives -5.70 dBm"):
         trim.bias_code(records, 0)
     assert trim.bias_code(records, 1, allowance_db=FLAT).code == 0
 
