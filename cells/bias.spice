@@ -55,7 +55,7 @@ Xroff ref_o en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * microampere and ptat_e holds only 54 mV. Xpka lifts ptat_a on the en edge. Without it Xpp1 charges
 * that node only after the kick has gone, and the loop drops back to a low current that takes several
 * nanoseconds to recover at the slow corners.
-Xsu ptat_p kick vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsu ptat_p kick vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 Xsk kick ptat_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpp3 ptat_s ptat_p vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpns ptat_s ptat_s vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, so ptat_s clears Xsk's threshold well before the loop's full current
@@ -77,8 +77,8 @@ Xbkick bkick en_p cap_cmim w=3.0u l=3.0u
 * tail reference
 * The low band adds Xtdl to the diode, so the same tail sections give 0.35 of the high band's current.
 Xtr tgate ptat_p vcc vcc sg13_lv_pmos w=32u l=0.3u ng=32 as=6.4p ad=6.4p ps=46.9u pd=46.9u
-Xtd tgate tgate vss vss sg13_lv_nmos w=3.2u l=0.3u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u
-Xtdl tgate sgate_l vss vss sg13_lv_nmos w=5.9u l=0.3u ng=3 as=1.416p ad=1.416p ps=8.84u pd=8.84u
+Xtd tgate tgate vss vss sg13_lv_nmos w=2.133u l=0.2u ng=2 as=0.405p ad=0.405p ps=2.89u pd=2.89u
+Xtdl tgate sgate_l vss vss sg13_lv_nmos w=3.933u l=0.2u ng=3 as=0.747p ad=0.747p ps=5.07u pd=5.07u
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,17 +91,19 @@ Xboff vbuf en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 
 * tail sections
 * 16 base fingers and 14, 28 and 56 for the code bits span 16 to 114 fingers, so the trim lands on about
-* code 3 at typical, code 6 on a slow die that must hold 85 C, and code 1 or 2 on a fast one.
-Xtbase tail tgate vss vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.38p ad=6.08p ps=48.8u pd=48u
-Xt0 tail sgate0 vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=5.62p ad=5.32p ps=42.8u pd=42u
+* code 3 at typical, code 6 on a slow die that must hold 85 C, and code 1 or 2 on a fast one. At 0.3 um
+* the gates held so much charge that the tail took 7 to 10 ns to settle at the slow corners, so the
+* mirror runs at 0.2 um, with its diode.
+Xtbase tail tgate vss vss sg13_lv_nmos w=21.33u l=0.2u ng=16 as=4.05p ad=4.05p ps=27.4u pd=27.4u
+Xt0 tail sgate0 vss vss sg13_lv_nmos w=18.67u l=0.2u ng=14 as=3.55p ad=3.55p ps=24u pd=24u
 Xsw0n sgate0 code0_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw0p sgate0 code0_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw0off sgate0 code0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xt1 tail sgate1 vss vss sg13_lv_nmos w=56u l=0.3u ng=28 as=10.94p ad=10.64p ps=84.8u pd=84u
+Xt1 tail sgate1 vss vss sg13_lv_nmos w=37.33u l=0.2u ng=28 as=7.09p ad=7.09p ps=48u pd=48u
 Xsw1n sgate1 code1_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw1p sgate1 code1_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw1off sgate1 code1_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xt2 tail sgate2 vss vss sg13_lv_nmos w=112u l=0.3u ng=56 as=21.58p ad=21.28p ps=168.8u pd=168u
+Xt2 tail sgate2 vss vss sg13_lv_nmos w=74.67u l=0.2u ng=56 as=14.2p ad=14.2p ps=96u pd=96u
 Xsw2n sgate2 code2_p tgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xsw2p sgate2 code2_n tgate vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xsw2off sgate2 code2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

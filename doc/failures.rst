@@ -346,3 +346,54 @@ Start-up judged at a code the trim never picks
 The startup bench ran the en step at bias code 4, while the trim picked code 0 in the low band at every corner and codes 0, 3 and 0 in the high band. At code 4 the low band's pair runs toward saturation and its amplitude is clamped, which hides the bias cell's settling.
 
 Fix: the startup bench is now a command bench (``rivertune/startup.py``). It runs the production trim on the corner's process, then the en step in each band at the trimmed bias code and at the trim's weakest bank, and holds the row on the worse of outp and the differential tank amplitude. Before the mend below it read 1.46% at typical and 100% at slow_hot, where neither band started at its trimmed code. With the reference's start-up device tied off it read 100% at typical on a patched copy, so the startup_kick fault is still caught.
+
+High band's loop gain at slow_hot
+---------------------------------
+
+With the PTAT tail in place, short runs of the high band's bank 7 at slow_hot still started only within a few tenths of a decibel of the trim's target, and the trim then had no code whose drift to 85 C it could cover. We took the loop gain apart in AC runs by hand of the enabled macro (high band, bank 7, Vtune 0.55 V), reading the real part of the tank's admittance at its resonance. A negative figure is the excess conductance that starts the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (extracted core, Vbe/R reference)
+     - bias code 0
+     - bias code 7
+   * - typical
+     - -5.0 mS
+     - -9.3 mS
+   * - slow_cold
+     - -1.2 mS
+     - -4.2 mS
+   * - tt MOS and passives at 85 C, 1.08 V
+     - -0.3 mS
+     - -4.3 mS
+   * - ss, wcs, 27 C, 1.08 V
+     - +1.1 mS
+     - -2.2 mS
+   * - slow_hot
+     - +3.6 mS
+     - +0.4 mS
+
+At slow_hot, bias code 7 with 1.5 times its tail gave only -1.3 mS, a band switch a third wider -0.4 mS, and 1.5 times wider bank switches with 120 fF coupling capacitors -2.0 mS. Coupling capacitors of 120, 148 and 180 fF gave -1.3, -2.1 and -2.8 mS.
+
+Cause: the pair's negative conductance saturates with current. The base's own capacitance grows with the transconductance, so the divider from the opposite collector falls as the tail rises, and the coupling capacitor sets the ceiling.
+
+Fix: coupling capacitors of 9.8 um (about 144 fF). 10 um would not fit beside the pair's collector stack (Metal5 space), and the gain from larger ones falls off. In the tune runner's deck at typical the low band's top code moved by -0.4% and the high band's by -1.5%. The coils went from 59 and 40 pH to 58.3 and 39.5 pH, which put the low band's edges at fast_hot at 24.08 and 27.72 GHz (bias code 1), and the high band's power-up frequency at typical at 37.28 GHz, in short runs of the same deck. The core's own configuration passes with DRC and LVS clean.
+
+Trim landing on its lowest code
+-------------------------------
+
+With the PTAT reference and the larger coupling capacitors the trim at typical reached -3.3 dBm at bias code 0 in both bands, so it had nothing to step down to, and the output compresses so hard that the power says little about the margin.
+
+Cause: the tail range of 69 to 125 fingers was set for the Vbe/R reference and the smaller divider. In sweeps of the tail from 16 to 128 fingers (doc/trim.rst) the core just starts near 20 to 30 fingers at typical, while a slow die needs about 90 fingers in the high band to hold -10 dBm at 1.08 V and 85 C.
+
+Fix: the tail sections are 16 base fingers and 14, 28 and 56 for the code bits, and the trim's allowance is 4.3 dB in the low band and 6 dB in the high band (doc/trim.rst). The trim now picks bias codes 2 and 3 at typical, 4 and 6 on the slow process and 1 and 1 on the fast one (trim lines of the tune bench, ``signoff sim signoff/rivertune.toml tune --corner C``), with the low band's allowance at 5 dB in that run.
+
+Pair saturating at slow_hot
+---------------------------
+
+With the low band's allowance at 5 dB the trim picked code 4 on the slow process, and at slow_hot the tune bench read a smallest pair Vce of 0.290 V at bank 0, under the 0.3 V of the pair_vce row (``signoff sim signoff/rivertune.toml tune --corner slow_hot``). The trim had seen 0.275 V of swing there at 1.2 V and 27 C, inside its 0.33 V limit.
+
+Cause: the PTAT tail carries 1.24 times its 27 C current at 85 C, so the swing at the strongest bank grows by about 13%, and the larger divider drives the bases harder for a given swing.
+
+Fix: the low band's allowance is 4.3 dB, so a slow die trims to code 3. The sweeps behind the allowance put the low band's need on the slow process at -6.6 dBm at the trim, and code 3 gives -5.65 dBm there. The fast process would need 4.8 dB in principle, but its code 0 does not oscillate and code 1 gives -3.2 dBm, so the grid of codes covers it.

@@ -24,6 +24,11 @@ TRIM_TEMP = 27
 Tone = namedtuple("Tone", "frequency amplitude swing vce")
 
 STALL = re.compile(r"[Tt]imestep too small; time = ([-+0-9.eE]+)")
+FAILED_START = re.compile(r"Transient op failed|[Tt]imestep too small; initial timepoint")
+
+# Now and then the operating point of one code fails outright. The same deck with gmin a decade
+# lower has converged each time, so it is tried once more that way.
+RETRY_OPTIONS = ".options gmin=1e-13"
 
 
 def stall_time(log):
@@ -62,7 +67,12 @@ PROBES = {"outp": "v(outp)", "tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)",
           "vtune": "v(vtune)", "tgate": "v(xdut.xbias.tgate)", "vbuf": "v(xdut.vbuf)"}
 
 
-def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES):
+def failed_start(log):
+    """True when ngspice could not find the run's operating point or its first time point."""
+    return FAILED_START.search(log) is not None
+
+
+def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, options=None):
     """A deck of the macro in its bench drivers, writing the named waveforms."""
     settings = " ".join(f"{name}={value}" for name, value in ({"tune_ohm": FORCE_OHM} | params).items())
     return "\n".join([
@@ -72,6 +82,7 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES):
         f".include {ROOT / 'cells' / 'coils.spice'}",
         f".include {ROOT / 'cells' / 'rivertune.spice'}",
         f".include {ROOT / 'benches' / 'macro.inc'}",
+        *([options] if options else []),
         f".param {settings}",
         ".control",
         "set num_threads=1",
@@ -95,11 +106,17 @@ class Runner:
         self.count += 1
         name = f"run{self.count:03d}"
         data = self.folder / f"{name}.data"
-        text = deck(header or self.header, self.netlist, params, f"{stop:g}", data.name, waves=waves)
-        (self.folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        for options in (None, RETRY_OPTIONS):
+            text = deck(header or self.header, self.netlist, params, f"{stop:g}", data.name, waves=waves,
+                        options=options)
+            (self.folder / f"{name}.sp").write_text(text)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (self.folder / f"{name}.log").write_text(log)
+            if not failed_start(log):
+                break
+            if options is None:
+                print(f"# {name}: no operating point, run again with {RETRY_OPTIONS}", flush=True)
         stall = stall_time(log)
         if stall is not None and stall >= until and data.exists():
             # A run can stall on its very last step. What it wrote up to there is a whole solution,

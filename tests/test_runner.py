@@ -81,3 +81,22 @@ def test_tone_of_a_tank_that_does_not_swing():
     assert tone.frequency is None
     assert tone.amplitude == pytest.approx(0.001, rel=1e-2)
     assert tone.swing == pytest.approx(0.002, rel=1e-2)
+
+
+FAILED_OP = """Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xcore.xpairp:npn13g2_nx_vbic-instance
+"""
+
+
+def test_failed_start_is_told_from_a_late_stall():
+    assert runner.failed_start(FAILED_OP)
+    assert not runner.failed_start(STALLED)
+    assert not runner.failed_start("No. of Data Rows : 3752\n")
+    # a failed start has no stall time of its own, so it can never pass as a stall after the window
+    assert runner.stall_time(FAILED_OP) is None
+
+
+def test_deck_takes_the_retry_options_before_the_parameters():
+    text = runner.deck("header.spice", "cells.spice", {"band": 1}, "1n", "run001.data", options=runner.RETRY_OPTIONS)
+    assert text.index(".options gmin=1e-13") < text.index(".param tune_ohm=100 band=1")
+    assert ".options" not in runner.deck("header.spice", "cells.spice", {"band": 1}, "1n", "run001.data")
