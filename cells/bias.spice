@@ -77,8 +77,8 @@ Xbkick bkick en_p cap_cmim w=3.0u l=3.0u
 * tail reference
 * The low band adds Xtdl to the diode, so the same tail sections give 0.35 of the high band's current.
 Xtr tgate ptat_p vcc vcc sg13_lv_pmos w=32u l=0.3u ng=32 as=6.4p ad=6.4p ps=46.9u pd=46.9u
-Xtd tgate tgate vss vss sg13_lv_nmos w=2.133u l=0.2u ng=2 as=0.405p ad=0.405p ps=2.89u pd=2.89u
-Xtdl tgate sgate_l vss vss sg13_lv_nmos w=3.933u l=0.2u ng=3 as=0.747p ad=0.747p ps=5.07u pd=5.07u
+Xtd tgate tgate vss vss sg13_lv_nmos w=2u l=0.2u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xtdl tgate sgate_l vss vss sg13_lv_nmos w=3.69u l=0.2u ng=3 as=0.701p ad=0.701p ps=4.83u pd=4.83u
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,10 +8,10 @@ Bias code
 
 In each band we take the lowest bias code among the records that meets two conditions:
 
-- the output power at its weakest bank code (smallest ``outp_v`` over all of that code's records) is at least -10 dBm, the specification's limit, plus the band's allowance for the drift from 1.2 V and 27 C to the worst of the operating range (5 dB in the low band and 6 dB in the high band, ``ALLOWANCE_DB``);
-- the single-ended tank swing at its strongest bank code (largest ``swing_v``) is at most 0.33 V.
+- the output power at its weakest bank code (smallest ``outp_v`` over all of that code's records) is at least -10 dBm, the specification's limit, plus the band's allowance for the drift from 1.2 V and 27 C to the worst of the operating range (4 dB in the low band and 6 dB in the high band, ``ALLOWANCE_DB``);
+- the single-ended tank swing at its strongest bank code (largest ``swing_v``) is at most the band's limit, 0.27 V in the low band and 0.33 V in the high band (``SWING_LIMIT_V``).
 
-The power is checked at the weakest bank because the limit holds at every bank, and which bank is weakest can change from one bias code to the next. The swing is checked at the strongest bank because that bank drives the pair hardest. Above 0.33 V the on device of the pair keeps less than 0.1 V of internal Vce and the swing clamps. The lowest code that meets both is taken because it draws the least current.
+The power is checked at the weakest bank because the limit holds at every bank, and which bank is weakest can change from one bias code to the next. The swing is checked at the strongest bank because that bank drives the pair hardest. The pair_vce row holds the pair's Vce at 0.3 V or more, and the tail follows absolute temperature, so the swing grows by about 13% from 27 C to 85 C. In the low band the pair reaches 0.3 V at about 0.31 V of swing at slow_hot, hence 0.27 V at the trim. The high band's pair keeps about 0.5 V at its largest swing, so its limit stays at 0.33 V, where the on device keeps 0.1 V of internal Vce. The lowest code that meets both is taken because it draws the least current.
 
 A tester cannot probe the tank, so its records have no ``swing_v`` column. The swing limit is then not checked, and the printout says so in place of the swing line. A simulation bench can probe the tank, and its records then carry the swing.
 
@@ -56,7 +56,7 @@ We swept the tail from 16 to 128 fingers in short runs of the whole macro (the t
      - 31
      - -4.0 dBm
 
-A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process, hence -5 dBm in the low band and -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die, and the pair's swing limit caps the low band at about 88 fingers there.
+A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them.
 
 Channel lookup
 --------------
@@ -112,9 +112,9 @@ prints, for each band, the chosen code with its weakest and strongest bank, then
 
 .. code-block:: text
 
-   band 0 (24.25 to 27.5 GHz): bias code 3
-     weakest bank 0: -4.42 dBm, target -5.00 dBm (-10 dBm with 5 dB allowance)
-     strongest bank 2: swing 0.310 V, limit 0.33 V
+   band 0 (24.25 to 27.5 GHz): bias code 2
+     weakest bank 0: -5.92 dBm, target -6.00 dBm (-10 dBm with 4 dB allowance)
+     strongest bank 2: swing 0.260 V, limit 0.27 V
      bank   from GHz     to GHz   Vtune V
         0     26.800     27.800   0.20 to 0.90
         1     25.600     26.900   0.20 to 0.90
@@ -127,7 +127,7 @@ prints, for each band, the chosen code with its weakest and strongest bank, then
         0     39.200     40.600   0.20 to 0.90
         1     36.600     39.500   0.20 to 0.90
 
-On a tester file the strongest bank's line reads ``swing not measured, the 0.33 V limit is not checked``. The command exits with 0 on a trim, 1 on an error and 2 on a wrong command line.
+On a tester file the strongest bank's line reads ``swing not measured, the 0.27 V limit is not checked`` (0.33 V in the high band). The command exits with 0 on a trim, 1 on an error and 2 on a wrong command line.
 
 Failures
 --------

@@ -16,11 +16,11 @@ CODES = range(8)
 TARGET_DBM = -10.0
 # Drift of the weakest bank's output from 1.2 V and 27 C to the worst of 1.08 V at 85 C and at -20 C,
 # by band. Near its threshold the core's output falls far faster than the tail current, so these come
-# from sweeps of the tail over every process (doc/trim.rst), not from the output's slope. The low band
-# can't take more, because a slow die would then trim to a code whose bank 0 saturates the pair at 85 C.
-ALLOWANCE_DB = {0: 4.3, 1: 6.0}
-# largest single-ended tank swing, where the pair keeps 0.1 V of internal Vce
-SWING_LIMIT_V = 0.33
+# from sweeps of the tail over every process (doc/trim.rst), not from the output's slope.
+ALLOWANCE_DB = {0: 4.0, 1: 6.0}
+# Largest single-ended tank swing at the strongest bank, where the pair keeps 0.3 V of Vce. The PTAT tail
+# swings the low band's tank about 13% harder at 85 C, and its pair reaches 0.3 V at about 0.31 V there.
+SWING_LIMIT_V = {0: 0.27, 1: 0.33}
 
 PLAUSIBLE_GHZ = (5.0, 100.0)
 LOAD_OHM = 50.0
@@ -239,13 +239,15 @@ def write_records(path, records):
 
 # bias code
 
-def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_limit_v=SWING_LIMIT_V):
+def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_limit_v=None):
     """Lowest bias code whose weakest bank meets the power target and whose strongest bank keeps the swing limit.
 
-    allowance_db defaults to the band's own ALLOWANCE_DB.
+    allowance_db and swing_limit_v default to the band's own ALLOWANCE_DB and SWING_LIMIT_V.
     """
     if allowance_db is None:
         allowance_db = ALLOWANCE_DB[band]
+    if swing_limit_v is None:
+        swing_limit_v = SWING_LIMIT_V[band]
     chosen = [record for record in records if record.band == band]
     if not chosen:
         raise TrimError(f"band {band} has no records")
@@ -345,7 +347,7 @@ def channel(records, band, bias, frequency_ghz):
 # whole trim
 
 def trim(records, bands=tuple(BANDS), target_dbm=TARGET_DBM, allowance_db=None,
-         swing_limit_v=SWING_LIMIT_V):
+         swing_limit_v=None):
     results = {}
     for band in bands:
         choice = bias_code(records, band, target_dbm, allowance_db, swing_limit_v)

@@ -12,8 +12,9 @@ from rivertune.trim import Record, TrimError
 
 CASES = Path(__file__).parent / "cases"
 
-# the hand-worked cases below hold a flat 3 dB allowance, a -7 dBm floor in both bands
+# the hand-worked cases below hold a flat 3 dB allowance, a -7 dBm floor, and a 0.33 V swing limit in both bands
 FLAT = 3.0
+SWING = 0.33
 
 
 def bench():
@@ -136,7 +137,7 @@ def test_empty_swing_field_is_refused():
 def test_bias_code_of_bench_file():
     # bias 1 misses at bank 0: 0.12 V is -8.42 dBm, under -10 + 3 = -7 dBm
     # bias 2 meets with bank 0 at 0.15 V, -6.48 dBm, and bank 2 swings 0.31 V, under 0.33 V
-    choice = trim.bias_code(bench(), 0, allowance_db=FLAT)
+    choice = trim.bias_code(bench(), 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert choice.code == 2
     assert choice.weakest_bank == 0
     assert choice.weakest_dbm == pytest.approx(-6.48, abs=0.01)
@@ -144,14 +145,14 @@ def test_bias_code_of_bench_file():
 
 
 def test_bias_code_in_reversed_file_order():
-    choice = trim.bias_code(bench()[::-1], 0, allowance_db=FLAT)
+    choice = trim.bias_code(bench()[::-1], 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert (choice.code, choice.weakest_bank, choice.strongest_bank) == (2, 0, 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_lowest_of_several_passing_codes(order):
     # with no allowance the floor is -10 dBm, which bias 1 meets at 0.12 V (-8.42 dBm)
-    choice = trim.bias_code(bench()[::order], 0, allowance_db=0.0)
+    choice = trim.bias_code(bench()[::order], 0, allowance_db=0.0, swing_limit_v=SWING)
     assert choice.code == 1
     assert choice.weakest_dbm == pytest.approx(-8.42, abs=0.01)
 
@@ -160,7 +161,7 @@ def test_lowest_of_several_passing_codes(order):
 def test_weakest_bank_swapped(order):
     # bank 2 now has bank 0's 0.15 V and 0.16 V, and bank 0 has 0.22 V and 0.23 V
     records = swapped(bench(), 0, 2, 0, 2, "outp_v")[::order]
-    choice = trim.bias_code(records, 0, allowance_db=FLAT)
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert (choice.code, choice.weakest_bank) == (2, 2)
     assert choice.weakest_dbm == pytest.approx(-6.48, abs=0.01)
 
@@ -168,13 +169,13 @@ def test_weakest_bank_swapped(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_strongest_bank_swapped(order):
     records = swapped(bench(), 0, 2, 0, 2, "swing_v")[::order]
-    choice = trim.bias_code(records, 0, allowance_db=FLAT)
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert (choice.code, choice.strongest_bank, choice.strongest_swing_v) == (2, 0, 0.31)
 
 
 def test_weakest_bank_takes_its_smallest_record():
     # bank 0 at bias 2 reads 0.15 V at 0.2 V and 0.16 V at 0.9 V, so 0.15 V counts (-6.48, not -5.92 dBm)
-    choice = trim.bias_code(bench(), 0, allowance_db=FLAT)
+    choice = trim.bias_code(bench(), 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert choice.weakest_dbm == pytest.approx(-6.48, abs=0.01)
     assert choice.weakest_dbm != pytest.approx(-5.92, abs=0.1)
 
@@ -182,37 +183,37 @@ def test_weakest_bank_takes_its_smallest_record():
 def test_power_at_the_floor_exactly():
     # 0.1 V is -10 dBm to the last bit or two, and must meet a -10 dBm floor
     records = [Record(None, 1, bank, 0, 0.55, 39.0 - bank, 0.1, 0.2) for bank in (0, 1)]
-    assert trim.bias_code(records, 1, allowance_db=0.0).code == 0
+    assert trim.bias_code(records, 1, allowance_db=0.0, swing_limit_v=SWING).code == 0
     with pytest.raises(TrimError):
-        trim.bias_code(records, 1, allowance_db=0.01)
+        trim.bias_code(records, 1, allowance_db=0.01, swing_limit_v=SWING)
 
 
 def test_allowance_raises_the_floor():
     # 0.14 V is -7.08 dBm: it meets -10 dBm alone, and misses -7 dBm with the allowance
     records = [Record(None, 0, 0, 0, 0.55, 26.0, 0.14, 0.2), Record(None, 0, 0, 1, 0.55, 26.0, 0.15, 0.2)]
-    assert trim.bias_code(records, 0, allowance_db=FLAT).code == 1
-    assert trim.bias_code(records, 0, allowance_db=0.0).code == 0
+    assert trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING).code == 1
+    assert trim.bias_code(records, 0, allowance_db=0.0, swing_limit_v=SWING).code == 0
 
 
 def test_dead_record_makes_a_code_miss_power():
     # bias 2 of the high band would meet at 0.15 V without the dead bank 0 at 0.2 V
-    choice = trim.bias_code(bench(), 1, allowance_db=FLAT)
+    choice = trim.bias_code(bench(), 1, allowance_db=FLAT, swing_limit_v=SWING)
     assert (choice.code, choice.weakest_bank) == (3, 0)
     assert choice.weakest_dbm == pytest.approx(-4.89, abs=0.01)
     live = [dataclasses.replace(record, frequency_ghz=39.2, outp_v=0.15, swing_v=0.2)
             if record.frequency_ghz is None else record for record in bench()]
-    assert trim.bias_code(live, 1, allowance_db=FLAT).code == 2
+    assert trim.bias_code(live, 1, allowance_db=FLAT, swing_limit_v=SWING).code == 2
 
 
 def test_dead_record_in_message():
     with pytest.raises(TrimError, match=r"2 \(bank 0, no output\)"):
-        trim.bias_code(bench(), 1, allowance_db=6.0)
+        trim.bias_code(bench(), 1, allowance_db=6.0, swing_limit_v=SWING)
 
 
 def test_no_code_meets_power():
     # a floor of -2 dBm: bias 3 reaches only 0.19 V at bank 0, -4.42 dBm
     with pytest.raises(TrimError) as caught:
-        trim.bias_code(bench(), 0, allowance_db=8.0)
+        trim.bias_code(bench(), 0, allowance_db=8.0, swing_limit_v=SWING)
     message = str(caught.value)
     assert message.startswith("band 0:")
     for text in ["-2.00 dBm", "1 (bank 0, -8.42 dBm)", "2 (bank 0, -6.48 dBm)", "3 (bank 0, -4.42 dBm)"]:
@@ -233,7 +234,7 @@ def test_no_code_meets_swing():
 
 def test_swing_not_measured_is_not_passed():
     # bias 1's bank 0 reads 0.14 V, -7.08 dBm, and bias 2's bank 2 reads 0.15 V, -6.48 dBm
-    choice = trim.bias_code(trim.read_records(CASES / "trim_tester.csv"), 0, allowance_db=FLAT)
+    choice = trim.bias_code(trim.read_records(CASES / "trim_tester.csv"), 0, allowance_db=FLAT, swing_limit_v=SWING)
     assert (choice.code, choice.weakest_bank) == (2, 2)
     assert choice.weakest_dbm == pytest.approx(-6.48, abs=0.01)
     assert choice.swing_measured is False
@@ -242,7 +243,7 @@ def test_swing_not_measured_is_not_passed():
 
 def test_band_without_records():
     with pytest.raises(TrimError, match="band 1 has no records"):
-        trim.bias_code(trim.read_records(CASES / "trim_gap.csv"), 1, allowance_db=FLAT)
+        trim.bias_code(trim.read_records(CASES / "trim_gap.csv"), 1, allowance_db=FLAT, swing_limit_v=SWING)
 
 
 # channel
@@ -320,47 +321,58 @@ def test_channel_refuses_frequency_falling_with_vtune():
 # whole trim and command
 
 def test_trim_of_bench_file():
-    results = trim.trim(bench(), allowance_db=FLAT)
+    results = trim.trim(bench(), allowance_db=FLAT, swing_limit_v=SWING)
     assert [results[band].bias.code for band in (0, 1)] == [2, 3]
     assert results[0].ranges[1] == [trim.Segment(0.2, 0.9, 25.6, 26.9)]
     assert results[1].ranges[0] == [trim.Segment(0.2, 0.9, 39.2, 40.6)]
 
 
 def test_command_on_a_trimmed_file(capsys):
-    # floors of -5.7 dBm (low band) and -4 dBm (high band): bias 2 and 3 give 0.16 V (-5.92 dBm) and 0.19 V
-    # (-4.42 dBm) at their weakest bank, so the low band takes 3 and the high band 4 (0.21 V, -3.56 dBm)
+    # floors of -6 dBm (low band) and -4 dBm (high band) and swing limits of 0.27 and 0.33 V: the low band's
+    # bias 2 gives 0.16 V (-5.92 dBm) at bank 0 and swings 0.26 V at bank 2, and the high band's bias 3
+    # gives only 0.19 V (-4.42 dBm), so it takes bias 4 at 0.21 V (-3.56 dBm)
     assert trim.main(["trim", str(CASES / "trim_command.csv")]) == 0
     out = capsys.readouterr().out
-    assert "band 0 (24.25 to 27.5 GHz): bias code 3" in out
-    assert "weakest bank 0: -4.42 dBm, target -5.70 dBm (-10 dBm with 4.3 dB allowance)" in out
-    assert "strongest bank 2: swing 0.310 V, limit 0.33 V" in out
+    assert "band 0 (24.25 to 27.5 GHz): bias code 2" in out
+    assert "weakest bank 0: -5.92 dBm, target -6.00 dBm (-10 dBm with 4 dB allowance)" in out
+    assert "strongest bank 2: swing 0.260 V, limit 0.27 V" in out
     assert "band 1 (37 to 40 GHz): bias code 4" in out
     assert "weakest bank 0: -3.56 dBm, target -4.00 dBm (-10 dBm with 6 dB allowance)" in out
     assert "     1     25.600     26.900   0.20 to 0.90" in out
 
 
 def test_command_on_bench_file(capsys):
-    # with the low band's 4.3 dB allowance bias 3 is the first to reach -5.7 dBm, but bank 2 swings 0.36 V there
+    # with the low band's 4 dB allowance bias 3 is the first to reach -6 dBm, but bank 2 swings 0.36 V there
     assert trim.main(["trim", str(CASES / "trim_bench.csv")]) == 1
     err = capsys.readouterr().err
-    assert err.startswith("error: trim: band 0: no bias code gives -5.70 dBm")
+    assert err.startswith("error: trim: band 0: no bias code gives -6.00 dBm")
+    assert "at most 0.27 V of swing" in err
     assert "bias 3 (bank 2, 0.360 V)" in err
 
 
 def test_default_allowance_by_band():
-    # 0.15 V is -6.48 dBm: over the high band's -4 dBm floor it fails, over a -7 dBm floor it meets
+    # 0.15 V is -6.48 dBm: under both bands' floors, over a -7 dBm floor
     records = [Record(None, band, 0, 0, 0.55, 26.0 + 12.0 * band, 0.15, 0.2) for band in (0, 1)]
     with pytest.raises(TrimError, match="band 1: no bias code gives -4.00 dBm"):
         trim.bias_code(records, 1)
-    with pytest.raises(TrimError, match="band 0: no bias code gives -5.70 dBm"):
+    with pytest.raises(TrimError, match="band 0: no bias code gives -6.00 dBm"):
         trim.bias_code(records, 0)
     assert trim.bias_code(records, 1, allowance_db=FLAT).code == 0
+
+
+def test_default_swing_limit_by_band():
+    # 0.30 V of swing is over the low band's 0.27 V and inside the high band's 0.33 V
+    records = [Record(None, band, 0, 0, 0.55, 26.0 + 12.0 * band, 0.3, 0.3) for band in (0, 1)]
+    assert trim.bias_code(records, 1).code == 0
+    with pytest.raises(TrimError, match=r"Over the swing limit: bias 0 \(bank 0, 0.300 V\)"):
+        trim.bias_code(records, 0)
 
 
 def test_command_on_tester_file(capsys):
     assert trim.main(["trim", str(CASES / "trim_tester.csv")]) == 0
     out = capsys.readouterr().out
-    assert out.count("swing not measured, the 0.33 V limit is not checked") == 2
+    assert "swing not measured, the 0.27 V limit is not checked" in out
+    assert "swing not measured, the 0.33 V limit is not checked" in out
     assert "strongest" not in out
 
 
