@@ -182,7 +182,7 @@ The macro with its core drawn and extracted was read again as a review reads it:
    * - 23
      - The first-cut trim landed on its lowest code in both bands at typical and fast_hot, so a stronger die had no code to step down to, and a swing over the pair's limit was only printed.
      - serious
-     - The trim (``rivertune/trim.py``) fails with a message that names the band and its figures when no code meets both the power target and the swing limit. The tail range is re-centred with the new reference.
+     - The trim (``rivertune/trim.py``) fails with a message that names the band and its figures when no code meets both the power target and the swing limit. The tail range is re-centred to 16 to 114 fingers, so that typical trims to bias codes 2 and 3, a slow die to 3 and 6 and a fast die to 1 and 1.
      - ``tests/test_trim.py``, the tune bench's trim lines, pair_vce
    * - 24
      - The power bench and the tune runs had no swing check, so a power or a frequency could come from a core that does not oscillate.
@@ -202,5 +202,5 @@ The macro with its core drawn and extracted was read again as a review reads it:
    * - 27
      - At slow process, 85 C and 1.08 V the high band had not started 8 ns after en at bias code 7, and after trim the output read -25.6 dBm in the low band and -16.3 dBm in the high band. The high band's tank was 89 ohm differential (Q 2.8) there.
      - serious
-     - The corner slow_hot is in the limits, so every row holds there. The reference's current now rises with temperature, so the pair's transconductance holds at 85 C, and the trim's allowance covers the drift to 85 C as well as to -20 C.
+     - The corner slow_hot is in the limits, so every row holds there. The tail now follows absolute temperature (a PTAT reference), so the pair's transconductance holds at 85 C. The coupling capacitors went from 87 to 144 fF for loop gain, the coils were centred again, the tail mirror runs at 0.2 um so that it settles within about 4 ns at the slow corners, and the trim's allowance and swing limit, by band, come from sweeps of the tail to 1.08 V at 85 C and at -20 C. The high band's start-up at slow_hot is still about 1.5 ns late and stands in ``signoff/pending`` with three attempts.
      - every row at slow_hot

@@ -387,7 +387,7 @@ With the PTAT reference and the larger coupling capacitors the trim at typical r
 
 Cause: the tail range of 69 to 125 fingers was set for the Vbe/R reference and the smaller divider. In sweeps of the tail from 16 to 128 fingers (doc/trim.rst) the core just starts near 20 to 30 fingers at typical, while a slow die needs about 90 fingers in the high band to hold -10 dBm at 1.08 V and 85 C.
 
-Fix: the tail sections are 16 base fingers and 14, 28 and 56 for the code bits, and the trim's allowance is 4.3 dB in the low band and 6 dB in the high band (doc/trim.rst). The trim now picks bias codes 2 and 3 at typical, 4 and 6 on the slow process and 1 and 1 on the fast one (trim lines of the tune bench, ``signoff sim signoff/rivertune.toml tune --corner C``), with the low band's allowance at 5 dB in that run.
+Fix: the tail sections are 16 base fingers and 14, 28 and 56 for the code bits, and the trim's allowance comes from those sweeps (doc/trim.rst). With a 5 dB allowance in the low band the trim picked bias codes 2 and 3 at typical, 4 and 6 on the slow process and 1 and 1 on the fast one (trim lines of the tune bench, ``signoff sim signoff/rivertune.toml tune --corner C``, 0.3 um tail mirror).
 
 Pair saturating at slow_hot
 ---------------------------
@@ -396,4 +396,22 @@ With the low band's allowance at 5 dB the trim picked code 4 on the slow process
 
 Cause: the PTAT tail carries 1.24 times its 27 C current at 85 C, so the swing at the strongest bank grows by about 13%, and the larger divider drives the bases harder for a given swing.
 
-Fix: the low band's allowance is 4.3 dB, so a slow die trims to code 3. The sweeps behind the allowance put the low band's need on the slow process at -6.6 dBm at the trim, and code 3 gives -5.65 dBm there. The fast process would need 4.8 dB in principle, but its code 0 does not oscillate and code 1 gives -3.2 dBm, so the grid of codes covers it.
+Fix: the trim's swing limit and allowance are set by band. In the low band the pair reaches 0.3 V at about 0.31 V of swing at slow_hot, and the swing grows by about 13% from the trim to 85 C, so the low band's limit is 0.27 V at the trim. The high band's pair keeps about 0.5 V at its largest swing, and its limit stays at 0.33 V. The low band's allowance is 4 dB, which still covers the slow die's need of -6.6 dBm at the trim and lets it trim to code 3 (-5.64 dBm). Typical and fast dies would need 4.3 and 4.8 dB in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm, so the grid of codes covers them. With the 0.2 um tail mirror (below) and a 4.3 dB allowance the tune bench read a smallest pair Vce of 0.338 V at slow_hot.
+
+
+Start-up after trim at the slow corners
+---------------------------------------
+
+With the trim in the startup bench, the high band at its trimmed code and weakest bank (bias code 6, bank 7) started 6 to 10 ns after en at slow_hot and slow_cold, and the low band at slow_cold only after about 4.5 ns, so both corners read 100% (``signoff sim signoff/rivertune.toml startup --corner C``, 0.3 um tail mirror). In en steps of the bias cell alone with the refstart bench's loads, the tail reached 98% of its final current only 7.2 ns after en at slow_hot and 9.7 ns at slow_cold, while the PTAT loop itself had settled by about 4 ns.
+
+Cause: the tail sections' gates held about 0.6 pF at 0.3 um, driven by a diode of about 100 uA, and at the slow corners the core at the trimmed code starts only once the tail is close to its final current.
+
+Fix: the tail mirror and its diode run at 0.2 um, with their widths scaled by two thirds, which takes 56% of the gate area away. The tail then reached 98% of its final current 3.8 ns after en at slow_hot and 3.7 ns at slow_cold in the same runs. The PTAT start-up pull (Xsu) went from 2 to 1.4 um, because with the faster mirror its overdrive showed as a 29% overshoot of the tail at typical. The diode was trimmed to 2.0 um (Xtdl 3.69 um) to restore the tail per code of the 0.3 um mirror. The startup bench then read 2.6% at slow_cold and 6.5% at typical (before the diode trim).
+
+At slow_hot the high band still starts late. With the tail settled by 4.5 ns at bias code 7, the core started 6.5 ns after en. Three attempts, each an en step of the whole macro over 12 ns, high band, bank 7, bias code 6, run by hand:
+
+1. A tail 1.3 times larger (the diode narrowed), as a bank-dependent boost would give: the core started about 5.5 ns after en with the 0.2 um mirror.
+2. Coupling capacitors of 11.5 um (about 200 fF) on the extracted netlist: about 7 ns with the 0.3 um mirror.
+3. Bank switches 1.5 times and the band switch 1.33 times wider, with the 1.3 times tail: 5 to 6 ns with the 0.3 um mirror.
+
+Cause: at slow_hot the high band's bank 7 has the least excess conductance of any bank, band and corner (-2.1 mS at bias code 7 in the AC runs above), so the oscillation grows from the tank's noise for about 2 ns after the tail has settled. None of the attempts gave enough excess conductance to start within 4 ns. Best figure: 100% at slow_hot, with the high band starting about 6.5 ns after en at its trimmed code. The row stands in ``signoff/pending``.

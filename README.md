@@ -19,12 +19,12 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 3.22 mA and the buffers take 2.67 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 2.31 mA and the buffers take 2.67 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
 
 | pin | direction | function |
 |---|---|---|
 | vcc, vss | supply | 1.08 to 1.32 V |
-| en | input | 1 turns the bias on, 0 powers everything down |
+| en | input | 1 turns the bias on, 0 turns it off; with en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw 20 and 59 uA at typical and 28 and 75 uA at fast_hot (1.32 V) |
 | band | input | 0 selects 24.25 to 27.5 GHz, 1 selects 37 to 40 GHz |
 | bank[2:0] | input | capacitor bank code, frequency falls as the code rises |
 | bias[2:0] | input | tail current trim, current rises with the code |
