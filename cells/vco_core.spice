@@ -2,13 +2,15 @@
 .subckt vco_core vcc vss band bank0 bank1 bank2 vtune tankp tankn tapp tapn tail
 
 * pair
-* Nx 4 puts the 3.5 to 9.1 mA tail below the peak-fT current
+* Nx 4 for a tail of up to about 10 mA at typical
 xpairp tankp basep tail vss npn13G2 Nx=4
 xpairn tankn basen tail vss npn13G2 Nx=4
 
 * capacitive cross-coupling
-* 87 fF against the base's own 35 to 45 fF gives a divider near 0.68. With 40 fF the high band's
-* lowest bank codes did not start at slow_cold on the extracted core.
+* The pair's negative conductance stops growing with its current once the base's own capacitance
+* rivals these, so 144 fF (the largest square beside the collector stacks) sets the high band's loop
+* gain at slow_hot. With 87 fF and the Vbe/R tail, bank 7 had no excess conductance there even at the
+* top bias code.
 xcouplep tankn basep cap_cmim w=9.8u l=9.8u
 xcouplen tankp basen cap_cmim w=9.8u l=9.8u
 

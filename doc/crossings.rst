@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with cold, low supply and slow passives, and fast ones with hot, high supply and fast passives. The specification's ranges allow other crossings, so each block's shortest bench was also run at the six below, outside CI, with ``make crossings``. It adds these corners to a copy of ``signoff/rivertune.toml`` and runs the osc bench (vco_core, buffer and out_match), the vce bench (every npn13G2 and the thin-oxide gates) and the refstart bench (bias) at each. The figures come from the macro with the drawn core extracted (capacitance only) and the bias, buffer and output match as schematics, at commit 23d8633.
+The sign-off corners pair slow transistors with cold, low supply and slow passives, and fast ones with hot, high supply and fast passives. The specification's ranges allow other crossings, so each block's shortest bench was also run at the six below, outside CI, with ``make crossings``. It adds these corners to a copy of ``signoff/rivertune.toml`` and runs the osc bench (vco_core, buffer and out_match), the vce bench (every npn13G2 and the thin-oxide gates) and the refstart bench (bias) at each. The figures come from the macro with the drawn core extracted (capacitance only) and the bias, buffer and output match as schematics, at commit f796536.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The sign-off corners pair slow transistors with cold, low supply and slow passiv
 Results
 -------
 
-The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vce bench bias code 7 with the en step. The vce columns come from the 8 ns vce bench at commit 8c7ee57, which checks that the core oscillates by its end; the 3 ns bench of the first run ended before the core started at some crossings.
+The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vce bench bias code 7 with the en step, in five runs that include Vtune 0.2 V with bank 0 and bank 7, and checks that the core oscillates by the end of each.
 
 .. list-table::
    :header-rows: 1
@@ -47,60 +47,68 @@ The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vc
      - low band (GHz)
      - high band (GHz)
      - worst outp (dBm)
+     - vtune ripple (mV)
      - vce_max_v (V)
      - gate_max_v (V)
      - refstart (%)
    * - slow_cold_high
-     - 25.35
-     - 36.24
-     - -2.80
-     - 1.23
-     - 1.36
+     - 25.31
+     - 36.06
+     - -3.15
+     - 3.0
+     - 1.31
+     - 1.58
      - 100
    * - fast_hot_low
-     - 26.20
-     - 38.52
-     - -2.74
-     - 1.09
-     - 1.12
+     - 26.29
+     - 38.49
+     - -2.60
+     - 5.3
+     - 1.17
+     - 1.31
      - 100
    * - sf
-     - 25.92
-     - 37.76
-     - -2.77
-     - 1.17
+     - 25.91
+     - 37.62
+     - -2.80
+     - 3.7
      - 1.24
+     - 1.44
      - 100
    * - fs
      - 25.66
-     - 36.88
-     - -2.54
-     - 1.16
-     - 1.25
+     - 36.75
+     - -2.58
+     - 4.4
+     - 1.23
+     - 1.45
      - 100
    * - ss_bcs
-     - 26.97
-     - 40.02
-     - -2.32
-     - 1.15
-     - 1.13
+     - 27.01
+     - 39.84
+     - -2.49
+     - 1.5
+     - 1.20
+     - 1.19
      - 100
    * - ff_wcs
-     - 24.90
+     - 24.96
      - 35.51
-     - -3.38
-     - 1.20
-     - 1.35
+     - -3.27
+     - 5.1
+     - 1.43
+     - 1.58
      - 100
 
-Every crossing meets the vce, osc_pout, refstart and vtune_ripple rows. The power-up codes are not trimmed, so their frequency follows the process and the passives. The osc_high_tt row holds them in band at typical only, and at these crossings the high band's power-up frequency runs from 35.51 GHz (ff_wcs) to 40.02 GHz (ss_bcs). The passives move it by -4.8% and +7.3% against typical (37.30 GHz), more than the sign-off corners do, so the tune bench was run at those two crossings as well (below).
+Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows. The largest stresses come at ff_wcs, where the tail follows absolute temperature on fast transistors and the wcs passives lower the tank's frequency: 1.43 V on an npn13G2 and 1.58 V across thin oxide, against 1.5 and 1.65 V. The power-up codes are not trimmed, so their frequency follows the process and the passives. The osc_high_tt row holds them in band at typical only, and at these crossings the high band's power-up frequency runs from 35.51 GHz (ff_wcs) to 39.84 GHz (ss_bcs).
 
-The tune bench at the two passive crossings (``signoff sim build/crossings/crossings.toml tune --corner C``, after ``make crossings`` wrote that configuration), at the same commit:
+The tune bench at the two passive crossings (``signoff sim build/crossings/crossings.toml tune --corner C``, after ``make crossings`` wrote that configuration), at the same commit. Each runs the production trim on its own process and passives first.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - trimmed codes low / high
      - low band (GHz)
      - low overlap (%)
      - high band (GHz)
@@ -108,21 +116,23 @@ The tune bench at the two passive crossings (``signoff sim build/crossings/cross
      - edge power low / high (dBm)
      - pair Vce (V)
    * - ss_bcs
-     - 24.59 to 29.31
-     - 4.96
-     - 34.31 to 46.89
-     - 8.33
-     - -2.93 / -2.32
-     - 0.42
+     - 1 / 2
+     - 24.38 to 29.08
+     - 4.75
+     - 33.83 to 46.33
+     - 8.08
+     - -9.15 / -4.58
+     - 0.64
    * - ff_wcs
-     - 22.96 to 27.28
-     - 1.27
-     - 31.39 to 40.95
-     - 1.71
-     - -4.47 / -3.33
-     - 0.44
+     - 3 / 4
+     - 23.10 to 27.42
+     - 1.49
+     - 31.77 to 40.81
+     - 2.09
+     - -3.70 / -2.60
+     - 0.36
 
-Both overlaps now hold at ff_wcs, where the schematic core had 0.09% and 0.05%, because the varactors are wider and the bank's units smaller. The low band's edges don't hold at these crossings: its top reaches only 27.28 GHz at ff_wcs, and its bottom only 24.59 GHz at ss_bcs. The passives move the low band's centre by about 7% between the two, more than its span of about 1.19 can hold, and ``doc/failures.rst`` gives the analysis and the attempts. Both cases stand in ``signoff/pending``. The high band covers 37 to 40 GHz at both crossings.
+Both overlaps hold at ff_wcs, and the high band covers 37 to 40 GHz at both crossings. The low band's edges still don't hold: its top reaches only 27.42 GHz at ff_wcs (27.28 GHz before the tank was centred again for the larger coupling capacitors), and its bottom only 24.38 GHz at ss_bcs (24.59 GHz before). The passives move the low band's centre by about 7% between the two, more than its span of about 1.19 can hold, and ``doc/failures.rst`` gives the analysis and the attempts. Both cases stand in ``signoff/pending``. The low band's edge power at ss_bcs, -9.15 dBm, keeps less than 1 dB to the specification's -10 dBm: the bcs passives give the PTAT tail more current at the trim, so that die trims to code 1, and at -20 C and 1.08 V its tail falls back.
 
 Route loads on the extracted core
 ---------------------------------

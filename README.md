@@ -97,7 +97,7 @@ The tank bench is not run in CI, because no row uses its figures. It takes a few
 
 ## Time step
 
-`make timestep` runs the osc bench at typical with the step halved to 0.2 ps, on the extracted core. The low band moved from 25.796 to 25.828 GHz (+0.12%) and the high band from 37.289 to 37.379 GHz (+0.24%). Every band should move by less than 0.1%, so this stands in `signoff/pending`. Gear integration's own error on the passive tank is 0.18% at 0.4 ps, and `doc/failures.rst` gives the runs behind that.
+`make timestep` runs the osc bench at typical with the step halved to 0.2 ps, on the extracted core. At commit f796536 the low band moved from 25.785 to 25.815 GHz (+0.12%) and the high band from 37.148 to 37.233 GHz (+0.23%). Every band should move by less than 0.1%, so this stands in `signoff/pending`. Gear integration's own error on the passive tank is 0.18% at 0.4 ps, and `doc/failures.rst` gives the runs behind that.
 
 ## Benches
 
@@ -106,31 +106,31 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | bench | what it measures |
 |---|---|
 | osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm |
-| tune | first-cut trim at 1.2 V and 27 C, then every bank code at both Vtune ends in both bands, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
-| startup | largest error of any cycle's output amplitude from 5 ns after en to 30 ns, against its mean over 30 to 31 ns (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
+| tune | the production trim at 1.2 V and 27 C on the corner's process, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
+| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 30 ns against its mean over 30 to 31 ns, the worse of outp and the differential tank (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
-| vce | largest collector-emitter voltage of any npn13G2 over both bands, from the en step to 8 ns at the highest bias code with the core oscillating by the end, and the largest thin-oxide gate voltage |
-| power | supply power from the oscillating transient at the highest bias code |
+| vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 3 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 3 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end |
+| power | supply power from the oscillating transient at the highest bias code, failing unless both tanks swing in the last nanosecond |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. It first trims each band as production would, at 1.2 V and 27 C on the corner's own process. The trim picks the lowest bias code that gives -7 dBm at both bank codes 0 and 7 (-10 dBm with 3 dB for the drift to 1.08 V and -20 C), because the weaker end can change with the code, and prints the tank swing at the stronger end against its 0.33 V limit. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the single-ended tank swing and the pair's smallest Vce beside the frequencies.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). It runs banks 0 and 7 at every code that its bisection tries, writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there.
 
-Two rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation) and vtune_ripple (20 mV peak to peak at most).
+Three rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most) and gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most).
 
 The macro's configuration simulates the drawn core extracted, with capacitance only, so the wiring inside the core comes from its layout. `cells/rivertune.spice` keeps the wire loads of the route outside the core, 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base and 50 um from each tap to the coil.
 
 ## Drawn core
 
-`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction holds 61 fF between the taps and 2 to 9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core).
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction holds 61 fF between the taps and 2 to 9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
 
-The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.55 GHz or more at every corner against 28.33 GHz in the same CI run. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
+The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, {{CORE_TOP}} GHz or more at every corner against 28.33 GHz in the same CI run. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
 
 ## Crossings
 
-`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench was run by hand at the two passive crossings. `doc/crossings.rst` records the results. Every crossing meets the vce, osc_pout, refstart and vtune_ripple rows, and the overlaps hold at both passive crossings. The low band's edges don't: its top reaches only 27.28 GHz at ff_wcs and its bottom only 24.59 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
+`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench was run by hand at the two passive crossings. `doc/crossings.rst` records the results. Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows, with the largest stresses at ff_wcs (1.43 V on an npn13G2 and 1.58 V across thin oxide). The overlaps hold at both passive crossings, and the high band covers its edges there. The low band's edges don't: its top reaches only 27.42 GHz at ff_wcs and its bottom only 24.38 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
 
 ## Repository
 
@@ -138,8 +138,8 @@ The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, 
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared driver file `macro.inc` |
-| rivertune/ | Python: measurements, the posts of the decks, the tune bench |
-| signoff/ | the configuration, the locked copy of the limits, and `pending` |
+| rivertune/ | Python: measurements, the posts of the decks, the production trim, the tune and startup benches |
+| signoff/ | the configurations, the locked copy of the limits, and `pending` |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the core's klayout.db script |
-| doc/ | design review table, failure notes, crossings, the layout picture |
+| doc/ | design review table, failure notes, the trim, crossings, the layout picture |
