@@ -389,7 +389,7 @@ With the PTAT reference and the larger coupling capacitors the trim at typical r
 
 Cause: the tail range of 69 to 125 fingers was set for the Vbe/R reference and the smaller divider. In sweeps of the tail from 16 to 128 fingers (doc/trim.rst) the core just starts near 20 to 30 fingers at typical, while a slow die needs about 90 fingers in the high band to hold -10 dBm at 1.08 V and 85 C.
 
-Fix: the tail sections are 16 base fingers and 14, 28 and 56 for the code bits, and the trim's allowance comes from those sweeps (doc/trim.rst). With a 5 dB allowance in the low band the trim picked bias codes 2 and 3 at typical, 4 and 6 on the slow process and 1 and 1 on the fast one (trim lines of the tune bench, ``signoff sim signoff/rivertune.toml tune --corner C``, 0.3 um tail mirror).
+Fix: the tail sections are 16 base fingers and 14, 28 and 56 for the code bits, and the trim's allowance comes from those sweeps (doc/trim.rst). With the final 0.2 um mirror the refstart bench reads a low-band tail at bias code 4 of 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot in the CI run at commit a81e774. With a 5 dB allowance in the low band the trim picked bias codes 2 and 3 at typical, 4 and 6 on the slow process and 1 and 1 on the fast one (trim lines of the tune bench, ``signoff sim signoff/rivertune.toml tune --corner C``, 0.3 um tail mirror).
 
 Pair saturating at slow_hot
 ---------------------------

@@ -19,7 +19,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 and typical the low band's tail is 2.31 mA and the buffers take 2.67 mA each (refstart bench, `signoff sim signoff/rivertune.toml refstart --corner tt`).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit a81e774).
 
 | pin | direction | function |
 |---|---|---|
@@ -48,50 +48,51 @@ While designing, one bench at one corner is run with `signoff sim signoff/rivert
 
 ## Results
 
-Each figure is the worst over the corners (typical, slow_cold at 1.08 V and -20 C, fast_hot at 1.32 V and 85 C) and the five mismatch samples where the row has them. All come from one whole CI run (`.ci/run` on a clean clone at commit 8c7ee57), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist.
+Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a81e774), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical.
 
-| row | limit | worst figure | at | status |
-|---|---|---|---|---|
-| osc_low_tt | 24.25 to 27.5 GHz | 25.79 GHz | tt | met |
-| osc_high_tt | 37 to 40 GHz | 37.30 GHz | tt | met |
-| osc_pout | -10 dBm at least | -4.45 dBm | slow_cold | met |
-| low_bottom | 24.25 GHz at most | 24.00 GHz | fast_hot | met |
-| low_top | 27.5 GHz at least | 27.80 GHz | fast_hot | met |
-| low_overlap | 1% at least | 2.24% | fast_hot | met |
-| high_bottom | 37 GHz at most | 34.08 GHz | fast_hot | met |
-| high_top | 40 GHz at least | 42.85 GHz | fast_hot | met |
-| high_overlap | 1% at least | 3.16% | fast_hot | met |
-| low_overlap_mismatch | 1% at least | 4.28% | tt, 5 samples | met |
-| high_overlap_mismatch | 1% at least | 6.69% | tt, 5 samples | met |
-| low_pout | -10 dBm at least | -6.34 dBm | slow_cold | met |
-| high_pout | -10 dBm at least | -4.60 dBm | slow_cold | met |
-| startup | 10% at most | 6.16% | slow_cold | met |
-| vce | 1.5 V at most | 1.17 V | fast_hot | met |
-| power | 24 mW at most | 19.63 mW | tt | met |
-| power_mismatch | 24 mW at most | 21.43 mW | tt, 5 samples | met |
-| refstart | 95% at least | 100% | every corner | met |
-| model | 2% at most | | | not built |
-| phase_noise (stretch) | -92 dBc/Hz at most | -97.1 dBc/Hz, Leeson estimate | slow_cold | met |
-| pair_vce (own row) | 0.3 V at least | 0.339 V | fast_hot | met |
-| vtune_ripple (own row) | 20 mV at most | 9.6 mV | fast_hot | met |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|
+| low_bottom | 24.25 GHz at most | 23.83 | 23.37 | 23.28 | 24.09 | met |
+| low_top | 27.5 GHz at least | 28.71 | 28.68 | 28.46 | 27.73 | met |
+| low_overlap | 1% at least | 4.43 | 4.08 | 3.88 | 1.98 | met |
+| high_bottom | 37 GHz at most | 32.97 | 31.38 | 30.31 | 34.02 | met |
+| high_top | 40 GHz at least | 44.41 | 44.14 | 42.71 | 42.75 | met |
+| high_overlap | 1% at least | 6.81 | 6.37 | 6.24 | 2.70 | met |
+| low_overlap_mismatch | 1% at least | 4.38 | | | | met |
+| high_overlap_mismatch | 1% at least | 6.41 | | | | met |
+| low_pout | -10 dBm at least | -4.14 | -8.08 | -7.58 | -2.93 | met |
+| high_pout | -10 dBm at least | -2.68 | -4.78 | -5.24 | -1.83 | met |
+| startup | 10% at most | 6.22 | 3.52 | 100 | 3.13 | open at slow_hot |
+| vce | 1.5 V at most | 1.23 | 1.14 | 1.11 | 1.33 | met |
+| power | 24 mW at most | 19.92 | | | | met |
+| power_mismatch | 24 mW at most | 21.54 | | | | met |
+| osc_low_tt | 24.25 to 27.5 GHz | 25.78 | | | | met |
+| osc_high_tt | 37 to 40 GHz | 37.15 | | | | met |
+| osc_pout | -10 dBm at least | -2.68 | -6.58 | -7.39 | -1.72 | met |
+| refstart | 95% at least | 100 | 100 | 100 | 100 | met |
+| model | 2% at most | | | | | not built |
+| phase_noise (stretch) | -92 dBc/Hz at most | -96.3 | -94.3 | -95.4 | -97.0 | met, Leeson estimate |
+| pair_vce (own row) | 0.3 V at least | 0.468 | 0.547 | 0.414 | 0.451 | met |
+| vtune_ripple (own row) | 20 mV at most | 4.1 | 0.8 | 1.4 | 10.0 | met |
+| gate_max_v (own row) | 1.65 V at most | 1.45 | 1.16 | 1.27 | 1.60 | met |
 
-The tuning rows run the tune bench's first-cut trim, which picked bias code 0 in the low band at every corner, and codes 0, 3 and 0 in the high band at typical, slow_cold and fast_hot. The low band's edges keep about 1% margin at fast_hot, its narrowest corner, and the high band covers 34.1 to 42.8 GHz or more at every corner. The startup row's margin is small at slow_cold, where the high band reads 5.1% and the tail gate takes 4.7 ns to settle. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason, and `doc/failures.rst` gives the cause of each failure met on the way, with the attempts made. The power over the mismatch samples spreads from 17.6 to 21.4 mW.
+Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.8% to spare at every corner. The startup row is missed at slow_hot, where the high band's bank 7 at its trimmed code starts about 6.5 ns after en. Its tail has settled by then, but that bank has the least excess conductance of any bank, band and corner, and three attempts on the tank and the tail did not bring its start inside 5 ns (`doc/failures.rst`). The row stands in `signoff/pending`. The largest thin-oxide stress is 1.60 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power over the mismatch samples spreads from 19.9 to 21.5 mW.
 
-The planted fault tail_ratio (the tail mirror's reference device with half its fingers) is caught by the power row, at 27.3 mW at typical in the same CI run. The fault startup_kick (the reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so the startup bench reads 100% at every corner and the startup row fails.
+The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.2 mW at typical in the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) leaves the core unstarted on an en step, and the startup bench read 100% at every corner under it in that run. signoff can't count it while the startup row already fails at slow_hot, so it stands in `signoff/pending` too.
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit 8c7ee57 took 25.7 minutes: 21.5 minutes for the macro's rows, 3.9 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. With the core extracted the tune and startup benches take about 1.5 times as long as with the schematic core in the CI run at commit 094cd4e, even with few, wide fingers in the drawing (`doc/failures.rst`). Each bench at one corner took the times below in that run, with the other benches sharing the machine.
+Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit a81e774 took 36.8 minutes: 25.2 minutes for the macro's rows, 10.7 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. That is past the 30 minutes that CI aims at, because of the fourth corner and the trim. The tune and startup benches now run the production trim first (about 16 short transients), and the startup_kick fault reruns the startup bench at all four corners. Each bench at one corner took the times below in that run, with the other benches sharing the machine.
 
 | bench | wall time |
 |---|---|
-| osc | 31 to 37 s |
-| tune | 11.4 to 14.4 min (60 short transients with the trim) |
-| startup | 7.8 to 9.1 min |
-| vce | 1.9 to 2.5 min |
-| power | 33 to 38 s |
+| tune | 11.4 to 13.8 min (the trim, then about 40 short transients) |
+| startup | 9.7 to 11.8 min (the trim, then two 31 ns en steps) |
+| vce | 4.8 to 6.6 min (five 8 ns runs) |
+| osc | 24 to 36 s |
+| power | 36 s |
+| noise | 18 s |
 | refstart | 1 to 2 s |
-| noise | 16 to 18 s |
 
 The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
 
@@ -122,9 +123,9 @@ The macro's configuration simulates the drawn core extracted, with capacitance o
 
 ## Drawn core
 
-`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction holds 61 fF between the taps and 2 to 9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction of the CI run at commit a81e774 holds 61 fF between the taps and 2.2 to 8.9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
 
-The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, {{CORE_TOP}} GHz or more at every corner against 28.33 GHz in the same CI run. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
+The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.60 GHz or more at every corner (fast_hot, with 29.27 GHz at slow_hot) against 28.33 GHz in the same CI run, at the four corners of the macro. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
 
