@@ -340,7 +340,7 @@ At slow_hot the tune bench's first-cut trim picked bias codes 0 and 3, and its c
 
 Cause: the tune runs took the frequency from the tank's zero crossings, and a tank rung only by the start-up noise still crosses its mean near its resonance.
 
-Fix: a run whose single-ended tank swing (a quarter of the differential peak to peak) stays under 50 mV in its window gives no frequency. Its code covers nothing, so the coverage and overlap figures show the gap, and its output power is read as it is. The power bench fails unless both bands swing 50 mV in their last nanosecond, as the vce bench already did. At slow_hot, before the mend below, the tune bench then read the high band's codes 2 to 7 and the low band's codes 4 to 7 as dead at the trimmed codes, and low_bottom, low_pout and high_pout missed (``signoff sim signoff/rivertune.toml tune --corner slow_hot`` at commit 0441433's parent).
+Fix: a run whose single-ended tank swing (a quarter of the differential peak to peak) stays under 50 mV in its window gives no frequency. Its code covers nothing, so the coverage and overlap figures show the gap, and its output power is read as it is. The power bench fails unless both bands swing 50 mV in their last nanosecond, as the vce bench already did. At slow_hot, before the mend below, the tune bench then read the high band's codes 2 to 7 and the low band's codes 4 to 7 as dead at one Vtune end or both at the trimmed codes, and low_bottom, low_pout and high_pout missed (``signoff sim signoff/rivertune.toml tune --corner slow_hot`` at commit 743e66b).
 
 Start-up judged at a code the trim never picks
 ----------------------------------------------
@@ -417,3 +417,12 @@ At slow_hot the high band still starts late. With the tail settled by 4.5 ns at 
 3. Bank switches 1.5 times and the band switch 1.33 times wider, with the 1.3 times tail: 5 to 6 ns with the 0.3 um mirror.
 
 Cause: at slow_hot the high band's bank 7 has the least excess conductance of any bank, band and corner (-2.1 mS at bias code 7 in the AC runs above), so the oscillation grows from the tank's noise for about 2 ns after the tail has settled. None of the attempts gave enough excess conductance to start within 4 ns. Best figure: 100% at slow_hot, with the high band starting about 6.5 ns after en at its trimmed code. The row stands in ``signoff/pending``.
+
+Operating point lost in one tune run
+------------------------------------
+
+At slow_hot one of the tune bench's short runs (high band, bank 3, bias code 6, Vtune 0.9 V) stopped with ``Transient op failed, timestep too small`` and ``initial timepoint: trouble with xdut.xcore.xpairp``, which voided the whole bench at that corner (``signoff sim signoff/rivertune.toml tune --corner slow_hot`` at commit b51ee36, 0.3 um tail mirror).
+
+Cause: ngspice did not converge to the operating point of that one deck. The same deck converged with gmin at 1e-13 instead of the default 1e-12, and did not with a smaller first time step.
+
+Fix: the runner of the command benches runs a deck once more with ``.options gmin=1e-13`` when its log shows a failed operating point or first time point, and says so in the bench's log. A deck that fails again still fails the bench. No run of the CI run at commit a81e774 needed the second try.
