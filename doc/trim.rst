@@ -56,7 +56,7 @@ We swept the tail from 16 to 128 fingers in short runs of the whole macro (the t
      - 31
      - -4.0 dBm
 
-A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. Note that a slow die's window in the high band is one code wide. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swings about 0.35 V at bank 0, over the limit, so a die a little weaker than the ss corner would fail its trim there.
+A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. Note that a slow die's window in the high band is one code wide. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swings 0.335 V at bank 0, just over the limit, so a die a little weaker than the ss corner would fail its trim there.
 
 Channel lookup
 --------------
