@@ -2,7 +2,7 @@
 .subckt vco_core vcc vss band bank0 bank1 bank2 vtune tankp tankn tapp tapn tail
 
 * pair
-* Nx 4 for a tail of up to about 10 mA at typical
+* Nx 4 for a tail of up to about 11 mA at typical (high band, bias code 7)
 xpairp tankp basep tail vss npn13G2 Nx=4
 xpairn tankn basen tail vss npn13G2 Nx=4
 

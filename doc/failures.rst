@@ -352,7 +352,7 @@ Fix: the startup bench is now a command bench (``rivertune/startup.py``). It run
 High band's loop gain at slow_hot
 ---------------------------------
 
-With the PTAT tail in place, short runs of the high band's bank 7 at slow_hot still started only within a few tenths of a decibel of the trim's target, and the trim then had no code whose drift to 85 C it could cover. We took the loop gain apart in AC runs by hand of the enabled macro (high band, bank 7, Vtune 0.55 V), reading the real part of the tank's admittance at its resonance. A negative figure is the excess conductance that starts the core.
+With the PTAT tail in place, short runs of the high band's bank 7 at slow_hot still started only within a few tenths of a decibel of the trim's target, and the trim then had no code whose drift to 85 C it could cover. We took the loop gain apart in AC runs by hand of the enabled macro (high band, bank 7, Vtune 0.55 V, extracted core at commit b97d6d4), reading the real part of the tank's admittance at its resonance. A negative figure is the excess conductance that starts the core.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ Allowance
 
 The output compresses once the tank swings more than about 0.1 V, so it sits near -3 dBm over most of the tail range and falls steeply only near the core's threshold. That threshold moves with temperature and supply far more than the output does above it. At 1.08 V and 85 C a slow die needs about 2.5 times the tail that just starts it at 1.2 V and 27 C, even with the tail following absolute temperature. So the allowance is set from sweeps of the tail, not from the output's slope.
 
-We swept the tail from 16 to 128 fingers in short runs of the whole macro (the tune bench's deck, extracted core, banks 0 and 7, Vtune 0.55 V) at 1.2 V and 27 C and at 1.08 V with 85 C and -20 C, on each process with its own passives. For each band and process the table gives the smallest tail that keeps both banks at -9.5 dBm or more at both worst conditions, and the weakest bank's output at 1.2 V and 27 C with that tail.
+We swept the tail from 16 to 128 fingers in short runs by hand of the whole macro (the tune bench's deck, extracted core, banks 0 and 7, Vtune 0.55 V, at commit 9a483f2 with its 0.3 um tail mirror and 59 and 40 pH coils) at 1.2 V and 27 C and at 1.08 V with 85 C and -20 C, on each process with its own passives. For each band and process the table gives the smallest tail that keeps both banks at -9.5 dBm or more at both worst conditions, and the weakest bank's output at 1.2 V and 27 C with that tail.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ We swept the tail from 16 to 128 fingers in short runs of the whole macro (the t
      - 31
      - -4.0 dBm
 
-A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. Note that a slow die's window in the high band is one code wide. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swings 0.335 V at bank 0, just over the limit, so a die a little weaker than the ss corner would fail its trim there.
+The design has moved since (a 0.2 um tail mirror with its diode trimmed to the same currents, coils at 58.3 and 39.5 pH), and the tune bench's edge powers at all four corners in the CI run at commit a81e774 check the allowances on it. A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. Note that a slow die's window in the high band is one code wide. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swings 0.335 V at bank 0, just over the limit, so a die a little weaker than the ss corner would fail its trim there.
 
 Channel lookup
 --------------

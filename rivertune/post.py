@@ -17,6 +17,10 @@ TANK = ["outp", "tankp", "tankn", "tail", "vtune"]
 def tone(path, start=WINDOW[0], stop=WINDOW[1]):
     """(frequency, outp amplitude, smallest pair Vce, vtune ripple peak to peak) of one steady run."""
     table = measure.window(measure.read_table(path, TANK), start, stop)
+    # a tank rung only by the start-up noise would give its resonance and a flattering ripple
+    swing = measure.tank_swing(table["tankp"], table["tankn"])
+    if swing < measure.OSCILLATION_V:
+        raise measure.MeasureError(f"{Path(path).name}: the tank swings {1e3 * swing:.1f} mV, so the core is not oscillating")
     frequency = measure.frequency(table["time"], table["tankp"] - table["tankn"])
     amplitude = measure.fundamental(table["time"], table["outp"], frequency)
     vce = min(np.min(table["tankp"] - table["tail"]), np.min(table["tankn"] - table["tail"]))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from collections import namedtuple
 from pathlib import Path
 
@@ -26,8 +27,8 @@ Tone = namedtuple("Tone", "frequency amplitude swing vce")
 STALL = re.compile(r"[Tt]imestep too small; time = ([-+0-9.eE]+)")
 FAILED_START = re.compile(r"Transient op failed|[Tt]imestep too small; initial timepoint")
 
-# Now and then the operating point of one code fails outright. The same deck with gmin a decade
-# lower has converged each time, so it is tried once more that way.
+# Now and then the operating point of one code fails outright. The one such deck seen so far
+# converged with gmin a decade lower, so a failed deck is tried once more that way.
 RETRY_OPTIONS = ".options gmin=1e-13"
 
 
@@ -48,6 +49,18 @@ def environment():
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
     return {key: Path(os.environ[variable]) for key, variable in names.items()}
+
+
+def command(name, produce, failures):
+    """Exit code of a command bench: produce() gives its figures, printed for signoff, or it raises one of failures."""
+    try:
+        figures = produce()
+    except failures as error:
+        print(f"error: {name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):

@@ -49,29 +49,26 @@ def combine(results):
     return figures
 
 
+def figures():
+    where = runner.environment()
+    run = runner.Runner(where["header"], where["netlist"], where["folder"])
+    choices = tune.trim_bands(run, where["folder"])
+    results = {}
+    for name, (band, _) in tune.BANDS.items():
+        # the weakest bank of the trim starts last
+        choice = choices[name]
+        params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
+                  "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
+        print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
+        _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True)
+        results[name] = band_settle(table, name)
+        print(f"# {name}: outp {results[name][f'settle_outp_{name}_pct']:.2f}%, tank "
+              f"{results[name][f'settle_tank_{name}_pct']:.2f}%", flush=True)
+    return combine(results)
+
+
 def main():
-    try:
-        where = runner.environment()
-        run = runner.Runner(where["header"], where["netlist"], where["folder"])
-        choices = tune.trim_bands(run, where["folder"])
-        results = {}
-        for name, (band, _) in tune.BANDS.items():
-            # the weakest bank of the trim starts last
-            choice = choices[name]
-            params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
-                      "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
-            print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
-            _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True)
-            results[name] = band_settle(table, name)
-            print(f"# {name}: outp {results[name][f'settle_outp_{name}_pct']:.2f}%, tank "
-                  f"{results[name][f'settle_tank_{name}_pct']:.2f}%", flush=True)
-        figures = combine(results)
-    except (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError) as error:
-        print(f"error: startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runner.command("startup", figures, (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError))
 
 
 if __name__ == "__main__":

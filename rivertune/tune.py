@@ -136,21 +136,19 @@ def band_figures(simulate, name, band, edges, bias):
             f"{name}_pout_dbm": min(powers), f"{name}_bias_code": bias, f"{name}_pair_vce_min_v": lowest_vce}
 
 
+def figures():
+    where = runner.environment()
+    run = runner.Runner(where["header"], where["netlist"], where["folder"])
+    choices = trim_bands(run, where["folder"])
+    result = {}
+    for name, (band, edges) in BANDS.items():
+        result |= band_figures(run.tone, name, band, edges, choices[name].code)
+    result["pair_vce_min_v"] = min(result["low_pair_vce_min_v"], result["high_pair_vce_min_v"])
+    return result
+
+
 def main():
-    try:
-        where = runner.environment()
-        run = runner.Runner(where["header"], where["netlist"], where["folder"])
-        choices = trim_bands(run, where["folder"])
-        figures = {}
-        for name, (band, edges) in BANDS.items():
-            figures |= band_figures(run.tone, name, band, edges, choices[name].code)
-        figures["pair_vce_min_v"] = min(figures["low_pair_vce_min_v"], figures["high_pair_vce_min_v"])
-    except (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError) as error:
-        print(f"error: tune: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runner.command("tune", figures, (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError))
 
 
 if __name__ == "__main__":

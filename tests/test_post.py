@@ -45,11 +45,20 @@ def test_power_needs_the_supply(tmp_path, monkeypatch):
         post.power(tmp_path)
 
 
-def osc_run(folder, band, frequency, amplitude, ripple):
+def osc_run(folder, band, frequency, amplitude, ripple, swing=0.3):
     time = np.arange(0.0, 2.0005e-9, 0.4e-12)
     phase = 2 * math.pi * frequency * time
-    write(folder / f"osc_{band}.data", time, amplitude * np.sin(phase), 1.2 + 0.3 * np.sin(phase),
-          1.2 - 0.3 * np.sin(phase), np.full_like(time, 0.4), 0.55 + ripple / 2 * np.sin(2 * phase))
+    write(folder / f"osc_{band}.data", time, amplitude * np.sin(phase), 1.2 + swing * np.sin(phase),
+          1.2 - swing * np.sin(phase), np.full_like(time, 0.4), 0.55 + ripple / 2 * np.sin(2 * phase))
+
+
+@pytest.mark.parametrize("dead", ["low", "high"])
+def test_osc_needs_an_oscillating_core(tmp_path, dead):
+    # 2 mV of ringing still has a frequency, and next to no ripple on vtune
+    for band, frequency in (("low", 25.5e9), ("high", 38.5e9)):
+        osc_run(tmp_path, band, frequency, 0.001 if band == dead else 0.2, 0.0005, 0.002 if band == dead else 0.3)
+    with pytest.raises(MeasureError, match=f"osc_{dead}.data"):
+        post.osc(tmp_path)
 
 
 @pytest.mark.parametrize("low, high", [((0.2, 0.010), (0.1, 0.004)), ((0.1, 0.004), (0.2, 0.010))])

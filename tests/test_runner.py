@@ -100,3 +100,26 @@ def test_deck_takes_the_retry_options_before_the_parameters():
     text = runner.deck("header.spice", "cells.spice", {"band": 1}, "1n", "run001.data", options=runner.RETRY_OPTIONS)
     assert text.index(".options gmin=1e-13") < text.index(".param tune_ohm=100 band=1")
     assert ".options" not in runner.deck("header.spice", "cells.spice", {"band": 1}, "1n", "run001.data")
+
+
+def test_command_prints_figures(capsys):
+    assert runner.command("tune", lambda: {"low_top_ghz": 27.7284, "pair_vce_min_v": 0.414}, (ValueError,)) == 0
+    assert capsys.readouterr().out == "low_top_ghz = 27.7284\npair_vce_min_v = 0.414\n"
+
+
+def test_command_fails_on_a_listed_error(capsys):
+    def broken():
+        raise runner.SimulationError("ngspice failed in run046")
+
+    assert runner.command("startup", broken, (runner.SimulationError,)) == 1
+    captured = capsys.readouterr()
+    assert captured.err == "error: startup: ngspice failed in run046\n" and captured.out == ""
+
+
+@pytest.mark.parametrize("bench", ["tune", "startup"])
+def test_bench_outside_signoff_fails(monkeypatch, capsys, bench):
+    import importlib
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    assert importlib.import_module(f"rivertune.{bench}").main() == 1
+    assert capsys.readouterr().err.startswith(f"error: {bench}: SIGNOFF_HEADER")

@@ -106,7 +106,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 
 | bench | what it measures |
 |---|---|
-| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm |
+| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm, failing unless each tank swings 50 mV |
 | tune | the production trim at 1.2 V and 27 C on the corner's process, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
 | startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 30 ns against its mean over 30 to 31 ns, the worse of outp and the differential tank (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
