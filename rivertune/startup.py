@@ -2,7 +2,7 @@
 
 import sys
 
-from rivertune import measure, runner, trim, tune
+from rivertune import measure, runner, tester, trim
 
 # en rises at 0.1 ns; every cycle from 5 ns after en to 30 ns is held against 30 to 31 ns
 EN_TIME = 0.1e-9
@@ -52,9 +52,9 @@ def combine(results):
 def figures():
     where = runner.environment()
     run = runner.Runner(where["header"], where["netlist"], where["folder"])
-    choices = tune.trim_bands(run, where["folder"])
+    choices, _ = tester.trim_bands(run, where["folder"])
     results = {}
-    for name, (band, _) in tune.BANDS.items():
+    for name, (band, _) in tester.BANDS.items():
         # the weakest bank of the trim starts last
         choice = choices[name]
         params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,

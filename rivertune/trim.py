@@ -85,7 +85,8 @@ def dbm(amplitude):
 
 def read_records(path):
     try:
-        with open(path, newline="") as handle:
+        # utf-8-sig drops the byte-order mark that spreadsheet tools put before the first line
+        with open(path, newline="", encoding="utf-8-sig") as handle:
             text = handle.read()
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None

@@ -376,6 +376,17 @@ def test_command_on_tester_file(capsys):
     assert "strongest" not in out
 
 
+def test_byte_order_mark_and_crlf_read_as_the_plain_file(capsys):
+    plain = trim.read_records(CASES / "trim_tester.csv")
+    marked = trim.read_records(CASES / "trim_tester_bom.csv")
+    assert marked == plain
+    assert [record.line for record in marked] == [record.line for record in plain]
+    assert trim.main(["trim", str(CASES / "trim_tester.csv")]) == 0
+    expected = capsys.readouterr().out
+    assert trim.main(["trim", str(CASES / "trim_tester_bom.csv")]) == 0
+    assert capsys.readouterr().out == expected
+
+
 def test_command_on_garbled_file(capsys):
     assert trim.main(["trim", str(CASES / "trim_word.csv")]) == 1
     captured = capsys.readouterr()
