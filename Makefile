@@ -38,18 +38,22 @@ timestep: layout
 	$(SIGNOFF) sim build/timestep/timestep.toml osc --corner tt --samples 0 | tee build/timestep/step_0p2.log
 
 # each block's shortest bench at the crossings, outside CI; results in build/crossings/summary.txt
+# The tune bench runs where the supply pushing and the passives move the bands the most.
 CROSSINGS := slow_cold_high fast_hot_low sf fs ss_bcs ff_wcs
 CROSSING_BENCHES ?= osc vce refstart
+CROSSING_TUNE ?= fast_hot_low slow_cold_high ss_bcs ff_wcs
 crossings: layout
 	@mkdir -p build/crossings
 	sed -e '1a name = "crossings"' signoff/rivertune.toml > build/crossings/crossings.toml
 	cat benches/crossings.toml >> build/crossings/crossings.toml
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done; \
+		for corner in $(CROSSING_TUNE); do echo $$corner tune; done; } | \
 		xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim build/crossings/crossings.toml $$1 --corner $$0 --samples 0 \
 			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		echo "== $$corner $$bench"; grep -E '^(row|$$bench |error)' build/crossings/$$corner.$$bench.log || echo "no result"; \
-	done; done | tee build/crossings/summary.txt
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done; \
+		for corner in $(CROSSING_TUNE); do echo $$corner tune; done; } | while read corner bench; do \
+		echo "== $$corner $$bench"; grep -E "^(row|$$bench |error)" build/crossings/$$corner.$$bench.log || echo "no result"; \
+	done | tee build/crossings/summary.txt
 
 # drawn core, build/gds/vco_core.gds and its picture
 layout:

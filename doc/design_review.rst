@@ -204,3 +204,53 @@ The macro with its core drawn and extracted was read again as a review reads it:
      - serious
      - The corner slow_hot is in the limits, so every row holds there. The tail now follows absolute temperature (a PTAT reference), so the pair's transconductance holds at 85 C. The coupling capacitors went from 87 to 144 fF for loop gain, the coils were centred again, the tail mirror runs at 0.2 um so that it settles within about 4 ns at the slow corners, and the trim's allowance and swing limit, by band, come from sweeps of the tail to 1.08 V at 85 C and at -20 C. The high band's start-up at slow_hot is still about 1.5 ns late and stands in ``signoff/pending`` with three attempts.
      - every row at slow_hot
+
+Fourth round
+------------
+
+The plan for the model, its bench and fault, and the datasheet was read by one reviewer who had no part in it, working by reading and hand calculation against the project as it stood (the tune bench's trim records and the run times among them). One set of tester records written outside the project was also fed to the production trim, and the osc, vce and tune benches were run at three crossings outside the project's own. Findings 28 to 34 came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - The benches simulate the extracted core, and the layout script draws the bank from its own unit counts, so a bank_weight fault planted in the schematic alone never reaches a transient. With the fault drawn, a fit with fixed binary weights errs by at least 2.7 to 3.7% at codes 3 and 4, while fitted per-bit weights would absorb it.
+     - serious
+     - The fault patches ``BANK_UNITS`` in the layout script and bit 2 of ``cells/cap_bank.spice`` together and is built with ``make layout``. The model keeps fixed binary weights with one fitted LSB.
+     - the bank_weight fault on the model row
+   * - 29
+     - C0 and the varactor's minimum only ever appear as a sum, so the fit is singular. With Vtune at 0.2, 0.55 and 0.9 V alone, a 50 fF step 0.1 V wide and a 61 fF step 0.3 V wide fit every point alike, while their slopes at 0.55 V differ by 2.5 times.
+     - serious
+     - The minimum is folded into C0, each band runs five Vtune values at one bank code, the fit prints its singular values and fails when it is singular, and the model's Kvco is checked against differences of transistor runs.
+     - the model bench, ``tests/test_model.py``, ``doc/model.rst``
+   * - 30
+     - The frequency moves by about 2% with the bias code (the high band's bank 0 at 0.55 V reads 39.68, 40.25, 40.55 and 39.81 GHz at codes 1, 2, 3 and 7 at typical), so a model fitted at the trimmed code is 2.2% high at the code that a fast die trims to.
+     - moderate
+     - The model takes bias[2:0], with a small term per band fitted from the trim's runs and zero at the trimmed code, and the bench prints its error at those runs as error_bias_pct.
+     - the model bench's error_bias_pct
+   * - 31
+     - The model bench and its fault's rerun would take CI from 36.8 to about 42 minutes here, and on a machine of the same kind 2.4 times slower CI took 88 minutes and three benches hit signoff's 30-minute time-out.
+     - moderate
+     - signoff's time-outs are tripled (``patience``). The model bench reuses the trim's runs and runs its bands side by side. An en step whose tank has not started 10 ns after en ends there and reads 100%, the startup bench's final window moved from 30 to 15 ns after a comparison at every corner, and the tune bench's mismatch samples skip the edge search. ``.ci/run`` prints its wall and CPU time, and the README gives each bench's simulated nanoseconds.
+     - the CI run's own times, ``tests/test_runner.py``, ``tests/test_startup.py``, ``tests/test_tune.py``
+   * - 32
+     - Power, the default-code rows, the model and the mismatch rows are judged at typical only, so a worst-case column taken from the sign-off run would print the typical power as the worst, while the fast_hot currents suggest about 30 mW there. signoff's row text also says "on the schematic" for rows run on the extracted core.
+     - moderate
+     - ``make datasheet`` runs the power bench at every corner, marks the typical-only rows, and takes each figure's source from the netlist in its run folder.
+     - the datasheet and ``tests/test_datasheet.py``
+   * - 33
+     - A tester file saved with a UTF-8 byte-order mark made the trim read its comment line as the header and stop with a message about the columns of line 1.
+     - moderate
+     - The trim reads the mark as part of the encoding.
+     - ``tests/test_trim.py`` with ``tests/cases/trim_tester_bom.csv``
+   * - 34
+     - No bench measured the band edges at the supply's ends on the fast or slow process, while the supply pushing moves the low band by about 3 GHz/V. A run outside the project's crossings found a low-band edge missed inside the specification's ranges.
+     - serious
+     - ``make crossings`` runs the tune bench at fast_hot_low and slow_cold_high as well as at the two passive crossings, and a row missed there stands in ``signoff/pending`` with its figure until the tank change of finding 20.
+     - ``doc/crossings.rst``, ``signoff/pending``

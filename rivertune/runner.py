@@ -85,7 +85,31 @@ def failed_start(log):
     return FAILED_START.search(log) is not None
 
 
-def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, options=None):
+# halt at `time` unless the tank swings over the `span` before it
+Pause = namedtuple("Pause", "time span")
+
+
+def transient(step, stop, pause=None):
+    """Control lines of the transient, halted at pause.time and resumed only if the tank swings by then.
+
+    A core that has not started by then would only spend the rest of the run proving it, so the run
+    ends there and the bench reads what was written up to the halt. meas can't take v(a,b) of a
+    halted run, hence the let.
+    """
+    line = f"tran {step} {stop} 0 {step}"
+    if pause is None:
+        return [line]
+    return [f"stop when time > {pause.time:g}",
+            line,
+            "let startdiff = v(xdut.tankp) - v(xdut.tankn)",
+            f"meas tran startswing pp startdiff from={pause.time - pause.span:g} to={pause.time:g}",
+            f"if startswing > {4 * measure.OSCILLATION_V:g}",
+            "delete all",
+            "resume",
+            "end"]
+
+
+def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, options=None, pause=None):
     """A deck of the macro in its bench drivers, writing the named waveforms."""
     settings = " ".join(f"{name}={value}" for name, value in ({"tune_ohm": FORCE_OHM} | params).items())
     return "\n".join([
@@ -99,7 +123,7 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, op
         f".param {settings}",
         ".control",
         "set num_threads=1",
-        f"tran {step} {stop} 0 {step}",
+        *transient(step, stop, pause),
         f"wrdata {waves_file} {' '.join(PROBES[name] for name in waves)}",
         ".endc",
         ".end",
@@ -114,14 +138,14 @@ class Runner:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
 
-    def run(self, params, stop, until, waves=WAVES, header=None, keep=False):
+    def run(self, params, stop, until, waves=WAVES, header=None, keep=False, pause=None):
         """Waveforms of one transient; a stall after `until` keeps what was written up to there."""
         self.count += 1
         name = f"run{self.count:03d}"
         data = self.folder / f"{name}.data"
         for options in (None, RETRY_OPTIONS):
             text = deck(header or self.header, self.netlist, params, f"{stop:g}", data.name, waves=waves,
-                        options=options)
+                        options=options, pause=pause)
             (self.folder / f"{name}.sp").write_text(text)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
             log = done.stdout + done.stderr

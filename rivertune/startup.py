@@ -4,18 +4,43 @@ import sys
 
 from rivertune import measure, runner, tester, trim
 
-# en rises at 0.1 ns; every cycle from 5 ns after en to 30 ns is held against 30 to 31 ns
+# en rises at 0.1 ns; every cycle from 5 ns after en to 15 ns is held against 15 to 16 ns
+# The HBTs' thermal time constant is about 5 ns, so the final window was once 30 to 31 ns. In the en
+# steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of
+# that over 30 to 31 ns (worst: the high band's tank at slow_hot), and the settling figures moved by
+# 0.12 points at most, so the runs stop at 16 ns.
 EN_TIME = 0.1e-9
-STOP = 31.2005e-9
-FINAL = (30e-9, 31e-9)
+STOP = 16.2005e-9
+FINAL = (15e-9, 16e-9)
 WAVES = ["outp", "tankp", "tankn", "tgate", "vbuf"]
 GATES = {"tgate": 0.02, "vbuf": 0.02}
 GATE_AVERAGE = 0.1e-9
 VTUNE = 0.55
 
+# an en step whose tank does not swing 10 ns after en ends there and reads 100%
+PAUSE = runner.Pause(EN_TIME + 10e-9, 1e-9)
+
+
+def unstarted(table, band):
+    """Figures of an en step that halted because its tank had not started, or None for a whole run."""
+    time = table["time"]
+    if time[-1] >= FINAL[1]:
+        return None
+    last = time >= time[-1] - PAUSE.span
+    swing = measure.tank_swing(table["tankp"][last], table["tankn"][last])
+    if time[-1] < PAUSE.time or swing >= measure.OSCILLATION_V:
+        raise measure.MeasureError(f"the {band} band's en step ends at {time[-1] * 1e9:.3f} ns with the tank "
+                                   f"swinging {swing * 1e3:.1f} mV, short of its final window")
+    print(f"# {band} band: the tank swings {swing * 1e3:.1f} mV {(time[-1] - EN_TIME) * 1e9:.1f} ns after en, "
+          f"so the core has not started and the run ends there", flush=True)
+    return {f"settle_outp_{band}_pct": 100.0, f"settle_tank_{band}_pct": 100.0, f"settle_{band}_pct": 100.0}
+
 
 def band_settle(table, band):
     """Settling figures of one band's en step: the worse of outp and the differential tank, and the bias gates."""
+    dead = unstarted(table, band)
+    if dead is not None:
+        return dead
     start = EN_TIME + 5e-9
     outp = measure.settle_pct(table["time"], table["outp"], start, FINAL[0], *FINAL)
     tank = measure.settle_pct(table["time"], table["tankp"] - table["tankn"], start, FINAL[0], *FINAL)
@@ -60,7 +85,7 @@ def figures():
         params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
                   "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
         print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
-        _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True)
+        _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True, pause=PAUSE)
         results[name] = band_settle(table, name)
         print(f"# {name}: outp {results[name][f'settle_outp_{name}_pct']:.2f}%, tank "
               f"{results[name][f'settle_tank_{name}_pct']:.2f}%", flush=True)

@@ -1,5 +1,6 @@
 """Tuning bench: the production trim, then coverage, overlap and edge power of both bands at one corner."""
 
+import os
 import sys
 
 from rivertune import measure, runner, tester, trim
@@ -23,7 +24,8 @@ def band_figures(simulate, name, band, edges, bias):
     """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band at the trimmed bias.
 
     A code whose tank does not swing at both Vtune ends covers nothing. Each edge is searched from the
-    trim's channel lookup on this corner's own table, as the PLL would settle there.
+    trim's channel lookup on this corner's own table, as the PLL would settle there. With no edges the
+    search is left out and so is the edge power.
     """
     records, ranges, lowest_vce = [], {}, float("inf")
     for code in CODES:
@@ -63,17 +65,28 @@ def band_figures(simulate, name, band, edges, bias):
         lowest_vce = min([lowest_vce] + [tone.vce for tone in tones.values()])
         print(f"# {name} edge {edge / 1e9:g} GHz: code {code}, Vtune {vtune:.3f} V, {describe(tones[vtune])}, "
               f"{powers[-1]:.2f} dBm, tank swing {tones[vtune].swing:.3f} V", flush=True)
-    return {f"{name}_bottom_ghz": bottom / 1e9, f"{name}_top_ghz": top / 1e9, f"{name}_overlap_pct": overlap,
-            f"{name}_pout_dbm": min(powers), f"{name}_bias_code": bias, f"{name}_pair_vce_min_v": lowest_vce}
+    result = {f"{name}_bottom_ghz": bottom / 1e9, f"{name}_top_ghz": top / 1e9, f"{name}_overlap_pct": overlap}
+    if powers:
+        result[f"{name}_pout_dbm"] = min(powers)
+    return result | {f"{name}_bias_code": bias, f"{name}_pair_vce_min_v": lowest_vce}
+
+
+def is_sample(environ=os.environ):
+    """True in a mismatch sample, which signoff runs with a seed. Only the overlap rows are held over
+    mismatch, so a sample skips the edge search."""
+    return bool(environ.get("SIGNOFF_SEED", "").strip())
 
 
 def figures():
     where = runner.environment()
     run = runner.Runner(where["header"], where["netlist"], where["folder"])
     choices, _ = tester.trim_bands(run, where["folder"])
+    sample = is_sample()
+    if sample:
+        print("# mismatch sample: no edge search, so no edge power", flush=True)
     result = {}
     for name, (band, edges) in BANDS.items():
-        result |= band_figures(run.tone, name, band, edges, choices[name].code)
+        result |= band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
     result["pair_vce_min_v"] = min(result["low_pair_vce_min_v"], result["high_pair_vce_min_v"])
     return result
 

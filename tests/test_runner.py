@@ -123,3 +123,21 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys, bench):
         monkeypatch.delenv(variable, raising=False)
     assert importlib.import_module(f"rivertune.{bench}").main() == 1
     assert capsys.readouterr().err.startswith(f"error: {bench}: SIGNOFF_HEADER")
+
+
+def test_deck_halts_an_unstarted_core():
+    text = runner.deck("header.spice", "cells.spice", {}, "3.12e-08", "run001.data",
+                       pause=runner.Pause(10.1e-9, 1e-9))
+    lines = text.splitlines()
+    halt, tran = lines.index("stop when time > 1.01e-08"), lines.index("tran 0.4p 3.12e-08 0 0.4p")
+    assert halt < tran
+    # 50 mV single-ended is 0.2 V differential peak to peak, measured over the last ns before the halt
+    assert "let startdiff = v(xdut.tankp) - v(xdut.tankn)" in lines
+    assert "meas tran startswing pp startdiff from=9.1e-09 to=1.01e-08" in lines
+    assert lines.index("if startswing > 0.2") < lines.index("resume") < lines.index("end")
+    assert lines.index("delete all") < lines.index("resume")
+
+
+def test_deck_without_a_halt_runs_straight():
+    text = runner.deck("header.spice", "cells.spice", {}, "1n", "run001.data")
+    assert "stop when" not in text and "resume" not in text

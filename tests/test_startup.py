@@ -60,3 +60,29 @@ def test_startup_needs_the_final_window():
     table = {name: column[:5000] for name, column in en_step(0.04, 0.8e-9).items()}
     with pytest.raises(MeasureError):
         startup.band_settle(table, "low")
+
+
+def halted(table):
+    # what ngspice wrote up to its halt, one step past the pause time
+    keep = table["time"] <= startup.PAUSE.time + 2e-12
+    return {name: column[keep] for name, column in table.items()}
+
+
+def test_halted_dead_step_reads_total(capsys):
+    result = startup.band_settle(halted(dead()), "high")
+    assert result["settle_high_pct"] == 100.0
+    assert result["settle_tank_high_pct"] == 100.0 and result["settle_outp_high_pct"] == 100.0
+    assert "has not started" in capsys.readouterr().out
+
+
+def test_halted_step_that_swings_fails():
+    # a running core never halts, so a short run with a swinging tank (0.3 V single-ended) is a broken run
+    with pytest.raises(MeasureError, match=r"swinging 30\d\.\d mV"):
+        startup.band_settle(halted(en_step(0.04, 0.8e-9)), "low")
+
+
+def test_halted_dead_band_makes_the_row_total():
+    figures = startup.combine({"low": startup.band_settle(en_step(0.04, 0.8e-9), "low"),
+                               "high": startup.band_settle(halted(dead()), "high")})
+    assert figures["settle_pct"] == 100.0
+    assert figures["settle_low_pct"] == pytest.approx(4.0, abs=0.5)

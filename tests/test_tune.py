@@ -32,3 +32,22 @@ def test_band_figures_read_the_power_of_a_dead_edge(capsys):
     # 1 mV peak into 50 ohm is -50 dBm
     assert figures["low_pout_dbm"] == pytest.approx(-50.0, abs=0.01)
     assert "no oscillation, -50.00 dBm" in capsys.readouterr().out
+
+
+def test_band_figures_without_edges_skip_the_search():
+    calls = []
+
+    def simulate(band, bank, biascode, vt):
+        calls.append((bank, vt))
+        return Tone((28.0 - 0.9 * bank + 2.0 * (float(vt) - 0.2)) * 1e9, 0.2, 0.3, 0.5)
+
+    figures = tune.band_figures(simulate, "low", 0, (), 2)
+    assert len(calls) == 16
+    assert "low_pout_dbm" not in figures
+    # every pair overlaps by 0.5 GHz, the least share against code 0's bottom of 28 GHz
+    assert figures["low_overlap_pct"] == pytest.approx(100 * 0.5 / 28.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("environ, sample", [({"SIGNOFF_SEED": "3"}, True), ({"SIGNOFF_SEED": ""}, False), ({}, False)])
+def test_a_seed_marks_a_mismatch_sample(environ, sample):
+    assert tune.is_sample(environ) is sample
