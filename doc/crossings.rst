@@ -102,7 +102,7 @@ The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vc
 
 Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows. The largest stresses come at ff_wcs, where the tail follows absolute temperature on fast transistors and the wcs passives lower the tank's frequency: 1.43 V on an npn13G2 and 1.58 V across thin oxide, against 1.5 and 1.65 V. The power-up codes are not trimmed, so their frequency follows the process and the passives. The osc_high_tt row holds them in band at typical only, and at these crossings the high band's power-up frequency runs from 35.51 GHz (ff_wcs) to 39.84 GHz (ss_bcs).
 
-The tune bench at the two passive crossings (``signoff sim build/crossings/crossings.toml tune --corner C``, after ``make crossings`` wrote that configuration), at the same commit. Each runs the production trim on its own process and passives first.
+``make crossings`` also runs the tune bench at four crossings: the two passive ones, where the passives move the bands the most, and fast_hot_low and slow_cold_high, where the supply pushing (about -3 GHz/V in the low band) moves them the other way from fast_hot and slow_cold. Each runs the production trim on its own process and passives first. The passive crossings were run at commit f796536 (``signoff sim build/crossings/crossings.toml tune --corner C``), and the supply crossings at commit 35ee568 with the same macro.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,24 @@ The tune bench at the two passive crossings (``signoff sim build/crossings/cross
      - 2.09
      - -3.70 / -2.60
      - 0.36
+   * - fast_hot_low
+     - 1 / 1
+     - 24.245 to 28.93
+     - 5.03
+     - 33.77 to 45.55
+     - 8.03
+     - -6.11 / -4.77
+     - 0.49
+   * - slow_cold_high
+     - 3 / 6
+     - 23.39 to 28.35
+     - 3.56
+     - 32.12 to 42.82
+     - 4.88
+     - -4.08 / -2.40
+     - 0.44
 
-Both overlaps hold at ff_wcs, and the high band covers 37 to 40 GHz at both crossings. The low band's edges still don't hold: its top reaches only 27.42 GHz at ff_wcs (27.28 GHz before the tank was centred again for the larger coupling capacitors), and its bottom only 24.38 GHz at ss_bcs (24.59 GHz before). The passives move the low band's centre by about 7% between the two, more than its span of about 1.19 can hold, and ``doc/failures.rst`` gives the analysis and the attempts. Both cases stand in ``signoff/pending``. The low band's edge power at ss_bcs, -9.15 dBm, keeps less than 1 dB to the specification's -10 dBm: the bcs passives give the PTAT tail more current at the trim, so that die trims to code 1, and at -20 C and 1.08 V its tail falls back.
+Every tune row holds at fast_hot_low and slow_cold_high. At fast_hot_low the low band's bottom code reaches 24.245 GHz at Vtune 0.2 V, only 5 MHz under its edge, because the low supply raises every code by about 0.7 GHz against fast_hot. Both overlaps hold at ff_wcs, and the high band covers 37 to 40 GHz at all four crossings. The low band's edges still don't hold: its top reaches only 27.42 GHz at ff_wcs (27.28 GHz before the tank was centred again for the larger coupling capacitors), and its bottom only 24.38 GHz at ss_bcs (24.59 GHz before). The passives move the low band's centre by about 7% between the two, more than its span of about 1.19 can hold, and ``doc/failures.rst`` gives the analysis and the attempts. Both cases stand in ``signoff/pending``. The low band's edge power at ss_bcs, -9.15 dBm, keeps less than 1 dB to the specification's -10 dBm: the bcs passives give the PTAT tail more current at the trim, so that die trims to code 1, and at -20 C and 1.08 V its tail falls back.
 
 Route loads on the extracted core
 ---------------------------------
