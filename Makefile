@@ -2,10 +2,10 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff timestep crossings layout clean
+.PHONY: deps sim test pytest signoff timestep crossings layout datasheet clean
 
 # Python packages that the project imports, pinned
-PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
+PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12 matplotlib==3.11.2
 deps:
 	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
@@ -50,6 +50,13 @@ crossings: layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		echo "== $$corner $$bench"; grep -E '^(row|$$bench |error)' build/crossings/$$corner.$$bench.log || echo "no result"; \
 	done; done | tee build/crossings/summary.txt
+
+# datasheet tables and plots from a whole sign-off run, with the sweeps that CI does not run
+# (make datasheet RUN=folder; DATASHEET_FLAGS=--reuse keeps sweeps that finished with the same command)
+RUN ?= build/signoff/rivertune
+DATASHEET_FLAGS ?=
+datasheet: deps layout
+	python3 -m rivertune.datasheet $(RUN) $(DATASHEET_FLAGS)
 
 # drawn core, build/gds/vco_core.gds and its picture
 layout:

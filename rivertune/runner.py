@@ -77,7 +77,7 @@ def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
 
 # what each waveform name probes in the macro's deck
 PROBES = {"outp": "v(outp)", "tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "tail": "v(xdut.tail)",
-          "vtune": "v(vtune)", "tgate": "v(xdut.xbias.tgate)", "vbuf": "v(xdut.vbuf)"}
+          "vtune": "v(vtune)", "tgate": "v(xdut.xbias.tgate)", "vbuf": "v(xdut.vbuf)", "supply": "i(vsupply)"}
 
 
 def failed_start(log):

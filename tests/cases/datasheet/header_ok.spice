@@ -1,0 +1,2 @@
+.temp 85
+.param vdd=1.08

@@ -1,0 +1,407 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rivertune import datasheet, tank
+from rivertune.sweeps import CONDITIONS
+from rivertune.datasheet import DatasheetError
+from rivertune.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def write(path, time, *columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+# harmonics
+
+def test_harmonics_of_a_known_waveform():
+    time = np.arange(0.0, 0.5e-9, 0.4e-12)
+    phase = 2 * math.pi * 25.8e9 * time
+    wave = 0.2 * np.sin(phase) + 0.02 * np.sin(2 * phase + 0.3) + 0.2 * 10 ** (-30 / 20) * np.cos(3 * phase)
+    levels = datasheet.harmonics_dbc(time, wave + 0.7, 25.8e9)
+    assert levels[2] == pytest.approx(-20.0, abs=0.1)
+    assert levels[3] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_harmonics_of_a_pure_tone_are_far_down():
+    time = np.arange(0.0, 0.5e-9, 0.4e-12)
+    levels = datasheet.harmonics_dbc(time, 0.2 * np.sin(2 * math.pi * 37.1e9 * time), 37.1e9)
+    assert levels[2] < -60 and levels[3] < -60
+
+
+def osc_file(path, outp_second, swing=0.3, frequency=25.8e9):
+    time = np.arange(0.0, 2.0005e-9, 0.4e-12)
+    phase = 2 * math.pi * frequency * time
+    write(path, time, 0.2 * np.sin(phase) + outp_second * np.sin(2 * phase), 1.2 + swing * np.sin(phase),
+          1.2 - swing * np.sin(phase), np.full_like(time, 0.4), np.full_like(time, 0.55))
+
+
+def test_osc_harmonics_from_a_run_file(tmp_path):
+    osc_file(tmp_path / "osc_low.data", 0.2 * 10 ** (-13 / 20))
+    frequency, levels = datasheet.osc_harmonics(tmp_path / "osc_low.data")
+    assert frequency == pytest.approx(25.8e9, rel=1e-3)
+    assert levels[2] == pytest.approx(-13.0, abs=0.1)
+
+
+def test_osc_harmonics_need_an_oscillating_tank(tmp_path):
+    osc_file(tmp_path / "osc_high.data", 0.01, swing=0.002)
+    with pytest.raises(MeasureError, match="not oscillating"):
+        datasheet.osc_harmonics(tmp_path / "osc_high.data")
+
+
+# pushing, drift and Kvco
+
+def test_slope_of_three_known_points():
+    assert datasheet.slope([1.08, 1.2, 1.32], [26.172, 25.8, 25.428]) == pytest.approx(-3.1, rel=1e-6)
+    assert datasheet.slope([1.32, 1.2, 1.08], [25.428, 25.8, 26.172]) == pytest.approx(-3.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("x", [[1.2, 1.2, 1.2], [1.2]])
+def test_slope_needs_distinct_points(x):
+    with pytest.raises(DatasheetError, match="distinct"):
+        datasheet.slope(x, [25.8] * len(x))
+
+
+def sweep_points(push=-3.1, drift_mhz=0.6):
+    points = []
+    for vdd, temp in CONDITIONS:
+        for bank in range(8):
+            frequency = 27.0 - 0.4 * bank + push * (vdd - 1.2) + drift_mhz * 1e-3 * (temp - 27)
+            points.append({"band": 0, "bank": bank, "bias": 2, "vdd": vdd, "temp": float(temp), "vtune": 0.55,
+                           "frequency_ghz": frequency, "outp_v": 0.2, "swing_v": 0.25})
+    return points
+
+
+@pytest.mark.parametrize("push, drift", [(-3.1, 0.6), (4.0, -1.5)])
+def test_pushing_and_drift_of_known_points(push, drift):
+    found = datasheet.pushing_and_drift(sweep_points(push, drift), 0, 5)
+    assert found == pytest.approx((push, drift), rel=1e-6)
+
+
+def test_pushing_needs_every_point():
+    points = [point for point in sweep_points() if not (point["bank"] == 3 and point["vdd"] == 1.32)]
+    with pytest.raises(DatasheetError, match="0 sweep points for band 0, bank 3, 1.32 V"):
+        datasheet.pushing_and_drift(points, 0, 3)
+
+
+def test_pushing_refuses_a_dead_point():
+    points = sweep_points()
+    points[0]["frequency_ghz"] = None
+    with pytest.raises(DatasheetError, match="does not oscillate"):
+        datasheet.pushing_and_drift(points, 0, 0)
+
+
+def test_kvco_from_differences():
+    middle, gain = datasheet.kvco([0.9, 0.2, 0.55], [27.0, 25.6, 26.5])
+    assert middle == pytest.approx([0.375, 0.725])
+    assert gain == pytest.approx([(26.5 - 25.6) / 0.35, (27.0 - 26.5) / 0.35])
+
+
+# en low
+
+def test_idle_current_of_a_known_waveform():
+    time = np.arange(0.0, 3.0005e-9, 1e-12)
+    supply = -65e-6 * (1 + 0.001 * np.sin(2 * math.pi * 5e9 * time))
+    assert datasheet.idle_current(time, supply) == pytest.approx(65e-6, rel=1e-3)
+
+
+def test_idle_current_must_settle():
+    time = np.arange(0.0, 3.0005e-9, 1e-12)
+    with pytest.raises(MeasureError, match="not settled"):
+        datasheet.idle_current(time, -65e-6 * (1 + time / 1e-9))
+
+
+def test_idle_current_must_flow_into_the_macro():
+    time = np.arange(0.0, 3.0005e-9, 1e-12)
+    with pytest.raises(MeasureError, match="not a positive current"):
+        datasheet.idle_current(time, np.full_like(time, 65e-6))
+
+
+def enlow_file(path, current, swing=0.0005):
+    time = np.arange(0.0, 3.0005e-9, 1e-12)
+    wave = swing * np.sin(2 * math.pi * 26e9 * time)
+    write(path, time, np.full_like(time, -current), 1.2 + wave, 1.2 - wave)
+
+
+@pytest.mark.parametrize("low, high", [(20e-6, 79e-6), (79e-6, 20e-6)])
+def test_en_low_takes_both_bands(tmp_path, low, high):
+    enlow_file(tmp_path / "enlow_low.data", low)
+    enlow_file(tmp_path / "enlow_high.data", high)
+    figures = datasheet.en_low_figures(tmp_path)
+    assert figures["enlow_low_ua"] == pytest.approx(1e6 * low, rel=1e-6)
+    assert figures["enlow_high_ua"] == pytest.approx(1e6 * high, rel=1e-6)
+    assert figures["enlow_ua"] == pytest.approx(79.0, rel=1e-6)
+
+
+def test_en_low_fails_on_a_running_tank(tmp_path):
+    enlow_file(tmp_path / "enlow_low.data", 20e-6)
+    enlow_file(tmp_path / "enlow_high.data", 20e-6, swing=0.3)
+    with pytest.raises(MeasureError, match="enlow_high: the tank swings"):
+        datasheet.en_low_figures(tmp_path)
+
+
+def test_en_low_needs_its_files(tmp_path):
+    enlow_file(tmp_path / "enlow_low.data", 20e-6)
+    with pytest.raises(MeasureError, match="enlow_high.data"):
+        datasheet.en_low_figures(tmp_path)
+
+
+# worst of a row
+
+@pytest.mark.parametrize("values", [[27.73, 28.71], [28.71, 27.73]])
+def test_worst_of_a_min_row(values):
+    assert datasheet.worst(values, {"min": 27.5}) == 27.73
+
+
+@pytest.mark.parametrize("values", [[19.92, 29.8], [29.8, 19.92]])
+def test_worst_of_a_max_row(values):
+    assert datasheet.worst(values, {"max": 24.0}) == 29.8
+
+
+@pytest.mark.parametrize("values", [[24.4, 27.0], [27.0, 24.4]])
+def test_worst_of_a_window_row(values):
+    assert datasheet.worst(values, {"min": 24.25, "max": 27.5}) == 24.4
+
+
+@pytest.mark.parametrize("slow, fast, expected", [(100.0, 6.2, "slow_hot"), (6.2, 100.0, "tt")])
+def test_slowest_corner_in_either_order(slow, fast, expected):
+    class Stub:
+        values = {"startup": {"tt": fast, "slow_cold": 3.5, "slow_hot": slow, "fast_hot": 3.1}}
+    assert datasheet.slowest_corner(Stub) == expected
+
+
+# reading a run
+
+def test_values_of_a_run():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert values["low_top"]["fast_hot"] == 27.73
+    assert values["power_mismatch"] == {"tt_sample_1": 20.4, "tt_sample_2": 21.54}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("values_word.csv", "line 3: 'twenty' is not a number"),
+    ("values_short.csv", "line 2: 4 fields"),
+    ("values_header.csv", "line 1: the header"),
+    ("values_twice.csv", "line 3: row low_top at tt appears twice"),
+    ("values_nan.csv", "line 2: 'nan' is not a finite number"),
+    ("no_such_values.csv", "cannot read"),
+])
+def test_values_that_must_fail(name, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(CASES / name)
+
+
+def run_folder(tmp_path, values=True, report=True):
+    (tmp_path / "spec").mkdir()
+    if values:
+        shutil.copy(CASES / "values.csv", tmp_path / "spec" / "values.csv")
+    if report:
+        (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    return tmp_path
+
+
+def test_a_run_without_values_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="values.csv"):
+        datasheet.Run(run_folder(tmp_path, values=False))
+
+
+def test_a_run_without_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report.json"):
+        datasheet.Run(run_folder(tmp_path, report=False))
+
+
+def test_a_folder_that_is_no_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="not a sign-off run"):
+        datasheet.Run(tmp_path)
+
+
+def test_a_missing_bench_folder_fails(tmp_path):
+    run = datasheet.Run(run_folder(tmp_path))
+    with pytest.raises(DatasheetError, match="no folder .*osc/slow_hot"):
+        run.bench("osc", "slow_hot")
+
+
+def characteristic_run(tmp_path, monkeypatch, drop=None):
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: [
+        {"name": "low_top", "figure": "tune.low_top_ghz", "min": 27.5, "unit": "GHz"},
+        {"name": "power", "figure": "power.pdc_mw", "max": 24.0, "unit": "mW", "corners": ["tt"]},
+        {"name": "power_mismatch", "figure": "power.pdc_mw", "max": 24.0, "unit": "mW", "samples": 5},
+        {"name": "model", "figure": "model.error_pct", "max": 2.0, "unit": "%", "corners": ["tt"]}])
+    folder = run_folder(tmp_path)
+    if drop:
+        lines = (folder / "spec" / "values.csv").read_text().splitlines()
+        (folder / "spec" / "values.csv").write_text("\n".join(line for line in lines if not line.startswith(drop)) + "\n")
+    for bench, wheres in (("tune", datasheet.CORNERS), ("power", ("tt", "tt_sample_1", "tt_sample_2"))):
+        for where in wheres:
+            (folder / "spec" / bench / where).mkdir(parents=True)
+            shutil.copy(CASES / "cells_extracted.spice", folder / "spec" / bench / where / "cells.spice")
+    return datasheet.Run(folder)
+
+
+def test_characteristics_take_the_worst_corner(tmp_path, monkeypatch):
+    run = characteristic_run(tmp_path, monkeypatch)
+    text = "\n".join(datasheet.characteristics(run, datasheet.read_pending(CASES / "pending")))
+    assert "- low_top\n     - 27.5 at least\n     - GHz\n     - 28.7\n     - 27.7\n     - fast_hot\n     - met" in text
+    assert "- 21.5\n     - tt_sample_2\n     - met\n     - extracted core, typical only, worst of 2 mismatch samples" in text
+    assert "- model\n" in text and "not run (open item)" in text
+
+
+def test_characteristics_fail_on_a_missing_corner(tmp_path, monkeypatch):
+    run = characteristic_run(tmp_path, monkeypatch, drop="low_top,slow_hot")
+    with pytest.raises(DatasheetError, match="row low_top has no value at slow_hot"):
+        datasheet.characteristics(run, [])
+
+
+def test_characteristics_fail_on_a_row_not_pending(tmp_path, monkeypatch):
+    run = characteristic_run(tmp_path, monkeypatch)
+    with pytest.raises(DatasheetError, match="row model has no value at tt"):
+        datasheet.characteristics(run, [])
+
+
+@pytest.mark.parametrize("name, expected", [("cells_extracted.spice", "extracted core"),
+                                            ("cells_schematic.spice", "schematic")])
+def test_source_from_the_netlist(tmp_path, name, expected):
+    shutil.copy(CASES / name, tmp_path / "cells.spice")
+    assert datasheet.source(tmp_path) == expected
+
+
+def test_source_needs_the_core(tmp_path):
+    shutil.copy(CASES / "cells_no_core.spice", tmp_path / "cells.spice")
+    with pytest.raises(DatasheetError, match="no vco_core subcircuit"):
+        datasheet.source(tmp_path)
+
+
+def test_source_needs_a_netlist(tmp_path):
+    with pytest.raises(DatasheetError, match="cells.spice"):
+        datasheet.source(tmp_path)
+
+
+def test_sources_that_differ_fail(tmp_path):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+    shutil.copy(CASES / "cells_extracted.spice", tmp_path / "a" / "cells.spice")
+    shutil.copy(CASES / "cells_schematic.spice", tmp_path / "b" / "cells.spice")
+    with pytest.raises(DatasheetError, match="different cores"):
+        datasheet.one_source([tmp_path / "a", tmp_path / "b"])
+
+
+def test_figures_of_a_log(tmp_path):
+    shutil.copy(CASES / "post_ok.log", tmp_path / "post.log")
+    assert datasheet.figures_of(tmp_path) == {"low_ghz": 25.78, "pdc_mw": 19.92}
+
+
+def test_figures_refuse_nan(tmp_path):
+    shutil.copy(CASES / "post_nan.log", tmp_path / "post.log")
+    with pytest.raises(DatasheetError, match="high_ghz is nan"):
+        datasheet.figures_of(tmp_path)
+
+
+def test_figures_need_a_log(tmp_path):
+    with pytest.raises(DatasheetError, match="neither post.log nor command.log"):
+        datasheet.figures_of(tmp_path)
+
+
+def test_conditions_of_a_run(tmp_path):
+    shutil.copy(CASES / "header_ok.spice", tmp_path / "header.spice")
+    assert datasheet.conditions(tmp_path) == (1.08, 85.0)
+    shutil.copy(CASES / "header_no_vdd.spice", tmp_path / "header.spice")
+    with pytest.raises(DatasheetError, match="no '.temp' or '.param vdd='"):
+        datasheet.conditions(tmp_path)
+
+
+def tune_folder(tmp_path, name):
+    shutil.copy(CASES / name, tmp_path / "command.log")
+    return tmp_path
+
+
+def test_trim_codes_of_a_tune_run(tmp_path):
+    assert datasheet.trim_codes(tune_folder(tmp_path, "tune_command.log")) == {0: 2, 1: 3}
+
+
+def test_trim_codes_need_both_bands(tmp_path):
+    with pytest.raises(DatasheetError, match="no trim line for the high band"):
+        datasheet.trim_codes(tune_folder(tmp_path, "tune_no_trim.log"))
+
+
+def test_band_power_of_a_tune_run(tmp_path):
+    points = datasheet.band_power(tune_folder(tmp_path, "tune_command.log"))
+    # sixteen ends less the dead one, and two edges
+    assert len(points[0]) == 17 and len(points[1]) == 18
+    assert (24.251, -3.55) in points[0]
+    assert (28.71, -4.3) in points[0]
+    assert all(frequency != 0 for frequency, _ in points[0])
+
+
+def test_band_power_needs_every_code(tmp_path):
+    with pytest.raises(DatasheetError, match=r"high-band code lines for \[0, 1, 2, 3, 4, 6, 7\]"):
+        datasheet.band_power(tune_folder(tmp_path, "tune_gap.log"))
+
+
+def test_simulated_time_of_a_folder(tmp_path):
+    shutil.copy(CASES / "two_runs.sp", tmp_path / "run001.sp")
+    assert datasheet.simulated_ns(tmp_path) == pytest.approx(3.501)
+
+
+def test_points_with_a_word_fail():
+    with pytest.raises(DatasheetError, match="line 3: a field is not a number"):
+        datasheet.read_points(CASES / "points_word.csv")
+
+
+def test_dead_point_reads_as_no_frequency():
+    assert datasheet.read_points(CASES / "points_dead.csv")[0]["frequency_ghz"] is None
+
+
+def test_pending_items():
+    items = datasheet.read_pending(CASES / "pending")
+    assert items[0][0] == "rivertune:spec:model" and items[1][1].startswith("halving")
+
+
+# phase noise
+
+def noise_folder(folder, f0=25.8e9, quality=5.0, rp=335.0, amplitude=0.6):
+    time = np.arange(0.0, 2.0005e-9, 0.4e-12)
+    wave = amplitude / 2 * np.sin(2 * math.pi * f0 * time)
+    write(folder / "noise_tran.data", time, 1.2 + wave, 1.2 - wave)
+    sweep = np.linspace(15e9, 55e9, 801)
+    impedance = rp / np.sqrt(1 + (quality * (sweep / f0 - f0 / sweep)) ** 2)
+    write(folder / "noise_tank.data", sweep, impedance)
+    write(folder / "noise_on.data", sweep, np.full_like(sweep, 2e-11))
+    write(folder / "noise_off.data", sweep, np.full_like(sweep, 1e-11))
+
+
+def test_leeson_curve_against_the_one_point_estimate(tmp_path):
+    noise_folder(tmp_path)
+    f0, curve = datasheet.leeson_curve(tmp_path, 27.0)
+    assert f0 == pytest.approx(25.8e9, rel=1e-3)
+    assert curve[1e6] == pytest.approx(tank.leeson(25.8e9, 5.0, 335.0, 0.6, 4.0, 300.15), abs=0.3)
+    assert curve[1e7] - curve[1e6] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_leeson_curve_needs_its_files(tmp_path):
+    noise_folder(tmp_path)
+    (tmp_path / "noise_off.data").unlink()
+    with pytest.raises(MeasureError, match="noise_off.data"):
+        datasheet.leeson_curve(tmp_path, 27.0)
+
+
+# sweeps
+
+def test_sweep_config_adds_the_benches(tmp_path):
+    benches = datasheet.sweep_benches({corner: (2, 3) for corner in datasheet.CORNERS}, {0: 2, 1: 3})
+    text = datasheet.write_config(tmp_path, benches).read_text()
+    assert text.splitlines()[1] == 'name = "datasheet"'
+    assert 'command = "python3 -m rivertune.sweeps pushing 1 3"' in text
+    assert "tt=2,3 slow_cold=2,3 slow_hot=2,3 fast_hot=2,3" in text
+
+
+def test_sweep_codes_are_read_per_corner():
+    from rivertune import sweeps
+    assert sweeps.parse_codes(["tt=2,3", "fast_hot=1,1"]) == {"tt": (2, 3), "fast_hot": (1, 1)}
+    with pytest.raises(MeasureError, match="CORNER=LOW,HIGH"):
+        sweeps.parse_codes(["tt=2"])
