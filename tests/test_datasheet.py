@@ -247,8 +247,8 @@ def characteristic_run(tmp_path, monkeypatch, drop=None):
 def test_characteristics_take_the_worst_corner(tmp_path, monkeypatch):
     run = characteristic_run(tmp_path, monkeypatch)
     text = "\n".join(datasheet.characteristics(run, datasheet.read_pending(CASES / "pending")))
-    assert "- low_top\n     - 27.5 at least\n     - GHz\n     - 28.7\n     - 27.7\n     - fast_hot\n     - met" in text
-    assert "- 21.5\n     - tt_sample_2\n     - met\n     - extracted core, typical only, worst of 2 mismatch samples" in text
+    assert "- low_top\n     - 27.5 at least\n     - GHz\n     - 28.71\n     - 27.73\n     - fast_hot\n     - met" in text
+    assert "- 21.54\n     - tt_sample_2\n     - met\n     - extracted core, typical only, worst of 2 mismatch samples" in text
     assert "- model\n" in text and "not run (open item)" in text
 
 
@@ -405,3 +405,109 @@ def test_sweep_codes_are_read_per_corner():
     assert sweeps.parse_codes(["tt=2,3", "fast_hot=1,1"]) == {"tt": (2, 3), "fast_hot": (1, 1)}
     with pytest.raises(MeasureError, match="CORNER=LOW,HIGH"):
         sweeps.parse_codes(["tt=2"])
+
+
+def test_code_ends_of_a_tune_run(tmp_path):
+    ends = datasheet.code_ends(tune_folder(tmp_path, "tune_command.log"))
+    assert ends[0][0] == [(0.2, 27.31), (0.9, 28.71)]
+    # the dead end of code 7 has no frequency
+    assert ends[0][7] == [(0.9, 24.5)]
+    assert ends[1][7] == [(0.2, 32.97), (0.9, 36.8)]
+
+
+def test_sweep_config_runs_the_power_deck_under_its_own_name(tmp_path):
+    benches = datasheet.sweep_benches({corner: (2, 3) for corner in datasheet.CORNERS}, {0: 2, 1: 3})
+    text = datasheet.write_config(tmp_path, benches).read_text()
+    assert 'name = "power_highest"\ndeck = "benches/power.sp"' in text
+
+
+# the whole document from a made-up run, with no simulation
+
+ROWS = [{"name": "low_top", "figure": "tune.low_top_ghz", "min": 27.5, "unit": "GHz"},
+        {"name": "startup", "figure": "startup.settle_pct", "max": 10.0, "unit": "%"},
+        {"name": "model", "figure": "model.error_pct", "max": 2.0, "unit": "%", "corners": ["tt"]}]
+
+
+def made_up_run(root):
+    run = root / "run"
+    lines = ["row,where,value,unit,netlist"]
+    for corner, top, settle in zip(datasheet.CORNERS, (28.71, 28.68, 28.46, 27.73), (6.22, 3.52, 100.0, 3.13)):
+        lines += [f"low_top,{corner},{top},GHz,schematic", f"startup,{corner},{settle},%,schematic"]
+        for bench in ("tune", "startup", "osc", "noise"):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "cells_extracted.spice", folder / "cells.spice")
+        shutil.copy(CASES / "tune_command.log", run / "spec" / "tune" / corner / "command.log")
+        shutil.copy(CASES / "tune_command.log", run / "spec" / "startup" / corner / "command.log")
+        osc_file(run / "spec" / "osc" / corner / "osc_low.data", 0.02)
+        osc_file(run / "spec" / "osc" / corner / "osc_high.data", 0.01, frequency=37.1e9)
+        noise_folder(run / "spec" / "noise" / corner)
+        (run / "spec" / "noise" / corner / "run.sp").write_text(".temp 27\n.param vdd=1.2\n")
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    time = np.arange(0.0, 31.2e-9, 20e-12)
+    envelope = 0.5 * (1 - np.exp(-time / 2e-9))
+    for index in (1, 2):
+        wave = envelope * np.sin(2 * math.pi * 2e9 * time)
+        columns = [wave, 1.2 + wave / 2, 1.2 - wave / 2, np.full_like(time, 0.5), np.full_like(time, 0.6)]
+        write(run / "spec" / "startup" / "slow_hot" / f"run00{index}.data", time, *columns)
+    return datasheet.Run(run)
+
+
+def made_up_sweeps(root):
+    sweeps = []
+    for bench, corner in [(bench, corner) for bench in ("power_highest", "power_trim", "enlow") for corner in datasheet.CORNERS] + \
+            [(f"{kind}_{name}", "tt") for kind in ("pushing", "tuning") for name in ("low", "high")]:
+        sweep = datasheet.Sweep(bench, corner, "made up", root / "sweeps")
+        sweep.wall = 10.0
+        sweep.folder.mkdir(parents=True)
+        shutil.copy(CASES / "cells_extracted.spice", sweep.folder / "cells.spice")
+        shutil.copy(CASES / "two_runs.sp", sweep.folder / "run001.sp")
+        (sweep.folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+        figures = {"power_highest": "pdc_low_mw = 15.1\npdc_high_mw = 19.9\n", "power_trim": "pdc_low_mw = 11.2\npdc_high_mw = 14.0\n",
+                   "enlow": "enlow_low_ua = 20.5\nenlow_high_ua = 79.1\n"}.get(bench, "points = 40\n")
+        (sweep.folder / "command.log").write_text(figures)
+        if "_" in bench and bench.split("_")[0] in ("pushing", "tuning"):
+            band = 0 if bench.endswith("low") else 1
+            vtunes = (0.55,) if bench.startswith("pushing") else (0.375, 0.725)
+            conditions = CONDITIONS if bench.startswith("pushing") else CONDITIONS[:1]
+            lines = [",".join(datasheet.POINT_FIELDS)]
+            for vdd, temp in conditions:
+                for bank in range(8):
+                    for vtune in vtunes:
+                        frequency = 27.0 + 10 * band - 0.4 * bank + 2.4 * (vtune - 0.55) - 3.1 * (vdd - 1.2) + 0.6e-3 * (temp - 27)
+                        lines.append(f"{band},{bank},2,{vdd},{temp},{vtune},{frequency:.6f},0.2,0.25")
+            (sweep.folder / "points.csv").write_text("\n".join(lines) + "\n")
+        sweeps.append(sweep)
+    return sweeps
+
+
+def test_the_whole_document(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: ROWS)
+    monkeypatch.setattr(datasheet, "PENDING", CASES / "pending")
+    monkeypatch.setattr(datasheet, "model_available", lambda: False)
+    run = made_up_run(tmp_path)
+    codes = {corner: {0: 2, 1: 3} for corner in datasheet.CORNERS}
+    (tmp_path / "doc").mkdir()
+    shutil.copy(datasheet.DOC / "vco_core_layout.png", tmp_path / "doc")
+    written = datasheet.generate(run, made_up_sweeps(tmp_path), codes, tmp_path / "doc")
+    text = written.read_text()
+    assert text.startswith(".. Generated by python3 -m rivertune.datasheet")
+    # pushing -3.1 GHz/V and drift 0.6 MHz/C at every code, Kvco 2.4 GHz/V
+    assert text.count("     - -3.10\n     - 0.60") == 16
+    assert "     - 2.40\n     - not built" in text
+    assert "The start-up at slow_hot" in text
+    for name in ("tuning", "kvco", "pout", "startup", "phase_noise"):
+        path = tmp_path / "doc" / f"datasheet_{name}.png"
+        assert 0 < path.stat().st_size < datasheet.PLOT_BYTES
+
+
+def test_the_document_stops_on_a_missing_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: ROWS)
+    monkeypatch.setattr(datasheet, "PENDING", CASES / "pending")
+    run = made_up_run(tmp_path)
+    sweeps = made_up_sweeps(tmp_path)
+    (sweeps[-1].folder / "points.csv").unlink()
+    codes = {corner: {0: 2, 1: 3} for corner in datasheet.CORNERS}
+    with pytest.raises(DatasheetError, match="points.csv"):
+        datasheet.generate(run, sweeps, codes, tmp_path)
