@@ -469,9 +469,10 @@ class Sweep:
 
     def finished(self):
         marker = self.out / "finished.json"
-        if not marker.exists():
+        try:
+            record = json.loads(marker.read_text())
+        except (OSError, json.JSONDecodeError):
             return False
-        record = json.loads(marker.read_text())
         if record.get("command") != self.command:
             return False
         self.wall = record["wall_s"]
@@ -529,7 +530,7 @@ def plan_sweeps(run, folder):
     return config, sweeps, codes
 
 
-def run_sweeps(config, sweeps, reuse):
+def run_sweeps(config, sweeps, reuse, jobs=PARALLEL):
     waiting = [sweep for sweep in sweeps if not (reuse and sweep.finished())]
     for sweep in sweeps:
         if sweep not in waiting:
@@ -542,7 +543,7 @@ def run_sweeps(config, sweeps, reuse):
               flush=True)
         return problem
 
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         problems = [problem for problem in pool.map(one, waiting) if problem]
     if problems:
         raise DatasheetError("; ".join(problems))
@@ -597,7 +598,7 @@ def one_source(folders):
 def characteristics(run, pending):
     """Electrical characteristics: typical and worst of every row over its corners."""
     open_rows = {key.split(":spec:")[1]: reason for key, reason in pending if ":spec:" in key}
-    table, notes = [], []
+    table = []
     for row in spec_rows():
         name, bench = row["name"], row["figure"].split(".")[0]
         found = run.values.get(name, {})
@@ -606,12 +607,9 @@ def characteristics(run, pending):
         else:
             wheres = list(row.get("corners") or CORNERS)
             missing = [where for where in wheres if where not in found]
-            if missing and name in open_rows and not found:
-                notes.append(name)
-                table.append([name, limit_text(row), row.get("unit", ""), "", "", "", "not run (open item)", ""])
-                continue
-            if missing:
+            if missing and name not in open_rows:
                 raise DatasheetError(f"row {name} has no value at {', '.join(missing)} in values.csv")
+            wheres = [where for where in wheres if where in found]
         if not wheres:
             if name in open_rows:
                 table.append([name, limit_text(row), row.get("unit", ""), "", "", "", "not run (open item)", ""])
@@ -624,6 +622,8 @@ def characteristics(run, pending):
         status = "met" if meets(bad, row) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
+        if len(wheres) < len(row.get("corners") or CORNERS) and not row.get("samples"):
+            status += f", no value at {', '.join(where for where in (row.get('corners') or CORNERS) if where not in found)} (open item)"
         folders = [run.bench(bench, place) for place in wheres]
         table.append([name, limit_text(row), row.get("unit", ""), typical, number(bad), where, status,
                       f"{one_source(folders)}, {scope(row, wheres)}"])
@@ -956,8 +956,10 @@ def generate(run, sweeps, codes, doc=DOC, command="python3 -m rivertune.datashee
     lines += [f"Sign-off run: ``{run.folder}`` (verdict {run.report['verdict']}).", ""]
     lines += characteristics(run, pending)
     lines += heading("Supply power")
+    lines += [f"Sweeps in ``{sweep_folder}``.", ""]
     lines += power_table(by_key, codes)
     lines += heading("Current with en low")
+    lines += [f"Sweeps in ``{sweep_folder}``.", ""]
     lines += en_low_table(by_key)
     lines += heading("Tuning, supply pushing and temperature drift")
     lines += [f"Sweeps in ``{sweep_folder}``.", ""]
@@ -1001,13 +1003,14 @@ def main(argv=None):
     parser.add_argument("--sweeps", default="build/datasheet", help="folder for the datasheet's own sweeps")
     parser.add_argument("--reuse", action="store_true", help="keep sweeps that finished with the same command")
     parser.add_argument("--doc", default=str(DOC), help="folder for the tables and plots")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=PARALLEL, help="sweeps run side by side")
     arguments = parser.parse_args(argv)
     try:
         run = Run(arguments.run)
         folder = Path(arguments.sweeps)
         folder.mkdir(parents=True, exist_ok=True)
         config, sweeps, codes = plan_sweeps(run, folder)
-        run_sweeps(config, sweeps, arguments.reuse)
+        run_sweeps(config, sweeps, arguments.reuse, arguments.jobs)
         written = generate(run, sweeps, codes, arguments.doc,
                            command="make datasheet (python3 -m rivertune.datasheet " + shlex.join(sys.argv[1:] if argv is None else argv) + ")")
     except (DatasheetError, measure.MeasureError) as error:

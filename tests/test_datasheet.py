@@ -511,3 +511,10 @@ def test_the_document_stops_on_a_missing_sweep(tmp_path, monkeypatch):
     codes = {corner: {0: 2, 1: 3} for corner in datasheet.CORNERS}
     with pytest.raises(DatasheetError, match="points.csv"):
         datasheet.generate(run, sweeps, codes, tmp_path)
+
+
+def test_characteristics_show_a_pending_row_missing_at_one_corner(tmp_path, monkeypatch):
+    run = characteristic_run(tmp_path, monkeypatch, drop="low_top,slow_hot")
+    pending = [("rivertune:spec:low_top", "open at slow_hot"), ("rivertune:spec:model", "not built")]
+    text = "\n".join(datasheet.characteristics(run, pending))
+    assert "- 27.73\n     - fast_hot\n     - met, no value at slow_hot (open item)" in text
