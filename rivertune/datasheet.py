@@ -588,6 +588,18 @@ def scope(row, wheres):
     return "every corner"
 
 
+def bias_alone(folder):
+    """Source of a refstart run, which simulates the bias cell with the pair and buffer devices and no core."""
+    path = Path(folder) / "cells.spice"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    if re.search(r"^\.subckt\s+vco_core\s", text, re.M | re.I) or not re.search(r"^\.subckt\s+bias\s", text, re.M | re.I):
+        raise DatasheetError(f"{path} is not the bias cell alone")
+    return "bias cell schematic"
+
+
 def one_source(folders):
     found = {source(folder) for folder in folders}
     if len(found) != 1:
@@ -625,8 +637,9 @@ def characteristics(run, pending):
         if len(wheres) < len(row.get("corners") or CORNERS) and not row.get("samples"):
             status += f", no value at {', '.join(where for where in (row.get('corners') or CORNERS) if where not in found)} (open item)"
         folders = [run.bench(bench, place) for place in wheres]
+        netlist = bias_alone(folders[0]) if bench == "refstart" else one_source(folders)
         table.append([name, limit_text(row), row.get("unit", ""), typical, number(bad), where, status,
-                      f"{one_source(folders)}, {scope(row, wheres)}"])
+                      f"{netlist}, {scope(row, wheres)}"])
     header = ["row", "limit", "unit", "typical", "worst", "at", "status", "source"]
     lines = list_table("Electrical characteristics", header, table)
     lines += [f"Each row is read from ``spec/values.csv`` of the run, and its source from the netlist of each "
@@ -941,6 +954,17 @@ def plot_phase_noise(curves, path, label):
 
 # the whole document
 
+def check_run(run):
+    """Read every part of the run that the document needs, so that a broken run stops before the sweeps."""
+    characteristics(run, read_pending())
+    harmonics_table(run)
+    phase_noise_table(run)
+    startup_table(run)
+    band_power(run.bench("tune", "tt"))
+    code_ends(run.bench("tune", "tt"))
+    en_steps(run.bench("startup", slowest_corner(run)))
+
+
 def generate(run, sweeps, codes, doc=DOC, command="python3 -m rivertune.datasheet"):
     pending = read_pending()
     by_key = {(sweep.bench, sweep.corner): sweep for sweep in sweeps}
@@ -1007,6 +1031,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run = Run(arguments.run)
+        check_run(run)
         folder = Path(arguments.sweeps)
         folder.mkdir(parents=True, exist_ok=True)
         config, sweeps, codes = plan_sweeps(run, folder)

@@ -15,7 +15,7 @@ PUSHING_VTUNE = 0.55
 
 # Vtune points of the tuning curve at 1.2 V and 27 C. The tune run at typical gives both ends at the same
 # codes and conditions, and the pushing sweep gives 0.55 V, so neither is run again.
-TUNING_VTUNE = (0.375, 0.725)
+TUNING_VTUNE = datasheet.KVCO_VTUNE
 
 # the power bench's own conditions: bank 3, Vtune 0.55 V through the loop filter, 2 ns
 POWER_STOP = 2.0005e-9

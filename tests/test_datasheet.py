@@ -518,3 +518,26 @@ def test_characteristics_show_a_pending_row_missing_at_one_corner(tmp_path, monk
     pending = [("rivertune:spec:low_top", "open at slow_hot"), ("rivertune:spec:model", "not built")]
     text = "\n".join(datasheet.characteristics(run, pending))
     assert "- 27.73\n     - fast_hot\n     - met, no value at slow_hot (open item)" in text
+
+
+def test_a_broken_run_stops_before_the_sweeps(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: ROWS)
+    monkeypatch.setattr(datasheet, "PENDING", CASES / "pending")
+    run = made_up_run(tmp_path)
+    datasheet.check_run(run)
+    (run.folder / "spec" / "osc" / "slow_cold" / "osc_high.data").write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(MeasureError, match="osc_high.data"):
+        datasheet.check_run(run)
+
+
+def test_the_command_fails_on_a_folder_that_is_no_run(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path), "--sweeps", str(tmp_path / "sweeps")]) == 1
+    assert "not a sign-off run's folder" in capsys.readouterr().err
+
+
+def test_the_bias_cell_alone(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench refstart\n* bias\n.subckt bias vcc vss en\n.ends bias\n")
+    assert datasheet.bias_alone(tmp_path) == "bias cell schematic"
+    shutil.copy(CASES / "cells_extracted.spice", tmp_path / "cells.spice")
+    with pytest.raises(DatasheetError, match="not the bias cell alone"):
+        datasheet.bias_alone(tmp_path)
