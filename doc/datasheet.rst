@@ -1,0 +1,138 @@
+rivertune datasheet
+===================
+
+rivertune is a dual-band LC VCO hard macro on IHP SG13G2. One core covers 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts the inner section of the coil in the high band. A 3-bit binary bank of MIM capacitors sets the coarse step, inversion-mode MOS varactors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current, which follows absolute temperature. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy.
+
+The figures below come from transistor-level runs in ngspice. The core (pair, bank, varactors and band switch) is simulated as extracted from its layout with capacitance only, and the bias, buffers and output match as schematics. Each table names the run it came from, and the source of each figure is read from that run's own netlist.
+
+Block diagram
+-------------
+
+::
+
+   vcc ----+------------------------------+----------------------------+
+           |                              |                            |
+     tank coil (L1 + L2 a side)      load coils                        |
+     tapp |--[band switch PMOS]--| tapn   |                            |
+           |                              |                            |
+   tankp --+-- cap_bank, varactor --+-- tankn                          |
+           |                        |     |                            |
+   vco_core: npn pair, bases from the opposite collector through       |
+             a capacitive divider, held at vcc through rppd            |
+           |                                                           |
+          tail <---- bias: self-biased reference, start-up, trim, en --+
+                                          |
+   tankp -> buffer -> out_match -> outp (50 ohm)
+   tankn -> buffer -> out_match -> 50 ohm rppd dummy
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vcc, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - en
+     - input
+     - 1 turns the bias on, 0 turns it off. With en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw current (see Current with en low).
+   * - band
+     - input
+     - 0 selects 24.25 to 27.5 GHz, 1 selects 37 to 40 GHz
+   * - bank[2:0]
+     - input
+     - capacitor bank code, frequency falls as the code rises
+   * - bias[2:0]
+     - input
+     - tail current trim, current rises with the code
+   * - vtune
+     - analog input
+     - 0.2 to 0.9 V, frequency rises with Vtune, no DC current, decoupled to vss on chip
+   * - outp
+     - output
+     - RF into 50 ohm, DC-blocked by the matching capacitor
+
+The codes are static CMOS levels at vcc. The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
+
+Absolute maximum ratings
+------------------------
+
+The macro has not been simulated beyond its operating conditions, so its pins carry no rating of their own above 1.32 V. The device limits below bound any such rating. They are taken from the SG13G2 Process Specification (Rev. 1.2), and the sections are named in the table. The vce and gate_max_v rows of the electrical characteristics give what the macro's own devices reach inside the operating conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+     - where it applies
+     - source
+   * - npn13G2 collector-emitter breakdown, BVCEO
+     - 1.4 V minimum (1.6 V target)
+     - pair and buffer transistors; the design keeps every npn13G2 under 1.5 V (the specification's limit) and the pair's budget at 1.4 V
+     - Process Specification, section 3.1 npn13g2
+   * - npn13G2 collector-base breakdown, BVCBO
+     - 3.8 V minimum
+     - pair and buffers
+     - Process Specification, section 3.1 npn13g2
+   * - npn13G2 emitter-base breakdown, BVEBO
+     - 1.0 V minimum
+     - pair and buffers
+     - Process Specification, section 3.1 npn13g2
+   * - thin-oxide gate voltage, VGS
+     - 1.65 V at 125 C
+     - every sg13_lv device, the varactors' gate to channel included (gate_max_v row)
+     - Process Specification, sections 2.1 NMOS and 2.2 PMOS
+   * - thin-oxide supply
+     - 1.2 V nominal
+     - the gate oxide is made for 1.2 V digital logic
+     - Process Specification, section 1 General Information
+   * - MIM breakdown, BVMIM
+     - 15 V minimum
+     - bank, coupling and decoupling capacitors
+     - Process Specification, section 2.12 MIM Capacitor
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vcc
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - vtune
+     - 0.2 to 0.9 V
+   * - load on outp
+     - 50 ohm
+
+The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss with wcs passives and HBT, 1.08 V, -20 C), slow_hot (ss with wcs, 1.08 V, 85 C) and fast_hot (ff with bcs, 1.32 V, 85 C). Each row below is held at every corner unless it is marked typical only.
+
+.. include:: datasheet_tables.rst
+   :end-before: .. open items and sweeps
+
+Supply pushing
+--------------
+
+The varactors' gates sit on the tank, whose DC level is vcc, and their channels on vtune. Their capacitance follows vcc - Vtune, so a change of vcc moves the frequency as a change of Vtune does, with the opposite sign. The pushing is therefore of the same order as Kvco and is largest at bank 0, where the varactors are the largest share of the tank. As an example, 10 mV of ripple on vcc at -2.6 GHz/V moves the carrier by 26 MHz. A PLL must see a clean supply until the tank is changed to bias the varactors from a node that does not follow vcc.
+
+Production trim
+---------------
+
+Each part is trimmed on the tester at 1.2 V and 27 C. In each band the trim takes the lowest bias code whose weakest bank gives at least -10 dBm plus an allowance for the drift to the worst of the operating range (4 dB in the low band and 6 dB in the high band), and whose strongest bank keeps the tank swing under the pair's limit. It then builds the table of bank code and Vtune for any channel. The Production trim document describes the procedure, its inputs and its failure messages. Every row that the specification holds after trim is judged at the codes that this trim picks on the corner's own process.
+
+Layout
+------
+
+The core (the pair, the capacitor bank, the varactors with their vtune decoupling and the band switch) is drawn and is 56 x 115.2 um, 6451.2 um2 by the LVS figure of its own configuration. It passes DRC and LVS. The bias, the buffers and the output match are not drawn yet and are simulated as schematics, with wire-load estimates on the nets between blocks. The tank and load coils are lumped models with a Q of 12 and sit outside the core.
+
+.. image:: vco_core_layout.png
+
+.. include:: datasheet_tables.rst
+   :start-after: .. open items and sweeps
