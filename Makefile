@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff timestep crossings layout clean
+.PHONY: deps sim test pytest signoff timestep crossings layout osdi clean
 
 # Python packages that the project imports, pinned
 PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
@@ -10,7 +10,7 @@ deps:
 	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # main job: both bands at the power-up codes, typical corner
-sim: deps layout
+sim: deps layout osdi
 	$(SIGNOFF) sim signoff/rivertune.toml osc --corner tt
 
 pytest: deps
@@ -24,11 +24,11 @@ signoff:
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: deps pytest layout
+test: deps pytest layout osdi
 	$(MAKE) signoff
 
 # osc bench at typical with half the time step, beside the plain run
-timestep: layout
+timestep: layout osdi
 	@mkdir -p build/timestep
 	sed -e 's/0\.4p/0.2p/g' -e 's#\.\./cells/#../../cells/#' -e 's#^\.include macro\.inc#.include ../../benches/macro.inc#' \
 		benches/osc.sp > build/timestep/osc.sp
@@ -40,7 +40,7 @@ timestep: layout
 # each block's shortest bench at the crossings, outside CI; results in build/crossings/summary.txt
 CROSSINGS := slow_cold_high fast_hot_low sf fs ss_bcs ff_wcs
 CROSSING_BENCHES ?= osc vce refstart
-crossings: layout
+crossings: layout osdi
 	@mkdir -p build/crossings
 	sed -e '1a name = "crossings"' signoff/rivertune.toml > build/crossings/crossings.toml
 	cat benches/crossings.toml >> build/crossings/crossings.toml
@@ -54,6 +54,13 @@ crossings: layout
 # drawn core, build/gds/vco_core.gds and its picture
 layout:
 	KLAYOUT_PATH=$${KLAYOUT_PATH:-$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout} $${PYTHON_EXE:-python3} layout/vco_core.py
+
+# Verilog-A frequency model, compiled for ngspice; every signoff run loads it
+osdi: build/model/rivertune.osdi
+
+build/model/rivertune.osdi: model/rivertune.va
+	@mkdir -p build/model
+	openvaf model/rivertune.va -o build/model/rivertune.osdi
 
 clean:
 	rm -rf build
