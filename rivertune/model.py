@@ -1,0 +1,485 @@
+"""Model bench: the production trim, transistor runs at the trimmed codes, a fit of the Verilog-A model and its error.
+
+The two bands run side by side as two ngspice processes, each with its own runner and folder. The fit is a
+Levenberg-Marquardt loop per band on the relative frequency error, started from a grid over the varactor's
+midpoint, width and (low band) f_sr on which the capacitances are linear. The fitted parameters go into a
+.model card, and the compiled model is then run through ngspice at every point and held against the transistors.
+"""
+
+import math
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rivertune import measure, runner, tester, trim
+from rivertune.tester import BANDS
+
+# coil model (cells/coils.spice), fixed
+L1 = 58.3e-12
+L2 = 39.5e-12
+
+VTUNE_ENDS = (0.2, 0.9)
+CODES = range(8)
+
+# Five Vtune values at one bank fix the varactor's step, midpoint and width. Bank 0 has the most
+# relative tuning, and the trim has run it at 0.55 V already.
+SHAPE_BANK = 0
+SHAPE_VTUNE = (0.2, 0.375, 0.55, 0.725, 0.9)
+
+MODEL_NAME = "rivertune_fit"
+MODULE = "rivertune_model"
+PLAUSIBLE_GHZ = (5.0, 100.0)
+
+# fit limits
+ITERATIONS = 200
+CONDITION_LIMIT = 1e7
+GRID_VMID = np.linspace(-0.2, 1.4, 33)
+GRID_VWIDTH = np.geomspace(0.03, 1.0, 25)
+GRID_FSR = np.linspace(1.05, 3.0, 40)
+
+# parameters fitted in each band, and their units in the Jacobian
+SHAPE = ("c0", "c_lsb", "c_step", "v_mid", "v_width")
+UNITS = {"c0": 1e-15, "c_lsb": 1e-15, "c_step": 1e-15, "v_mid": 1.0, "v_width": 1.0, "f_sr": 1e9}
+
+DEFAULTS = {
+    "l1": L1, "l2": L2, "f_sr": 45e9,
+    "c0_low": 190e-15, "c_lsb_low": 14e-15, "c_step_low": 40e-15, "v_mid_low": 0.6, "v_width_low": 0.2,
+    "c0_high": 190e-15, "c_lsb_high": 14e-15, "c_step_high": 40e-15, "v_mid_high": 0.6, "v_width_high": 0.2,
+    "c0_vcc_low": 0.0, "c0_temp_low": 0.0, "c0_vcc_high": 0.0, "c0_temp_high": 0.0,
+    "vcc_nom": 1.2, "temp_nom": 27.0,
+    "bias_trim_low": 4, "bias_down_low": 0.0, "bias_up_low": 0.0,
+    "bias_trim_high": 4, "bias_down_high": 0.0, "bias_up_high": 0.0,
+}
+INTEGERS = ("bias_trim_low", "bias_trim_high")
+SUFFIX = {0: "low", 1: "high"}
+
+Point = namedtuple("Point", "band bank bias vtune frequency_ghz")
+
+
+class FitError(ValueError):
+    """Points that can't be fitted, or a fit that is singular or does not converge."""
+
+
+# equation
+
+def frequency_ghz(params, band, bank, bias, vtune, vcc, temp=None):
+    """The model's frequency in GHz, as model/rivertune.va computes it."""
+    p = DEFAULTS | params
+    s = SUFFIX[band]
+    temp = p["temp_nom"] if temp is None else temp
+    c0 = p[f"c0_{s}"] * (1 + p[f"c0_vcc_{s}"] * (vcc - p["vcc_nom"]) + p[f"c0_temp_{s}"] * (temp - p["temp_nom"]))
+    cap = (c0 + bank * p[f"c_lsb_{s}"]
+           + p[f"c_step_{s}"] * (1 + np.tanh((vcc - vtune - p[f"v_mid_{s}"]) / p[f"v_width_{s}"])) / 2)
+    k = 1 / (4 * math.pi ** 2 * cap)
+    if band == 1:
+        f2 = k / p["l1"]
+    else:
+        fsr2 = p["f_sr"] ** 2
+        b = fsr2 * (p["l1"] + p["l2"]) + k
+        f2 = 2 * k * fsr2 / (b + np.sqrt(b * b - 4 * p["l1"] * k * fsr2))
+    offset = bias - p[f"bias_trim_{s}"]
+    term = p[f"bias_down_{s}"] * min(offset, 0) + p[f"bias_up_{s}"] * max(offset, 0)
+    return np.sqrt(f2) * (1 + term) / 1e9
+
+
+def capacitance(frequency_hz, band, f_sr, l1=L1, l2=L2):
+    """Tank capacitance that resonates at frequency_hz with the band's inductance."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    inductance = l1 if band == 1 else l1 + l2 / (1 - (frequency_hz / f_sr) ** 2)
+    return 1 / (4 * math.pi ** 2 * frequency_hz ** 2 * inductance)
+
+
+# fit input
+
+def check_points(points, band, bias, vcc):
+    """The band's points at its trimmed bias, sorted, or FitError naming what is wrong."""
+    name = SUFFIX[band]
+    low, high = PLAUSIBLE_GHZ
+    if not math.isfinite(vcc) or not 0.5 < vcc < 2.0:
+        raise FitError(f"{name} band: supply {vcc} V is not a plausible vcc")
+    chosen, seen = [], set()
+    for point in points:
+        if point.band != band:
+            continue
+        where = f"{name} band, bank {point.bank}, bias {point.bias}, Vtune {point.vtune} V"
+        if point.bank not in CODES or point.bias not in CODES:
+            raise FitError(f"{where}: bank and bias are integers from 0 to 7")
+        if not isinstance(point.vtune, (int, float)) or not math.isfinite(point.vtune):
+            raise FitError(f"{where}: Vtune is not a finite number")
+        frequency = point.frequency_ghz
+        if frequency is None:
+            raise FitError(f"{where}: no frequency, the tank does not swing")
+        if not isinstance(frequency, (int, float)) or not math.isfinite(frequency):
+            raise FitError(f"{where}: frequency {frequency} is not a finite number")
+        if frequency >= 1000:
+            raise FitError(f"{where}: frequency {frequency:g} looks like MHz (or Hz), not GHz")
+        if not low <= frequency <= high:
+            raise FitError(f"{where}: frequency {frequency:g} GHz is outside the plausible {low:g} to {high:g} GHz")
+        if point.bias != bias:
+            continue
+        key = (point.bank, round(point.vtune, 6))
+        if key in seen:
+            raise FitError(f"{where}: given twice")
+        seen.add(key)
+        chosen.append(point)
+    needed = [(bank, vtune) for bank in CODES for vtune in VTUNE_ENDS]
+    needed += [(SHAPE_BANK, vtune) for vtune in SHAPE_VTUNE if vtune not in VTUNE_ENDS]
+    missing = [f"bank {bank} at {vtune:g} V" for bank, vtune in needed if (bank, round(vtune, 6)) not in seen]
+    if missing:
+        raise FitError(f"{name} band at bias {bias}: no point at {', '.join(missing)}")
+    return sorted(chosen, key=lambda point: (point.bank, point.vtune))
+
+
+# fit
+
+def unpack(vector, band):
+    """Parameters of one band from its scaled fit vector."""
+    names = SHAPE + (("f_sr",) if band == 0 else ())
+    params = {}
+    for name, value in zip(names, vector):
+        key = name if name == "f_sr" else f"{name}_{SUFFIX[band]}"
+        params[key] = float(value) * UNITS[name]
+    return params
+
+
+def residuals(vector, points, band, vcc):
+    params = unpack(vector, band)
+    model = np.array([frequency_ghz(params, band, point.bank, point.bias, point.vtune, vcc) for point in points])
+    measured = np.array([point.frequency_ghz for point in points])
+    return model / measured - 1
+
+
+def jacobian(vector, points, band, vcc):
+    columns = []
+    for index in range(len(vector)):
+        step = 1e-6 * max(1.0, abs(vector[index]))
+        upper, lower = vector.copy(), vector.copy()
+        upper[index] += step
+        lower[index] -= step
+        columns.append((residuals(upper, points, band, vcc) - residuals(lower, points, band, vcc)) / (2 * step))
+    return np.column_stack(columns)
+
+
+def start(points, band, vcc):
+    """Starting vector: the best grid node, with the capacitances solved linearly at each node."""
+    frequencies = np.array([point.frequency_ghz for point in points]) * 1e9
+    banks = np.array([point.bank for point in points], float)
+    vtunes = np.array([point.vtune for point in points], float)
+    resonances = GRID_FSR * frequencies.max() if band == 0 else [None]
+    mids, widths = (grid.ravel() for grid in np.meshgrid(GRID_VMID, GRID_VWIDTH, indexing="ij"))
+    steps = (1 + np.tanh((vcc - vtunes[None, :] - mids[:, None]) / widths[:, None])) / 2
+    best = None
+    for f_sr in resonances:
+        target = capacitance(frequencies, band, f_sr if f_sr is not None else 1.0)
+        # relative capacitance error, normal equations of every grid node at once
+        basis = np.stack([np.broadcast_to(np.ones_like(banks), steps.shape), np.broadcast_to(banks, steps.shape),
+                          steps], axis=2) / target[None, :, None]
+        normal = np.einsum("gni,gnj->gij", basis, basis)
+        right = basis.sum(axis=1)
+        usable = np.abs(np.linalg.det(normal)) > 1e-30 * np.max(np.abs(normal), axis=(1, 2)) ** 3
+        solutions = np.zeros_like(right)
+        solutions[usable] = np.linalg.solve(normal[usable], right[usable][:, :, None])[:, :, 0]
+        costs = np.sum((np.einsum("gni,gi->gn", basis, solutions) - 1) ** 2, axis=1)
+        costs[~usable | np.any(solutions <= 0, axis=1)] = np.inf
+        node = int(np.argmin(costs))
+        if np.isfinite(costs[node]) and (best is None or costs[node] < best[0]):
+            best = (costs[node], solutions[node], mids[node], widths[node], f_sr)
+    if best is None:
+        raise FitError(f"{SUFFIX[band]} band: no grid node gives positive capacitances, so the points don't "
+                       f"fall with the bank code and rise with Vtune as a tank would")
+    _, solution, v_mid, v_width, f_sr = best
+    vector = [solution[0] / UNITS["c0"], solution[1] / UNITS["c_lsb"], solution[2] / UNITS["c_step"], v_mid, v_width]
+    if band == 0:
+        vector.append(f_sr / UNITS["f_sr"])
+    return np.array(vector, float)
+
+
+Fit = namedtuple("Fit", "params singular residuals iterations")
+
+
+def fit_band(points, band, bias, vcc):
+    """Least-squares fit of one band's shape parameters at its trimmed bias, by Levenberg-Marquardt."""
+    points = check_points(points, band, bias, vcc)
+    name = SUFFIX[band]
+    vector = start(points, band, vcc)
+    error = residuals(vector, points, band, vcc)
+    cost = float(error @ error)
+    damping = 1e-3
+    converged = False
+    for iteration in range(1, ITERATIONS + 1):
+        matrix = jacobian(vector, points, band, vcc)
+        normal = matrix.T @ matrix
+        gradient = matrix.T @ error
+        # a step that fails raises the damping and tries again within the same count
+        try:
+            trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+        except np.linalg.LinAlgError:
+            raise FitError(f"{name} band: the fit is singular, a parameter has no effect on any point") from None
+        trial_error = residuals(trial, points, band, vcc)
+        trial_cost = float(trial_error @ trial_error)
+        if np.all(np.isfinite(trial_error)) and trial_cost <= cost:
+            step = np.max(np.abs(trial - vector) / np.maximum(1.0, np.abs(vector)))
+            gain = cost - trial_cost
+            vector, error, cost = trial, trial_error, trial_cost
+            damping = max(damping / 3, 1e-12)
+            if step < 1e-10 or gain <= 1e-14 * cost:
+                converged = True
+                break
+        else:
+            damping *= 4
+            if damping > 1e12:
+                # no step lowers the cost: a minimum if the gradient has vanished there
+                scale = math.sqrt(cost) * np.linalg.norm(matrix, 2)
+                converged = np.linalg.norm(gradient) <= 1e-9 * max(scale, 1e-30)
+                break
+    if not converged:
+        raise FitError(f"{name} band: the fit did not converge in {iteration} iterations "
+                       f"(rms error {100 * math.sqrt(cost / len(points)):.3g}%)")
+
+    matrix = jacobian(vector, points, band, vcc)
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    if not np.all(np.isfinite(singular)) or singular[-1] <= singular[0] / CONDITION_LIMIT:
+        raise FitError(f"{name} band: the fit is singular, singular values "
+                       f"{' '.join(f'{value:.3g}' for value in singular)}")
+    params = unpack(vector, band)
+    if params[f"v_width_{name}"] <= 0 or params[f"c_step_{name}"] < 0:
+        raise FitError(f"{name} band: the fit ended on a varactor step of {params[f'c_step_{name}'] * 1e15:.3g} fF "
+                       f"and width {params[f'v_width_{name}']:.3g} V, which no varactor has")
+    params[f"bias_trim_{name}"] = bias
+    return Fit(params, singular, dict(zip(((p.bank, p.vtune) for p in points), error)), iteration)
+
+
+def fit_bias(records, band, bias):
+    """(parameters, points used) of the bias term, from the trim's runs at the other bias codes.
+
+    Each run is held against the trim's own run at the trimmed code, the same bank and the same Vtune,
+    so that only the ratio enters and the trim's supply and temperature drop out.
+    """
+    name = SUFFIX[band]
+    reference = {(r.bank, r.vtune): r.frequency_ghz for r in records if r.band == band and r.bias == bias}
+    rows, targets, used = [], [], []
+    for record in records:
+        if record.band != band or record.bias == bias:
+            continue
+        base = reference.get((record.bank, record.vtune))
+        if base is None:
+            raise FitError(f"{name} band: the trim ran bank {record.bank} at bias {record.bias} but not at the "
+                           f"trimmed code {bias}")
+        if record.frequency_ghz is None:
+            print(f"# {name} bias {record.bias} bank {record.bank}: the tank does not swing, left out of the bias "
+                  f"term", flush=True)
+            continue
+        offset = record.bias - bias
+        rows.append((min(offset, 0), max(offset, 0)))
+        targets.append(record.frequency_ghz / base - 1)
+        used.append(record)
+    params = {f"bias_trim_{name}": bias, f"bias_down_{name}": 0.0, f"bias_up_{name}": 0.0}
+    if not rows:
+        raise FitError(f"{name} band: the trim ran no live code but the trimmed one, so the bias term has no data")
+    rows, targets = np.array(rows, float), np.array(targets)
+    # a side with no code run stays at zero slope
+    sides = [index for index in range(2) if np.any(rows[:, index] != 0)]
+    solution, *_ = np.linalg.lstsq(rows[:, sides], targets, rcond=None)
+    for index, value in zip(sides, solution):
+        params[f"bias_{('down', 'up')[index]}_{name}"] = float(value)
+    return params, used
+
+
+# model card and the compiled model
+
+def model_card(params, title):
+    """A .model card of the OSDI model with every parameter, under a title line."""
+    lines = [f"* {title}", f".model {MODEL_NAME} {MODULE}"]
+    for key in DEFAULTS:
+        value = (DEFAULTS | params)[key]
+        text = str(int(value)) if key in INTEGERS else f"{float(value):.10g}"
+        lines.append(f"+ {key}={text}")
+    return "\n".join(lines) + "\n"
+
+
+PRINTED = re.compile(r"^v\(f(\d+)\)\s*=\s*(\S+)", re.I | re.M)
+
+
+def model_deck(header, card, points):
+    """A deck that runs the compiled model at each (band, bank, bias, vtune) and prints v(fN) in GHz."""
+    lines = ["* rivertune model at the transistor runs' points", f".include {header}", f".include {card}",
+             "vsupply vcc 0 {vdd}", "vhigh one 0 {vdd}", "vlow zero 0 0"]
+    for index, (band, bank, bias, vtune) in enumerate(points):
+        levels = ["one" if band else "zero"]
+        levels += ["one" if bank >> bit & 1 else "zero" for bit in range(3)]
+        levels += ["one" if bias >> bit & 1 else "zero" for bit in range(3)]
+        lines.append(f"vtune{index} tune{index} 0 {vtune:g}")
+        lines.append(f"nmodel{index} f{index} tune{index} {' '.join(levels)} vcc 0 {MODEL_NAME}")
+    lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
+    lines += [f"print v(f{index})" for index in range(len(points))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_model(folder, name, header, card, points):
+    """Frequencies in GHz of the compiled model at the points, from one ngspice operating point."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(model_deck(header, card, points))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    values = {int(index): text for index, text in PRINTED.findall(log)}
+    if done.returncode != 0 or "rror" in log or len(values) != len(points):
+        raise runner.SimulationError(f"the compiled model did not run at every point; see {Path(folder) / name}.log")
+    try:
+        result = [float(values[index]) for index in range(len(points))]
+    except (KeyError, ValueError):
+        raise runner.SimulationError(f"{name}.log has a model value that is not a number") from None
+    if not all(math.isfinite(value) and value > 0 for value in result):
+        raise runner.SimulationError(f"{name}.log has a model frequency that is not a positive number")
+    return result
+
+
+# transistor runs
+
+class DeadTank(RuntimeError):
+    """A run that the fit needs, whose tank does not swing."""
+
+
+def band_runs(run, folder, name, reuse):
+    """Trim one band, then run its points at the trimmed bias; (choice, trim records, points)."""
+    band = BANDS[name][0]
+    choices, records = tester.trim_bands(run, folder, names=(name,))
+    bias = choices[name].code
+    taken = {}
+    if reuse:
+        for r in records:
+            if r.bias == bias:
+                taken[(r.bank, r.vtune)] = r.frequency_ghz
+    wanted = [(bank, vtune) for bank in CODES for vtune in VTUNE_ENDS]
+    wanted += [(SHAPE_BANK, vtune) for vtune in SHAPE_VTUNE if vtune not in VTUNE_ENDS]
+    for bank, vtune in wanted:
+        if (bank, vtune) in taken:
+            continue
+        tone = run.tone(band=band, bank=bank, biascode=bias, vt=vtune)
+        taken[(bank, vtune)] = None if tone.frequency is None else tone.frequency / 1e9
+        if tone.frequency is None:
+            raise DeadTank(f"{name} band, bank {bank}, bias {bias}, Vtune {vtune:g} V: the tank swings only "
+                           f"{tone.swing:.3f} V, so the run gives no frequency")
+    for (bank, vtune), frequency in taken.items():
+        if frequency is None:
+            raise DeadTank(f"{name} band, bank {bank}, bias {bias}, Vtune {vtune:g} V: the trim's run there "
+                           f"gives no frequency")
+    points = [Point(band, bank, bias, vtune, frequency) for (bank, vtune), frequency in taken.items()]
+    return choices[name], records, points
+
+
+def same_conditions(header_text):
+    """True when the corner's header is the trim's, so that the trim's runs can stand for the bench's own."""
+    lines = [line.strip() for line in header_text.strip().splitlines()]
+    return [line.strip() for line in runner.trim_header(header_text).strip().splitlines()] == lines
+
+
+def header_supply(header_text):
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", header_text, re.I | re.M)
+    if len(found) != 1:
+        raise runner.SimulationError("the header needs exactly one '.param vdd=' line")
+    return float(found[0])
+
+
+def describe(point, model):
+    error = 100 * (model / point.frequency_ghz - 1)
+    return (f"# {SUFFIX[point.band]} bank {point.bank} bias {point.bias} Vtune {point.vtune:.3f} V: transistor "
+            f"{point.frequency_ghz:.4f} GHz, model {model:.4f} GHz, {error:+.3f}%")
+
+
+def figures():
+    where = runner.environment()
+    folder = where["folder"]
+    header_text = where["header"].read_text()
+    vcc = header_supply(header_text)
+    reuse = same_conditions(header_text)
+
+    # both bands at once, each in its own folder
+    runners, results = {}, {}
+    for name in BANDS:
+        (folder / name).mkdir(exist_ok=True)
+        runners[name] = runner.Runner(where["header"], where["netlist"], folder / name)
+    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+        jobs = {name: pool.submit(band_runs, runners[name], folder / name, name, reuse) for name in BANDS}
+        failures = []
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except Exception as error:  # noqa: BLE001  (the other band finishes before the first error is raised)
+                failures.append(error)
+        if failures:
+            raise failures[0]
+    transients = sum(run.count for run in runners.values())
+    print(f"# {transients} transients, {transients * runners['low'].stop * 1e9:.1f} ns simulated", flush=True)
+
+    # fit
+    params, bias_points, fit_points = {}, [], []
+    for name, (choice, records, points) in results.items():
+        band = BANDS[name][0]
+        fitted = fit_band(points, band, choice.code, vcc)
+        params |= fitted.params
+        singular = " ".join(f"{value:.4g}" for value in fitted.singular)
+        print(f"# {name} fit: {fitted.iterations} iterations, singular values {singular} "
+              f"(relative frequency per fF, V and GHz), condition {fitted.singular[0] / fitted.singular[-1]:.3g}",
+              flush=True)
+        bias_params, used = fit_bias(records, band, choice.code)
+        params |= bias_params
+        bias_points += [(name, Point(r.band, r.bank, r.bias, r.vtune, r.frequency_ghz)) for r in used]
+        fit_points += points
+    params |= {"vcc_nom": vcc, "temp_nom": float(re.search(r"^\s*\.temp\s+(\S+)", header_text, re.M | re.I)[1])}
+    for key in DEFAULTS:
+        if key in params and key not in ("l1", "l2", "vcc_nom", "temp_nom"):
+            print(f"# {key} = {params[key]:.6g}", flush=True)
+
+    # compiled model at the same points
+    card = folder / "model.inc"
+    card.write_text(model_card(params, f"rivertune frequency model fitted by rivertune.model at {folder}"))
+    keys = [(p.band, p.bank, p.bias, p.vtune) for p in fit_points]
+    model = run_model(folder, "model_points", where["header"], card, keys)
+    for point, value in zip(fit_points, model):
+        python = frequency_ghz(params, point.band, point.bank, point.bias, point.vtune, vcc)
+        if abs(value / python - 1) > 1e-6:
+            raise runner.SimulationError(f"the compiled model gives {value:.6f} GHz where its equation gives "
+                                         f"{python:.6f} GHz ({describe(point, value)[2:]})")
+    errors = []
+    for point, value in zip(fit_points, model):
+        print(describe(point, value), flush=True)
+        if point.vtune in VTUNE_ENDS:
+            errors.append(abs(value / point.frequency_ghz - 1))
+
+    # Kvco at the shape bank, from differences of the runs
+    for name in BANDS:
+        band = BANDS[name][0]
+        curve = sorted((p.vtune, p.frequency_ghz, m) for p, m in zip(fit_points, model)
+                       if p.band == band and p.bank == SHAPE_BANK)
+        for (v0, t0, m0), (v1, t1, m1) in zip(curve[:-1], curve[1:]):
+            print(f"# {name} Kvco bank {SHAPE_BANK} {v0:.3f} to {v1:.3f} V: transistor {(t1 - t0) / (v1 - v0):.3f} "
+                  f"GHz/V, model {(m1 - m0) / (v1 - v0):.3f} GHz/V", flush=True)
+
+    # bias term at the trim's runs, in the trim's own conditions
+    trim_header = folder / "low" / "trim_header.spice"
+    keys = [(p.band, p.bank, p.bias, p.vtune) for _, p in bias_points]
+    bias_model = run_model(folder, "model_bias", trim_header, card, keys)
+    bias_errors = []
+    for (_, point), value in zip(bias_points, bias_model):
+        print(describe(point, value), flush=True)
+        bias_errors.append(abs(value / point.frequency_ghz - 1))
+
+    return {"error_pct": 100 * max(errors), "error_bias_pct": 100 * max(bias_errors),
+            "low_bias_code": results["low"][0].code, "high_bias_code": results["high"][0].code,
+            "transients": transients}
+
+
+def main():
+    return runner.command("model", figures, (runner.SimulationError, measure.MeasureError, trim.TrimError,
+                                             FitError, DeadTank, OSError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
