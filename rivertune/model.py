@@ -36,7 +36,7 @@ MODULE = "rivertune_model"
 PLAUSIBLE_GHZ = (5.0, 100.0)
 
 # fit limits
-ITERATIONS = 200
+ITERATIONS = 1000
 CONDITION_LIMIT = 1e7
 GRID_VMID = np.linspace(-0.2, 1.4, 33)
 GRID_VWIDTH = np.geomspace(0.03, 1.0, 25)
