@@ -380,11 +380,16 @@ def same_conditions(header_text):
     return [line.strip() for line in runner.trim_header(header_text).strip().splitlines()] == lines
 
 
-def header_supply(header_text):
-    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", header_text, re.I | re.M)
-    if len(found) != 1:
-        raise runner.SimulationError("the header needs exactly one '.param vdd=' line")
-    return float(found[0])
+def header_conditions(header_text):
+    """(vdd, temp) of a corner's header."""
+    supplies = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", header_text, re.I | re.M)
+    temps = re.findall(r"^\s*\.temp\s+(\S+)\s*$", header_text, re.I | re.M)
+    if len(supplies) != 1 or len(temps) != 1:
+        raise runner.SimulationError("the header needs exactly one '.temp' line and one '.param vdd=' line")
+    try:
+        return float(supplies[0]), float(temps[0])
+    except ValueError:
+        raise runner.SimulationError(f"the header's supply {supplies[0]} or temperature {temps[0]} is not a number") from None
 
 
 def describe(point, model):
@@ -397,7 +402,7 @@ def figures():
     where = runner.environment()
     folder = where["folder"]
     header_text = where["header"].read_text()
-    vcc = header_supply(header_text)
+    vcc, temp = header_conditions(header_text)
     reuse = same_conditions(header_text)
 
     # both bands at once, each in its own folder
@@ -411,7 +416,8 @@ def figures():
         for name, job in jobs.items():
             try:
                 results[name] = job.result()
-            except Exception as error:  # noqa: BLE001  (the other band finishes before the first error is raised)
+            except Exception as error:
+                # the other band runs to its end before the first failure is raised
                 failures.append(error)
         if failures:
             raise failures[0]
@@ -432,7 +438,7 @@ def figures():
         params |= bias_params
         bias_points += [(name, Point(r.band, r.bank, r.bias, r.vtune, r.frequency_ghz)) for r in used]
         fit_points += points
-    params |= {"vcc_nom": vcc, "temp_nom": float(re.search(r"^\s*\.temp\s+(\S+)", header_text, re.M | re.I)[1])}
+    params |= {"vcc_nom": vcc, "temp_nom": temp}
     for key in DEFAULTS:
         if key in params and key not in ("l1", "l2", "vcc_nom", "temp_nom"):
             print(f"# {key} = {params[key]:.6g}", flush=True)

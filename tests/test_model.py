@@ -255,3 +255,9 @@ def test_compiled_model_needs_its_library(tmp_path, monkeypatch):
     card.write_text(model.model_card(TRUE, "test card"))
     with pytest.raises(model.runner.SimulationError, match="did not run at every point"):
         model.run_model(tmp_path, "points", header_file(tmp_path), card, [(0, 0, 2, 0.2)])
+
+
+def test_header_conditions():
+    assert model.header_conditions("* tt\n.temp -20\n.param vdd=1.08\n") == (1.08, -20.0)
+    with pytest.raises(model.runner.SimulationError, match="exactly one"):
+        model.header_conditions("* tt\n.param vdd=1.08\n")
