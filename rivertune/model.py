@@ -213,30 +213,30 @@ def fit_band(points, band, bias, vcc):
     converged = False
     for iteration in range(1, ITERATIONS + 1):
         matrix = jacobian(vector, points, band, vcc)
+
+        # converged once a full Gauss-Newton step could lower the cost by no more than a part in 1e10
+        newton, *_ = np.linalg.lstsq(matrix, -error, rcond=None)
+        if float(np.sum((matrix @ newton) ** 2)) <= 1e-10 * cost + 1e-28:
+            converged = True
+            break
+
+        # damped steps, until one lowers the cost
         normal = matrix.T @ matrix
         gradient = matrix.T @ error
-        # a step that fails raises the damping and tries again within the same count
-        try:
-            trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-        except np.linalg.LinAlgError:
-            raise FitError(f"{name} band: the fit is singular, a parameter has no effect on any point") from None
-        trial_error = residuals(trial, points, band, vcc)
-        trial_cost = float(trial_error @ trial_error)
-        if np.all(np.isfinite(trial_error)) and trial_cost <= cost:
-            step = np.max(np.abs(trial - vector) / np.maximum(1.0, np.abs(vector)))
-            gain = cost - trial_cost
-            vector, error, cost = trial, trial_error, trial_cost
-            damping = max(damping / 3, 1e-12)
-            if step < 1e-10 or gain <= 1e-14 * cost:
-                converged = True
+        while damping < 1e12:
+            try:
+                trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+            except np.linalg.LinAlgError:
+                raise FitError(f"{name} band: the fit is singular, a parameter has no effect on any point") from None
+            trial_error = residuals(trial, points, band, vcc)
+            trial_cost = float(trial_error @ trial_error)
+            if np.all(np.isfinite(trial_error)) and trial_cost < cost:
+                vector, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
                 break
-        else:
             damping *= 4
-            if damping > 1e12:
-                # no step lowers the cost: a minimum if the gradient has vanished there
-                scale = math.sqrt(cost) * np.linalg.norm(matrix, 2)
-                converged = np.linalg.norm(gradient) <= 1e-9 * max(scale, 1e-30)
-                break
+        else:
+            break
     if not converged:
         raise FitError(f"{name} band: the fit did not converge in {iteration} iterations "
                        f"(rms error {100 * math.sqrt(cost / len(points)):.3g}%)")
@@ -363,6 +363,9 @@ def band_runs(run, folder, name, reuse):
             continue
         tone = run.tone(band=band, bank=bank, biascode=bias, vt=vtune)
         taken[(bank, vtune)] = None if tone.frequency is None else tone.frequency / 1e9
+        heard = "no frequency" if tone.frequency is None else f"{tone.frequency / 1e9:.4f} GHz"
+        print(f"# {name} run at bank {bank} bias {bias} Vtune {vtune:.3f} V: {heard}, tank swing {tone.swing:.3f} V",
+              flush=True)
         if tone.frequency is None:
             raise DeadTank(f"{name} band, bank {bank}, bias {bias}, Vtune {vtune:g} V: the tank swings only "
                            f"{tone.swing:.3f} V, so the run gives no frequency")
@@ -423,6 +426,12 @@ def figures():
             raise failures[0]
     transients = sum(run.count for run in runners.values())
     print(f"# {transients} transients, {transients * runners['low'].stop * 1e9:.1f} ns simulated", flush=True)
+
+    # the points go to a file first, so that a fit that fails can be run again by hand
+    lines = ["band,bank,bias,vtune,frequency_ghz"]
+    lines += [f"{p.band},{p.bank},{p.bias},{p.vtune:g},{p.frequency_ghz!r}" for _, _, points in results.values()
+              for p in points]
+    (folder / "model_points.csv").write_text("\n".join(lines) + "\n")
 
     # fit
     params, bias_points, fit_points = {}, [], []

@@ -88,6 +88,16 @@ def test_fit_recovers_known_parameters_in_both_orders(band):
     assert len(forward.singular) == (6 if band == 0 else 5)
 
 
+@pytest.mark.parametrize("band", [0, 1])
+def test_fit_converges_on_points_off_the_equation(band):
+    # the transistors stray from the equation by a few tenths of a percent; the fit must still end at a minimum
+    points = [point._replace(frequency_ghz=point.frequency_ghz * (1 + 0.003 * math.sin(3 * index)))
+              for index, point in enumerate(made_points(TRUE))]
+    fitted = model.fit_band(points, band, TRIMMED[band], 1.2)
+    assert 0.001 < max(abs(error) for error in fitted.residuals.values()) < 0.004
+    assert fitted.params[f"c_lsb_{model.SUFFIX[band]}"] == pytest.approx(TRUE[f"c_lsb_{model.SUFFIX[band]}"], rel=0.05)
+
+
 def test_fit_keeps_the_bank_weights_binary():
     # an MSB with the LSB's capacitor: banks 4 to 7 hold 1 to 4 units, not 4 to 7
     points = []
