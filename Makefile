@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff timestep crossings layout osdi clean
+.PHONY: deps sim test pytest signoff timestep crossings layout osdi model clean
 
 # Python packages that the project imports, pinned
 PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
@@ -61,6 +61,12 @@ osdi: build/model/rivertune.osdi
 build/model/rivertune.osdi: model/rivertune.va
 	@mkdir -p build/model
 	openvaf model/rivertune.va -o build/model/rivertune.osdi
+
+# model bench at every corner and on the typical die at the supply's and temperature's ends, two runs at
+# a time; writes model/params/*.inc and prints the pushing and drift against the transistors
+model: layout osdi
+	@mkdir -p build/model
+	python3 -m rivertune.params > build/model/params.log; status=$$?; cat build/model/params.log; exit $$status
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with pip, make, and the sign-off command `signoff`, which the project does not ship. Both make targets below first install the pinned Python packages that the project imports (pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and draw the core, which the macro's benches simulate extracted. On a fresh machine two commands do everything:
+The project needs ngspice 45, OpenVAF (to compile the Verilog-A model), the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with pip, make, and the sign-off command `signoff`, which the project does not ship. Both make targets below first install the pinned Python packages that the project imports (pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and draw the core, which the macro's benches simulate extracted. On a fresh machine two commands do everything:
 
 ```
 make sim     # main job: the VCO at typical in both bands at the power-up codes
@@ -44,7 +44,7 @@ make test    # pytest, the core's layout, then `signoff run` on every configurat
 
 `.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
-While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`.
+While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. The Verilog-A frequency model is compiled with `make osdi` (OpenVAF), which `make sim` and `make test` do first, because signoff loads it into every run. `make model` fits it at every corner and writes `model/params/` (doc/model.rst).
 
 ## Results
 
@@ -70,7 +70,7 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a8
 | osc_high_tt | 37 to 40 GHz | 37.15 | | | | met |
 | osc_pout | -10 dBm at least | -2.68 | -6.58 | -7.39 | -1.72 | met |
 | refstart | 95% at least | 100 | 100 | 100 | 100 | met |
-| model | 2% at most | | | | | not built |
+| model | 2% at most | 0.91 | | | | met in `signoff sim` at commit f57762a, not yet in a CI run |
 | phase_noise (stretch) | -92 dBc/Hz at most | -96.3 | -94.3 | -95.4 | -97.0 | met, Leeson estimate |
 | pair_vce (own row) | 0.3 V at least | 0.468 | 0.547 | 0.414 | 0.451 | met |
 | vtune_ripple (own row) | 20 mV at most | 4.1 | 0.8 | 1.4 | 10.0 | met |
@@ -94,6 +94,8 @@ Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at comm
 | noise | 18 s |
 | refstart | 1 to 2 s |
 
+The model bench was not in that run. Alone at typical with `signoff sim` at commit f57762a, beside other work on the machine, it took 7 minutes for 52 transients (78 ns), with its two bands as two ngspice processes side by side. The bank_weight fault reruns it at typical only.
+
 The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
 
 ## Time step
@@ -114,6 +116,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | power | supply power from the oscillating transient at the highest bias code, failing unless both tanks swing in the last nanosecond |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
+| model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
 
 The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). It runs banks 0 and 7 at every code that its bisection tries, writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there.
 
@@ -143,4 +146,5 @@ The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, 
 | signoff/ | the configurations, the locked copy of the limits, and `pending` |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the core's klayout.db script |
-| doc/ | design review table, failure notes, the trim, crossings, the layout picture |
+| model/ | the Verilog-A frequency model, its fitted parameters at each corner, and an example deck |
+| doc/ | design review table, failure notes, the trim, crossings, the frequency model, the layout picture |
