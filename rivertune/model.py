@@ -238,8 +238,14 @@ def fit_band(points, band, bias, vcc):
         else:
             break
     if not converged:
-        raise FitError(f"{name} band: the fit did not converge in {iteration} iterations "
-                       f"(rms error {100 * math.sqrt(cost / len(points)):.3g}%)")
+        # name the parameters along the weakest direction, which is where such a fit wanders
+        _, singular, directions = np.linalg.svd(jacobian(vector, points, band, vcc), full_matrices=False)
+        names = SHAPE + (("f_sr",) if band == 0 else ())
+        weakest = [names[index] for index in np.argsort(-np.abs(directions[-1]))[:2]]
+        raise FitError(f"{name} band: the fit did not converge in {iteration} iterations (rms error "
+                       f"{100 * math.sqrt(cost / len(points)):.3g}%); the points hardly fix {' and '.join(weakest)} "
+                       f"(smallest singular value {singular[-1]:.3g}), now at "
+                       f"{', '.join(f'{key} {value:.4g}' for key, value in unpack(vector, band).items())}")
 
     matrix = jacobian(vector, points, band, vcc)
     singular = np.linalg.svd(matrix, compute_uv=False)
@@ -429,7 +435,7 @@ def figures():
 
     # the points go to a file first, so that a fit that fails can be run again by hand
     lines = ["band,bank,bias,vtune,frequency_ghz"]
-    lines += [f"{p.band},{p.bank},{p.bias},{p.vtune:g},{p.frequency_ghz!r}" for _, _, points in results.values()
+    lines += [f"{p.band},{p.bank},{p.bias},{p.vtune:g},{float(p.frequency_ghz)!r}" for _, _, points in results.values()
               for p in points]
     (folder / "model_points.csv").write_text("\n".join(lines) + "\n")
 

@@ -82,23 +82,27 @@ def coefficients(runs):
 def main(argv):
     folder = ROOT / "build" / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    names = argv[1:] or list(RUNS)
+    # --read writes the files from the runs already in build/model, running nothing
+    names = [] if argv[1:] == ["--read"] else argv[1:] or list(RUNS)
     unknown = [name for name in names if name not in RUNS]
     if unknown:
         print(f"error: params: no run {', '.join(unknown)}; runs are {', '.join(RUNS)}", file=sys.stderr)
         return 2
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        codes = list(pool.map(lambda name: simulate(name, folder), names))
-    if any(codes):
-        print("error: params: a model bench run failed; see build/model/*.log", file=sys.stderr)
-        return 1
-    try:
-        runs = {name: read_run(folder, name) for name in RUNS}
-    except (ParamsError, OSError) as error:
-        print(f"error: params: {error}", file=sys.stderr)
-        return 1
+        codes = dict(zip(names, pool.map(lambda name: simulate(name, folder), names)))
 
-    typical = coefficients(runs)
+    # every run that fitted gets its file, even when another failed
+    runs, failed = {}, [name for name, code in codes.items() if code]
+    for name in RUNS:
+        if name in failed:
+            continue
+        try:
+            runs[name] = read_run(folder, name)
+        except (ParamsError, OSError) as error:
+            print(f"# {name}: {error}", flush=True)
+            failed.append(name)
+    drift = ("tt", "tt_1v08", "tt_1v32", "tt_m20c", "tt_85c")
+    typical = coefficients(runs) if all(name in runs for name in drift) else {}
     revision = commit()
     out = ROOT / "model" / "params"
     out.mkdir(parents=True, exist_ok=True)
@@ -112,6 +116,12 @@ def main(argv):
                  f"build/model/{name}, commit {revision}; error_pct {figures['error_pct']:.3f}, "
                  f"error_bias_pct {figures['error_bias_pct']:.3f}")
         (out / f"{name}.inc").write_text(model.model_card(params, title))
+    for name, (_, _, figures) in runs.items():
+        print(f"{name}: error_pct {figures['error_pct']:.3f}, error_bias_pct {figures['error_bias_pct']:.3f}")
+    if failed or not typical:
+        print(f"error: params: no parameters from {', '.join(failed)}, so C0's supply and temperature coefficients "
+              f"are not written; see build/model/NAME.log", file=sys.stderr)
+        return 1
 
     # pushing and drift on the typical die: the transistors' runs against the typical model
     tt = runs["tt"][0] | typical
@@ -136,8 +146,6 @@ def main(argv):
         print(f"{band:5s}  pushing at the power-up codes, model alone  {pushing:9.3f}")
     for key, value in typical.items():
         print(f"{key} = {value:.5g}")
-    for name, (_, _, figures) in runs.items():
-        print(f"{name}: error_pct {figures['error_pct']:.3f}, error_bias_pct {figures['error_bias_pct']:.3f}")
     return 0
 
 
