@@ -426,3 +426,12 @@ At slow_hot one of the tune bench's short runs (high band, bank 3, bias code 6, 
 Cause: ngspice did not converge to the operating point of that one deck. The same deck converged with gmin at 1e-13 instead of the default 1e-12, and did not with a smaller first time step.
 
 Fix: the runner of the command benches runs a deck once more with ``.options gmin=1e-13`` when its log shows a failed operating point or first time point, and says so in the bench's log. A deck that fails again still fails the bench. No run of the CI run at commit a81e774 needed the second try.
+
+Model fit stopped short at fast_hot
+-----------------------------------
+
+The first ``make model`` stopped at fast_hot with ``low band: the fit did not converge in 364 iterations (rms error 0.0679%)``, while typical, slow_cold and slow_hot fitted in 120 to 150 iterations.
+
+Cause: the low band's f_sr lies along a long, shallow valley with C0, so each damped step gains little, and the loop took "converged" only when the gradient had fallen below a part in 1e9 of its scale. A gradient from central differences can't get that small, so once no step lowered the cost any more the loop gave up at a minimum it had in fact reached.
+
+Fix: the loop now stops when a full Gauss-Newton step from the current point could lower the cost by no more than a part in 1e10, and fails only when the iteration count runs out or no damping lowers the cost before that. The typical run's low band then fits in 74 iterations to the same parameters. The bench also prints every transistor run as it comes and writes the fit's points to ``model_points.csv``, so that a failed fit can be run again by hand.

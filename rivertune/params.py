@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from rivertune import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +38,7 @@ def simulate(name, folder):
                "--out", str(folder / name)]
     if at:
         command += ["--at", at]
+    (folder / f"{name}.commit").write_text(commit() + "\n")
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     print(f"{name}: exit {done.returncode}", flush=True)
@@ -65,18 +68,80 @@ def read_run(folder, name):
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+def run_commit(folder, name):
+    """Commit that a run was made at, as written when it was started."""
+    try:
+        return (folder / f"{name}.commit").read_text().strip()
+    except OSError:
+        return "unknown"
+
+
+# supply and temperature of each run on the typical die
+CONDITIONS = {"tt": (1.2, 27), "tt_1v08": (1.08, 27), "tt_1v32": (1.32, 27), "tt_m20c": (1.2, -20), "tt_85c": (1.2, 85)}
+
+
 def coefficients(runs):
-    """C0's supply (1/V) and temperature (1/K) coefficients of each band, from the typical die's runs."""
+    """C0's supply (1/V) and temperature (1/K) coefficients of each band.
+
+    Each is the one value that best fits the typical model to the transistors' runs at the ends of its
+    range, with every other parameter kept at typical. Differences of C0 between separate fits would
+    also carry what the other parameters traded with it.
+    """
     result = {}
-    for band in ("low", "high"):
-        c0 = {name: runs[name][0][f"c0_{band}"] for name in ("tt", "tt_1v08", "tt_1v32", "tt_m20c", "tt_85c")}
-        result[f"c0_vcc_{band}"] = (c0["tt_1v32"] - c0["tt_1v08"]) / (1.32 - 1.08) / c0["tt"]
-        result[f"c0_temp_{band}"] = (c0["tt_85c"] - c0["tt_m20c"]) / (85 - -20) / c0["tt"]
+    tt = runs["tt"][0]
+    for kind, ends in (("vcc", ("tt_1v08", "tt_1v32")), ("temp", ("tt_m20c", "tt_85c"))):
+        present = [name for name in ends if name in runs]
+        if not present:
+            continue
+        for band, code in (("low", 0), ("high", 1)):
+            key = f"c0_{kind}_{band}"
+            points = [(name, point, transistor) for name in present
+                      for point, (transistor, _) in runs[name][1].items()
+                      if point[0] == band and point[2] == tt[f"bias_trim_{band}"]]
+
+            def error(value):
+                params = tt | {key: value}
+                return np.array([model.frequency_ghz(params, code, bank, bias, vtune, *CONDITIONS[name]) / transistor - 1
+                                 for name, (_, bank, bias, vtune), transistor in points])
+
+            # the error is close to linear in the coefficient, so a few Newton steps settle it
+            value = 0.0
+            for _ in range(8):
+                slope = (error(value + 1e-6) - error(value - 1e-6)) / 2e-6
+                value -= float(slope @ error(value) / (slope @ slope))
+            result[key] = value
     return result
+
+
+def compare(runs, typical):
+    """The transistors' pushing and drift at bank 0 and Vtune 0.55 V against the typical model's, where runs exist."""
+    tt = runs["tt"][0] | typical
+    print("band   figure at bank 0, Vtune 0.55 V, trimmed bias     transistors  model")
+    for band, code in (("low", 0), ("high", 1)):
+        key = next(key for key in runs["tt"][1] if key[0] == band and key[1] == model.SHAPE_BANK and key[3] == 0.55)
+        _, bank, bias, vtune = key
+        for low, high, condition in (("tt_1v08", "tt", ("vcc", 1.08, 1.2)), ("tt", "tt_1v32", ("vcc", 1.2, 1.32)),
+                                     ("tt_m20c", "tt_85c", ("temp", -20, 85))):
+            if low not in runs or high not in runs:
+                continue
+            kind, start, stop = condition
+            measured = (runs[high][1][key][0] - runs[low][1][key][0]) / (stop - start)
+            if kind == "vcc":
+                fitted = (model.frequency_ghz(tt, code, bank, bias, vtune, stop)
+                          - model.frequency_ghz(tt, code, bank, bias, vtune, start)) / (stop - start)
+                print(f"{band:5s}  pushing {start:g} to {stop:g} V (GHz/V)                 {measured:9.3f}  {fitted:9.3f}")
+            else:
+                fitted = (model.frequency_ghz(tt, code, bank, bias, vtune, 1.2, temp=stop)
+                          - model.frequency_ghz(tt, code, bank, bias, vtune, 1.2, temp=start)) / (stop - start)
+                print(f"{band:5s}  drift {start:g} to {stop:g} C (MHz/K)                 {1e3 * measured:9.2f}  "
+                      f"{1e3 * fitted:9.2f}")
+        # at the power-up codes (bank 3, bias 4, Vtune 0.55 V), against 1.15 and 1.25 V as in the osc bench's runs
+        pushing = (model.frequency_ghz(tt, code, 3, 4, 0.55, 1.25) - model.frequency_ghz(tt, code, 3, 4, 0.55, 1.15)) / 0.1
+        print(f"{band:5s}  pushing at the power-up codes, 1.15 to 1.25 V (GHz/V)      model  {pushing:9.3f}")
 
 
 def main(argv):
@@ -101,9 +166,7 @@ def main(argv):
         except (ParamsError, OSError) as error:
             print(f"# {name}: {error}", flush=True)
             failed.append(name)
-    drift = ("tt", "tt_1v08", "tt_1v32", "tt_m20c", "tt_85c")
-    typical = coefficients(runs) if all(name in runs for name in drift) else {}
-    revision = commit()
+    typical = coefficients(runs) if "tt" in runs else {}
     out = ROOT / "model" / "params"
     out.mkdir(parents=True, exist_ok=True)
     for name, (params, _, figures) in runs.items():
@@ -113,39 +176,19 @@ def main(argv):
             params = params | typical
         where = corner + (f" with {at}" if at else "")
         title = (f"rivertune frequency model, written by rivertune.params (make model) from the model bench at {where}, "
-                 f"build/model/{name}, commit {revision}; error_pct {figures['error_pct']:.3f}, "
+                 f"build/model/{name}, commit {run_commit(folder, name)}; error_pct {figures['error_pct']:.3f}, "
                  f"error_bias_pct {figures['error_bias_pct']:.3f}")
         (out / f"{name}.inc").write_text(model.model_card(params, title))
     for name, (_, _, figures) in runs.items():
         print(f"{name}: error_pct {figures['error_pct']:.3f}, error_bias_pct {figures['error_bias_pct']:.3f}")
-    if failed or not typical:
-        print(f"error: params: no parameters from {', '.join(failed)}, so C0's supply and temperature coefficients "
-              f"are not written; see build/model/NAME.log", file=sys.stderr)
-        return 1
-
-    # pushing and drift on the typical die: the transistors' runs against the typical model
-    tt = runs["tt"][0] | typical
-    print("band   point                      transistor  model     (GHz/V, MHz/K)")
-    for band, code in (("low", 0), ("high", 1)):
-        for (band_name, bank, bias, vtune), _ in sorted(runs["tt"][1].items()):
-            if band_name != band or bank != model.SHAPE_BANK or vtune != 0.55:
-                continue
-            low, high = runs["tt_1v08"][1][(band, bank, bias, vtune)][0], runs["tt_1v32"][1][(band, bank, bias, vtune)][0]
-            pushing = (high - low) / (1.32 - 1.08)
-            fitted = (model.frequency_ghz(tt, code, bank, bias, vtune, 1.32)
-                      - model.frequency_ghz(tt, code, bank, bias, vtune, 1.08)) / (1.32 - 1.08)
-            print(f"{band:5s}  pushing bank {bank} bias {bias} {vtune:.2f} V  {pushing:9.3f}  {fitted:9.3f}")
-            cold, hot = runs["tt_m20c"][1][(band, bank, bias, vtune)][0], runs["tt_85c"][1][(band, bank, bias, vtune)][0]
-            drift = 1e3 * (hot - cold) / 105
-            fitted = 1e3 * (model.frequency_ghz(tt, code, bank, bias, vtune, 1.2, temp=85)
-                            - model.frequency_ghz(tt, code, bank, bias, vtune, 1.2, temp=-20)) / 105
-            print(f"{band:5s}  drift bank {bank} bias {bias} {vtune:.2f} V    {drift:9.2f}  {fitted:9.2f}")
-    # at the power-up codes (bank 3, bias 4, Vtune 0.55 V), against 1.15 and 1.25 V as in the osc bench's runs
-    for band, code in (("low", 0), ("high", 1)):
-        pushing = (model.frequency_ghz(tt, code, 3, 4, 0.55, 1.25) - model.frequency_ghz(tt, code, 3, 4, 0.55, 1.15)) / 0.1
-        print(f"{band:5s}  pushing at the power-up codes, model alone  {pushing:9.3f}")
+    if "tt" in runs:
+        compare(runs, typical)
     for key, value in typical.items():
         print(f"{key} = {value:.5g}")
+    if failed:
+        print(f"error: params: no parameters from {', '.join(failed)}; C0's coefficients come only from the typical "
+              f"die's runs that fitted; see build/model/NAME.log", file=sys.stderr)
+        return 1
     return 0
 
 
