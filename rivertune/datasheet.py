@@ -401,10 +401,10 @@ def pushing_and_drift(points, band, bank):
     return push, drift
 
 
-def read_pending(path=PENDING):
-    """(key, reason) of every open item."""
+def read_pending(path=None):
+    """(key, reason) of every open item, from signoff/pending unless a path is given."""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = Path(PENDING if path is None else path).read_text().splitlines()
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
     items = []

@@ -308,6 +308,33 @@ def model_card(params, title):
     return "\n".join(lines) + "\n"
 
 
+def read_params(path):
+    """Parameters of a .model card written by model_card, as a dict for frequency_ghz."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or lines[0].split()[:3] != [".model", MODEL_NAME, MODULE]:
+        raise FitError(f"{path} does not start with a .model card of {MODULE}")
+    params = {}
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            raise FitError(f"{path}: {line!r} is not a continuation of the .model card")
+        for word in line[1:].split():
+            key, _, value = word.partition("=")
+            if key not in DEFAULTS:
+                raise FitError(f"{path}: unknown parameter {key!r}")
+            try:
+                params[key] = int(value) if key in INTEGERS else float(value)
+            except ValueError:
+                raise FitError(f"{path}: {key} {value!r} is not a number") from None
+    missing = [key for key in DEFAULTS if key not in params]
+    if missing:
+        raise FitError(f"{path}: missing {', '.join(missing)}")
+    return params
+
+
 PRINTED = re.compile(r"^v\(f(\d+)\)\s*=\s*(\S+)", re.I | re.M)
 
 

@@ -271,3 +271,30 @@ def test_header_conditions():
     assert model.header_conditions("* tt\n.temp -20\n.param vdd=1.08\n") == (1.08, -20.0)
     with pytest.raises(model.runner.SimulationError, match="exactly one"):
         model.header_conditions("* tt\n.param vdd=1.08\n")
+
+
+def test_params_file_reads_back_as_written(tmp_path):
+    params = model.DEFAULTS | {"c0_low": 219.4e-15, "bias_trim_high": 3, "c0_vcc_high": -0.27}
+    path = tmp_path / "params.inc"
+    path.write_text(model.model_card(params, "made up"))
+    read = model.read_params(path)
+    assert read == pytest.approx(params, rel=1e-9)
+    assert model.frequency_ghz(read, 0, 3, 2, 0.55, 1.2) == pytest.approx(model.frequency_ghz(params, 0, 3, 2, 0.55, 1.2))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("+ c0_low=", "+ c0_lo="), "unknown parameter"),
+    (lambda text: text.replace("+ c_step_high=", "+ c_step_high=4x"), "is not a number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "f_sr" not in line), "missing f_sr"),
+    (lambda text: text.replace(".model", "model"), "does not start"),
+])
+def test_garbled_params_file_fails(tmp_path, change, words):
+    path = tmp_path / "params.inc"
+    path.write_text(change(model.model_card(model.DEFAULTS, "made up")))
+    with pytest.raises(model.FitError, match=words):
+        model.read_params(path)
+
+
+def test_committed_typical_params_read():
+    params = model.read_params(model.Path(__file__).resolve().parent.parent / "model" / "params" / "tt.inc")
+    assert 24.0 < model.frequency_ghz(params, 0, 3, params["bias_trim_low"], 0.55, 1.2) < 28.0
