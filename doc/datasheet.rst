@@ -130,7 +130,7 @@ Each part is trimmed on the tester at 1.2 V and 27 C. In each band the trim take
 Layout
 ------
 
-The core (the pair, the capacitor bank, the varactors with their vtune decoupling and the band switch) is drawn and is 56 x 115.2 um, 6451.2 um2 by the LVS figure of its own configuration, which checks DRC and LVS on the core. Both passed in the CI run at commit a81e774. The bias, the buffers and the output match are not drawn yet and are simulated as schematics, with wire-load estimates on the nets between blocks. The tank and load coils are lumped models with a Q of 12 and sit outside the core.
+The core (the pair, the capacitor bank, the varactors with their vtune decoupling and the band switch) is drawn and is 56 x 115.2 um, 6451.2 um2 by the LVS figure of its own configuration, which checks DRC and LVS on the core. Both passed in the CI run at commit d764878. The bias, the buffers and the output match are not drawn yet and are simulated as schematics, with wire-load estimates on the nets between blocks. The tank and load coils are lumped models with a Q of 12 and sit outside the core.
 
 .. image:: vco_core_layout.png
 

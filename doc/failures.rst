@@ -435,3 +435,12 @@ The first ``make model`` stopped at fast_hot with ``low band: the fit did not co
 Cause: the low band's f_sr lies along a long, shallow valley with C0, so each damped step gains little, and the loop took "converged" only when the gradient had fallen below a part in 1e9 of its scale. A gradient from central differences can't get that small, so once no step lowered the cost any more the loop gave up at a minimum it had in fact reached.
 
 Fix: the loop now stops when a full Gauss-Newton step from the current point could lower the cost by no more than a part in 1e10, and fails only when the iteration count runs out or no damping lowers the cost before that. The typical run's low band then fits in 74 iterations to the same parameters. The bench also prints every transistor run as it comes and writes the fit's points to ``model_points.csv``, so that a failed fit can be run again by hand.
+
+Halted en step stopped on its own measurement
+---------------------------------------------
+
+The first startup bench that halts an en step at 10 ns when the tank has not started failed every en step at slow_hot with ``meas ... failed!`` and ``no such vector as 'v(xdut.tankp,xdut.tankn)'``, in a ``signoff sim`` run of the code that became commit 35ee568.
+
+Cause: on a halted transient, ngspice's ``meas`` does not take the differential form v(a,b) of two nodes.
+
+Fix: the runner takes the difference into a vector with ``let`` first and measures that. The startup bench then read 3.55% in the low band at slow_hot with the run resumed after the halt, and 100% at typical on a copy with the startup_kick fault, whose en steps halted at 10.1 ns.

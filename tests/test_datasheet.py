@@ -181,7 +181,7 @@ def test_slowest_corner_in_either_order(slow, fast, expected):
 def test_values_of_a_run():
     values = datasheet.read_values(CASES / "values.csv")
     assert values["low_top"]["fast_hot"] == 27.73
-    assert values["power_mismatch"] == {"tt_sample_1": 20.4, "tt_sample_2": 21.54}
+    assert values["power_mismatch"] == {"tt sample 1": 20.4, "tt sample 2": 21.54}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -248,7 +248,7 @@ def test_characteristics_take_the_worst_corner(tmp_path, monkeypatch):
     run = characteristic_run(tmp_path, monkeypatch)
     text = "\n".join(datasheet.characteristics(run, datasheet.read_pending(CASES / "pending")))
     assert "- low_top\n     - 27.5 at least\n     - GHz\n     - 28.71\n     - 27.73\n     - fast_hot\n     - met" in text
-    assert "- 21.54\n     - tt_sample_2\n     - met\n     - extracted core, typical only, worst of 2 mismatch samples" in text
+    assert "- 21.54\n     - tt sample 2\n     - met\n     - extracted core, typical only, worst of 2 mismatch samples" in text
     assert "- model\n" in text and "not run (open item)" in text
 
 
@@ -541,3 +541,19 @@ def test_the_bias_cell_alone(tmp_path):
     shutil.copy(CASES / "cells_extracted.spice", tmp_path / "cells.spice")
     with pytest.raises(DatasheetError, match="not the bias cell alone"):
         datasheet.bias_alone(tmp_path)
+
+
+def test_model_kvco_of_a_known_model(tmp_path, monkeypatch):
+    from rivertune import model
+    # high band, L1 alone: a 60 fF step centred on vcc - vtune = 0.65 V moves the frequency by a known amount
+    params = model.DEFAULTS | {"c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 60e-15, "v_mid_high": 0.65,
+                               "v_width_high": 0.2, "bias_trim_high": 3}
+    path = tmp_path / "params.inc"
+    path.write_text(model.model_card(params, "made up"))
+    monkeypatch.setattr(datasheet, "model_available", lambda: True)
+    low, high = (model.frequency_ghz(params, 1, 2, 3, vtune, 1.2) for vtune in datasheet.KVCO_VTUNE)
+    expected = (high - low) / (datasheet.KVCO_VTUNE[1] - datasheet.KVCO_VTUNE[0])
+    assert expected > 0
+    assert datasheet.model_kvco(1, 2, 3, params=path) == f"{expected:.2f}"
+    monkeypatch.setattr(datasheet, "model_available", lambda: False)
+    assert datasheet.model_kvco(1, 2, 3, params=path) is None

@@ -1,6 +1,6 @@
 # rivertune
 
-rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP SG13G2. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts its inner section in the high band. The same core and capacitor bank then cover 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A 3-bit binary bank of cap_cmim capacitors sets the coarse step, inversion-mode MOS varactors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy.
+rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP SG13G2. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts its inner section in the high band. The same core and capacitor bank then cover 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A 3-bit binary bank of cap_cmim capacitors sets the coarse step, inversion-mode MOS varactors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy. A Verilog-A model gives the frequency from the codes, Vtune and the supply for PLL design (doc/model.rst), and the user's document is the datasheet (doc/datasheet.rst).
 
 ```
    vcc ----+------------------------------+----------------------------+
@@ -19,7 +19,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit a81e774).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit d764878).
 
 | pin | direction | function |
 |---|---|---|
@@ -35,20 +35,22 @@ The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
 
 ## Getting started
 
-The project needs ngspice 45, OpenVAF (to compile the Verilog-A model), the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with pip, make, and the sign-off command `signoff`, which the project does not ship. Both make targets below first install the pinned Python packages that the project imports (pytest 9.2.0, numpy 2.4.6 and klayout 0.30.12 from PyPI) and draw the core, which the macro's benches simulate extracted. On a fresh machine two commands do everything:
+The project needs ngspice 45, OpenVAF (`openvaf`, to compile the Verilog-A model), the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with pip, make, and the sign-off command `signoff`, which the project does not ship. Both make targets below first install the pinned Python packages that the project imports (pytest 9.2.0, numpy 2.4.6, klayout 0.30.12 and matplotlib 3.11.2 from PyPI), draw the core, which the macro's benches simulate extracted, and compile the model, which signoff loads into every run. On a fresh machine two commands do everything:
 
 ```
 make sim     # main job: the VCO at typical in both bands at the power-up codes
-make test    # pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the pending list
+make test    # pytest, the core's layout, the model, then `signoff run` on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, and calls `make test`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
+`.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, fails with a message when ngspice, openvaf, signoff or the PDK is missing, calls `make test`, and prints its own wall time and CPU time (user and system, with every process it waited for) however it ends. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
-While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. The Verilog-A frequency model is compiled with `make osdi` (OpenVAF), which `make sim` and `make test` do first, because signoff loads it into every run. `make model` fits it at every corner and writes `model/params/` (doc/model.rst).
+While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. Outside CI, `make model` fits the model at every corner and writes `model/params/` (doc/model.rst), `make datasheet RUN=build/signoff/rivertune` writes the datasheet's tables and plots from a whole sign-off run and the sweeps that CI does not run, `make crossings` runs the crossings, and `make timestep` the step-halving check.
+
+The macro has no logic. Its band, bank and bias codes are static CMOS pins decoded by inverters inside the cells, so there is no sequence to check, and signoff's logic checks (a self-checking bench, a reset test, an OpenROAD flow and a logic fault) have nothing to judge.
 
 ## Results
 
-Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a81e774), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical.
+Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit d764878), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical. The model row compares the Verilog-A model with the transistors. The datasheet (doc/datasheet.rst) gives the same rows with the sweeps that CI does not run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -62,7 +64,7 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a8
 | high_overlap_mismatch | 1% at least | 6.41 | | | | met |
 | low_pout | -10 dBm at least | -4.14 | -8.08 | -7.58 | -2.93 | met |
 | high_pout | -10 dBm at least | -2.68 | -4.78 | -5.24 | -1.83 | met |
-| startup | 10% at most | 6.22 | 3.52 | 100 | 3.13 | open at slow_hot |
+| startup | 10% at most | 6.10 | 3.41 | 100 | 3.01 | open at slow_hot |
 | vce | 1.5 V at most | 1.23 | 1.14 | 1.11 | 1.33 | met |
 | power | 24 mW at most | 19.92 | | | | met |
 | power_mismatch | 24 mW at most | 21.54 | | | | met |
@@ -70,7 +72,7 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a8
 | osc_high_tt | 37 to 40 GHz | 37.15 | | | | met |
 | osc_pout | -10 dBm at least | -2.68 | -6.58 | -7.39 | -1.72 | met |
 | refstart | 95% at least | 100 | 100 | 100 | 100 | met |
-| model | 2% at most | 0.91 | | | | met in `signoff sim` at commit f57762a, not yet in a CI run |
+| model | 2% at most | 0.91 | | | | met, model against transistors |
 | phase_noise (stretch) | -92 dBc/Hz at most | -96.3 | -94.3 | -95.4 | -97.0 | met, Leeson estimate |
 | pair_vce (own row) | 0.3 V at least | 0.468 | 0.547 | 0.414 | 0.451 | met |
 | vtune_ripple (own row) | 20 mV at most | 4.1 | 0.8 | 1.4 | 10.0 | met |
@@ -78,25 +80,32 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit a8
 
 Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.8% to spare at every corner. The startup row is missed at slow_hot, where the high band's bank 7 at its trimmed code starts about 6.5 ns after en. Its tail has settled by then, but that bank has the least excess conductance of any bank, band and corner, and three attempts on the tank and the tail did not bring its start inside 5 ns (`doc/failures.rst`). The row stands in `signoff/pending`. The largest thin-oxide stress is 1.60 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power over the mismatch samples spreads from 19.9 to 21.5 mW.
 
-The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.2 mW at typical in the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) leaves the core unstarted on an en step, and the startup bench read 100% at every corner under it in that run. signoff can't count it while the startup row already fails at slow_hot, so it stands in `signoff/pending` too.
+The model's largest error is 0.91%, at the high band's bank 0 and Vtune 0.9 V (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the startup row and the startup_kick fault as its open items.
+
+The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.2 mW at typical in the same CI run. The fault bank_weight (the bank's MSB drawn and netlisted with the LSB capacitor, rebuilt with `make layout`) is caught by the model row, at 5.31% against 0.91% without it, in the fault run of the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so each en step halts 10 ns after en and the startup bench read 100% at every corner under it in that run. signoff can't count it while the startup row already fails at slow_hot, so it stands in `signoff/pending` too.
 
 ## Run times
 
-Measured on this machine's 8 cores. The whole `.ci/run` on a clean clone at commit a81e774 took 36.8 minutes: 25.2 minutes for the macro's rows, 10.7 minutes for its planted faults, and seconds for the drawn core's configuration, each run side by side by signoff. That is past the 30 minutes that CI aims at, because of the fourth corner and the trim. The tune and startup benches now run the production trim first (about 16 short transients), and the startup_kick fault reruns the startup bench at all four corners. Each bench at one corner took the times below in that run, with the other benches sharing the machine.
+The whole `.ci/run` on a clean clone at commit d764878, on this machine's 8 cores, printed `CI time: 2001 s (33 min 21 s) wall, 11164 s (186.1 min) CPU`. The macro's rows took 22.4 minutes and its planted faults 10.0 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about half a minute each. That is still past the 30 minutes that CI aims at. On another machine of the same kind, 2.4 times slower, the CI run at commit ea63bfb took 88 minutes and 509 CPU-minutes, and three benches stopped at signoff's 30-minute time-out. The configurations now set `patience = 3`, so a bench may take 90 minutes, twice what the slowest bench here would need on a machine three times slower.
 
-| bench | wall time |
-|---|---|
-| tune | 11.4 to 13.8 min (the trim, then about 40 short transients) |
-| startup | 9.7 to 11.8 min (the trim, then two 31 ns en steps) |
-| vce | 4.8 to 6.6 min (five 8 ns runs) |
-| osc | 24 to 36 s |
-| power | 36 s |
-| noise | 18 s |
-| refstart | 1 to 2 s |
+The cost of a bench is counted in nanoseconds of the whole macro's transients, which do not depend on the machine. The table gives each bench's count at one corner or sample and its wall time in that run, with the other benches sharing the machine.
 
-The model bench was not in that run. Alone at typical with `signoff sim` at commit f57762a, beside other work on the machine, it took 7 minutes for 52 transients (78 ns), with its two bands as two ngspice processes side by side. The bank_weight fault reruns it at typical only.
+| bench | simulated | runs in CI | wall time |
+|---|---|---|---|
+| tune, at a corner | 87 to 90 ns (the trim's 16 to 18 short runs, 32 code runs, 9 to 10 runs of the edge search, 1.5 ns each) | 4 | 10.7 to 11.8 min |
+| tune, a mismatch sample | 72 ns (no edge search) | 5 | 9.0 to 9.8 min |
+| startup | 56.4 ns (the trim, then two en steps of 16.2 ns) | 4 | 6.3 to 7.3 min |
+| startup under startup_kick | 44.2 ns (the trim, then two en steps halted at 10.1 ns) | 4 | |
+| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 5.3 min |
+| vce | 40 ns (five 8 ns runs) | 4 | 4.6 to 6.6 min |
+| osc | 4 ns | 4 | 26 to 42 s |
+| power | 4 ns | 6, and 1 under tail_ratio | 35 to 37 s |
+| noise | 2 ns, then AC and .noise | 4 | 16 to 20 s |
+| refstart | the bias cell alone | 4 | 2 to 3 s |
 
-The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
+That is 1,486 ns in all, against about 1,680 ns at commit ea63bfb before the model bench was added. signoff's fault runs also rerun the rows that a fault targets on a clean copy where it needs them, which these figures leave out. The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
+
+One 1.5 ns tune run at typical (bank 0, bias code 7, Vtune 0.55 V), run alone with `rusage all` at commit 82aad20, took 12.8 s, or 8.5 s per simulated nanosecond. It solved 829 equations at 3,944 time points (3,833 accepted, 111 rejected) in 15,025 Newton iterations, about 3.9 a point. Of its 12.2 s of transient analysis, 10.8 s went into loading the devices, 0.79 s into factoring and 0.20 s into solving, so the next cut must come from fewer or cheaper device evaluations (the extracted core has 87 MOS instances) or fewer iterations a point, not from the matrix.
 
 ## Time step
 
@@ -110,7 +119,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 |---|---|
 | osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm, failing unless each tank swings 50 mV |
 | tune | the production trim at 1.2 V and 27 C on the corner's process, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
-| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 30 ns against its mean over 30 to 31 ns, the worse of outp and the differential tank (100% when the core has not started by then), and the settling time and overshoot of the tail gate and vbuf |
+| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. An en step whose tank swings under 50 mV 10 ns after en halts there and reads 100% |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
 | vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 3 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 3 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end |
 | power | supply power from the oscillating transient at the highest bias code, failing unless both tanks swing in the last nanosecond |
@@ -118,7 +127,9 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 | model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). It runs banks 0 and 7 at every code that its bisection tries, writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). It runs banks 0 and 7 at every code that its bisection tries, writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search, because only the overlap rows are held over mismatch.
+
+The startup bench's final window was once 30 to 31 ns, for the HBTs' thermal time constant of about 5 ns. In its en steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of that over 30 to 31 ns (the high band's tank at slow_hot), so its runs now end at 16 ns.
 
 Three rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most) and gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most).
 
@@ -126,15 +137,19 @@ The macro's configuration simulates the drawn core extracted, with capacitance o
 
 ## Drawn core
 
-`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction of the CI run at commit a81e774 holds 61 fF between the taps and 2.2 to 8.9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction (CI run at commit a81e774, with the same drawing since) holds 61 fF between the taps and 2.2 to 8.9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
 
-The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.60 GHz or more at every corner (fast_hot, with 29.27 GHz at slow_hot) against 28.33 GHz in the same CI run, at the four corners of the macro. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
+The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.60 GHz or more at every corner (fast_hot, with 29.27 GHz at slow_hot) against 28.33 GHz in the CI run at commit d764878, at the four corners of the macro. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
 
+## Model
+
+`model/rivertune.va` is one Verilog-A module, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI, whose output is the frequency as a voltage, 1 V per GHz. It computes the tank's resonance from the coil model's own L1 and L2, with L2's self-resonance in the low band, a fixed capacitance C0, a binary bank with one fitted LSB, and a tanh step of the varactors in vcc - Vtune, with a small bias-code term per band that is zero at the trimmed code. The model bench fits it at typical in every CI run, and `make model` at each corner and on the typical die at the ends of the supply and temperature ranges, writing `model/params/`. It finds no fit at 1.32 V, where the Vtune range shows only one flank of the varactors' step, so those files are missing and the case stands in `signoff/pending`. `model/example.sp` is a plain deck that loads the typical model and sweeps Vtune. doc/model.rst gives the equation, the fit, the parameters, and the model's Kvco, pushing and drift against the transistors'.
+
 ## Crossings
 
-`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench was run by hand at the two passive crossings. `doc/crossings.rst` records the results. Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows, with the largest stresses at ff_wcs (1.43 V on an npn13G2 and 1.58 V across thin oxide). The overlaps hold at both passive crossings, and the high band covers its edges there. The low band's edges don't: its top reaches only 27.42 GHz at ff_wcs and its bottom only 24.38 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
+`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench at fast_hot_low, slow_cold_high and the two passive crossings. `doc/crossings.rst` records the results. Every tune row holds at fast_hot_low and slow_cold_high (commit 35ee568), though at fast_hot_low the low band's bottom reaches 24.245 GHz, only 5 MHz under its edge. Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows, with the largest stresses at ff_wcs (1.43 V on an npn13G2 and 1.58 V across thin oxide). The overlaps hold at both passive crossings, and the high band covers its edges there. The low band's edges don't: its top reaches only 27.42 GHz at ff_wcs and its bottom only 24.38 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
 
 ## Repository
 
@@ -142,9 +157,9 @@ The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, 
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared driver file `macro.inc` |
-| rivertune/ | Python: measurements, the posts of the decks, the production trim, the tune and startup benches |
+| rivertune/ | Python: measurements, the posts of the decks, the production trim and its simulated tester, the tune, startup and model benches, the model's fit, the datasheet generator and its sweeps |
 | signoff/ | the configurations, the locked copy of the limits, and `pending` |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the core's klayout.db script |
 | model/ | the Verilog-A frequency model, its fitted parameters at each corner, and an example deck |
-| doc/ | design review table, failure notes, the trim, crossings, the frequency model, the layout picture |
+| doc/ | the datasheet with its generated tables and plots, design review table, failure notes, the trim, crossings, the frequency model, the layout picture |
