@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rivertune import measure, post, tank
+from rivertune import measure, post, startup, tank
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -767,11 +767,14 @@ def startup_table(run):
         codes = trim_codes(folder)
         rows.append([corner, f"{codes[0]} / {codes[1]}", f"{found[corner]:.2f}"] + settle)
     header = ["corner", "trimmed codes", "settle_pct (%)", "tail gate 2% (ns)", "vbuf 2% (ns)"]
+    final = [1e9 * edge for edge in startup.FINAL]
+    halt = 1e9 * (startup.PAUSE.time - startup.EN_TIME)
     return list_table("Start-up after en", header, rows) + [
-        f"settle_pct is the largest error of any cycle's amplitude from 5 ns after en to 30 ns against its mean over "
-        f"30 to 31 ns, the worse of outp and the tank, at each band's trimmed bias code and weakest bank "
-        f"(startup bench, {one_source(folders)}). 100% means a core that has not started by 5 ns. The bench prints no "
-        f"settling time for a bias node in a band whose core has not started by the end of its run.", ""]
+        f"settle_pct is the largest error of any cycle's amplitude from 5 ns after en to {final[0]:g} ns against its "
+        f"mean over {final[0]:g} to {final[1]:g} ns, the worse of outp and the tank, at each band's trimmed bias code "
+        f"and weakest bank (startup bench, {one_source(folders)}). 100% means a core that has not started by 5 ns "
+        f"after en, and an en step whose tank has not started {halt:g} ns after en ends there and reads 100%. The "
+        f"bench prints no settling time for a bias node in a band whose core has not started by the end of its run.", ""]
 
 
 def pending_table(pending):
@@ -930,7 +933,6 @@ def en_steps(folder):
 
 
 def plot_startup(run, path):
-    from rivertune import startup
     corner = slowest_corner(run)
     folder = run.bench("startup", corner)
     figure, axes = figure_pair(f"Tank amplitude after en at {corner} ({run.name(folder)}, {source(folder)})")
