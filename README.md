@@ -86,7 +86,7 @@ The planted fault tail_ratio (the tail mirror's diode with half its fingers) is 
 
 ## Run times
 
-The whole `.ci/run` on a clean clone at commit d764878, on this machine's 8 cores, printed `CI time: 2001 s (33 min 21 s) wall, 11164 s (186.1 min) CPU`. The macro's rows took 22.4 minutes and its planted faults 10.0 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about half a minute each. That is still past the 30 minutes that CI aims at. On another machine of the same kind, 2.4 times slower, the CI run at commit ea63bfb took 88 minutes and 509 CPU-minutes, and three benches stopped at signoff's 30-minute time-out. The configurations now set `patience = 3`, so a bench may take 90 minutes, twice what the slowest bench here would need on a machine three times slower.
+The whole `.ci/run` on a clean clone at commit d764878, on this machine's 8 cores, printed `CI time: 2001 s (33 min 21 s) wall, 11164 s (186.1 min) CPU`. The macro's rows took 22.4 minutes and its planted faults 10.0 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about half a minute each. That is still past the 30 minutes that CI aims at. On another machine of the same kind, 2.4 times slower, the CI run at commit ea63bfb took 88 minutes and 509 CPU-minutes, and three benches stopped at signoff's 30-minute time-out. The configurations now set `patience = 3`, so a bench may take 90 minutes, two and a half times the 36 minutes that the slowest bench here (the tune bench, 11.8 minutes) would need on a machine three times slower.
 
 The cost of a bench is counted in nanoseconds of the whole macro's transients, which do not depend on the machine. The table gives each bench's count at one corner or sample and its wall time in that run, with the other benches sharing the machine.
 
