@@ -120,7 +120,7 @@ The model's Kvco at bank 0, from the compiled model's own points, against differ
 
 Over the middle of the range the model's Kvco is within 12% of the transistors'. At the bottom end the tanh falls off faster than the varactor does, and at the high band's top the model keeps the slope that its bank 0 error shows.
 
-The bank_weight fault gives the bank's MSB the LSB capacitor in the layout script and the schematic alike, so the bank steps 0, 1, 2, 3, 1, 2, 3, 4 units over the codes. With the fixed binary weights the fit can't follow it, and error_pct at typical read 5.31% (high band, bank 4 at Vtune 0.9 V) on a patched copy rebuilt with ``make layout``, against 0.91% without it.
+The bank_weight fault gives the bank's MSB the LSB capacitor in the layout script and the schematic alike, so the bank steps 0, 1, 2, 3, 1, 2, 3, 4 units over the codes. With the fixed binary weights the fit can't follow it, and error_pct at typical read 5.31% (high band, bank 4 at Vtune 0.9 V) on a copy at commit b96d7f7 patched with ``tests/faults/bank_weight.patch`` and rebuilt with ``make layout`` (model bench at tt, extracted core), against 0.91% without it. The trim picked bias code 2 in both bands there. The fault run of the CI run at commit d764878 read the same 5.31%, and that run's model bench 0.91%.
 
 Corners
 -------
