@@ -444,3 +444,21 @@ The first startup bench that halts an en step at 10 ns when the tank has not sta
 Cause: on a halted transient, ngspice's ``meas`` does not take the differential form v(a,b) of two nodes.
 
 Fix: the runner takes the difference into a vector with ``let`` first and measures that. The startup bench then read 3.55% in the low band at slow_hot with the run resumed after the halt, and 100% at typical on a copy with the startup_kick fault, whose en steps halted at 10.1 ns.
+
+No model fit at 1.32 V
+----------------------
+
+``make model`` fits the model at typical, slow_cold, slow_hot and on the typical die at 1.08 V, -20 C and 85 C, but stopped at fast_hot and on the typical die at 1.32 V with a fit that did not converge (rms error 0.05 to 0.08%, model bench at commit eaf60f0).
+
+Cause: the varactors' gates sit at vcc, so at 1.32 V Vtune 0.2 to 0.9 V covers vcc - Vtune from 0.42 to 1.12 V, while the C-V step's midpoint lies near 0.45 V or below. The runs see only the step's upper flank, which steps of any midpoint below it fit alike, so the fit wanders along a flat valley of C0, C_step and V_mid.
+
+Fix: none yet. The bench fails there rather than write arbitrary parameters, and ``model/params`` has no fast_hot.inc or tt_1v32.inc (``signoff/pending``, model_1v32). Shape points taken at fixed vcc - Vtune, or the tank change of design review finding 20, would give the fit both flanks.
+
+Datasheet refused the CI run's mismatch samples
+-----------------------------------------------
+
+The first ``make datasheet`` on the CI run at commit d764878 stopped with ``row low_overlap_mismatch has no mismatch samples in values.csv``.
+
+Cause: the generator and its test case were written for samples named tt_sample_1, the name of their run folders, while values.csv names them "tt sample 1".
+
+Fix: the generator reads the samples as values.csv names them and maps each to its run folder, and the test case uses the real names.

@@ -95,8 +95,8 @@ The cost of a bench is counted in nanoseconds of the whole macro's transients, w
 | tune, at a corner | 87 to 90 ns (the trim's 16 to 18 short runs, 32 code runs, 9 to 10 runs of the edge search, 1.5 ns each) | 4 | 10.7 to 11.8 min |
 | tune, a mismatch sample | 72 ns (no edge search) | 5 | 9.0 to 9.8 min |
 | startup | 56.4 ns (the trim, then two en steps of 16.2 ns) | 4 | 6.3 to 7.3 min |
-| startup under startup_kick | 44.2 ns (the trim, then two en steps halted at 10.1 ns) | 4 | |
-| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 5.3 min |
+| startup under startup_kick | 44.2 ns (the trim, then two en steps halted at 10.1 ns) | 4 | 4.8 to 5.0 min |
+| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 5.3 min, 5.6 min under the fault |
 | vce | 40 ns (five 8 ns runs) | 4 | 4.6 to 6.6 min |
 | osc | 4 ns | 4 | 26 to 42 s |
 | power | 4 ns | 6, and 1 under tail_ratio | 35 to 37 s |
