@@ -46,6 +46,14 @@ class Record:
 
 
 @dataclass(frozen=True)
+class Half:
+    weakest_bank: int
+    weakest_dbm: float
+    strongest_bank: int | None
+    strongest_swing_v: float | None
+
+
+@dataclass(frozen=True)
 class BiasChoice:
     band: int
     code: int
@@ -57,6 +65,8 @@ class BiasChoice:
     target_dbm: float
     allowance_db: float
     swing_limit_v: float
+    # keyed by bank[2]: 0 for banks 0 to 3, 1 for banks 4 to 7
+    halves: dict = field(default_factory=dict, compare=False)
 
 
 @dataclass(frozen=True)
@@ -240,6 +250,35 @@ def write_records(path, records):
 
 # bias code
 
+def half(bank):
+    """bank[2] of a bank code, which sets the tail mirror's reference."""
+    return bank >> 2 & 1
+
+
+def _weakest(records):
+    return min(records, key=lambda record: (record.outp_v, record.bank))
+
+
+def _strongest(records):
+    """Probed record with the largest swing, or None when no record carries a swing."""
+    probed = [record for record in records if record.swing_v is not None]
+    if not probed:
+        return None
+    return max(probed, key=lambda record: (record.swing_v, -record.bank))
+
+
+def _halves(records):
+    result = {}
+    for bit in (0, 1):
+        own = [record for record in records if half(record.bank) == bit]
+        if not own:
+            continue
+        weakest, strongest = _weakest(own), _strongest(own)
+        result[bit] = Half(weakest.bank, dbm(weakest.outp_v), None if strongest is None else strongest.bank,
+                           None if strongest is None else strongest.swing_v)
+    return result
+
+
 def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_limit_v=None):
     """Lowest bias code whose weakest bank meets the power target and whose strongest bank keeps the swing limit.
 
@@ -257,22 +296,21 @@ def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_lim
     for code in sorted({record.bias for record in chosen}):
         at_code = [record for record in chosen if record.bias == code]
 
-        weakest = min(at_code, key=lambda record: (record.outp_v, record.bank))
+        weakest = _weakest(at_code)
         power = dbm(weakest.outp_v)
         if power < floor - SLACK_DB:
             short_power.append(f"bias {code} (bank {weakest.bank}, {_power_text(power)})")
             continue
 
-        probed = [record for record in at_code if record.swing_v is not None]
-        if not probed:
+        strongest = _strongest(at_code)
+        if strongest is None:
             return BiasChoice(band, code, weakest.bank, power, None, None, False,
-                              target_dbm, allowance_db, swing_limit_v)
-        strongest = max(probed, key=lambda record: (record.swing_v, -record.bank))
+                              target_dbm, allowance_db, swing_limit_v, _halves(at_code))
         if strongest.swing_v > swing_limit_v:
             over_swing.append(f"bias {code} (bank {strongest.bank}, {strongest.swing_v:.3f} V)")
             continue
         return BiasChoice(band, code, weakest.bank, power, strongest.bank, strongest.swing_v, True,
-                          target_dbm, allowance_db, swing_limit_v)
+                          target_dbm, allowance_db, swing_limit_v, _halves(at_code))
 
     message = (f"band {band}: no bias code gives {floor:.2f} dBm at its weakest bank with at most "
                f"{swing_limit_v:g} V of swing at its strongest.")
@@ -281,6 +319,45 @@ def bias_code(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_lim
     if over_swing:
         message += f" Over the swing limit: {', '.join(over_swing)}."
     raise TrimError(message)
+
+
+def halves_lines(choice):
+    """Weakest and strongest bank of each bank[2] half at the chosen code, a line for each half."""
+    lines = []
+    for bit, figures in sorted(choice.halves.items()):
+        line = (f"banks {4 * bit} to {4 * bit + 3}: weakest bank {figures.weakest_bank} at "
+                f"{_power_text(figures.weakest_dbm)}")
+        if figures.strongest_bank is not None:
+            line += f", strongest bank {figures.strongest_bank} at {figures.strongest_swing_v:.3f} V"
+        lines.append(line)
+    return lines
+
+
+# trim window
+
+def trim_window(records, band, target_dbm=TARGET_DBM, allowance_db=None, swing_limit_v=None):
+    """Bias codes from the chosen code upward that meet both rules, as a range whose length is the window.
+
+    Power and swing both rise with the code, so a code with no records counts when a higher code that was
+    run meets both rules. The window ends below the first code that was run and fails.
+    """
+    choice = bias_code(records, band, target_dbm, allowance_db, swing_limit_v)
+    if not choice.swing_measured:
+        raise TrimError(f"band {band}: the records carry no tank swing, so the trim window is not known")
+    floor = choice.target_dbm + choice.allowance_db
+    top = choice.code
+    for code in CODES:
+        at_code = [record for record in records if record.band == band and record.bias == code]
+        if code <= choice.code or not at_code:
+            continue
+        strongest = _strongest(at_code)
+        if strongest is None:
+            raise TrimError(f"band {band}, bias {code}: no record carries a tank swing, so the trim window "
+                            f"is not known")
+        if dbm(_weakest(at_code).outp_v) < floor - SLACK_DB or strongest.swing_v > choice.swing_limit_v:
+            break
+        top = code
+    return range(choice.code, top + 1)
 
 
 def _power_text(power):
@@ -370,6 +447,7 @@ def report(results):
                          f"limit {choice.swing_limit_v:g} V")
         else:
             lines.append(f"  swing not measured, the {choice.swing_limit_v:g} V limit is not checked")
+        lines += [f"  {line}" for line in halves_lines(choice)]
         lines.append("  bank   from GHz     to GHz   Vtune V")
         for bank, segments in result.ranges.items():
             if not segments:

@@ -412,3 +412,130 @@ def test_check_records_names_records_without_lines():
                Record(None, 0, 0, 2, 0.2, 26.7, 0.15)]
     with pytest.raises(TrimError, match="tune bench: record 3 duplicates record 1"):
         trim.check_records(records, "tune bench")
+
+
+# bank[2] halves
+
+def halves():
+    return trim.read_records(CASES / "trim_halves.csv")
+
+
+def test_half_of_each_bank():
+    assert [trim.half(bank) for bank in range(8)] == [0, 0, 0, 0, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_halves_at_the_chosen_code(order):
+    # bias 2 misses at bank 3 (0.13 V, -7.72 dBm); at bias 3 bank 3 reads 0.15 V (-6.48 dBm) and bank 7
+    # 0.16 V (-5.92 dBm), and bank 0 swings 0.28 V against bank 4's 0.27 V
+    choice = trim.bias_code(halves()[::order], 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (choice.code, choice.weakest_bank, choice.strongest_bank) == (3, 3, 0)
+    low, high = choice.halves[0], choice.halves[1]
+    assert (low.weakest_bank, low.strongest_bank, low.strongest_swing_v) == (3, 0, 0.28)
+    assert low.weakest_dbm == pytest.approx(-6.48, abs=0.01)
+    assert (high.weakest_bank, high.strongest_bank, high.strongest_swing_v) == (7, 4, 0.27)
+    assert high.weakest_dbm == pytest.approx(-5.92, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_7_weaker_than_bank_3(order):
+    # bank 3 now reads 0.16 V and bank 7 0.15 V at bias 3, so the weakest over both halves is bank 7
+    records = swapped(halves(), 0, 3, 3, 7, "outp_v")[::order]
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (choice.code, choice.weakest_bank) == (3, 7)
+    assert choice.weakest_dbm == pytest.approx(-6.48, abs=0.01)
+    assert choice.halves[0].weakest_dbm == pytest.approx(-5.92, abs=0.01)
+    assert choice.halves[1].weakest_dbm == pytest.approx(-6.48, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_0_weakest_of_its_half(order):
+    # bank 0 reads 0.15 V and bank 3 0.17 V at bias 3
+    records = swapped(halves(), 0, 3, 0, 3, "outp_v")[::order]
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (choice.code, choice.weakest_bank, choice.halves[0].weakest_bank) == (3, 0, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_4_stronger_than_bank_0(order):
+    # bank 4 swings 0.28 V and bank 0 0.27 V at bias 3
+    records = swapped(halves(), 0, 3, 0, 4, "swing_v")[::order]
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (choice.code, choice.strongest_bank, choice.strongest_swing_v) == (3, 4, 0.28)
+    assert (choice.halves[0].strongest_bank, choice.halves[0].strongest_swing_v) == (0, 0.27)
+    assert (choice.halves[1].strongest_bank, choice.halves[1].strongest_swing_v) == (4, 0.28)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_7_strongest_of_its_half(order):
+    # bank 7 swings 0.27 V and bank 4 0.23 V at bias 3
+    records = swapped(halves(), 0, 3, 4, 7, "swing_v")[::order]
+    choice = trim.bias_code(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (choice.strongest_bank, choice.halves[1].strongest_bank, choice.halves[1].strongest_swing_v) == (0, 7, 0.27)
+
+
+def test_halves_of_a_file_with_one_half():
+    # the tester file runs banks 0 and 2 alone, and carries no swing
+    choice = trim.bias_code(trim.read_records(CASES / "trim_tester.csv"), 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert list(choice.halves) == [0]
+    assert (choice.halves[0].weakest_bank, choice.halves[0].strongest_bank) == (2, None)
+
+
+def test_report_gives_each_half(capsys):
+    results = trim.trim(halves(), bands=(0,), allowance_db=FLAT, swing_limit_v=SWING)
+    text = trim.report(results)
+    assert "  banks 0 to 3: weakest bank 3 at -6.48 dBm, strongest bank 0 at 0.280 V" in text
+    assert "  banks 4 to 7: weakest bank 7 at -5.92 dBm, strongest bank 4 at 0.270 V" in text
+
+
+# trim window
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_of_the_halves_file(order):
+    # bias 3 is chosen; bias 5's bank 0 swings 0.32 V and bias 6's 0.35 V, over 0.33 V, so codes 3 to 5
+    window = trim.trim_window(halves()[::order], 0, allowance_db=FLAT, swing_limit_v=SWING)
+    assert (window, len(window)) == (range(3, 6), 3)
+
+
+def test_window_at_a_lower_swing_limit():
+    # a 0.30 V limit: bias 4's bank 0 swings 0.30 V exactly and stays in, bias 5's 0.32 V does not
+    assert len(trim.trim_window(halves(), 0, allowance_db=FLAT, swing_limit_v=0.30)) == 2
+
+
+def test_window_across_a_code_never_run():
+    # bias 4 was not run, but bias 5 above it meets both rules
+    records = [record for record in halves() if record.bias != 4]
+    assert trim.trim_window(records, 0, allowance_db=FLAT, swing_limit_v=SWING) == range(3, 6)
+
+
+def test_window_ends_at_the_last_code_run():
+    # nothing above the chosen bias 3 was run but bias 6, which swings over the limit
+    records = [record for record in halves() if record.bias not in (4, 5)]
+    assert len(trim.trim_window(records, 0, allowance_db=FLAT, swing_limit_v=SWING)) == 1
+    records = [record for record in halves() if record.bias <= 3]
+    assert len(trim.trim_window(records, 0, allowance_db=FLAT, swing_limit_v=SWING)) == 1
+
+
+def test_window_ends_at_a_code_short_of_power():
+    # a dead bank 7 at bias 4 breaks the window there, though bias 5 meets both rules again
+    records = [dataclasses.replace(record, frequency_ghz=None, outp_v=0.0, swing_v=0.0)
+               if (record.bias, record.bank) == (4, 7) else record for record in halves()]
+    assert trim.trim_window(records, 0, allowance_db=FLAT, swing_limit_v=SWING) == range(3, 4)
+
+
+def test_window_needs_the_swing():
+    with pytest.raises(TrimError, match="band 0: the records carry no tank swing"):
+        trim.trim_window(trim.read_records(CASES / "trim_tester.csv"), 0, allowance_db=FLAT, swing_limit_v=SWING)
+    records = [dataclasses.replace(record, swing_v=None) if record.bias == 5 else record for record in halves()]
+    with pytest.raises(TrimError, match="band 0, bias 5: no record carries a tank swing"):
+        trim.trim_window(records, 0, allowance_db=FLAT, swing_limit_v=SWING)
+
+
+def test_window_of_a_band_without_records():
+    with pytest.raises(TrimError, match="band 1 has no records"):
+        trim.trim_window(halves(), 1)
+
+
+def test_window_when_no_code_meets():
+    with pytest.raises(TrimError, match="band 0: no bias code"):
+        trim.trim_window(halves(), 0, allowance_db=FLAT, swing_limit_v=0.2)
