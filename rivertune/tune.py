@@ -9,6 +9,9 @@ from rivertune.tester import BANDS, record
 VTUNE = (0.2, 0.9)
 CODES = range(8)
 
+# trim window aimed at, in bias codes; it is printed, not held
+WINDOW_AIM = 3
+
 
 class NoOscillation(Exception):
     """A run of the edge search whose tank did not swing."""
@@ -71,20 +74,34 @@ def band_figures(simulate, name, band, edges, bias):
     return result | {f"{name}_bias_code": bias, f"{name}_pair_vce_min_v": lowest_vce}
 
 
+def window_figures(records, names=tuple(BANDS)):
+    """Each band's trim window, the number of bias codes from the trimmed code up that meet both trim rules."""
+    result = {}
+    for name in names:
+        window = trim.trim_window(records, BANDS[name][0])
+        print(f"# {name} trim window: bias codes {window[0]} to {window[-1]}, {len(window)} codes "
+              f"(aim {WINDOW_AIM})", flush=True)
+        result[f"{name}_trim_window"] = len(window)
+    return result
+
+
 def is_sample(environ=os.environ):
     """True in a mismatch sample, which signoff runs with a seed. Only the overlap rows are held over
-    mismatch, so a sample skips the edge search."""
+    mismatch, so a sample skips the edge search and the trim window's search."""
     return bool(environ.get("SIGNOFF_SEED", "").strip())
 
 
 def figures():
     where = runner.environment()
     run = runner.Runner(where["header"], where["netlist"], where["folder"])
-    choices, _ = tester.trim_bands(run, where["folder"])
     sample = is_sample()
+    choices, records = tester.trim_bands(run, where["folder"], window=not sample)
     if sample:
-        print("# mismatch sample: no edge search, so no edge power", flush=True)
-    result = {}
+        print("# mismatch sample: no edge search and no trim window search, so no edge power and no trim window",
+              flush=True)
+        result = {}
+    else:
+        result = window_figures(records)
     for name, (band, edges) in BANDS.items():
         result |= band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
     result["pair_vce_min_v"] = min(result["low_pair_vce_min_v"], result["high_pair_vce_min_v"])

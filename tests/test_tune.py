@@ -1,6 +1,6 @@
 import pytest
 
-from rivertune import tune
+from rivertune import trim, tune
 from rivertune.runner import Tone
 
 
@@ -51,3 +51,28 @@ def test_band_figures_without_edges_skip_the_search():
 @pytest.mark.parametrize("environ, sample", [({"SIGNOFF_SEED": "3"}, True), ({"SIGNOFF_SEED": ""}, False), ({}, False)])
 def test_a_seed_marks_a_mismatch_sample(environ, sample):
     assert tune.is_sample(environ) is sample
+
+
+def window_records(band, top):
+    # both trim rules hold from code 2 up to the top code, and above it the tank swings 0.4 V, over both limits
+    records = []
+    for code in range(1, 8):
+        for bank in (0, 3, 4, 7):
+            outp = 0.1 if code < 2 else 0.25
+            swing = 0.2 if code <= top else 0.4
+            records.append(trim.Record(None, band, bank, code, 0.55, 26.0 + 12 * band - 0.3 * bank, outp, swing))
+    return records
+
+
+@pytest.mark.parametrize("low, high", [(4, 2), (2, 7)])
+def test_window_figures_of_both_bands(low, high, capsys):
+    figures = tune.window_figures(window_records(0, low) + window_records(1, high))
+    assert figures == {"low_trim_window": low - 1, "high_trim_window": high - 1}
+    out = capsys.readouterr().out
+    assert f"# low trim window: bias codes 2 to {low}, {low - 1} codes (aim 3)" in out
+    assert f"# high trim window: bias codes 2 to {high}, {high - 1} codes (aim 3)" in out
+
+
+def test_window_figures_need_every_band():
+    with pytest.raises(trim.TrimError, match="band 1 has no records"):
+        tune.window_figures(window_records(0, 4))
