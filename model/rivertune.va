@@ -48,8 +48,13 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
     parameter real bias_down_high = 0;
     parameter real bias_up_high = 0;
 
-    real supply, half, high, bank, bias, offset;
-    real c0, c_lsb, c_step, v_mid, v_width, c0_vcc, c0_temp, slope_down, slope_up;
+    // Relative frequency step of banks 0 to 3, where bank[2] low adds a reference device to the tail
+    // mirror and so cuts the tail. Zero by default, so that cards written before it still load.
+    parameter real bank_step_low = 0;
+    parameter real bank_step_high = 0;
+
+    real supply, half, high, upper, bank, bias, offset;
+    real c0, c_lsb, c_step, v_mid, v_width, c0_vcc, c0_temp, slope_down, slope_up, bank_step;
     real cap, k, b, fsr2, f2, bias_term;
 
     analog begin
@@ -57,7 +62,8 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
         supply = V(vcc, vss);
         half = supply / 2;
         high = V(band, vss) > half ? 1 : 0;
-        bank = (V(bank0, vss) > half ? 1 : 0) + (V(bank1, vss) > half ? 2 : 0) + (V(bank2, vss) > half ? 4 : 0);
+        upper = V(bank2, vss) > half ? 1 : 0;
+        bank = (V(bank0, vss) > half ? 1 : 0) + (V(bank1, vss) > half ? 2 : 0) + 4 * upper;
         bias = (V(bias0, vss) > half ? 1 : 0) + (V(bias1, vss) > half ? 2 : 0) + (V(bias2, vss) > half ? 4 : 0);
 
         // band's parameters
@@ -65,10 +71,12 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
             c0 = c0_high; c_lsb = c_lsb_high; c_step = c_step_high; v_mid = v_mid_high; v_width = v_width_high;
             c0_vcc = c0_vcc_high; c0_temp = c0_temp_high;
             slope_down = bias_down_high; slope_up = bias_up_high; offset = bias - bias_trim_high;
+            bank_step = bank_step_high;
         end else begin
             c0 = c0_low; c_lsb = c_lsb_low; c_step = c_step_low; v_mid = v_mid_low; v_width = v_width_low;
             c0_vcc = c0_vcc_low; c0_temp = c0_temp_low;
             slope_down = bias_down_low; slope_up = bias_up_low; offset = bias - bias_trim_low;
+            bank_step = bank_step_low;
         end
 
         // tank capacitance; the varactor's gates sit at vcc, so it follows vcc - vtune
@@ -88,6 +96,6 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
         end
 
         bias_term = slope_down * min(offset, 0) + slope_up * max(offset, 0);
-        V(out) <+ sqrt(f2) * (1 + bias_term) / 1e9;
+        V(out) <+ sqrt(f2) * (1 + bias_term + bank_step * (1 - upper)) / 1e9;
     end
 endmodule

@@ -37,6 +37,9 @@ PLAUSIBLE_GHZ = (5.0, 100.0)
 
 # fit limits
 ITERATIONS = 1000
+# The tail's cut at banks 0 to 3 moves the frequency by 0.1 to 0.6%. A bank[2] step far beyond that is a
+# mis-sized bank MSB, which must stay visible as model error, so such a step is not kept.
+BANK_STEP_LIMIT = 0.02
 CONDITION_LIMIT = 1e7
 GRID_VMID = np.linspace(-0.2, 1.4, 33)
 GRID_VWIDTH = np.geomspace(0.03, 1.0, 25)
@@ -44,7 +47,7 @@ GRID_FSR = np.linspace(1.05, 3.0, 40)
 
 # parameters fitted in each band, and their units in the Jacobian
 SHAPE = ("c0", "c_lsb", "c_step", "v_mid", "v_width")
-UNITS = {"c0": 1e-15, "c_lsb": 1e-15, "c_step": 1e-15, "v_mid": 1.0, "v_width": 1.0, "f_sr": 1e9}
+UNITS = {"c0": 1e-15, "c_lsb": 1e-15, "c_step": 1e-15, "v_mid": 1.0, "v_width": 1.0, "bank_step": 1e-2, "f_sr": 1e9}
 
 DEFAULTS = {
     "l1": L1, "l2": L2, "f_sr": 45e9,
@@ -54,8 +57,11 @@ DEFAULTS = {
     "vcc_nom": 1.2, "temp_nom": 27.0,
     "bias_trim_low": 4, "bias_down_low": 0.0, "bias_up_low": 0.0,
     "bias_trim_high": 4, "bias_down_high": 0.0, "bias_up_high": 0.0,
+    "bank_step_low": 0.0, "bank_step_high": 0.0,
 }
 INTEGERS = ("bias_trim_low", "bias_trim_high")
+# cards written before the bank[2] step lack these, which then read as their defaults
+OPTIONAL = ("bank_step_low", "bank_step_high")
 SUFFIX = {0: "low", 1: "high"}
 
 Point = namedtuple("Point", "band bank bias vtune frequency_ghz")
@@ -84,7 +90,8 @@ def frequency_ghz(params, band, bank, bias, vtune, vcc, temp=None):
         f2 = 2 * k * fsr2 / (b + np.sqrt(b * b - 4 * p["l1"] * k * fsr2))
     offset = bias - p[f"bias_trim_{s}"]
     term = p[f"bias_down_{s}"] * min(offset, 0) + p[f"bias_up_{s}"] * max(offset, 0)
-    return np.sqrt(f2) * (1 + term) / 1e9
+    step = p[f"bank_step_{s}"] * (1 - (bank >> 2 & 1))
+    return np.sqrt(f2) * (1 + term + step) / 1e9
 
 
 def capacitance(frequency_hz, band, f_sr, l1=L1, l2=L2):
@@ -137,36 +144,41 @@ def check_points(points, band, bias, vcc):
 
 # fit
 
-def unpack(vector, band):
+def fitted_names(band, step=True):
+    return SHAPE + (("f_sr",) if band == 0 else ()) + (("bank_step",) if step else ())
+
+
+def unpack(vector, band, names=None):
     """Parameters of one band from its scaled fit vector."""
-    names = SHAPE + (("f_sr",) if band == 0 else ())
     params = {}
-    for name, value in zip(names, vector):
+    for name, value in zip(names or fitted_names(band), vector):
         key = name if name == "f_sr" else f"{name}_{SUFFIX[band]}"
         params[key] = float(value) * UNITS[name]
     return params
 
 
-def residuals(vector, points, band, vcc):
-    params = unpack(vector, band)
+def residuals(vector, points, band, vcc, names=None):
+    params = unpack(vector, band, names)
     model = np.array([frequency_ghz(params, band, point.bank, point.bias, point.vtune, vcc) for point in points])
     measured = np.array([point.frequency_ghz for point in points])
     return model / measured - 1
 
 
-def jacobian(vector, points, band, vcc):
+def jacobian(vector, points, band, vcc, names=None):
     columns = []
     for index in range(len(vector)):
         step = 1e-6 * max(1.0, abs(vector[index]))
         upper, lower = vector.copy(), vector.copy()
         upper[index] += step
         lower[index] -= step
-        columns.append((residuals(upper, points, band, vcc) - residuals(lower, points, band, vcc)) / (2 * step))
+        columns.append((residuals(upper, points, band, vcc, names)
+                        - residuals(lower, points, band, vcc, names)) / (2 * step))
     return np.column_stack(columns)
 
 
 def start(points, band, vcc):
-    """Starting vector: the best grid node, with the capacitances solved linearly at each node."""
+    """Starting vector without the bank[2] step: the best grid node, with the capacitances solved linearly at
+    each node."""
     frequencies = np.array([point.frequency_ghz for point in points]) * 1e9
     banks = np.array([point.bank for point in points], float)
     vtunes = np.array([point.vtune for point in points], float)
@@ -202,17 +214,15 @@ def start(points, band, vcc):
 Fit = namedtuple("Fit", "params singular residuals iterations")
 
 
-def fit_band(points, band, bias, vcc):
-    """Least-squares fit of one band's shape parameters at its trimmed bias, by Levenberg-Marquardt."""
-    points = check_points(points, band, bias, vcc)
+def solve(points, band, vcc, vector, names):
+    """(vector, residuals, iterations) of a Levenberg-Marquardt loop over the named parameters from vector."""
     name = SUFFIX[band]
-    vector = start(points, band, vcc)
-    error = residuals(vector, points, band, vcc)
+    error = residuals(vector, points, band, vcc, names)
     cost = float(error @ error)
     damping = 1e-3
     converged = False
     for iteration in range(1, ITERATIONS + 1):
-        matrix = jacobian(vector, points, band, vcc)
+        matrix = jacobian(vector, points, band, vcc, names)
 
         # converged once a full Gauss-Newton step could lower the cost by no more than a part in 1e10
         newton, *_ = np.linalg.lstsq(matrix, -error, rcond=None)
@@ -228,7 +238,7 @@ def fit_band(points, band, bias, vcc):
                 trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
             except np.linalg.LinAlgError:
                 raise FitError(f"{name} band: the fit is singular, a parameter has no effect on any point") from None
-            trial_error = residuals(trial, points, band, vcc)
+            trial_error = residuals(trial, points, band, vcc, names)
             trial_cost = float(trial_error @ trial_error)
             if np.all(np.isfinite(trial_error)) and trial_cost < cost:
                 vector, error, cost = trial, trial_error, trial_cost
@@ -239,32 +249,61 @@ def fit_band(points, band, bias, vcc):
             break
     if not converged:
         # name the parameters along the weakest direction, which is where such a fit wanders
-        _, singular, directions = np.linalg.svd(jacobian(vector, points, band, vcc), full_matrices=False)
-        names = SHAPE + (("f_sr",) if band == 0 else ())
+        _, singular, directions = np.linalg.svd(jacobian(vector, points, band, vcc, names), full_matrices=False)
         weakest = [names[index] for index in np.argsort(-np.abs(directions[-1]))[:2]]
         raise FitError(f"{name} band: the fit did not converge in {iteration} iterations (rms error "
                        f"{100 * math.sqrt(cost / len(points)):.3g}%); the points hardly fix {' and '.join(weakest)} "
                        f"(smallest singular value {singular[-1]:.3g}), now at "
-                       f"{', '.join(f'{key} {value:.4g}' for key, value in unpack(vector, band).items())}")
+                       f"{', '.join(f'{key} {value:.4g}' for key, value in unpack(vector, band, names).items())}")
+    return vector, error, iteration
 
-    matrix = jacobian(vector, points, band, vcc)
+
+def fit_band(points, band, bias, vcc):
+    """Least-squares fit of one band's shape parameters at its trimmed bias, by Levenberg-Marquardt.
+
+    The band is fitted without the bank[2] step first, as the grid's start has none, and then with it from
+    there. When the second fit fails or ends on a step beyond BANK_STEP_LIMIT, the first one stands.
+    """
+    points = check_points(points, band, bias, vcc)
+    name = SUFFIX[band]
+    plain = fitted_names(band, step=False)
+    vector, error, iterations = solve(points, band, vcc, start(points, band, vcc), plain)
+
+    names = fitted_names(band)
+    try:
+        stepped, stepped_error, more = solve(points, band, vcc, np.append(vector, 0.0), names)
+    except FitError as failure:
+        names = plain
+        print(f"# {name} fit: no fit with a bank[2] step ({failure}), so the band is fitted without it", flush=True)
+    else:
+        step = stepped[-1] * UNITS["bank_step"]
+        if abs(step) <= BANK_STEP_LIMIT:
+            vector, error, iterations = stepped, stepped_error, iterations + more
+        else:
+            names = plain
+            print(f"# {name} fit: a bank[2] step of {100 * step:.2f}% is beyond the tail's "
+                  f"{100 * BANK_STEP_LIMIT:g}%, so the band is fitted without it", flush=True)
+
+    matrix = jacobian(vector, points, band, vcc, names)
     singular = np.linalg.svd(matrix, compute_uv=False)
     if not np.all(np.isfinite(singular)) or singular[-1] <= singular[0] / CONDITION_LIMIT:
         raise FitError(f"{name} band: the fit is singular, singular values "
                        f"{' '.join(f'{value:.3g}' for value in singular)}")
-    params = unpack(vector, band)
+    params = unpack(vector, band, names)
     if params[f"v_width_{name}"] <= 0 or params[f"c_step_{name}"] < 0:
         raise FitError(f"{name} band: the fit ended on a varactor step of {params[f'c_step_{name}'] * 1e15:.3g} fF "
                        f"and width {params[f'v_width_{name}']:.3g} V, which no varactor has")
     params[f"bias_trim_{name}"] = bias
-    return Fit(params, singular, dict(zip(((p.bank, p.vtune) for p in points), error)), iteration)
+    params.setdefault(f"bank_step_{name}", 0.0)
+    return Fit(params, singular, dict(zip(((p.bank, p.vtune) for p in points), error)), iterations)
 
 
-def fit_bias(records, band, bias):
+def fit_bias(records, band, bias, bank_step=0.0):
     """(parameters, points used) of the bias term, from the trim's runs at the other bias codes.
 
     Each run is held against the trim's own run at the trimmed code, the same bank and the same Vtune,
-    so that only the ratio enters and the trim's supply and temperature drop out.
+    so that only the ratio enters and the trim's supply and temperature drop out. bank_step is the band's
+    fitted bank[2] step, which the ratio of banks 0 to 3 divides by.
     """
     name = SUFFIX[band]
     reference = {(r.bank, r.vtune): r.frequency_ghz for r in records if r.band == band and r.bias == bias}
@@ -281,7 +320,8 @@ def fit_bias(records, band, bias):
                   f"term", flush=True)
             continue
         offset = record.bias - bias
-        rows.append((min(offset, 0), max(offset, 0)))
+        scale = 1 + bank_step * (1 - (record.bank >> 2 & 1))
+        rows.append((min(offset, 0) / scale, max(offset, 0) / scale))
         targets.append(record.frequency_ghz / base - 1)
         used.append(record)
     params = {f"bias_trim_{name}": bias, f"bias_down_{name}": 0.0, f"bias_up_{name}": 0.0}
@@ -329,10 +369,10 @@ def read_params(path):
                 params[key] = int(value) if key in INTEGERS else float(value)
             except ValueError:
                 raise FitError(f"{path}: {key} {value!r} is not a number") from None
-    missing = [key for key in DEFAULTS if key not in params]
+    missing = [key for key in DEFAULTS if key not in params and key not in OPTIONAL]
     if missing:
         raise FitError(f"{path}: missing {', '.join(missing)}")
-    return params
+    return {key: DEFAULTS[key] for key in OPTIONAL} | params
 
 
 PRINTED = re.compile(r"^v\(f(\d+)\)\s*=\s*(\S+)", re.I | re.M)
@@ -474,9 +514,9 @@ def figures():
         params |= fitted.params
         singular = " ".join(f"{value:.4g}" for value in fitted.singular)
         print(f"# {name} fit: {fitted.iterations} iterations, singular values {singular} "
-              f"(relative frequency per fF, V and GHz), condition {fitted.singular[0] / fitted.singular[-1]:.3g}",
-              flush=True)
-        bias_params, used = fit_bias(records, band, choice.code)
+              f"(relative frequency per fF, V, GHz of f_sr and percent of bank step), condition "
+              f"{fitted.singular[0] / fitted.singular[-1]:.3g}", flush=True)
+        bias_params, used = fit_bias(records, band, choice.code, fitted.params[f"bank_step_{name}"])
         params |= bias_params
         bias_points += [(name, Point(r.band, r.bank, r.bias, r.vtune, r.frequency_ghz)) for r in used]
         fit_points += points

@@ -55,9 +55,10 @@ def read_run(folder, name):
         found = re.match(r"^\+\s*(\w+)=(\S+)$", line)
         if found:
             params[found[1]] = float(found[2])
-    missing = [key for key in model.DEFAULTS if key not in params]
+    missing = [key for key in model.DEFAULTS if key not in params and key not in model.OPTIONAL]
     if missing:
         raise ParamsError(f"{cards[0]}: no {', '.join(missing)}")
+    params = {key: model.DEFAULTS[key] for key in model.OPTIONAL} | params
     log = (cards[0].parent / "command.log").read_text()
     points = {(band, int(bank), int(bias), float(vtune)): (float(transistor), float(fitted))
               for band, bank, bias, vtune, transistor, fitted in POINT.findall(log)}

@@ -44,6 +44,11 @@ def test_equation_high_band_by_hand():
     assert model.frequency_ghz(HAND, 1, 3, 3, 0.55, 1.2) == pytest.approx(43.463, rel=1e-4)
     # two codes above the trimmed code 3: 43.463 x (1 - 2 x 0.004) = 43.116 GHz
     assert model.frequency_ghz(HAND, 1, 3, 5, 0.55, 1.2) == pytest.approx(43.116, rel=1e-4)
+    # a bank[2] step of 0.5% lifts bank 3: 43.463 x 1.005 = 43.680 GHz, and with the bias term
+    # 43.463 x (1 - 0.008 + 0.005) = 43.333 GHz
+    stepped = HAND | {"bank_step_high": 0.005}
+    assert model.frequency_ghz(stepped, 1, 3, 3, 0.55, 1.2) == pytest.approx(43.680, rel=1e-4)
+    assert model.frequency_ghz(stepped, 1, 3, 5, 0.55, 1.2) == pytest.approx(43.333, rel=1e-4)
     # Vtune up by one width: C = 210 + 20 (1 + tanh(-1)) = 214.77 fF, f = 43.463 x sqrt(230 / 214.77) = 44.978 GHz
     assert model.frequency_ghz(HAND, 1, 3, 3, 0.65, 1.2) == pytest.approx(44.978, rel=1e-4)
 
@@ -58,6 +63,16 @@ def test_equation_low_band_by_hand():
     assert 1 / (2 * math.pi * math.sqrt(inductance * 280e-15)) / 1e9 == pytest.approx(frequency, rel=1e-9)
     # one code below the trimmed code 2: 27.955 x (1 - 0.01) = 27.675 GHz
     assert model.frequency_ghz(HAND, 0, 3, 1, 0.55, 1.2) == pytest.approx(27.675, rel=1e-4)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_bank_step_leaves_banks_4_to_7(band):
+    suffix = model.SUFFIX[band]
+    stepped = HAND | {f"bank_step_{suffix}": -0.006}
+    for bank in range(8):
+        ratio = (model.frequency_ghz(stepped, band, bank, 3, 0.55, 1.2)
+                 / model.frequency_ghz(HAND, band, bank, 3, 0.55, 1.2))
+        assert ratio == pytest.approx(1.0 if bank >= 4 else 0.994, rel=1e-12)
 
 
 def test_equation_follows_vcc_minus_vtune():
@@ -85,7 +100,23 @@ def test_fit_recovers_known_parameters_in_both_orders(band):
             assert value == pytest.approx(TRUE[key], rel=1e-6), key
     assert forward.params[f"bias_trim_{model.SUFFIX[band]}"] == TRIMMED[band]
     assert max(abs(error) for error in forward.residuals.values()) < 1e-9
-    assert len(forward.singular) == (6 if band == 0 else 5)
+    assert len(forward.singular) == (7 if band == 0 else 6)
+    assert forward.params[f"bank_step_{model.SUFFIX[band]}"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("step", [0.006, 0.001, -0.001, -0.004])
+def test_fit_recovers_a_known_bank_step(band, step, capsys):
+    suffix = model.SUFFIX[band]
+    truth = TRUE | {f"bank_step_{suffix}": step}
+    fitted = model.fit_band(made_points(truth), band, TRIMMED[band], 1.2)
+    assert fitted.params[f"bank_step_{suffix}"] == pytest.approx(step, rel=1e-6)
+    for key, value in truth.items():
+        if key.endswith(suffix) or (band == 0 and key == "f_sr"):
+            assert fitted.params[key] == pytest.approx(value, rel=1e-6), key
+    assert max(abs(error) for error in fitted.residuals.values()) < 1e-9
+    assert fitted.singular[-1] > fitted.singular[0] / model.CONDITION_LIMIT
+    assert "bank[2] step" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("band", [0, 1])
@@ -98,7 +129,7 @@ def test_fit_converges_on_points_off_the_equation(band):
     assert fitted.params[f"c_lsb_{model.SUFFIX[band]}"] == pytest.approx(TRUE[f"c_lsb_{model.SUFFIX[band]}"], rel=0.05)
 
 
-def test_fit_keeps_the_bank_weights_binary():
+def test_fit_keeps_the_bank_weights_binary(capsys):
     # an MSB with the LSB's capacitor: banks 4 to 7 hold 1 to 4 units, not 4 to 7
     points = []
     for point in made_points(TRUE):
@@ -107,13 +138,33 @@ def test_fit_keeps_the_bank_weights_binary():
         points.append(point._replace(frequency_ghz=float(frequency)))
     fitted = model.fit_band(points, 1, TRIMMED[1], 1.2)
     assert max(abs(error) for error in fitted.residuals.values()) > 0.02
+    # the bank[2] step would take up most of it, at -7.8%, so the band is fitted without one
+    assert fitted.params["bank_step_high"] == 0.0
+    assert len(fitted.singular) == 5
+    assert "high fit: a bank[2] step of -7.83% is beyond the tail's 2%" in capsys.readouterr().out
 
 
-def bias_records(slopes, trimmed=3, band=1):
+def test_fit_without_a_step_when_the_step_fit_fails(monkeypatch, capsys):
+    solve = model.solve
+
+    def failing(points, band, vcc, vector, names):
+        if "bank_step" in names:
+            raise model.FitError("high band: the fit did not converge in 1000 iterations")
+        return solve(points, band, vcc, vector, names)
+
+    monkeypatch.setattr(model, "solve", failing)
+    fitted = model.fit_band(made_points(TRUE | {"bank_step_high": 0.004}), 1, TRIMMED[1], 1.2)
+    assert fitted.params["bank_step_high"] == 0.0
+    assert len(fitted.singular) == 5
+    assert "high fit: no fit with a bank[2] step (high band: the fit did not converge" in capsys.readouterr().out
+
+
+def bias_records(slopes, trimmed=3, band=1, step=0.0):
     records = []
-    params = TRUE | {"bias_trim_high": trimmed, "bias_down_high": slopes[0], "bias_up_high": slopes[1]}
+    params = TRUE | {"bias_trim_high": trimmed, "bias_down_high": slopes[0], "bias_up_high": slopes[1],
+                     "bank_step_high": step}
     for bias in (1, 2, 3, 7):
-        for bank in (0, 7):
+        for bank in (0, 3, 4, 7):
             frequency = float(model.frequency_ghz(params, band, bank, bias, 0.55, 1.2))
             records.append(trim.Record(None, band, bank, bias, 0.55, frequency, 0.2, 0.3))
     return records
@@ -123,7 +174,18 @@ def test_bias_term_recovers_both_slopes():
     params, used = model.fit_bias(bias_records((0.0105, -0.0045)), 1, 3)
     assert params["bias_down_high"] == pytest.approx(0.0105, rel=1e-9)
     assert params["bias_up_high"] == pytest.approx(-0.0045, rel=1e-9)
-    assert len(used) == 6
+    assert len(used) == 12
+
+
+@pytest.mark.parametrize("step", [0.005, -0.003])
+def test_bias_term_beside_a_bank_step(step):
+    # banks 0 and 3 carry the step at every code, so their ratio to the trimmed code is the term over 1 + step
+    records = bias_records((0.0105, -0.0045), step=step)
+    params, _ = model.fit_bias(records, 1, 3, bank_step=step)
+    assert params["bias_down_high"] == pytest.approx(0.0105, rel=1e-9)
+    assert params["bias_up_high"] == pytest.approx(-0.0045, rel=1e-9)
+    plain, _ = model.fit_bias(records, 1, 3)
+    assert plain["bias_down_high"] != pytest.approx(0.0105, rel=1e-5)
 
 
 def test_bias_term_leaves_out_a_dead_code(capsys):
@@ -131,7 +193,7 @@ def test_bias_term_leaves_out_a_dead_code(capsys):
     records = [record if record.bias != 1 else dataclasses.replace(record, frequency_ghz=None) for record in records]
     params, used = model.fit_bias(records, 1, 3)
     assert params["bias_down_high"] == pytest.approx(0.0105, rel=1e-9)
-    assert len(used) == 4
+    assert len(used) == 8
     assert "bias 1 bank 0: the tank does not swing" in capsys.readouterr().out
 
 
@@ -209,7 +271,7 @@ def test_band_runs_reuse_the_trim(tmp_path):
     run = FakeRun(header_file(tmp_path))
     choice, records, points = model.band_runs(run, tmp_path, "low", reuse=True)
     assert choice.code == 2
-    # 16 ends and two more Vtune values at bank 0; bank 0 and 7 at 0.55 V come from the trim
+    # 16 ends and two more Vtune values at bank 0; bank 0 at 0.55 V comes from the trim
     own = [asked for asked in run.asked if asked[2] == 2 and asked[3] != 0.55]
     assert len(own) == 18
     assert len(run.asked) == len(records) + 18
@@ -246,17 +308,23 @@ def test_compiled_model_agrees_with_the_equation(compiled, tmp_path, monkeypatch
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(compiled))
     params = TRUE | {"bias_trim_low": 2, "bias_down_low": 0.012, "bias_up_low": -0.003, "bias_trim_high": 5,
                      "bias_down_high": 0.008, "bias_up_high": -0.02, "c0_vcc_low": 0.05, "c0_temp_high": -2e-4,
-                     "vcc_nom": 1.2, "temp_nom": 27}
+                     "vcc_nom": 1.2, "temp_nom": 27, "bank_step_low": 0.004, "bank_step_high": -0.005}
     card = tmp_path / "card.inc"
     card.write_text(model.model_card(params, "test card"))
     header = header_file(tmp_path, vdd=1.1, temp=60)
-    points = [(0, 0, 2, 0.2), (0, 7, 0, 0.9), (0, 3, 6, 0.55), (1, 0, 5, 0.9), (1, 7, 1, 0.2), (1, 4, 7, 0.45)]
+    points = [(0, 0, 2, 0.2), (0, 7, 0, 0.9), (0, 3, 6, 0.55), (0, 4, 2, 0.55), (1, 0, 5, 0.9), (1, 7, 1, 0.2),
+              (1, 4, 7, 0.45), (1, 3, 5, 0.45)]
     compiled_ghz = model.run_model(tmp_path, "points", header, card, points)
     for (band, bank, bias, vtune), value in zip(points, compiled_ghz):
         assert value == pytest.approx(model.frequency_ghz(params, band, bank, bias, vtune, 1.1, temp=60), rel=1e-7)
     # the supply and temperature terms are in play: without them the low band's bank 0 moves by 0.1%
-    plain = model.frequency_ghz(TRUE | {"bias_trim_low": 2, "bias_down_low": 0.012}, 0, 0, 2, 0.2, 1.1)
+    plain = model.frequency_ghz(TRUE | {"bias_trim_low": 2, "bias_down_low": 0.012, "bank_step_low": 0.004},
+                                0, 0, 2, 0.2, 1.1)
     assert abs(compiled_ghz[0] / plain - 1) > 1e-3
+    # and so is the bank[2] step: the high band's bank 3 at its trimmed code sits 0.5% under the step-less equation
+    unstepped = params | {"bank_step_high": 0.0}
+    plain = model.frequency_ghz(unstepped, 1, 3, 5, 0.45, 1.1, temp=60)
+    assert compiled_ghz[7] / plain == pytest.approx(0.995, rel=1e-7)
 
 
 def test_compiled_model_needs_its_library(tmp_path, monkeypatch):
@@ -292,6 +360,17 @@ def test_garbled_params_file_fails(tmp_path, change, words):
     path = tmp_path / "params.inc"
     path.write_text(change(model.model_card(model.DEFAULTS, "made up")))
     with pytest.raises(model.FitError, match=words):
+        model.read_params(path)
+
+
+def test_card_written_before_the_bank_step_reads_as_zero_step(tmp_path):
+    path = tmp_path / "params.inc"
+    text = model.model_card(model.DEFAULTS | {"bank_step_low": 0.003}, "made up")
+    path.write_text("\n".join(line for line in text.splitlines() if "bank_step" not in line) + "\n")
+    read = model.read_params(path)
+    assert (read["bank_step_low"], read["bank_step_high"]) == (0.0, 0.0)
+    path.write_text("\n".join(line for line in text.splitlines() if "bank_step" not in line and "c0_high" not in line))
+    with pytest.raises(model.FitError, match="missing c0_high$"):
         model.read_params(path)
 
 
