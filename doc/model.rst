@@ -20,9 +20,9 @@ Frequency model
 Equation
 --------
 
-The tank resonates with the coil's inductance and the tank capacitance, and the swing pulls the result a little with the bias code::
+The tank resonates with the coil's inductance and the tank capacitance, and the swing pulls the result a little with the bias code and with bank[2]::
 
-    f = 1 / (2 pi sqrt(L(band, f) C)) (1 + a[band](bias))
+    f = 1 / (2 pi sqrt(L(band, f) C)) (1 + a[band](bias) + s[band] (1 - bank[2]))
     C = C0[band] + bank C_lsb + C_step (1 + tanh((vcc - vtune - V_mid) / V_w)) / 2
     L(0, f) = L1 + L2 / (1 - (f / f_sr)^2),  L(1, f) = L1
 
@@ -32,25 +32,31 @@ C0 holds every fixed capacitance of the tank, the varactor's minimum included, b
 
 The bias term is a[band](bias) = down (bias - trim) for codes below the trimmed code and up (bias - trim) above it. It is zero at the trimmed code, gives a value at all eight codes, and follows the frequency's rise below the trimmed code and its fall above, which a polynomial through the trim's three or four codes would not.
 
-Every shape parameter is per band. In the high band the switch shorts L2, the taps' capacitance drops out and the tank swings less, so the varactor's large-signal curve and the effective bank step differ between bands. The two fits are then small and independent (six parameters in the low band, five in the high band).
+The bank[2] step s[band] (``bank_step_low``, ``bank_step_high``) is a relative frequency step of banks 0 to 3. While bank[2] is low, an extra reference device joins the tail mirror's reference, so the tail at those banks is cut to about 0.75 to 0.85 of its value at banks 4 to 7 and the frequency moves by 0.1 to 0.6%. The step is zero by default, so cards written before it load unchanged, in ngspice and in ``read_params`` alike.
+
+As an example, the high-band tank above with a step of 0.005 gives 43.463 x 1.005 = 43.680 GHz at bank 3, while bank 4 keeps its equation's frequency.
+
+Every shape parameter is per band. In the high band the switch shorts L2, the taps' capacitance drops out and the tank swings less, so the varactor's large-signal curve and the effective bank step differ between bands. The two fits are then small and independent (seven parameters in the low band, six in the high band, the bank[2] step included).
 
 As an example, a high-band tank with C0 = 150 fF, C_lsb = 20 fF and a 40 fF step centred at vcc - vtune = 0.65 V gives at bank 3, Vtune 0.55 V and 1.2 V a capacitance of 150 + 60 + 20 = 230 fF and 1 / (2 pi sqrt(58.3 pH x 230 fF)) = 43.463 GHz. The tests work this point and one in the low band by hand.
 
 Fit
 ---
 
-The model bench (``python3 -m rivertune.model``, bench ``model``) first runs the production trim of each band exactly as the tune bench does (doc/trim.rst). At the trimmed bias codes it then runs every bank code at Vtune 0.2 and 0.9 V, and bank 0 at 0.2, 0.375, 0.55, 0.725 and 0.9 V, so that the varactor's step, midpoint and width are fixed by the data. Where the corner's header is the trim's own (1.2 V, 27 C), the trim's runs of banks 0 and 7 at 0.55 V stand in for the bench's own, so a typical run takes 52 short transients (78 ns) in all. The two bands run as two ngspice processes, each with its own runner and folder, and a typical run took 5 minutes beside other work on the machine. A run whose tank doesn't swing fails the bench, since the fit needs every point.
+The model bench (``python3 -m rivertune.model``, bench ``model``) first runs the production trim of each band exactly as the tune bench does (doc/trim.rst). At the trimmed bias codes it then runs every bank code at Vtune 0.2 and 0.9 V, and bank 0 at 0.2, 0.375, 0.55, 0.725 and 0.9 V, so that the varactor's step, midpoint and width are fixed by the data. Where the corner's header is the trim's own (1.2 V, 27 C), the trim's run of bank 0 at 0.55 V stands in for the bench's own, and its runs of banks 3, 4 and 7 there join the fit as further points. A typical run took 52 short transients (78 ns) in all while the trim ran banks 0 and 7 alone, and the trim's two added runs per band (doc/trim.rst) now come on top. The two bands run as two ngspice processes, each with its own runner and folder, and a typical run took 5 minutes beside other work on the machine. A run whose tank doesn't swing fails the bench, since the fit needs every point.
 
 Each band is fitted by least squares on the relative frequency error. A grid over the varactor's midpoint and width (and f_sr in the low band), on which the capacitances are linear, gives the starting point, and a Levenberg-Marquardt loop of at most 1000 iterations takes it from there. The loop has converged once a full Gauss-Newton step could lower the cost by no more than a part in 1e10. It fails when the iterations run out or no damping lowers the cost, and it names the parameters along the weakest direction. The bench prints the singular values of the Jacobian (relative frequency per fF, V and GHz of f_sr) and fails when the condition number passes 1e7.
 
-The bias term is fitted afterwards from the trim's runs at the other bias codes, each held against the trim's run at the trimmed code, the same bank and the same Vtune. A trim run whose tank does not swing is left out of it, with a line that says so.
+The bank[2] step is fitted with the shape parameters at the trimmed code, whose points hold every bank at both Vtune ends, so both halves are there. Each band is first fitted without the step, since the grid gives no start for it, and then with it from that result. A mis-sized bank MSB (the bank_weight fault) moves banks 4 to 7 against banks 0 to 3 too, and a free step would take up most of it. On synthetic points with the fault's unit counts the high band's step ends at -7.8% and the largest error falls from 3.7% to 0.85%, under the model row's 2%. So a step beyond 2% (``BANK_STEP_LIMIT``) is dropped, and so is a step fit that fails, each with a line that says so, and the fit without the step stands. The fault then shows as model error, as it did before the step.
+
+The bias term is fitted afterwards from the trim's runs at the other bias codes, each held against the trim's run at the trimmed code, the same bank and the same Vtune. A trim run whose tank does not swing is left out of it, with a line that says so. A bank from 0 to 3 carries the bank[2] step at both codes, so its ratio less one is the bias term over 1 plus the fitted step, which the fit allows for.
 
 The fitted parameters go into ``model.inc`` in the run folder as a ``.model`` card. The bench then runs the compiled model through ngspice at every point, checks that it agrees with the fit's own equation within a part in a million, and prints error_pct (the largest error over every bank code at both Vtune ends at the trimmed codes, both bands) and error_bias_pct (at the trim's runs at other bias codes, in the trim's conditions), with one line per point. Only error_pct at typical is a row (2% at most).
 
 Typical parameters
 ------------------
 
-From the model bench at typical (``signoff sim signoff/rivertune.toml model --corner tt --samples 0``, extracted core, commit eaf60f0), with trimmed bias codes 2 (low band) and 3 (high band):
+From the model bench at typical (``signoff sim signoff/rivertune.toml model --corner tt --samples 0``, extracted core, commit eaf60f0), with trimmed bias codes 2 (low band) and 3 (high band). That run predates the bank[2] step and the bias cell's bank2 input, so it has no step, and neither have the cards in ``model/params``:
 
 .. list-table::
    :header-rows: 1

@@ -13,6 +13,8 @@ In each band we take the lowest bias code among the records that meets two condi
 
 The power is checked at the weakest bank because the limit holds at every bank, and which bank is weakest can change from one bias code to the next. The swing is checked at the strongest bank because that bank drives the pair hardest. The pair_vce row holds the pair's Vce at 0.3 V or more, and the tail follows absolute temperature, so the swing grows by about 13% from 27 C to 85 C. In the low band the pair reaches 0.3 V at about 0.31 V of swing at slow_hot, hence 0.27 V at the trim. The high band's pair keeps about 0.5 V at its largest swing, so its limit stays at 0.33 V, where the on device keeps 0.1 V of internal Vce. The lowest code that meets both is taken because it draws the least current.
 
+Bank[2] splits the bank codes into two halves with different tails. While bank[2] is low, an extra reference device joins the tail mirror's reference, so the tail at banks 0 to 3 is about 0.75 to 0.85 of its value at banks 4 to 7. The tank impedance also falls by about 1.4 times from bank 0 to bank 7. Each half therefore has its own weakest bank for the output power and its own strongest bank for the tank swing. The weakest is likely bank 3 in the lower half and bank 7 in the upper half, and the strongest bank 0 and bank 4, but the trim never assumes this and reads them from the records. The two conditions are taken over every record of a code, which covers both halves. The choice also reports the weakest and strongest bank of each half (``BiasChoice.halves``, keyed by bank[2]), and the printout and the benches' trim line show them.
+
 A tester cannot probe the tank, so its records have no ``swing_v`` column. The swing limit is then not checked, and the printout says so in place of the swing line. A simulation bench can probe the tank, and its records then carry the swing.
 
 Every threshold is a keyword argument of ``bias_code`` and ``trim``, with the module's constants as defaults.
@@ -57,6 +59,20 @@ We swept the tail from 16 to 128 fingers in short runs by hand of the whole macr
      - -4.0 dBm
 
 The design has moved since (a 0.2 um tail mirror with its diode trimmed to the same currents, coils at 58.3 and 39.5 pH), and the tune bench's edge powers at all four corners in the CI run at commit a81e774 check the allowances on it. A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. Note that a slow die's window in the high band is one code wide. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swings 0.335 V at bank 0, just over the limit, so a die a little weaker than the ss corner would fail its trim there.
+
+Trim on the benches
+-------------------
+
+The benches trim on simulated runs at Vtune 0.55 V, and every run is 1.5 ns of the whole macro, so the search runs as few banks as it can. A bisection over the eight codes on the power condition alone runs banks 3 and 7, the likely weakest of each half, at every code that it tries. The code it lands on is then run at banks 0 and 4 too, and both conditions are applied to all four banks. If that code fails (bank 0 or 4 turns out short of power, or the strongest bank swings over the limit), the next higher code is run at all four banks, and so on up to code 7. A bank that was already run at a code is not run again. When no code meets both conditions, ``TrimError`` names the band and the figures of every code that was run.
+
+The bisection tries four codes, so a trim whose landing code passes takes ten runs per band, two more than a trim of banks 0 and 7 alone. Each code that it moves up costs two more runs, or four at a code that the bisection did not try. The trim line of a bench gives the count, for example ``# high trim: bias code 6 after 10 runs``.
+
+Trim window
+-----------
+
+The trim window of a band is the number of bias codes, from the chosen code upward, whose weakest bank meets the power floor and whose strongest bank keeps the swing limit. ``trim_window(records, band)`` returns these codes as a range. Power and swing both rise with the code, so a code without records counts when a higher code that was run meets both conditions, and the window ends below the first code that was run and fails. The records must carry the swing. We aim at three codes, so that a die somewhat weaker or stronger than its corner still finds a code that fits. The window is printed but not held by any row.
+
+The tune bench finds the top of each band's window right after the trim. A bisection over the codes above the chosen one runs banks 0 and 4, the likely strongest of each half, at 1.2 V and 27 C through the trim's header, and looks for the highest code that keeps the swing limit. It tries at most three of the up to seven codes above the chosen one, which is at most six runs per band. Its records are written to ``trim_records.csv`` with the trim's own, and the bench prints the window as the figures low_trim_window and high_trim_window. A mismatch sample skips this search, as it skips the edge search.
 
 Channel lookup
 --------------
@@ -108,13 +124,14 @@ Command
 
    python3 -m rivertune.trim tests/cases/trim_command.csv
 
-prints, for each band, the chosen code with its weakest and strongest bank, then the range of every bank code at that code:
+prints, for each band, the chosen code with its weakest and strongest bank, overall and in each bank[2] half that the records hold, then the range of every bank code at that code:
 
 .. code-block:: text
 
    band 0 (24.25 to 27.5 GHz): bias code 2
      weakest bank 0: -5.92 dBm, target -6.00 dBm (-10 dBm with 4 dB allowance)
      strongest bank 2: swing 0.260 V, limit 0.27 V
+     banks 0 to 3: weakest bank 0 at -5.92 dBm, strongest bank 2 at 0.260 V
      bank   from GHz     to GHz   Vtune V
         0     26.800     27.800   0.20 to 0.90
         1     25.600     26.900   0.20 to 0.90
@@ -123,11 +140,12 @@ prints, for each band, the chosen code with its weakest and strongest bank, then
    band 1 (37 to 40 GHz): bias code 4
      weakest bank 0: -3.56 dBm, target -4.00 dBm (-10 dBm with 6 dB allowance)
      strongest bank 1: swing 0.300 V, limit 0.33 V
+     banks 0 to 3: weakest bank 0 at -3.56 dBm, strongest bank 1 at 0.300 V
      bank   from GHz     to GHz   Vtune V
         0     39.200     40.600   0.20 to 0.90
         1     36.600     39.500   0.20 to 0.90
 
-On a tester file the strongest bank's line reads ``swing not measured, the 0.27 V limit is not checked`` (0.33 V in the high band). The command exits with 0 on a trim, 1 on an error and 2 on a wrong command line.
+That file holds banks 0 to 2 alone, so only the lower half has a line. On a tester file the strongest bank's line reads ``swing not measured, the 0.27 V limit is not checked`` (0.33 V in the high band). The command exits with 0 on a trim, 1 on an error and 2 on a wrong command line.
 
 Failures
 --------
@@ -141,6 +159,8 @@ Every failure raises ``TrimError``, which the command prints as ``error: trim: .
      - example message
    * - no bias code meets both conditions
      - ``band 0: no bias code gives -7.00 dBm at its weakest bank with at most 0.3 V of swing at its strongest. Short of power: bias 1 (bank 0, -8.42 dBm). Over the swing limit: bias 2 (bank 2, 0.310 V), bias 3 (bank 2, 0.360 V).``
+   * - records without the swing, given to ``trim_window``
+     - ``band 0: the records carry no tank swing, so the trim window is not known``
    * - no bank code reaches a frequency
      - ``band 0, bias 2: no bank code reaches 24.000 GHz``
    * - a required column is missing

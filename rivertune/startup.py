@@ -80,7 +80,7 @@ def figures():
     choices, _ = tester.trim_bands(run, where["folder"])
     results = {}
     for name, (band, _) in tester.BANDS.items():
-        # the weakest bank of the trim starts last
+        # the trim's weakest bank over both bank[2] halves starts last
         choice = choices[name]
         params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
                   "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}

@@ -118,7 +118,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | bench | what it measures |
 |---|---|
 | osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm, failing unless each tank swings 50 mV |
-| tune | the production trim at 1.2 V and 27 C on the corner's process, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
+| tune | the production trim at 1.2 V and 27 C on the corner's process and each band's trim window, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
 | startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. An en step whose tank swings under 50 mV 10 ns after en halts there and reads 100% |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
 | vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 3 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 3 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end |
@@ -127,7 +127,7 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 | model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). It runs banks 0 and 7 at every code that its bisection tries, writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search, because only the overlap rows are held over mismatch.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). Bank[2] cuts the tail at banks 0 to 3, so each half of the bank codes has its own weakest and strongest bank. The trim's bisection runs banks 3 and 7 at every code that it tries, the code it lands on runs banks 0 and 4 as well, and it moves up a code at a time until all four meet both rules. It writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. A second bisection runs banks 0 and 4 above the trimmed code up to the highest code that keeps the swing limit, at most six runs per band, and the bench prints the trim window (low_trim_window and high_trim_window), the number of codes from the trimmed one up that meet both rules, with three as the aim. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search and the window's search, because only the overlap rows are held over mismatch.
 
 The startup bench's final window was once 30 to 31 ns, for the HBTs' thermal time constant of about 5 ns. In its en steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of that over 30 to 31 ns (the high band's tank at slow_hot), so its runs now end at 16 ns.
 
@@ -145,7 +145,7 @@ The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, 
 
 ## Model
 
-`model/rivertune.va` is one Verilog-A module, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI, whose output is the frequency as a voltage, 1 V per GHz. It computes the tank's resonance from the coil model's own L1 and L2, with L2's self-resonance in the low band, a fixed capacitance C0, a binary bank with one fitted LSB, and a tanh step of the varactors in vcc - Vtune, with a small bias-code term per band that is zero at the trimmed code. The model bench fits it at typical in every CI run, and `make model` at each corner and on the typical die at the ends of the supply and temperature ranges, writing `model/params/`. It finds no fit at 1.32 V, where the Vtune range shows only one flank of the varactors' step, so those files are missing and the case stands in `signoff/pending`. `model/example.sp` is a plain deck that loads the typical model and sweeps Vtune. doc/model.rst gives the equation, the fit, the parameters, and the model's Kvco, pushing and drift against the transistors'.
+`model/rivertune.va` is one Verilog-A module, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI, whose output is the frequency as a voltage, 1 V per GHz. It computes the tank's resonance from the coil model's own L1 and L2, with L2's self-resonance in the low band, a fixed capacitance C0, a binary bank with one fitted LSB, and a tanh step of the varactors in vcc - Vtune, with a small bias-code term per band that is zero at the trimmed code and a relative step of banks 0 to 3 for the tail's cut there. The model bench fits it at typical in every CI run, and `make model` at each corner and on the typical die at the ends of the supply and temperature ranges, writing `model/params/`. It finds no fit at 1.32 V, where the Vtune range shows only one flank of the varactors' step, so those files are missing and the case stands in `signoff/pending`. `model/example.sp` is a plain deck that loads the typical model and sweeps Vtune. doc/model.rst gives the equation, the fit, the parameters, and the model's Kvco, pushing and drift against the transistors'.
 
 ## Crossings
 
