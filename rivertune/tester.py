@@ -60,12 +60,12 @@ def highest_passing(codes, passes):
 
 def run_banks(simulate, header, band, code, banks, records):
     """The band's records at one bias code, after running those of banks that it does not hold yet."""
-    done = {record.bank for record in records if record.band == band and record.bias == code}
+    done = {entry.bank for entry in records if entry.band == band and entry.bias == code}
     for bank in banks:
         if bank not in done:
             tone = simulate(header=header, band=band, bank=bank, biascode=code, vt=TRIM_VTUNE)
             records.append(record(tone, band, bank, code, TRIM_VTUNE))
-    return [record for record in records if record.band == band and record.bias == code]
+    return [entry for entry in records if entry.band == band and entry.bias == code]
 
 
 def trim_band(simulate, header, name, band, records):
