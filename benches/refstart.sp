@@ -9,11 +9,12 @@ vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
 * en high, low band and bias code 4
 ren vcc en 1k
 rband 0 band 1k
+rbank2 0 bank2 1k
 rbias0 0 bias0 1k
 rbias1 0 bias1 1k
 rbias2 vcc bias2 1k
 
-xbias vcc 0 en band bias0 bias1 bias2 tail vbuf bias
+xbias vcc 0 en band bank2 bias0 bias1 bias2 tail vbuf bias
 cwiretail tail 0 10f
 cwirevbuf vbuf 0 10f
 

@@ -1,7 +1,7 @@
 * rivertune tail, buffer and reference bias
-.subckt bias vcc vss en band bias0 bias1 bias2 tail vbuf
+.subckt bias vcc vss en band bank2 bias0 bias1 bias2 tail vbuf
 
-* enable, band and code buffers
+* enable, band, bank[2] and code buffers
 Xen1n en_n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xen1p en_n en vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xen2n en_p en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -10,6 +10,10 @@ Xband1n band_n band vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 Xband1p band_n band vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xband2n band_p band_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xband2p band_p band_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbk1n bank2_n bank2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbk1p bank2_n bank2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbk2n bank2_p bank2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbk2p bank2_p bank2_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xc0an code0_n bias0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xc0ap code0_n bias0 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xc0bn code0_p code0_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -82,6 +86,13 @@ Xtdl tgate sgate_l vss vss sg13_lv_nmos w=3.69u l=0.2u ng=3 as=0.701p ad=0.701p 
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Banks 0 to 3 leave the tank about 1.2 times the impedance of banks 4 to 7, so Xtdb joins the diode
+* there and cuts the tail to 0.83 of the upper half's in the high band and 0.93 in the low band. The
+* diode is switched rather than a tail section, so every section stays on tgate.
+Xtdb tgate sgate_b vss vss sg13_lv_nmos w=0.4u l=0.2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+Xswbankn sgate_b bank2_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xswbankp sgate_b bank2_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xswbankoff sgate_b bank2_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtoff tgate en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * buffer source reference

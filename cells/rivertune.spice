@@ -6,7 +6,7 @@ xcore vcc vss band bank0 bank1 bank2 vtune tankp tankn tapp tapn tail vco_core
 xcoil vcc tankp tankn tapp tapn tank_coil noise={kick} drive={drive}
 
 * bias
-xbias vcc vss en band bias0 bias1 bias2 tail vbuf bias
+xbias vcc vss en band bank2 bias0 bias1 bias2 tail vbuf bias
 
 * buffers
 xbufferp vcc vss tankp loadp vbuf buffer

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rivertune import measure
-from rivertune import refstart, tank
+from rivertune import biasbench, refstart, tank
 
 # last part of each oscillator run that is measured
 WINDOW = (1.5e-9, 2.0e-9)
@@ -39,8 +39,8 @@ STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", 
           "bankgate0", "platep0", "platen0", "bankgate2", "platep2", "platen2", "vtune", "matchgate", "shunt"]
 
 # band, bank and Vtune of each vce run, all at the highest bias code
-STRESS_RUNS = {"low": "low band, bank 3, Vtune 0.55 V", "low_bank0": "low band, bank 0, Vtune 0.2 V",
-               "high": "high band, bank 3, Vtune 0.55 V", "high_bank0": "high band, bank 0, Vtune 0.2 V",
+STRESS_RUNS = {"low": "low band, bank 4, Vtune 0.55 V", "low_bank0": "low band, bank 0, Vtune 0.2 V",
+               "high": "high band, bank 4, Vtune 0.55 V", "high_bank0": "high band, bank 0, Vtune 0.2 V",
                "high_bank7": "high band, bank 7, Vtune 0.2 V"}
 
 
@@ -92,7 +92,7 @@ def power(folder):
 
 BENCHES = {"osc": osc, "vce": vce, "power": power,
            "refstart": lambda folder: refstart.refstart(folder), "tank": lambda folder: tank.tank(folder),
-           "noise": lambda folder: tank.noise(folder)}
+           "noise": lambda folder: tank.noise(folder), "biasstep": biasbench.biasstep, "supply": biasbench.supply}
 
 
 def main(argv):
