@@ -56,11 +56,13 @@ crossings: layout osdi
 	done | tee build/crossings/summary.txt
 
 # datasheet tables and plots from a whole sign-off run, with the sweeps that CI does not run
-# (make datasheet RUN=folder; DATASHEET_FLAGS=--reuse keeps sweeps that finished with the same command)
+# (make datasheet RUN=folder RUN_COMMIT=hash; DATASHEET_FLAGS=--reuse keeps sweeps that finished with the same
+# command). The tables name the run by RUN_COMMIT and its command, never by the folder.
 RUN ?= build/signoff/rivertune
+RUN_COMMIT ?=
 DATASHEET_FLAGS ?=
 datasheet: deps layout osdi
-	python3 -m rivertune.datasheet $(RUN) $(DATASHEET_FLAGS)
+	python3 -m rivertune.datasheet $(RUN) --run-commit "$(RUN_COMMIT)" $(DATASHEET_FLAGS)
 
 # drawn core, build/gds/vco_core.gds and its picture
 layout:

@@ -254,3 +254,98 @@ The plan for the model, its bench and fault, and the datasheet was read by one r
      - serious
      - ``make crossings`` runs the tune bench at fast_hot_low and slow_cold_high as well as at the two passive crossings, and a row missed there stands in ``signoff/pending`` with its figure until the tank change of finding 20.
      - ``doc/crossings.rst``, ``signoff/pending``
+
+Fifth round
+-----------
+
+The plan's change to the bias cell, the varactors and the bank's off-state bias was read twice by one reviewer who had no part in it, working by reading and hand calculation against the project as it stood. The first reading (findings 35 to 39) was of a draft with a fixed varactor gate bias near vcc, the second (findings 40 to 49) of the revised plan. One claim was checked by a run before the second reading: the refstart bench at typical and 1.15, 1.2 and 1.25 V gave a low-band tail of 2.256, 2.362 and 2.460 mA at bias code 4 and buffers of 5.108, 5.349 and 5.579 mA. Findings 35, 39, 40, 41, 45, 47 and 49 are covered by the change of the tank to rail-biased varactors, which comes after the bias cell's change and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 35
+     - A fixed varactor gate bias of 1.0 V has 80 mV below vcc at 1.08 V and follows vcc by about 0.55 V/V, and a Vbe-scaled divider drifts about 0.27 V over temperature.
+     - serious
+     - Varactors with their channels at vss, their gates at vtune through rppd, and a negative Kvco.
+     - the tank change, with its pushing bench (not built yet)
+   * - 36
+     - The tail and buffer currents follow vcc by about 87% per volt through the mirrors' drains, about 1 GHz/V of pushing on their own.
+     - serious
+     - Mirrors with matched drains, driven by an amplifier.
+     - the supply bench's supply_current_pct row (9.1 to 11.1% per 100 mV at typical, open) and the mirror_drain fault (not built); ``doc/failures.rst`` records three attempts at the driven mirror
+   * - 37
+     - tgate carries about 0.34 pF and the reference gives 88 to 134 uA at the slow corners, so it slews for 2 to 3 ns and the high band at slow_hot starts about 6.5 ns after en.
+     - serious
+     - The mirror's amplifier drives tgate, and tgate and vbuf settle within 2% by 1.5 ns.
+     - the biasstep bench's bias_settle_ns row (open) and the startup bench at slow_hot (open)
+   * - 38
+     - A slow die's high-band trim window is one code, and a boost switched by bank[2] would leave it at one or two.
+     - serious
+     - The diode's width is switched by bank[2] (Xtdb), so the tail at banks 0 to 3 is cut and every tail section stays on tgate.
+     - the tune bench's low_trim_window and high_trim_window and its trim records (two codes on the slow process, where code 7 is the top of the range)
+   * - 39
+     - 20 kohm gate resistors give about -93 dBc/Hz at 1 MHz on their own and 17 ns of settling.
+     - moderate
+     - Gate resistors of 1 to 3 kohm, and their term in the noise bench.
+     - the tank change (not built yet)
+   * - 40
+     - A negative Kvco breaks every piece of code that assumes a rising tuning curve.
+     - serious
+     - The slope is taken from the data everywhere, with tests on both slopes.
+     - the tank change (not built yet)
+   * - 41
+     - The band switch's drive is vcc, so its on-resistance follows the supply, about +0.6 GHz/V in the high band at typical and +1.5 GHz/V at the slow corners.
+     - serious
+     - The switch's gate inverter takes its low rail from vswitch, a fixed voltage below vcc.
+     - the tank change (not built yet)
+   * - 42
+     - Raising the tail at banks 4 to 7 adds 2.6 to 5.2 mW at bias code 7 and takes power_mismatch over 24 mW, which a power bench at bank 3 would never see, and a trim on banks 0 and 7 alone misses the weakest and strongest bank of each half.
+     - serious
+     - The tail is cut at banks 0 to 3 instead, the power and vce benches run at bank 4, the trim measures banks 3 and 4 as well as 0 and 7, and the model's bias term takes bank[2].
+     - the power and vce benches, ``tests/test_trim.py``, ``tests/test_tester.py``, the model bench's bank_step parameters and ``tests/test_model.py``
+   * - 43
+     - An npn replica between the mirror's gate and the reference drain saturates at fast_hot, where the gate sits below vcc minus Vbe, and feeds vcc into the gate.
+     - serious
+     - An amplifier with a PMOS input drives the gate.
+     - not built; ``doc/failures.rst`` shows that a replica at the reference current sits 114 mV above the tail node at slow_cold, so the amplifier must sense the tail node itself
+   * - 44
+     - Extra copies of the reference's output device quadruple ptat_p's load, and an RC release at wcs comes about 25% late.
+     - serious
+     - The amplifier's output stage slews tgate, and any speed-up is released by a squared-up edge by 0.8 ns.
+     - not built; both references take 1.3 to 2.5 ns to start on an en step (``doc/failures.rst``)
+   * - 45
+     - The varactor gate network settles in about 2.2 ns at 3 kohm, so a 1.5 ns tune run reads each code's top 0.2 to 0.35% high.
+     - moderate
+     - The 2 mV rule applies to the varactor gates.
+     - the tank change (not built yet)
+   * - 46
+     - Pushing at the corner's supply plus and minus 50 mV runs outside 1.08 to 1.32 V.
+     - moderate
+     - Two points 100 mV apart inside the range.
+     - the supply bench (1.15 and 1.25 V at typical, 1.08 and 1.18 V at the slow corners, 1.22 and 1.32 V at fast_hot); the pushing bench comes with the tank change
+   * - 47
+     - The coupling capacitors add 12 to 13 fF per side of fixed capacitance and take about 1% off the low band's span.
+     - moderate
+     - The bank's LSB and the varactor grow together.
+     - the tank change (not built yet)
+   * - 48
+     - A replica at the pair's density draws 0.3 to 1.3 mA, and a loop bench at one state can miss the worst one.
+     - moderate
+     - No replica at the pair's density, and a loop bench over codes 0 and 7, both bands and both bank[2] states.
+     - not built, with the amplifier; the loop_pm row waits for it in ``signoff/pending``
+   * - 49
+     - Each varactor gate adds about 0.74 pF to vtune below 70 MHz, and the gate resistors give about -97.5 dBc/Hz.
+     - moderate
+     - vtune's capacitance in the datasheet and the resistors' term in the noise bench.
+     - the tank change (not built yet)
+   * - 50
+     - CI on a machine of the same kind about 2.8 times slower took 92.7 of its 120 minutes, and the startup_kick fault reran the startup bench at every corner (177 ns of the macro's transients).
+     - moderate
+     - startup_kick moves to the biasstep bench of the bias cell alone, and CI stays under 1,400 ns of the macro's transients, faults included.
+     - the biasstep bench and the README's run-time table

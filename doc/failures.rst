@@ -462,3 +462,23 @@ The first ``make datasheet`` on the CI run at commit d764878 stopped with ``row 
 Cause: the generator and its test case were written for samples named tt_sample_1, the name of their run folders, while values.csv names them "tt sample 1".
 
 Fix: the generator reads the samples as values.csv names them and maps each to its run folder, and the test case uses the real names.
+
+Mirrors that follow the supply
+------------------------------
+
+The supply bench (``signoff sim signoff/rivertune.toml supply --corner tt`` at commit 28248b9) reads the low band's tail at bias code 4 moving by 9.1%, the high band's by 11.1% and each buffer by 9.2% from 1.15 to 1.25 V, against the 1% of the supply_current_pct row. The biasstep bench at the same commit reads tgate settled within 2% 3.8 to 4.2 ns after en and vbuf 2.3 ns after it, against the 1.5 ns of the bias_settle_ns row.
+
+Cause: each mirror's diode sits at its own gate voltage while the devices that it feeds have their drains at vcc minus a Vbe, and the 0.2 and 0.3 um devices' output conductance turns the supply into current. On an en step both references take 1.3 to 2.5 ns to come up, and the tail gate is then slewed by the reference's own 100 to 150 uA.
+
+We tried to drive each mirror from an amplifier that holds the reference device's drain at the voltage of the drains it feeds, in short decks by hand of the bias cell alone with the refstart bench's loads (DC and AC runs at two supplies, and en steps as in the biasstep bench). Three attempts, each from commit 28248b9:
+
+1. A small npn13G2 replica with its base at vcc at 20 uA set the drain voltage, and a PMOS-input current-mirror amplifier drove the gate, compensated by a capacitor across the reference device. At slow_cold the replica sat 114 mV above the tail node and 138 mV above the buffers' emitters, because the pair and the buffers run at a far higher density and their series resistance adds to their Vbe. The tail sections, at 0.17 V of drain voltage, are near triode there, so the tail still moved by 5.9% (low band) and 13.9% (high band) per 100 mV. A replica at the reference current of 100 uA moved those figures by half a point at most. The loop's phase margin was 7 to 26 degrees at typical.
+2. The amplifier sensed the tail node itself through rppd (the buffer loop sensed the buffers' emitters), an rppd from the reference drain to the tail node gave that drain a low impedance, and the gate carried a fixed cap_cmim instead of the capacitor across the reference device. At typical the loop gain was 7 to 120 with 29 to 60 degrees of margin over codes 0 and 7, both bands and bank[2] states. The tail then moved by 2.2 and 3.3% per 100 mV at typical and by 4.1 and 8.9% at slow_cold, and by 14.5% in the high band at slow_hot, where the amplifier's output could not lift the gate past 0.84 V at 1.08 V. At the high codes the reference device sits near triode too, so the loop's gain collapses where the supply moves the current most.
+3. The PTAT loop got a 24:1 emitter ratio (three Nx=8 devices) and a 12/1 um Xpp1, which took the reference current's own movement from 1.1 to 0.3% per 100 mV at typical and from 1.8 to 0.5% at slow_cold. With the amplifier of attempt 2 and a larger output stage the tail then moved by 1.0 and 1.6% per 100 mV at typical, 1.7 and 4.5% at slow_cold and 1.2 and 9.3% at slow_hot. The loop's margin fell to 18 degrees in the low band at codes 0, and the larger Xpp1 slowed the reference's start, so tgate settled 4.3 and 4.9 ns after en at slow_hot and slow_cold and had not settled by the end of a 6 ns run at typical and fast_hot, no better than the diodes.
+
+Best figures: supply_current_pct 9.1 to 11.1% at typical with the diode mirrors that remain, bias_settle_ns 4.2 ns at typical (biasstep bench at commit 28248b9). Both rows and the mirror_drain fault stand in ``signoff/pending``. What we take from the attempts: the drain must be sensed on the tail node and the buffers' emitters rather than on a replica, the reference device needs the loop gain to stay up near triode at the slow corners, and a gate that settles in 1.5 ns needs references that start within about 0.5 ns, which neither reference does today.
+
+High band's start-up at slow_hot and the trim's allowance
+---------------------------------------------------------
+
+With the tail cut at banks 0 to 3 the slow process still trims the high band to code 6, whose bank 7 gives -3.91 dBm against the -4 dBm floor, and the startup bench at slow_hot still reads 100% because that bank starts about 6.5 ns after en (``signoff sim signoff/rivertune.toml startup --corner slow_hot`` at commit 28248b9). A fourth attempt on the startup row raised the high band's allowance from 6 to 6.5 dB, so that the slow die would trim to code 7. The trim then failed at slow_cold and slow_hot, because bank 7 gives only -3.56 dBm at code 7: the output tops out there, 0.35 dB above code 6. The allowance stays at 6 dB and the row stays open.

@@ -24,21 +24,21 @@ def record(tone, band, bank, bias, vtune):
 def lowest_passing(codes, passes):
     """Lowest code for which passes(code) holds, by bisection over codes in rising order, or None.
 
-    passes must be monotonic: once true, true for every higher code.
+    passes must be monotonic: once true, true for every higher code. The search bisects the codes and
+    the case of none together, so the top code is not asked first, and eight codes take three asks
+    unless the answer is one of the two lowest.
     """
     codes = list(codes)
     if not codes:
         raise measure.MeasureError("no bias code to search")
-    low, high = 0, len(codes) - 1
-    if not passes(codes[high]):
-        return None
+    low, high = 0, len(codes)
     while low < high:
         middle = (low + high) // 2
         if passes(codes[middle]):
             high = middle
         else:
             low = middle + 1
-    return codes[low]
+    return codes[low] if low < len(codes) else None
 
 
 def highest_passing(codes, passes):

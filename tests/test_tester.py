@@ -16,11 +16,13 @@ def test_lowest_passing_finds_each_code(threshold):
         return code >= threshold
 
     assert tester.lowest_passing(range(8), passes) == threshold
-    assert len(asked) <= 4
+    assert len(asked) == (4 if threshold < 2 else 3)
 
 
 def test_lowest_passing_when_none_passes():
-    assert tester.lowest_passing(range(8), lambda code: False) is None
+    asked = []
+    assert tester.lowest_passing(range(8), lambda code: asked.append(code) or False) is None
+    assert asked == [4, 6, 7]
 
 
 def test_lowest_passing_needs_codes():
@@ -63,41 +65,41 @@ SWINGS = {0: 0.20, 3: 0.15, 4: 0.19, 7: 0.14}
 
 
 def test_trim_band_bisects_on_the_weak_banks(capsys):
-    # bank 3 reaches 0.1995 V at code 6 and bank 7 at code 5: the bisection asks codes 7, 3, 5 and 6
+    # bank 3 reaches 0.1995 V at code 6 and bank 7 at code 5: the bisection asks codes 4, 6 and 5
     asked, records = [], []
     simulate = bench({0: 0.12, 3: 0.08, 4: 0.13, 7: 0.10}, SWINGS, asked)
     choice = tester.trim_band(simulate, "trim.spice", "high", 1, records)
-    assert [bias for bank, bias in asked[::2]] == [7, 3, 5, 6, 6]
+    assert [bias for bank, bias in asked[::2]] == [4, 6, 5, 6]
     assert {bank for bank, bias in asked if bias != 6} == set(tester.WEAK_BANKS)
     assert sorted(bank for bank, bias in asked if bias == 6) == [0, 3, 4, 7]
-    assert len(asked) == len(records) == 10
+    assert len(asked) == len(records) == 8
     assert (choice.code, choice.weakest_bank, choice.strongest_bank) == (6, 3, 0)
     # bank 3 at 0.20 V is -3.98 dBm, bank 7 at 0.22 V -3.15 dBm; banks 0 and 4 swing 0.26 and 0.25 V
     assert (choice.halves[0].weakest_bank, choice.halves[0].strongest_bank) == (3, 0)
     assert (choice.halves[1].weakest_bank, choice.halves[1].strongest_bank) == (7, 4)
     out = capsys.readouterr().out
-    assert "# high trim: bias code 6 after 10 runs, bank 3 -3.98 dBm (target -4 dBm), bank 0 swing 0.260 V" in out
+    assert "# high trim: bias code 6 after 8 runs, bank 3 -3.98 dBm (target -4 dBm), bank 0 swing 0.260 V" in out
     assert ("banks 0 to 3: weakest bank 3 at -3.98 dBm, strongest bank 0 at 0.260 V; "
             "banks 4 to 7: weakest bank 7 at -3.15 dBm, strongest bank 4 at 0.250 V") in out
 
 
 def test_trim_band_moves_up_when_bank_0_is_short():
-    # bank 0 reaches the floor only at code 7, whose banks 3 and 7 the bisection ran first
+    # bank 0 reaches the floor only at code 7, which the bisection never ran, so it runs all four banks there
     asked = []
     simulate = bench({0: 0.06, 3: 0.08, 4: 0.13, 7: 0.10}, SWINGS, asked)
     choice = tester.trim_band(simulate, "trim.spice", "high", 1, [])
-    assert asked[8:] == [(0, 6), (4, 6), (0, 7), (4, 7)]
+    assert asked[6:] == [(0, 6), (4, 6), (0, 7), (3, 7), (4, 7), (7, 7)]
     assert (choice.code, choice.weakest_bank) == (7, 0)
 
 
 def test_trim_band_moves_up_over_a_code_never_run():
-    # banks 3 and 7 meet the floor from code 4, bank 4 only from code 6; the bisection asks 7, 3, 5 and 4,
-    # so code 5 adds banks 0 and 4 and code 6 runs all four
+    # banks 3 and 7 meet the floor from code 4, bank 4 only from code 6; the bisection asks 4, 2 and 3,
+    # so code 4 adds banks 0 and 4 and codes 5 and 6 run all four
     asked = []
     simulate = bench({0: 0.20, 3: 0.12, 4: 0.08, 7: 0.14}, SWINGS, asked)
     choice = tester.trim_band(simulate, "trim.spice", "high", 1, [])
-    assert [bias for bank, bias in asked[:8:2]] == [7, 3, 5, 4]
-    assert asked[8:] == [(0, 4), (4, 4), (0, 5), (4, 5), (0, 6), (3, 6), (4, 6), (7, 6)]
+    assert [bias for bank, bias in asked[:6:2]] == [4, 2, 3]
+    assert asked[6:] == [(0, 4), (4, 4), (0, 5), (3, 5), (4, 5), (7, 5), (0, 6), (3, 6), (4, 6), (7, 6)]
     assert (choice.code, choice.weakest_bank) == (6, 4)
 
 
@@ -109,15 +111,15 @@ def test_trim_band_names_every_code_when_the_swing_fails():
         tester.trim_band(simulate, "trim.spice", "high", 1, [])
     message = str(caught.value)
     assert message.startswith("band 1: no bias code gives -4.00 dBm")
-    assert "Short of power: bias 3 (bank 3, -7.08 dBm), bias 5 (bank 3, -4.89 dBm)." in message
+    assert "Short of power: bias 4 (bank 3, -5.92 dBm), bias 5 (bank 3, -4.89 dBm)." in message
     assert "Over the swing limit: bias 6 (bank 4, 0.360 V), bias 7 (bank 4, 0.370 V)." in message
     assert len(asked) == 12
 
 
 @pytest.mark.parametrize("top", range(3, 8))
 def test_window_search_runs_the_strong_banks(top, capsys):
-    # bank 0 swings 0.325 V at the top code and 0.335 V above it; the trim lands on code 3 after codes 7, 3, 1
-    # and 2
+    # bank 0 swings 0.325 V at the top code and 0.335 V above it; the trim lands on code 3 after codes 4, 2
+    # and 3
     asked, records = [], []
     swings = SWINGS | {0: 0.325 - 0.01 * top, 4: 0.315 - 0.01 * top}
     simulate = bench({0: 0.16, 3: 0.14, 4: 0.16, 7: 0.15}, swings, asked)

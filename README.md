@@ -13,13 +13,14 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    vco_core: npn pair, bases from the opposite collector through       |
              a capacitive divider, held at vcc through rppd            |
            |                                                           |
-          tail <---- bias: self-biased reference, start-up, trim, en --+
+          tail <---- bias: self-biased reference, start-up, trim, --------+
+                           band and bank[2] scaling, en
                                           |
    tankp -> buffer -> out_match -> outp (50 ohm)
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit d764878).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. Banks 0 to 3 leave the tank about 1.2 times the impedance of banks 4 to 7, so bank[2] switches a further device into the mirror's diode there, which cuts the tail at banks 0 to 3 to 0.83 of its value at banks 4 to 7 in the high band and 0.93 in the low band. Every tail section stays on the mirror's gate in either state. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit d764878).
 
 | pin | direction | function |
 |---|---|---|
@@ -44,7 +45,7 @@ make test    # pytest, the core's layout, the model, then `signoff run` on every
 
 `.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, fails with a message when ngspice, openvaf, signoff or the PDK is missing, calls `make test`, and prints its own wall time and CPU time (user and system, with every process it waited for) however it ends. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
-While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. Outside CI, `make model` fits the model at every corner and writes `model/params/` (doc/model.rst), `make datasheet RUN=build/signoff/rivertune` writes the datasheet's tables and plots from a whole sign-off run and the sweeps that CI does not run, `make crossings` runs the crossings, and `make timestep` the step-halving check.
+While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. Outside CI, `make model` fits the model at every corner and writes `model/params/` (doc/model.rst), `make datasheet RUN=build/signoff/rivertune RUN_COMMIT=hash` writes the datasheet's tables and plots from a whole sign-off run and the sweeps that CI does not run, `make crossings` runs the crossings, and `make timestep` the step-halving check.
 
 The macro has no logic. Its band, bank and bias codes are static CMOS pins decoded by inverters inside the cells, so there is no sequence to check, and signoff's logic checks (a self-checking bench, a reset test, an OpenROAD flow and a logic fault) have nothing to judge.
 
@@ -121,8 +122,10 @@ Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in
 | tune | the production trim at 1.2 V and 27 C on the corner's process and each band's trim window, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
 | startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. An en step whose tank swings under 50 mV 10 ns after en halts there and reads 100% |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
-| vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 3 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 3 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end |
-| power | supply power from the oscillating transient at the highest bias code, failing unless both tanks swing in the last nanosecond |
+| vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 4 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 4 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end. Bank 4 runs the whole tail, which banks 0 to 3 cut |
+| power | supply power from the oscillating transient at the highest bias code and bank 4, the highest-current state, failing unless both tanks swing in the last nanosecond |
+| biasstep | the bias cell alone, loaded by the pair and buffer transistors as in refstart, with an en step through the macro's en driver: the settling time of tgate and vbuf to within 2% of their final values, the worst over bias codes 0 and 7, both bands and both bank[2] states |
+| supply | the bias cell alone with the same loads at two supplies 100 mV apart inside 1.08 to 1.32 V (1.15 and 1.25 V at typical, 1.08 and 1.18 V at the slow corners, 1.22 and 1.32 V at fast_hot): the largest change of the tail current at bias code 4 in either band and of each buffer's current, in percent of the lower point |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
 | model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
