@@ -51,60 +51,66 @@ The macro has no logic. Its band, bank and bias codes are static CMOS pins decod
 
 ## Results
 
-Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit d764878), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical. The model row compares the Verilog-A model with the transistors. The datasheet (doc/datasheet.rst) gives the same rows with the sweeps that CI does not run.
+Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit 616d0d6), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical. The model row compares the Verilog-A model with the transistors. The datasheet (doc/datasheet.rst) still gives the rows of the CI run at commit d764878, before the tail was cut at banks 0 to 3, with the sweeps that CI does not run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
 | low_bottom | 24.25 GHz at most | 23.83 | 23.37 | 23.28 | 24.09 | met |
-| low_top | 27.5 GHz at least | 28.71 | 28.68 | 28.46 | 27.73 | met |
+| low_top | 27.5 GHz at least | 28.70 | 28.65 | 28.45 | 27.70 | met |
 | low_overlap | 1% at least | 4.43 | 4.08 | 3.88 | 1.98 | met |
 | high_bottom | 37 GHz at most | 32.97 | 31.38 | 30.31 | 34.02 | met |
-| high_top | 40 GHz at least | 44.41 | 44.14 | 42.71 | 42.75 | met |
+| high_top | 40 GHz at least | 44.50 | 44.07 | 42.78 | 42.55 | met |
 | high_overlap | 1% at least | 6.81 | 6.37 | 6.24 | 2.70 | met |
-| low_overlap_mismatch | 1% at least | 4.38 | | | | met |
-| high_overlap_mismatch | 1% at least | 6.41 | | | | met |
+| low_overlap_mismatch | 1% at least | 4.42 | | | | met |
+| high_overlap_mismatch | 1% at least | 6.69 | | | | met |
 | low_pout | -10 dBm at least | -4.14 | -8.08 | -7.58 | -2.93 | met |
-| high_pout | -10 dBm at least | -2.68 | -4.78 | -5.24 | -1.83 | met |
-| startup | 10% at most | 6.10 | 3.41 | 100 | 3.01 | open at slow_hot |
-| vce | 1.5 V at most | 1.23 | 1.14 | 1.11 | 1.33 | met |
-| power | 24 mW at most | 19.92 | | | | met |
-| power_mismatch | 24 mW at most | 21.54 | | | | met |
-| osc_low_tt | 24.25 to 27.5 GHz | 25.78 | | | | met |
-| osc_high_tt | 37 to 40 GHz | 37.15 | | | | met |
-| osc_pout | -10 dBm at least | -2.68 | -6.58 | -7.39 | -1.72 | met |
+| high_pout | -10 dBm at least | -2.94 | -5.41 | -5.71 | -2.06 | met |
+| startup | 10% at most | 6.05 | 3.31 | 100 | 3.15 | open at slow_hot |
+| vce | 1.5 V at most | 1.20 | 1.14 | 1.08 | 1.28 | met |
+| power | 24 mW at most | 19.84 | | | | met |
+| power_mismatch | 24 mW at most | 21.49 | | | | met |
+| osc_low_tt | 24.25 to 27.5 GHz | 25.76 | | | | met |
+| osc_high_tt | 37 to 40 GHz | 37.04 | | | | met |
+| osc_pout | -10 dBm at least | -2.73 | -7.78 | -8.91 | -1.72 | met |
 | refstart | 95% at least | 100 | 100 | 100 | 100 | met |
-| model | 2% at most | 0.91 | | | | met, model against transistors |
-| phase_noise (stretch) | -92 dBc/Hz at most | -96.3 | -94.3 | -95.4 | -97.0 | met, Leeson estimate |
-| pair_vce (own row) | 0.3 V at least | 0.468 | 0.547 | 0.414 | 0.451 | met |
-| vtune_ripple (own row) | 20 mV at most | 4.1 | 0.8 | 1.4 | 10.0 | met |
-| gate_max_v (own row) | 1.65 V at most | 1.45 | 1.16 | 1.27 | 1.60 | met |
+| model | 2% at most | 0.67 | | | | met, model against transistors |
+| phase_noise (stretch) | -92 dBc/Hz at most | -96.1 | -94.0 | -95.1 | -96.8 | met, Leeson estimate |
+| pair_vce (own row) | 0.3 V at least | 0.519 | 0.596 | 0.436 | 0.466 | met |
+| vtune_ripple (own row) | 20 mV at most | 3.9 | 0.8 | 1.3 | 9.5 | met |
+| gate_max_v (own row) | 1.65 V at most | 1.44 | 1.15 | 1.26 | 1.58 | met |
+| bias_settle_ns (own row) | 1.5 ns at most | 4.22 | 4.03 | 4.21 | 3.75 | open |
+| supply_current_pct (own row) | 1% at most | 11.1 | 17.9 | 16.7 | 8.2 | open |
 
-Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.8% to spare at every corner. The startup row is missed at slow_hot, where the high band's bank 7 at its trimmed code starts about 6.5 ns after en. Its tail has settled by then, but that bank has the least excess conductance of any bank, band and corner, and three attempts on the tank and the tail did not bring its start inside 5 ns (`doc/failures.rst`). The row stands in `signoff/pending`. The largest thin-oxide stress is 1.60 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power over the mismatch samples spreads from 19.9 to 21.5 mW.
+Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.4% to spare at every corner. The high band's power-up frequency at typical fell from 37.15 to 37.04 GHz when the tail was cut at banks 0 to 3, because bank 3 now runs 0.83 of the tail and the frequency moves with the tail current, so that row keeps only 0.1%. The largest thin-oxide stress is 1.58 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 18.0 to 21.5 mW.
 
-The model's largest error is 0.91%, at the high band's bank 0 and Vtune 0.9 V (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the startup row and the startup_kick fault as its open items.
+The trim window, the number of codes from the trimmed one up that keep both the power floor and the swing limit, is 2 and 3 codes (low and high band) at typical, 2 and 2 on the slow process and 3 and 4 on the fast one (tune bench, same run), against an aim of three. On the slow process the high band's window is codes 6 and 7, and code 7 is the top of the range.
 
-The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.2 mW at typical in the same CI run. The fault bank_weight (the bank's MSB drawn and netlisted with the LSB capacitor, rebuilt with `make layout`) is caught by the model row, at 5.31% against 0.91% without it, in the fault run of the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) leaves the core unstarted on an en step, so each en step halts 10 ns after en and the startup bench read 100% at every corner under it in that run. signoff can't count it while the startup row already fails at slow_hot, so it stands in `signoff/pending` too.
+The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 6 starts about 6.5 ns after en, and the own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate settles 3.8 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
+
+The model's largest error is 0.67% (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the three rows above and the startup_kick fault as its open items.
+
+The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.3 mW at typical in the same CI run. The fault bank_weight (the bank's MSB drawn and netlisted with the LSB capacitor, rebuilt with `make layout`) is caught by the model row, at 4.99% against 0.67% without it, in the fault run of the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) now targets the biasstep bench of the bias cell alone. Under it tgate has not settled by the end of the 8 ns run at any corner, which the bench reads as 6.9 to 7.9 ns. signoff can't count the fault while the bias_settle_ns row already fails, so it stands in `signoff/pending` too.
 
 ## Run times
 
-The whole `.ci/run` on a clean clone at commit d764878, on this machine's 8 cores, printed `CI time: 2001 s (33 min 21 s) wall, 11164 s (186.1 min) CPU`. The macro's rows took 22.4 minutes and its planted faults 10.0 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about half a minute each. That is still past the 30 minutes that CI aims at. On another machine of the same kind, 2.4 times slower, the CI run at commit ea63bfb took 88 minutes and 509 CPU-minutes, and three benches stopped at signoff's 30-minute time-out. The configurations now set `patience = 3`, so a bench may take 90 minutes, two and a half times the 36 minutes that the slowest bench here (the tune bench, 11.8 minutes) would need on a machine three times slower.
+The whole `.ci/run` on a clean clone at commit 616d0d6, on this machine's 8 cores, printed `CI time: 2365 s (39 min 25 s) wall, 12968 s (216.1 min) CPU`. Other simulations shared the machine for its first 25 minutes, so its wall time reads long. The macro's rows took 31.8 minutes and its planted faults 6.5 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about a minute together. The configurations set `patience = 3`, so a bench may take 90 minutes, against the 68 minutes that the slowest bench in this run (the tune bench at fast_hot, 22.5 minutes) would need on a machine three times slower.
 
 The cost of a bench is counted in nanoseconds of the whole macro's transients, which do not depend on the machine. The table gives each bench's count at one corner or sample and its wall time in that run, with the other benches sharing the machine.
 
 | bench | simulated | runs in CI | wall time |
 |---|---|---|---|
-| tune, at a corner | 87 to 90 ns (the trim's 16 to 18 short runs, 32 code runs, 9 to 10 runs of the edge search, 1.5 ns each) | 4 | 10.7 to 11.8 min |
-| tune, a mismatch sample | 72 ns (no edge search) | 5 | 9.0 to 9.8 min |
-| startup | 56.4 ns (the trim, then two en steps of 16.2 ns) | 4 | 6.3 to 7.3 min |
-| startup under startup_kick | 44.2 ns (the trim, then two en steps halted at 10.1 ns) | 4 | 4.8 to 5.0 min |
-| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 5.3 min, 5.6 min under the fault |
-| vce | 40 ns (five 8 ns runs) | 4 | 4.6 to 6.6 min |
-| osc | 4 ns | 4 | 26 to 42 s |
-| power | 4 ns | 6, and 1 under tail_ratio | 35 to 37 s |
-| noise | 2 ns, then AC and .noise | 4 | 16 to 20 s |
-| refstart | the bias cell alone | 4 | 2 to 3 s |
+| tune, at a corner | 99 to 113 ns (the trim's 16 to 20 short runs, the trim window's 6 to 12, 32 code runs, 10 to 12 runs of the edge search, 1.5 ns each) | 4 | 17.5 to 22.5 min |
+| tune, a mismatch sample | 72 ns (the trim and the code runs) | 5 | 12.5 to 13.0 min |
+| startup | 56.4 to 62.4 ns (the trim, then two en steps of 16.2 ns, halted at 10.1 ns when the core has not started) | 4 | 9.8 to 11.0 min |
+| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 6.2 min, 6.4 min under the fault |
+| vce | 40 ns (five 8 ns runs) | 4 | 5.4 to 7.8 min |
+| osc | 4 ns | 4 | 30 to 48 s |
+| power | 4 ns | 6, and 1 under tail_ratio | 36 to 48 s |
+| noise | 2 ns, then AC and .noise | 4 | 18 to 24 s |
+| biasstep | the bias cell alone, eight 8 ns en steps | 4, and 4 under startup_kick | 42 to 48 s, 30 s under the fault |
+| refstart, supply | the bias cell alone | 4 each | under 6 s |
 
-That is 1,486 ns in all, against about 1,680 ns at commit ea63bfb before the model bench was added. signoff's fault runs also rerun the rows that a fault targets on a clean copy where it needs them, which these figures leave out. The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
+That is 1,372 ns in all, against 1,486 ns at commit d764878: the startup_kick fault no longer reruns the startup bench (177 ns), and the trim's bisection now asks three codes instead of four, which pays for banks 3 and 4 and the trim window's search. signoff's fault runs also rerun the rows that a fault targets on a clean copy where it needs them, which these figures leave out. The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
 
 One 1.5 ns tune run at typical (bank 0, bias code 7, Vtune 0.55 V), run alone with `rusage all` at commit 82aad20, took 12.8 s, or 8.5 s per simulated nanosecond. It solved 829 equations at 3,944 time points (3,833 accepted, 111 rejected) in 15,025 Newton iterations, about 3.9 a point. Of its 12.2 s of transient analysis, 10.8 s went into loading the devices, 0.79 s into factoring and 0.20 s into solving, so the next cut must come from fewer or cheaper device evaluations (the extracted core has 87 MOS instances) or fewer iterations a point, not from the matrix.
 
@@ -134,7 +140,7 @@ The tune bench forces Vtune through 100 ohm, as the tester does during trim, and
 
 The startup bench's final window was once 30 to 31 ns, for the HBTs' thermal time constant of about 5 ns. In its en steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of that over 30 to 31 ns (the high band's tank at slow_hot), so its runs now end at 16 ns.
 
-Three rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most) and gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most).
+Five rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most), gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most), bias_settle_ns (the biasstep bench's slowest gate, 1.5 ns at most, so that the core has 3.5 ns to grow before the startup row's 5 ns) and supply_current_pct (the supply bench's largest change, 1% at most, which holds the mirrors' share of the supply pushing near 150 MHz/V).
 
 The macro's configuration simulates the drawn core extracted, with capacitance only, so the wiring inside the core comes from its layout. `cells/rivertune.spice` keeps the wire loads of the route outside the core, 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base and 50 um from each tap to the coil.
 
