@@ -6,7 +6,7 @@ rivertune refstart bench: tail and buffer currents 100 ns after a 1 ms vcc ramp,
 * supply
 vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
 
-* en high, low band and bias code 4
+* en high, low band, bank[2] low and bias code 4
 ren vcc en 1k
 rband 0 band 1k
 rbank2 0 bank2 1k

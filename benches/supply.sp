@@ -1,6 +1,7 @@
 rivertune supply bench: tail and buffer currents at two supplies 100 mV apart, bias cell alone at bias code 4
 * The points lie inside 1.08 to 1.32 V around the corner's supply: 1.15 and 1.25 V at 1.2 V, 1.08 and
-* 1.18 V at 1.08 V, 1.22 and 1.32 V at 1.32 V. The currents come from short transients with en high.
+* 1.18 V at 1.08 V, 1.22 and 1.32 V at 1.32 V. The currents come from short transients with en high
+* and bank[2] high, where the tail is not cut.
 .param vlow={min(max(vdd - 0.05, 1.08), 1.22)}
 .param step=0 band=0
 .param vsup={vlow + 0.1*step}

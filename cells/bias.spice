@@ -86,9 +86,10 @@ Xtdl tgate sgate_l vss vss sg13_lv_nmos w=3.69u l=0.2u ng=3 as=0.701p ad=0.701p 
 Xswlown sgate_l band_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswlowp sgate_l band_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xswlowoff sgate_l band_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Banks 0 to 3 leave the tank about 1.2 times the impedance of banks 4 to 7, so Xtdb joins the diode
-* there and cuts the tail to 0.83 of the upper half's in the high band and 0.93 in the low band. The
-* diode is switched rather than a tail section, so every section stays on tgate.
+* The tank's impedance falls about 1.4 times from bank 0 to bank 7, so Xtdb joins the diode at banks
+* 0 to 3 and cuts the tail there, to 0.86 of the upper half's in the high band and 0.94 in the low band
+* at bias code 4 at typical. The diode is switched rather than a tail section, so every section stays
+* on tgate.
 Xtdb tgate sgate_b vss vss sg13_lv_nmos w=0.4u l=0.2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 Xswbankn sgate_b bank2_n tgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xswbankp sgate_b bank2_p tgate vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -476,7 +476,7 @@ We tried to drive each mirror from an amplifier that holds the reference device'
 2. The amplifier sensed the tail node itself through rppd (the buffer loop sensed the buffers' emitters), an rppd from the reference drain to the tail node gave that drain a low impedance, and the gate carried a fixed cap_cmim instead of the capacitor across the reference device. At typical the loop gain was 7 to 120 with 29 to 60 degrees of margin over codes 0 and 7, both bands and bank[2] states. The tail then moved by 2.2 and 3.3% per 100 mV at typical and by 4.1 and 8.9% at slow_cold, and by 14.5% in the high band at slow_hot, where the amplifier's output could not lift the gate past 0.84 V at 1.08 V. At the high codes the reference device sits near triode too, so the loop's gain collapses where the supply moves the current most.
 3. The PTAT loop got a 24:1 emitter ratio (three Nx=8 devices) and a 12/1 um Xpp1, which took the reference current's own movement from 1.1 to 0.3% per 100 mV at typical and from 1.8 to 0.5% at slow_cold. With the amplifier of attempt 2 and a larger output stage the tail then moved by 1.0 and 1.6% per 100 mV at typical, 1.7 and 4.5% at slow_cold and 1.2 and 9.3% at slow_hot. The loop's margin fell to 18 degrees in the low band at codes 0, and the larger Xpp1 slowed the reference's start, so tgate settled 4.3 and 4.9 ns after en at slow_hot and slow_cold and had not settled by the end of a 6 ns run at typical and fast_hot, no better than the diodes.
 
-A loop bench with a Tian probe on the reference devices' gates, run on the cell of attempt 2 with its replicas still in place, read a smallest phase margin of 32.6 degrees at typical, 36.1 at slow_cold, 40.3 at slow_hot and 29.6 at fast_hot, each in the low band at code 0 with bank[2] low, and 57 to 70 degrees on the buffer loop. Its operating points converged only from a supply swept up from 0.4 vdd. A transient of the same cell from en low at slow_hot (high band, code 7) left the amplifier's input pair cut off, with tref and the replica near 1.0 V, and tgate sat 0.2 V below its operating point for about 1.5 us until the pair warmed up. An 8 ns en step does not show this, so the amplifier's start needs a run that long.
+A loop bench with a Tian probe on the reference devices' gates, run on a cell between attempts 1 and 2 (the replicas of attempt 1 with an rppd from each reference drain to its replica and the fixed gate capacitor of attempt 2), read a smallest phase margin of 32.6 degrees at typical, 36.1 at slow_cold, 40.3 at slow_hot and 29.6 at fast_hot, each in the low band at code 0 with bank[2] low, and 57 to 70 degrees on the buffer loop. Its operating points converged only from a supply swept up from 0.4 vdd. A transient of the same cell from en low at slow_hot (high band, code 7) left the amplifier's input pair cut off, with tref and the replica near 1.0 V, and tgate sat 0.2 V below its operating point for about 1.5 us until the pair warmed up. An 8 ns en step does not show this, so the amplifier's start needs a run that long.
 
 Two more runs of the same kind went on from attempt 3. With the reference devices widened by 1.3 times (Xtd 1.74 um), so that the tail at bias code 4 came back to its former 2.2 and 5.7 mA at typical, the tail sat further from triode and moved by 1.0 and 1.1% per 100 mV at typical, 1.5 and 2.3% at slow_cold and 1.1 and 2.0% at slow_hot, and each buffer by 1.3 to 3.5%. The buffers' own loop still drifted by 2 mV per 100 mV at its input, because the devices of its pull-up path see the supply across their drains and the devices of its pull-down path do not. That loop's margin was 47 to 52 degrees, but the tail loop's was 21 to 58 degrees over the states: in the low band the reference devices hold 2.7 times the width, and at code 0 the gate holds the least capacitance, so the crossing moves up to 170 to 360 MHz, near the pole of the amplifier's PMOS mirror. A smaller PMOS mirror raised that pole, but its output then lost headroom and the tail moved by 7 to 10% per 100 mV in the high band at the slow corners. A larger fixed capacitor on the gate brought the worst margin to 26 degrees at typical and 37 degrees at slow_hot. The gates still settled 3.8 to 5 ns after en, because the widened Xpp1 of attempt 3 slowed the PTAT loop's start.
 
@@ -485,4 +485,13 @@ Best figures: supply_current_pct 9.1 to 11.1% at typical with the diode mirrors 
 High band's start-up at slow_hot and the trim's allowance
 ---------------------------------------------------------
 
-With the tail cut at banks 0 to 3 the slow process still trims the high band to code 6, whose bank 7 gives -3.91 dBm against the -4 dBm floor, and the startup bench at slow_hot still reads 100% because that bank starts about 6.5 ns after en (``signoff sim signoff/rivertune.toml startup --corner slow_hot`` at commit 28248b9). A fourth attempt on the startup row raised the high band's allowance from 6 to 6.5 dB, so that the slow die would trim to code 7. The trim then failed at slow_cold and slow_hot, because bank 7 gives only -3.56 dBm at code 7: the output tops out there, 0.35 dB above code 6. The allowance stays at 6 dB and the row stays open.
+With the tail cut at banks 0 to 3 the slow process still trims the high band to code 6, whose bank 7 gives -3.91 dBm against the -4 dBm floor, and the startup bench at slow_hot still reads 100% because that bank starts about 6 ns after en (``signoff sim signoff/rivertune.toml startup --corner slow_hot`` at commit 28248b9, and the CI run at commit 616d0d6). A fourth attempt on the startup row raised the high band's allowance from 6 to 6.5 dB, so that the slow die would trim to code 7. The trim then failed at slow_cold and slow_hot, because bank 7 gives only -3.56 dBm at code 7: the output tops out there, 0.35 dB above code 6. The allowance stays at 6 dB and the row stays open.
+
+Compiled model behind its equation
+----------------------------------
+
+After the model gained its bank[2] step, the model bench at typical (``signoff sim signoff/rivertune.toml model --corner tt``) failed with ``the compiled model gives 25.584196 GHz where its equation gives 25.610844 GHz`` at the low band's bank 3, 0.10% apart, which is exactly the fitted step.
+
+Cause: ``signoff sim`` loads ``build/model/rivertune.osdi`` as it finds it, and that file was compiled before the step was added, so the run fitted the step but simulated a model without it. The bench's own check caught it.
+
+Fix: ``make osdi`` rebuilds the model whenever ``model/rivertune.va`` is newer, and ``make test`` and ``make sim`` run it first. After ``make osdi`` the same bench read 0.67%, as the CI run at commit 616d0d6 did.

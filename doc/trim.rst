@@ -58,7 +58,7 @@ We swept the tail from 16 to 128 fingers in short runs by hand of the whole macr
      - 31
      - -4.0 dBm
 
-The design has moved since (a 0.2 um tail mirror with its diode trimmed to the same currents, coils at 58.3 and 39.5 pH), and the tune bench's edge powers at all four corners in the CI run at commit a81e774 check the allowances on it. A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. A slow die's window in the high band was one code wide before the tail was cut at banks 0 to 3. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swung 0.335 V at bank 0, just over the limit. With the cut, bank 0 swings 0.262 V at code 6 and code 7 keeps the limit, so the window is codes 6 and 7 (tune bench at slow_hot, commit 28248b9). It can't grow further down on a slow die, because bank 7 runs the whole tail and its output sets code 6. The floor can't be raised to buy start-up margin either, since bank 7 gives only -3.56 dBm at code 7 on that die (``doc/failures.rst``).
+The design has moved since (a 0.2 um tail mirror with its diode trimmed to the same currents, coils at 58.3 and 39.5 pH), and the tune bench's edge powers at all four corners in the CI run at commit a81e774 check the allowances on it. A floor at or above the largest output in each band's rows makes the trim pick enough tail on every process. That is -4 dBm in the high band. The floor can't go much higher, because the output tops out near -4 dBm on a slow die. In the low band the slow die, the one that drifts the most, needs -6.6 dBm, and a floor of -6 dBm keeps its trim at a code whose bank 0 stays inside the swing limit. Typical and fast dies would need -5.7 and -5.2 dBm in principle, but their codes step from no oscillation straight to -4.5 and -3.2 dBm (tune bench's trim lines), so the grid of codes covers them. A slow die's window in the high band was one code wide before the tail was cut at banks 0 to 3. In the CI run at commit a81e774 its code 6 gave -3.91 dBm at bank 7, 0.09 dB over the floor, and code 7 swung 0.335 V at bank 0, just over the limit. With the cut, bank 0 swings 0.262 V at code 6 and code 7 keeps the limit, so the window is codes 6 and 7 (tune bench at slow_hot in the CI run at commit 616d0d6). It can't grow further down on a slow die, because bank 7 runs the whole tail and its output sets code 6. The floor can't be raised to buy start-up margin either, since bank 7 gives only -3.56 dBm at code 7 on that die (``doc/failures.rst``).
 
 Trim on the benches
 -------------------

@@ -20,7 +20,7 @@ rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP S
    tankn -> buffer -> out_match -> 50 ohm rppd dummy
 ```
 
-The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. Banks 0 to 3 leave the tank about 1.2 times the impedance of banks 4 to 7, so bank[2] switches a further device into the mirror's diode there, which cuts the tail at banks 0 to 3 to 0.83 of its value at banks 4 to 7 in the high band and 0.93 in the low band. Every tail section stays on the mirror's gate in either state. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit d764878).
+The coils are lumped models with a Q of 12 at the centre of each band and sit outside the core. The codes are static CMOS levels at vcc. The tail follows absolute temperature, so the pair's transconductance holds from -20 to 85 C, and the buffers run from a Vbe/R reference. The bias pins trim the tail in each band, and the band pin scales the tail mirror, so that the low band runs at 0.35 of the high band's current. The tank's impedance falls about 1.4 times from bank 0 to bank 7, so bank[2] switches a further device into the mirror's diode at banks 0 to 3, which cuts the tail there to 0.86 of its value at banks 4 to 7 in the high band and 0.94 in the low band (bias code 4 at typical, transients of the bias cell alone with the refstart bench's loads). Every tail section stays on the mirror's gate in either state. At bias code 4 the low band's tail is 2.36 mA at typical, 1.47 mA at slow_cold, 2.26 mA at slow_hot and 3.60 mA at fast_hot, and the buffers take 2.67, 2.10, 1.88 and 3.16 mA each (refstart bench in the CI run at commit d764878).
 
 | pin | direction | function |
 |---|---|---|
@@ -78,14 +78,14 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit 61
 | pair_vce (own row) | 0.3 V at least | 0.519 | 0.596 | 0.436 | 0.466 | met |
 | vtune_ripple (own row) | 20 mV at most | 3.9 | 0.8 | 1.3 | 9.5 | met |
 | gate_max_v (own row) | 1.65 V at most | 1.44 | 1.15 | 1.26 | 1.58 | met |
-| bias_settle_ns (own row) | 1.5 ns at most | 4.22 | 4.03 | 4.21 | 3.75 | open |
-| supply_current_pct (own row) | 1% at most | 11.1 | 17.9 | 16.7 | 8.2 | open |
+| bias_settle_ns (own row) | 1.5 ns at most | 4.22 | 4.03 | 4.21 | 3.75 | open, bias cell alone |
+| supply_current_pct (own row) | 1% at most | 11.1 | 17.9 | 16.7 | 8.2 | open, bias cell alone |
 
-Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.4% to spare at every corner. The high band's power-up frequency at typical fell from 37.15 to 37.04 GHz when the tail was cut at banks 0 to 3, because bank 3 now runs 0.83 of the tail and the frequency moves with the tail current, so that row keeps only 0.1%. The largest thin-oxide stress is 1.58 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 18.0 to 21.5 mW.
+Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.4% to spare at every corner. The high band's power-up frequency at typical fell from 37.15 to 37.04 GHz when the tail was cut at banks 0 to 3, because bank 3 now runs 0.86 of the tail and the frequency moves with the tail current, so that row keeps only 0.1%. The largest thin-oxide stress is 1.58 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 18.0 to 21.5 mW.
 
 The trim window, the number of codes from the trimmed one up that keep both the power floor and the swing limit, is 2 and 3 codes (low and high band) at typical, 2 and 2 on the slow process and 3 and 4 on the fast one (tune bench, same run), against an aim of three. On the slow process the high band's window is codes 6 and 7, and code 7 is the top of the range.
 
-The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 6 starts about 6.5 ns after en, and the own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate settles 3.8 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
+The refstart, biasstep and supply rows come from the bias cell's schematic alone, loaded by the pair and buffer transistors, with no tank. The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 6 starts about 6 ns after en, and the own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate settles 3.8 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
 
 The model's largest error is 0.67% (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the three rows above and the startup_kick fault as its open items.
 
@@ -120,7 +120,7 @@ One 1.5 ns tune run at typical (bank 0, bias code 7, Vtune 0.55 V), run alone wi
 
 ## Benches
 
-Every bench but refstart simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
+Every bench but refstart, biasstep and supply simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
 
 | bench | what it measures |
 |---|---|
