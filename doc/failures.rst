@@ -495,3 +495,12 @@ After the model gained its bank[2] step, the model bench at typical (``signoff s
 Cause: ``signoff sim`` loads ``build/model/rivertune.osdi`` as it finds it, and that file was compiled before the step was added, so the run fitted the step but simulated a model without it. The bench's own check caught it.
 
 Fix: ``make osdi`` rebuilds the model whenever ``model/rivertune.va`` is newer, and ``make test`` and ``make sim`` run it first. After ``make osdi`` the same bench read 0.67%, as the CI run at commit 616d0d6 did.
+
+Low band's bottom edge on a fast die at 1.08 V
+----------------------------------------------
+
+On the fast process with its bcs passives at 1.08 V the low band's lowest code did not reach 24.25 GHz: the lowband bench read 24.350 GHz at -20 C and 24.293 GHz at 85 C (``signoff sim signoff/rivertune.toml lowband --corner fast_hot --at vdd=1.08 --at temp=T``, extracted core, trimmed bias code 1). The crossings had read 24.245 GHz at 1.08 V and 85 C and counted the row as met.
+
+Cause: the varactors' gates sit on the tank, whose DC level is vcc, and their channels on vtune, so their capacitance follows vcc - Vtune. At 1.08 V the bottom code runs about 0.8% higher than at 1.32 V, and cold raises it further. The fast die kept only about 0.5% under 24.25 GHz at 1.32 V. The 24.245 GHz had been read over 1.0 to 1.5 ns while the oscillation was still growing, and a growing oscillation reads low: the same deck read 24.213 GHz over 1.0 to 1.5 ns and 24.295 GHz over 2.5 to 3.0 ns at 85 C.
+
+Fix, of the measurement: a tone run halts every half nanosecond from 1.5 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the two quarters of its last half nanosecond, up to 4.5 ns. The runner then reads the run's last half nanosecond and fails it if the fundamental still moves by more than 1% between its halves. The lowband bench (the low band's trim and coverage alone) carries the row low_bottom_fast_low at the fast die's 1.08 V, cold and hot.

@@ -102,6 +102,21 @@ def fundamental(time, value, frequency_hz):
     return math.hypot(in_phase, quadrature)
 
 
+def amplitude_drift(time, value, frequency_hz):
+    """Change of the fundamental's amplitude from the first half of the samples to the second, as a share of
+    the second half's. It is positive while the oscillation grows."""
+    time = np.asarray(time, float)
+    middle = (time[0] + time[-1]) / 2
+    halves = [time <= middle, time >= middle]
+    if min(np.count_nonzero(half) for half in halves) < 8:
+        raise MeasureError("too few samples in a half of the window")
+    value = np.asarray(value, float)
+    first, second = (fundamental(time[half], value[half], frequency_hz) for half in halves)
+    if second <= 0:
+        raise MeasureError("no amplitude in the second half of the window")
+    return (second - first) / second
+
+
 def dbm(amplitude, load_ohm=50.0):
     """Power of a sine of the given peak amplitude into a resistive load, in dBm."""
     if amplitude <= 0:

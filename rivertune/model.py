@@ -498,7 +498,7 @@ def figures():
         if failures:
             raise failures[0]
     transients = sum(run.count for run in runners.values())
-    print(f"# {transients} transients, {transients * runners['low'].stop * 1e9:.1f} ns simulated", flush=True)
+    print(f"# {transients} transients, {sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
 
     # the points go to a file first, so that a fit that fails can be run again by hand
     lines = ["band,bank,bias,vtune,frequency_ghz"]

@@ -88,28 +88,67 @@ def failed_start(log):
 # halt at `time` unless the tank swings over the `span` before it
 Pause = namedtuple("Pause", "time span")
 
+# A tone run halts at each of `times` and goes on only while the tank swings and the mean square of its
+# differential over four whole cycles in the second half of the last `span` differs from that in the
+# first half by more than `tolerance`, because a growing oscillation reads low. Four cycles fit in each
+# quarter nanosecond down to 20 GHz.
+Stages = namedtuple("Stages", "times span tolerance")
+STAGE_CYCLES = 4
 
-def transient(step, stop, pause=None):
+# The mean square moves twice as fast as the amplitude, so this holds the amplitude to half a percent,
+# tighter than the tone's own check below, and a run that the deck lets end passes that check.
+STAGE_TOLERANCE = 0.01
+# largest change of the tank's fundamental between the halves of a tone's window
+AMPLITUDE_TOLERANCE = 0.01
+
+
+def transient(step, stop, pause=None, stages=None):
     """Control lines of the transient, halted at pause.time and resumed only if the tank swings by then.
 
     A core that has not started by then would only spend the rest of the run proving it, so the run
     ends there and the bench reads what was written up to the halt. meas can't take v(a,b) of a
-    halted run, hence the let.
+    halted run, hence the let. With stages the run halts at each stage time in turn and goes on while
+    the tank's amplitude still moves (Stages).
     """
     line = f"tran {step} {stop} 0 {step}"
-    if pause is None:
+    if pause is not None and stages is not None:
+        raise ValueError("a run takes a pause or stages, not both")
+    if pause is not None:
+        return [f"stop when time > {pause.time:g}",
+                line,
+                "let startdiff = v(xdut.tankp) - v(xdut.tankn)",
+                f"meas tran startswing pp startdiff from={pause.time - pause.span:g} to={pause.time:g}",
+                f"if startswing > {4 * measure.OSCILLATION_V:g}",
+                "delete all",
+                "resume",
+                "end"]
+    if stages is None or not stages.times:
         return [line]
-    return [f"stop when time > {pause.time:g}",
-            line,
-            "let startdiff = v(xdut.tankp) - v(xdut.tankn)",
-            f"meas tran startswing pp startdiff from={pause.time - pause.span:g} to={pause.time:g}",
-            f"if startswing > {4 * measure.OSCILLATION_V:g}",
-            "delete all",
-            "resume",
-            "end"]
+    lines, ends = [], []
+    for index, time in enumerate(stages.times, 1):
+        first, middle = time - stages.span, time - stages.span / 2
+        cycles = STAGE_CYCLES + 1
+        lines += [f"stop when time > {time:g}",
+                  *([line] if index == 1 else ["resume"]),
+                  "let settlediff = v(xdut.tankp) - v(xdut.tankn)",
+                  f"meas tran late{index} pp settlediff from={middle:g} to={time:g}",
+                  f"if late{index} > {4 * measure.OSCILLATION_V:g}",
+                  "let settlesquare = settlediff * settlediff",
+                  f"meas tran start{index}a when settlediff=0 rise=1 td={first:g}",
+                  f"meas tran end{index}a when settlediff=0 rise={cycles} td={first:g}",
+                  f"meas tran start{index}b when settlediff=0 rise=1 td={middle:g}",
+                  f"meas tran end{index}b when settlediff=0 rise={cycles} td={middle:g}",
+                  f"meas tran energy{index}a integ settlesquare from=$&start{index}a to=$&end{index}a",
+                  f"meas tran energy{index}b integ settlesquare from=$&start{index}b to=$&end{index}b",
+                  f"let square{index}a = energy{index}a / (end{index}a - start{index}a)",
+                  f"let square{index}b = energy{index}b / (end{index}b - start{index}b)",
+                  f"if abs(square{index}b - square{index}a) > {stages.tolerance:g} * square{index}b",
+                  "delete all"]
+        ends += ["end", "end"]
+    return lines + ["resume"] + ends
 
 
-def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, options=None, pause=None):
+def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, options=None, pause=None, stages=None):
     """A deck of the macro in its bench drivers, writing the named waveforms."""
     settings = " ".join(f"{name}={value}" for name, value in ({"tune_ohm": FORCE_OHM} | params).items())
     return "\n".join([
@@ -123,7 +162,7 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, op
         f".param {settings}",
         ".control",
         "set num_threads=1",
-        *transient(step, stop, pause),
+        *transient(step, stop, pause, stages),
         f"wrdata {waves_file} {' '.join(PROBES[name] for name in waves)}",
         ".endc",
         ".end",
@@ -132,20 +171,34 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, op
 
 
 class Runner:
-    """Numbered runs in one folder, one ngspice at a time."""
+    """Numbered runs in one folder, one ngspice at a time.
 
-    def __init__(self, header, netlist, folder, stop=1.5005e-9, window=(1.0e-9, 1.5e-9)):
+    A tone run first halts at `stop` and is read over its last `window` span. While its amplitude still
+    moves it goes on by `extend` at a time, up to `longest`.
+    """
+
+    def __init__(self, header, netlist, folder, stop=1.5005e-9, window=(1.0e-9, 1.5e-9), extend=0.5e-9,
+                 longest=4.5005e-9):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
+        self.extend, self.longest = extend, longest
+        # nanoseconds of the macro simulated by this runner's runs
+        self.simulated = 0.0
 
-    def run(self, params, stop, until, waves=WAVES, header=None, keep=False, pause=None):
+    def stages(self):
+        """The tone runs' halts: `stop`, then every `extend` up to one step short of `longest`."""
+        count = round((self.longest - self.stop) / self.extend)
+        return Stages(tuple(self.stop + index * self.extend for index in range(count)),
+                      self.window[1] - self.window[0], STAGE_TOLERANCE)
+
+    def run(self, params, stop, until, waves=WAVES, header=None, keep=False, pause=None, stages=None):
         """Waveforms of one transient; a stall after `until` keeps what was written up to there."""
         self.count += 1
         name = f"run{self.count:03d}"
         data = self.folder / f"{name}.data"
         for options in (None, RETRY_OPTIONS):
             text = deck(header or self.header, self.netlist, params, f"{stop:g}", data.name, waves=waves,
-                        options=options, pause=pause)
+                        options=options, pause=pause, stages=stages)
             (self.folder / f"{name}.sp").write_text(text)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
             log = done.stdout + done.stderr
@@ -162,24 +215,38 @@ class Runner:
         elif done.returncode != 0 or stall is not None or "rror" in log or not data.exists():
             raise SimulationError(f"ngspice failed in {name} ({params}); see {self.folder / name}.log")
         table = measure.read_table(data, waves)
+        self.simulated += table["time"][-1] * 1e9
         if not keep:
             data.unlink()
         return name, table
 
     def tone(self, header=None, **params):
-        """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run."""
-        name, table = self.run(params, self.stop, self.window[1], header=header)
-        dead = dead_tone(measure.window(table, *self.window))
+        """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run.
+
+        The run is read over the span of `window` that ends where it stopped, once its amplitude has
+        settled. One that still moves at `longest` gives no tone and fails.
+        """
+        name, table = self.run(params, self.longest, self.window[1], header=header, stages=self.stages())
+        span = self.window[1] - self.window[0]
+        end = float(table["time"][-1])
+        first = end - span
+        dead = dead_tone(measure.window(table, first, end))
         if dead is not None:
             return dead
         differential = table["tankp"] - table["tankn"]
         target = float(params.get("vt", 0.55))
-        start = measure.settled_start(table["time"], differential, table["vtune"], target, VTUNE_TOLERANCE,
-                                      self.window[0])
-        if self.window[1] - start < 0.3 * (self.window[1] - self.window[0]):
+        start = measure.settled_start(table["time"], differential, table["vtune"], target, VTUNE_TOLERANCE, first)
+        if end - start < 0.3 * span:
             raise SimulationError(f"{name}: the vtune pin is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
                                   f"until {start * 1e9:.3f} ns")
-        return measure_tone(measure.window(table, start, self.window[1]))
+        final = measure.window(table, first, end)
+        tone = measure_tone(measure.window(table, start, end))
+        if tone.frequency is not None:
+            drift = measure.amplitude_drift(final["time"], final["tankp"] - final["tankn"], tone.frequency)
+            if abs(drift) > AMPLITUDE_TOLERANCE:
+                raise SimulationError(f"{name}: the tank's amplitude still moves by {100 * drift:+.2f}% over "
+                                      f"{first * 1e9:.3f} to {end * 1e9:.3f} ns ({params})")
+        return tone
 
 
 def pair_vce(table):

@@ -105,12 +105,30 @@ def figures():
     for name, (band, edges) in BANDS.items():
         result |= band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
     result["pair_vce_min_v"] = min(result["low_pair_vce_min_v"], result["high_pair_vce_min_v"])
+    print(f"# {run.count} transients, {run.simulated:.1f} ns simulated", flush=True)
     return result
 
 
-def main():
-    return runner.command("tune", figures, (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError))
+def coverage_figures(name):
+    """One band's trim and coverage alone: no trim window, no edge search and so no edge power."""
+    where = runner.environment()
+    run = runner.Runner(where["header"], where["netlist"], where["folder"])
+    choices, _ = tester.trim_bands(run, where["folder"], names=(name,))
+    band, _ = BANDS[name]
+    result = band_figures(run.tone, name, band, (), choices[name].code)
+    print(f"# {run.count} transients, {run.simulated:.1f} ns simulated", flush=True)
+    return result
+
+
+def main(args=()):
+    failures = (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError)
+    if not args:
+        return runner.command("tune", figures, failures)
+    if len(args) == 1 and args[0] in BANDS:
+        return runner.command(f"tune {args[0]}", lambda: coverage_figures(args[0]), failures)
+    print(f"error: tune takes no argument or one band ({', '.join(BANDS)}), not {' '.join(args)}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

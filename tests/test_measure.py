@@ -354,3 +354,46 @@ def test_settled_start_needs_cycles():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(MeasureError, match="no whole cycle"):
         measure.settled_start(time, np.zeros_like(time), np.zeros_like(time), 0.0, 2e-3, 0.0)
+
+
+# amplitude drift over a tone's window
+
+def stepped_tone(first, second, frequency=24e9, cycles=6, step=0.4e-12):
+    # whole cycles at one amplitude, then as many at another
+    half = cycles / frequency
+    time = np.arange(0.0, 2 * half, step)
+    amplitude = np.where(time < half, first, second)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+def test_drift_of_a_growing_tone():
+    time, value = stepped_tone(0.10, 0.11)
+    assert measure.amplitude_drift(time, value, 24e9) == pytest.approx(0.01 / 0.11, rel=0.02)
+
+
+def test_drift_of_a_falling_tone_is_negative():
+    time, value = stepped_tone(0.11, 0.10)
+    assert measure.amplitude_drift(time, value, 24e9) == pytest.approx(-0.01 / 0.10, rel=0.02)
+
+
+def test_drift_tells_a_factor_of_two():
+    small = measure.amplitude_drift(*stepped_tone(0.100, 0.101), 24e9)
+    large = measure.amplitude_drift(*stepped_tone(0.100, 0.102), 24e9)
+    assert large == pytest.approx(2 * small, rel=0.05)
+
+
+def test_drift_of_a_steady_tone_is_nil():
+    time, value = tone(26.1e9, 0.2, 0.5e-9, offset=1.2)
+    assert abs(measure.amplitude_drift(time, value, 26.1e9)) < 1e-3
+
+
+def test_drift_needs_cycles_in_each_half():
+    time, value = tone(26e9, 0.2, 0.05e-9)
+    with pytest.raises(MeasureError):
+        measure.amplitude_drift(time, value, 26e9)
+
+
+def test_drift_of_a_dead_second_half_fails():
+    time, value = stepped_tone(0.1, 0.0)
+    with pytest.raises(MeasureError, match="no amplitude"):
+        measure.amplitude_drift(time, value, 24e9)

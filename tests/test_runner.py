@@ -141,3 +141,70 @@ def test_deck_halts_an_unstarted_core():
 def test_deck_without_a_halt_runs_straight():
     text = runner.deck("header.spice", "cells.spice", {}, "1n", "run001.data")
     assert "stop when" not in text and "resume" not in text
+
+
+def test_stages_halt_every_half_nanosecond_up_to_the_longest():
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    stages = run.stages()
+    assert stages.times == pytest.approx((1.5005e-9, 2.0005e-9, 2.5005e-9, 3.0005e-9, 3.5005e-9, 4.0005e-9))
+    assert stages.span == pytest.approx(0.5e-9)
+    # the mean square moves twice as fast as the amplitude, so the deck's test is the tighter one
+    assert stages.tolerance / 2 < runner.AMPLITUDE_TOLERANCE
+
+
+def test_deck_goes_on_only_while_the_amplitude_moves():
+    stages = runner.Stages((1.5005e-9, 2.0005e-9), 0.5e-9, 0.01)
+    text = runner.deck("header.spice", "cells.spice", {}, "2.5005e-09", "run001.data", stages=stages)
+    lines = text.splitlines()
+    assert lines.index("stop when time > 1.5005e-09") < lines.index("tran 0.4p 2.5005e-09 0 0.4p")
+    # 50 mV single-ended is 0.2 V differential peak to peak; a quieter tank counts as dead and ends
+    assert "meas tran late1 pp settlediff from=1.2505e-09 to=1.5005e-09" in lines
+    assert lines.index("if late1 > 0.2") < lines.index("let settlesquare = settlediff * settlediff")
+    # four whole cycles from the first rising crossing after each quarter's start
+    assert "meas tran start1a when settlediff=0 rise=1 td=1.0005e-09" in lines
+    assert "meas tran end1a when settlediff=0 rise=5 td=1.0005e-09" in lines
+    assert "meas tran start1b when settlediff=0 rise=1 td=1.2505e-09" in lines
+    assert "meas tran energy1b integ settlesquare from=$&start1b to=$&end1b" in lines
+    assert "let square1b = energy1b / (end1b - start1b)" in lines
+    assert "if abs(square1b - square1a) > 0.01 * square1b" in lines
+    assert "meas tran end2b when settlediff=0 rise=5 td=1.7505e-09" in lines
+    # the second halt sits inside the first test, and the last resume inside the second
+    assert lines.index("if abs(square1b - square1a) > 0.01 * square1b") < lines.index("stop when time > 2.0005e-09")
+    assert lines.index("stop when time > 2.0005e-09") < lines.index("resume")
+    assert lines.count("resume") == 2 and lines.count("end") == 4 and lines.count("delete all") == 2
+    assert lines.index("wrdata run001.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)") > \
+        len(lines) - 5
+
+
+def test_deck_takes_a_pause_or_stages_not_both():
+    with pytest.raises(ValueError):
+        runner.deck("header.spice", "cells.spice", {}, "2n", "run001.data", pause=runner.Pause(1e-9, 0.5e-9),
+                    stages=runner.Stages((1.5e-9,), 0.5e-9, 0.005))
+
+
+def oscillation(first, second, stop, frequency=24.3e9, step=0.4e-12, vtune=0.2):
+    # a tank whose single-ended amplitude steps from first to second at the middle of the last 0.5 ns
+    time = np.arange(0.0, stop, step)
+    amplitude = np.where(time < stop - 0.25e-9, first, second)
+    wave = amplitude * np.sin(2 * math.pi * frequency * time)
+    return {"time": time, "outp": 0.2 * wave, "tankp": 1.08 + wave, "tankn": 1.08 - wave,
+            "tail": np.full_like(time, 0.35), "vtune": np.full_like(time, vtune)}
+
+
+@pytest.mark.parametrize("first, second", [(0.097, 0.10), (0.10, 0.097)])
+def test_tone_refuses_a_moving_amplitude(first, second):
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    run.run = lambda *args, **kwargs: ("run001", oscillation(first, second, 3.0009e-9))
+    with pytest.raises(runner.SimulationError, match="still moves by [-+]3"):
+        run.tone(band=0, bank=7, biascode=1, vt=0.2)
+
+
+def test_tone_reads_the_last_window_of_a_longer_run():
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    table = oscillation(0.1, 0.1, 3.0009e-9)
+    # a slower start before the last window must not count
+    table["tankp"][table["time"] < 2.0e-9] = 1.08
+    run.run = lambda *args, **kwargs: ("run001", table)
+    tone = run.tone(band=0, bank=7, biascode=1, vt=0.2)
+    assert tone.frequency == pytest.approx(24.3e9, rel=1e-4)
+    assert tone.swing == pytest.approx(0.1, rel=1e-2)

@@ -76,3 +76,16 @@ def test_window_figures_of_both_bands(low, high, capsys):
 def test_window_figures_need_every_band():
     with pytest.raises(trim.TrimError, match="band 1 has no records"):
         tune.window_figures(window_records(0, 4))
+
+
+def test_tune_takes_one_band_or_none(capsys):
+    assert tune.main(["mid"]) == 2
+    assert "not mid" in capsys.readouterr().err
+    assert tune.main(["low", "high"]) == 2
+
+
+def test_one_band_outside_signoff_fails(monkeypatch, capsys):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    assert tune.main(["low"]) == 1
+    assert capsys.readouterr().err.startswith("error: tune low: SIGNOFF_HEADER")
