@@ -2,6 +2,7 @@
 * Codes and en come through 1 kohm, Vtune through the loop filter's 10 kohm, and outp
 * drives 50 ohm. The dummy output is terminated inside the macro.
 .param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p drive=0 tune_ohm=10k
+.param toff=2 ton=3 toff2=4 ton2=5
 
 * start-up current, the tank's thermal noise in each band (tank bench, typical)
 .param kick={5.8u + band*4.8u}
@@ -9,8 +10,10 @@
 * supply
 vsupply vcc 0 {vdd}
 
-* enable, with a 50 ps edge at ten when it starts low
-ven endrive 0 pulse({enstart*vdd} {vdd} {ten} 50p 50p 1 2)
+* enable, with 50 ps edges: up at ten when it starts low, then down at toff and up at ton, down at
+* toff2 and up at ton2 for a restart (all beyond the run unless set)
+ven endrive 0 pwl(0 {enstart*vdd} {ten} {enstart*vdd} {ten+50p} {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd}
++ {toff2} {vdd} {toff2+50p} 0 {ton2} 0 {ton2+50p} {vdd})
 ren endrive en 1k
 
 * static codes

@@ -504,3 +504,10 @@ On the fast process with its bcs passives at 1.08 V the low band's lowest code d
 Cause: the varactors' gates sit on the tank, whose DC level is vcc, and their channels on vtune, so their capacitance follows vcc - Vtune. At 1.08 V the bottom code runs about 0.8% higher than at 1.32 V, and cold raises it further. The fast die kept only about 0.5% under 24.25 GHz at 1.32 V. The 24.245 GHz had been read over 1.0 to 1.5 ns while the oscillation was still growing, and a growing oscillation reads low: the same deck read 24.213 GHz over 1.0 to 1.5 ns and 24.295 GHz over 2.5 to 3.0 ns at 85 C.
 
 Fix, of the measurement: a tone run halts every half nanosecond from 1.5 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the two quarters of its last half nanosecond, up to 4.5 ns. The runner then reads the run's last half nanosecond and fails it if the fundamental still moves by more than 1% between its halves. The lowband bench (the low band's trim and coverage alone) carries the row low_bottom_fast_low at the fast die's 1.08 V, cold and hot.
+
+Start-up after en has been low
+------------------------------
+
+The startup bench once stepped en only from the DC state. With a restart run in each band (en high at 0.1 ns, low at 8.1 ns, high at 10.1 ns, low at 18.1 ns and high at 38.1 ns), it read at slow_cold (``signoff sim signoff/rivertune.toml startup --corner slow_cold``, extracted core) 3.3% and 2.7% on the first enable in the low and high band, but 100% in both bands after 2 ns of en low, and 26.8% (low band) and 100% (high band) after 20 ns. The firststart bench, the first enable alone, read 10.30% at slow_cold moved to 1.32 V (``--at vdd=1.32``), where the high band's tank stands above its final amplitude 5 ns after en.
+
+Cause: the start-up monitor node ptat_s is discharged only by the weak diode Xpns while en is low, so on the next en edge Xsk holds the kick low, and the PTAT loop comes up without it over several nanoseconds. At 1.32 V and -20 C the tail overshoots on the en step, and the tank follows it.

@@ -160,6 +160,8 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, op
         f".include {ROOT / 'benches' / 'macro.inc'}",
         *([options] if options else []),
         f".param {settings}",
+        # only the written waveforms and the tank that the halts read are kept, which saves memory and time
+        f".save {' '.join(dict.fromkeys(PROBES[name] for name in [*waves, 'tankp', 'tankn']))}",
         ".control",
         "set num_threads=1",
         *transient(step, stop, pause, stages),

@@ -1,6 +1,7 @@
-"""Start-up bench: the production trim on the corner's process, then the en step at the trimmed codes in each band."""
+"""Start-up bench: the production trim on the corner's process, then the en steps at the trimmed codes in each band."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from rivertune import measure, runner, tester, trim
 
@@ -16,24 +17,45 @@ WAVES = ["outp", "tankp", "tankn", "tgate", "vbuf"]
 GATES = {"tgate": 0.02, "vbuf": 0.02}
 GATE_AVERAGE = 0.1e-9
 VTUNE = 0.55
+SETTLE_DELAY = 5e-9
 
-# an en step whose tank does not swing 10 ns after en ends there and reads 100%
+# an en step whose tank does not swing 10 ns after en ends there and reads 100%; ngspice halts on
+# its first time point past the pause, so a run that ends later than this past it was not halted
+HALT_SLACK = 10e-12
 PAUSE = runner.Pause(EN_TIME + 10e-9, 1e-9)
 
+# Restarts: en falls 8 ns after it first rose, once the core runs, and rises again after 2 ns low, falls
+# once more and rises after 20 ns low. Each restart is held from 5 ns after en to the next fall, or to
+# the final window, which the last restart's own 15 to 16 ns give.
+RESTARTS = {"restart_short": (8.1e-9, 10.1e-9), "restart_long": (18.1e-9, 38.1e-9)}
+RESTART_STOP = 54.2005e-9
+RESTART_FINAL = (53.1e-9, 54.1e-9)
+RESTART_WAVES = ["outp", "tankp", "tankn"]
+# a restart run whose tank does not swing by the first fall of en ends there and reads 100%
+RESTART_PAUSE = runner.Pause(RESTARTS["restart_short"][0], 1e-9)
 
-def unstarted(table, band):
+
+def unstarted(table, band, pause=PAUSE, final=FINAL, names=None):
     """Figures of an en step that halted because its tank had not started, or None for a whole run."""
     time = table["time"]
-    if time[-1] >= FINAL[1]:
+    if time[-1] >= final[1]:
         return None
-    last = time >= time[-1] - PAUSE.span
+    last = time >= time[-1] - pause.span
     swing = measure.tank_swing(table["tankp"][last], table["tankn"][last])
-    if time[-1] < PAUSE.time or swing >= measure.OSCILLATION_V:
+    if not pause.time <= time[-1] <= pause.time + HALT_SLACK or swing >= measure.OSCILLATION_V:
         raise measure.MeasureError(f"the {band} band's en step ends at {time[-1] * 1e9:.3f} ns with the tank "
                                    f"swinging {swing * 1e3:.1f} mV, short of its final window")
     print(f"# {band} band: the tank swings {swing * 1e3:.1f} mV {(time[-1] - EN_TIME) * 1e9:.1f} ns after en, "
           f"so the core has not started and the run ends there", flush=True)
-    return {f"settle_outp_{band}_pct": 100.0, f"settle_tank_{band}_pct": 100.0, f"settle_{band}_pct": 100.0}
+    names = names or [f"settle_outp_{band}_pct", f"settle_tank_{band}_pct", f"settle_{band}_pct"]
+    return {name: 100.0 for name in names}
+
+
+def worse(table, start, stop, final):
+    """(outp, tank) errors of every cycle centred from start to stop against the final window, in percent."""
+    outp = measure.settle_pct(table["time"], table["outp"], start, stop, *final)
+    tank = measure.settle_pct(table["time"], table["tankp"] - table["tankn"], start, stop, *final)
+    return outp, tank
 
 
 def band_settle(table, band):
@@ -41,9 +63,7 @@ def band_settle(table, band):
     dead = unstarted(table, band)
     if dead is not None:
         return dead
-    start = EN_TIME + 5e-9
-    outp = measure.settle_pct(table["time"], table["outp"], start, FINAL[0], *FINAL)
-    tank = measure.settle_pct(table["time"], table["tankp"] - table["tankn"], start, FINAL[0], *FINAL)
+    outp, tank = worse(table, EN_TIME + SETTLE_DELAY, FINAL[0], FINAL)
     result = {f"settle_outp_{band}_pct": outp, f"settle_tank_{band}_pct": tank, f"settle_{band}_pct": max(outp, tank)}
     for gate, tolerance in GATES.items():
         try:
@@ -60,12 +80,31 @@ def band_settle(table, band):
     return result
 
 
+def restart_settle(table, band):
+    """The worse of outp and the tank from 5 ns after each return of en, against the last restart's final window."""
+    names = [f"{restart}_{band}_pct" for restart in RESTARTS]
+    dead = unstarted(table, band, RESTART_PAUSE, RESTART_FINAL, names)
+    if dead is not None:
+        return dead
+    falls = [fall for fall, _ in RESTARTS.values()][1:] + [RESTART_FINAL[0]]
+    result = {}
+    for (restart, (_, rise)), fall in zip(RESTARTS.items(), falls):
+        outp, tank = worse(table, rise + SETTLE_DELAY, fall, RESTART_FINAL)
+        result[f"{restart}_{band}_pct"] = max(outp, tank)
+    return result
+
+
 def combine(results):
-    """Worse band of each figure."""
+    """Worse band of each figure; settle_pct is the worst enable of either band, restarts included."""
     figures = {}
     for result in results.values():
         figures |= result
-    figures["settle_pct"] = max(result[f"settle_{band}_pct"] for band, result in results.items())
+    figures["settle_pct"] = max(value for result in results.values() for name, value in result.items()
+                                if name.startswith(("settle_", "restart_")) and name.endswith("_pct")
+                                and not name.startswith(("settle_outp_", "settle_tank_")))
+    again = [value for result in results.values() for name, value in result.items() if name.startswith("restart_")]
+    if again:
+        figures["restart_pct"] = max(again)
     for gate in GATES:
         times = [result[f"{gate}_settle_{band}_ns"] for band, result in results.items()
                  if f"{gate}_settle_{band}_ns" in result]
@@ -74,27 +113,63 @@ def combine(results):
     return figures
 
 
-def figures():
+def band_steps(run, folder, name, restarts):
+    """Trim one band, then its en step and, with restarts, its restart run; the band's figures."""
+    band = tester.BANDS[name][0]
+    choices, _ = tester.trim_bands(run, folder, names=(name,))
+    # the trim's weakest bank over both bank[2] halves starts last
+    choice = choices[name]
+    params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
+              "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
+    print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
+    _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True, pause=PAUSE)
+    result = band_settle(table, name)
+    print(f"# {name}: outp {result[f'settle_outp_{name}_pct']:.2f}%, tank {result[f'settle_tank_{name}_pct']:.2f}%",
+          flush=True)
+    if restarts:
+        (short_off, short_on), (long_off, long_on) = RESTARTS.values()
+        times = {"toff": short_off, "ton": short_on, "toff2": long_off, "ton2": long_on}
+        _, table = run.run(params | {key: f"{value:g}" for key, value in times.items()}, RESTART_STOP,
+                           RESTART_FINAL[1], waves=RESTART_WAVES, keep=True, pause=RESTART_PAUSE)
+        again = restart_settle(table, name)
+        print(f"# {name} restarts: " + ", ".join(f"{key} {value:.2f}%" for key, value in again.items()), flush=True)
+        result |= again
+    return result
+
+
+def figures(restarts=True):
     where = runner.environment()
-    run = runner.Runner(where["header"], where["netlist"], where["folder"])
-    choices, _ = tester.trim_bands(run, where["folder"])
-    results = {}
-    for name, (band, _) in tester.BANDS.items():
-        # the trim's weakest bank over both bank[2] halves starts last
-        choice = choices[name]
-        params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
-                  "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
-        print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
-        _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True, pause=PAUSE)
-        results[name] = band_settle(table, name)
-        print(f"# {name}: outp {results[name][f'settle_outp_{name}_pct']:.2f}%, tank "
-              f"{results[name][f'settle_tank_{name}_pct']:.2f}%", flush=True)
+    folder = where["folder"]
+    runners = {}
+    for name in tester.BANDS:
+        (folder / name).mkdir(exist_ok=True)
+        runners[name] = runner.Runner(where["header"], where["netlist"], folder / name)
+
+    # both bands at once, each in its own folder
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=len(runners)) as pool:
+        jobs = {name: pool.submit(band_steps, run, folder / name, name, restarts) for name, run in runners.items()}
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except Exception as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    print(f"# {sum(run.count for run in runners.values())} transients, "
+          f"{sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
     return combine(results)
 
 
-def main():
-    return runner.command("startup", figures, (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError))
+def main(args=()):
+    failures = (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError)
+    if not args:
+        return runner.command("startup", figures, failures)
+    if list(args) == ["first"]:
+        return runner.command("startup first", lambda: figures(restarts=False), failures)
+    print(f"error: startup takes no argument or 'first', not {' '.join(args)}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

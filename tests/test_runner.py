@@ -30,6 +30,11 @@ def test_deck_forces_vtune_and_one_thread():
     assert "tran 0.4p 1.5005e-09 0 0.4p" in text
 
 
+def test_deck_saves_only_what_it_writes_and_the_tank():
+    text = runner.deck("header.spice", "cells.spice", {}, "1n", "run001.data", waves=["outp", "tgate"])
+    assert ".save v(outp) v(xdut.xbias.tgate) v(xdut.tankp) v(xdut.tankn)" in text.splitlines()
+
+
 def test_deck_keeps_a_given_vtune_resistance():
     text = runner.deck("header.spice", "cells.spice", {"tune_ohm": "10k"}, "1n", "run001.data")
     assert ".param tune_ohm=10k" in text

@@ -86,3 +86,70 @@ def test_halted_dead_band_makes_the_row_total():
                                "high": startup.band_settle(halted(dead()), "high")})
     assert figures["settle_pct"] == 100.0
     assert figures["settle_low_pct"] == pytest.approx(4.0, abs=0.5)
+
+
+def restarts(short_delay, long_delay, amplitude=0.3, stop=startup.RESTART_STOP):
+    # a core that runs from 2 ns after the first en, stops while en is low, and comes back each delay
+    # after en returns, growing as a first-order step with a 0.2 ns time constant
+    time = np.arange(0.0, stop, 2e-12)
+    (short_off, short_on), (long_off, long_on) = startup.RESTARTS.values()
+    envelope = np.zeros_like(time)
+    for rise, fall, delay in ((startup.EN_TIME, short_off, 2e-9), (short_on, long_off, short_delay),
+                              (long_on, 1.0, long_delay)):
+        on = (time > rise + delay) & (time < fall)
+        envelope[on] = 1 - np.exp(-(time[on] - rise - delay) / 0.2e-9)
+    carrier = np.sin(2 * math.pi * 37e9 * time + 0.3)
+    tank = amplitude * envelope * carrier
+    return {"time": time, "outp": 0.2 * envelope * carrier, "tankp": 1.2 + tank, "tankn": 1.2 - tank}
+
+
+def test_restart_of_a_healthy_core_is_small():
+    result = startup.restart_settle(restarts(2e-9, 2e-9), "high")
+    assert result["restart_short_high_pct"] < 1.0 and result["restart_long_high_pct"] < 1.0
+
+
+@pytest.mark.parametrize("short, long", [(4.8e-9, 2e-9), (2e-9, 4.8e-9)])
+def test_each_restart_is_judged_on_its_own(short, long):
+    # 0.2 ns after the core comes back at 4.8 ns, 5 ns after en: exp(-1) short of the final amplitude, less the
+    # growth within the first cycle, which is read from its own peaks
+    result = startup.restart_settle(restarts(short, long), "low")
+    late, early = ("restart_short_low_pct", "restart_long_low_pct") if short > long else \
+        ("restart_long_low_pct", "restart_short_low_pct")
+    assert result[late] == pytest.approx(100 * math.exp(-1), abs=4.0)
+    assert result[early] < 1.0
+
+
+def test_restart_still_dead_5_ns_after_en_is_total():
+    result = startup.restart_settle(restarts(2e-9, 6e-9), "high")
+    assert result["restart_long_high_pct"] == 100.0
+
+
+def test_halted_restart_reads_total(capsys):
+    table = restarts(2e-9, 2e-9, amplitude=0.0)
+    keep = table["time"] <= startup.RESTART_PAUSE.time + 2e-12
+    result = startup.restart_settle({name: column[keep] for name, column in table.items()}, "high")
+    assert result == {"restart_short_high_pct": 100.0, "restart_long_high_pct": 100.0}
+    assert "has not started" in capsys.readouterr().out
+
+
+def test_restart_run_cut_short_fails():
+    table = restarts(2e-9, 2e-9)
+    keep = table["time"] <= 30e-9
+    with pytest.raises(MeasureError, match="short of its final window"):
+        startup.restart_settle({name: column[keep] for name, column in table.items()}, "low")
+
+
+@pytest.mark.parametrize("first, again", [(3.0, 40.0), (40.0, 3.0)])
+def test_row_takes_the_worst_enable(first, again):
+    figures = startup.combine({"low": {"settle_low_pct": first, "settle_outp_low_pct": 90.0,
+                                       "restart_short_low_pct": 1.0, "restart_long_low_pct": again},
+                               "high": {"settle_high_pct": 2.0, "restart_short_high_pct": 5.0,
+                                        "restart_long_high_pct": 6.0}})
+    # the outp and tank parts are already in each band's settle figure, and never count on their own
+    assert figures["settle_pct"] == max(first, again)
+    assert figures["restart_pct"] == max(again, 6.0)
+
+
+def test_startup_takes_first_or_nothing(capsys):
+    assert startup.main(["again"]) == 2
+    assert "not again" in capsys.readouterr().err
