@@ -1,15 +1,27 @@
-* inversion-mode MOS varactor pair with vtune decoupling
+* inversion-mode MOS varactor pair behind coupling MIMs, with vtune decoupling
 .subckt varactor vss vtune tankp tankn
 
+* coupling
+* Each gate sits behind a MIM of about five times its largest capacitance, with the bottom plate on
+* the gate so that the plate's own capacitance stays off the tank. The gate then follows vtune alone
+* and the frequency no longer follows vcc.
+xcouplep tankp gatep cap_cmim w=20u l=20u
+xcouplen tankn gaten cap_cmim w=20u l=20u
+
+* gate bias from vtune
+* About 3 kohm costs about 0.12 mS across the tank and settles the gate in about 2 ns
+xbiasp gatep vtune vss rppd w=0.5u l=5.5u
+xbiasn gaten vtune vss rppd w=0.5u l=5.5u
+
 * varactors
-* At 1.32 V and 85 C part of the C-V step falls outside Vtune 0.2 to 0.9 V, so 32 um a side is what
-* keeps adjacent low-band codes overlapping there with the wcs MIMs (ff_wcs crossing)
-xvarp vtune tankp vtune vss sg13_lv_nmos w=32u l=0.25u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xvarn vtune tankn vtune vss sg13_lv_nmos w=32u l=0.25u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* Channel, source and drain at vss, so the C-V step sits near 0.35 V of Vtune at typical. 48 um a side
+* keeps the low band's span between a fast die's bottom code, cold, and a slow die's top code, hot.
+xvarp vss gatep vss vss sg13_lv_nmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+xvarn vss gaten vss vss sg13_lv_nmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * vtune decoupling
-* The varactors pump charge into vtune at twice the tank frequency. Behind the loop filter's
-* 10 kohm, 2.1 pF (one MIM beside each varactor) holds that ripple under 10 mV peak to peak (osc bench).
+* The gates' ripple reaches vtune through their resistors. Behind the loop filter's 10 kohm, 2.1 pF
+* (one MIM beside each varactor) holds it under 10 mV peak to peak (osc bench).
 xdecouplep vtune vss cap_cmim w=26.5u l=26.5u
 xdecouplen vtune vss cap_cmim w=26.5u l=26.5u
 .ends varactor
