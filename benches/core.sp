@@ -1,6 +1,6 @@
 vco_core core bench: tank resonance at the low band's top code, pair idle
 .include ../cells/coils.spice
-.param band=0 bank=0 vt=0.9
+.param band=0 bank=0 vt=0.2
 
 * supply
 vsupply vcc 0 {vdd}

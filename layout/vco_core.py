@@ -25,7 +25,9 @@ BANK_UNITS = (1, 2, 4)            # units per side for bits 0, 1, 2
 BANK_SWITCH = ((18, 2), (36, 4), (72, 8))     # NMOS width (um) and fingers per bit
 BIAS_RES_L = 19.0                 # plate bias rppd
 INV_NMOS_W, INV_PMOS_W = 1.0, 2.0
-VARACTOR_W, VARACTOR_L, VARACTOR_NG = 32.0, 0.25, 8
+VARACTOR_W, VARACTOR_L, VARACTOR_NG = 48.0, 0.25, 8
+GATE_COUPLE_SIDE = 20.0           # cap_cmim from each tank node to its varactor gate, square
+GATE_RES_L = 5.5                  # gate bias rppd from vtune
 DECOUPLE_SIDE = 26.5              # vtune cap_cmim, one a side
 BAND_SWITCH_W, BAND_SWITCH_NG = 540.0, 36
 BAND_INV_NMOS_W, BAND_INV_PMOS_W, BAND_INV_PMOS_NG = 2.0, 4.0, 2
@@ -33,13 +35,16 @@ RES_W = 0.5
 
 # floorplan (um); x = 0 is the axis, tankn is drawn on the right and mirrored to tankp
 HALF_WIDTH = 28.0
-LIFT = 0.4                        # the bank's growth with its 4.3 um units, added to all above it
+RISE = 19.2                       # room for the gate MIMs under the bank, added to the bank and all above it
+LIFT = RISE + 0.4                 # and the bank's growth with its 4.3 um units, added to all above the bank
 TAP_X = 11.0                      # inner edge of the tap stacks, clear of the band switch and the tank risers
 COLUMN_X = 11.6                   # inner edge of the MIM columns, under the tank bus
 UNIT_PITCH = BANK_UNIT_SIDE + 1.2
 ROW_PITCH = 5.5                   # bank rows keep the 4.3 um units' spacing, which the switches and rppd need
 BANK_BAR_GAP = 2.0                # between a bank switch's two plate bars, across the tail on the axis
-VCC_RAIL_X = (23.2, 24.4)
+VCC_RAIL_X = (27.1, 28.0)         # outside the gate MIMs' plates
+GATE_PLATE = (5.2, 16.6)          # lower inner corner of each gate MIM's plate, clear of the logic's Metal4 jogs
+VARACTOR_X = 19.6                 # inner edge of each varactor, under the outer part of its gate MIM
 GATE_TRACK_X = (-1.6, -2.2, -2.8)
 DRIVE_TRACK_X = (1.6, 2.2, 2.8)
 BAND_TRACK_X = -3.4
@@ -326,32 +331,43 @@ def draw_mid_rail(core):
 
 
 def draw_varactors(core):
+    """Each varactor under the outer part of its gate MIM, the gate's rppd from vtune beside it, channel on vss."""
     r = core.rect
     y = 13.4
     width = VARACTOR_NG * (VARACTOR_L + 0.38) + 0.3
+    strap = y + VARACTOR_W / VARACTOR_NG + 0.22
+    bar = (12.45, 12.95)
+    edge = VARACTOR_X - 1.44
     for mirror in (1, -1):
-        x = 12.2 if mirror > 0 else -12.2 - width
-        trans = db.DCplxTrans(1, 0, False, x, y)
-        device = core.mos("nmos", VARACTOR_W, VARACTOR_L, VARACTOR_NG, trans, bars=False)
-        for centre in device["strips"]:
-            core.strip_vias(trans, centre, 0.1, device["height"] - 0.1)
-        r("m2", x + device["strips"][0] - 0.155, y + 0.1, x + device["strips"][-1] + 0.155, y + device["height"] - 0.1)
+        x = VARACTOR_X if mirror > 0 else -VARACTOR_X - width
+        device = core.mos("nmos", VARACTOR_W, VARACTOR_L, VARACTOR_NG, db.DCplxTrans(1, 0, False, x, y), bars=False)
 
-        # source and drain to vtune, gate up to the tank bus
-        inner = x if mirror > 0 else x + width
-        r("m2", inner - 0.2 * mirror, 14.2, inner + 0.5 * mirror, 14.7)
-        gate = device["gate"]
-        r("m1", gate.left, gate.bottom, gate.right, 19.0)
-        core.stack(14.0 * mirror, gate.bottom, 17.0 * mirror, 19.0, "m1", "tm1")
-        core.tap("ptap1", 20.6 if mirror > 0 else -22.1, y, 1.5)
-    r("m2", -12.7, 14.2, 12.7, 14.7)
+        # source, drain and body to vss down the outer edge
+        for centre in device["strips"]:
+            r("m1", VARACTOR_X + centre - 0.08, bar[0], VARACTOR_X + centre + 0.08, y + 0.1, mirror)
+        r("m1", VARACTOR_X, bar[0], HALF_WIDTH - 0.2, bar[1], mirror)
+        core.tap("ptap1", VARACTOR_X + 0.67 if mirror > 0 else -VARACTOR_X - 4.67, bar[0] - 0.55, 4.0)
+        r("m1", HALF_WIDTH - 1.2, 0.5, HALF_WIDTH - 0.2, bar[1], mirror)
+
+        # gate straight up into the MIM's bottom plate
+        core.mim(GATE_COUPLE_SIDE, *GATE_PLATE, mirror)
+        r("m1", edge, strap, VARACTOR_X + 0.5, strap + 0.34, mirror)
+        core.stack(edge, strap, edge + 0.8, strap + 0.78, "m1", "m5", mirror)
+
+        # gate rppd, its far head down to the vtune bus
+        y_res = 18.5
+        head, gate_head = core.resistor(GATE_RES_L, edge - 5.55, y_res, mirror)
+        r("m1", edge, y_res - 0.23, gate_head + 0.23, strap + 0.34, mirror)
+        r("m1", head - 0.15, 14.2, head + 0.15, y_res + 0.23, mirror)
+        core.stack(head - 0.15, 14.2, head + 0.15, 14.7, "m1", "m2", mirror)
+    r("m2", -head - 0.15, 14.2, head + 0.15, 14.7)
     core.label("vtune", "m2", 0.0, 14.45)
 
 
 def draw_bank(core):
     """Three bank bits: MIM units under the tank bus, a differential switch on the axis, bias rppd below it."""
     r = core.rect
-    bases, y = [], 19.6
+    bases, y = [], 19.6 + RISE
     for units in BANK_UNITS:
         bases.append(y)
         y += (2 if units == 4 else 1) * ROW_PITCH + 0.6
@@ -459,8 +475,8 @@ def draw_pair(core):
         core.stack(15.9, PAIR_ROWS[0] + 0.6, 17.6, PAIR_ROWS[1] + 1.26, "m1", "tm1", mirror)
         r("m1", 0.95, 43.77 + LIFT, 1.25, PAIR_ROWS[1] - 1.01, mirror)
 
-        # tank bus over the MIM columns and up to TopMetal2
-        r("tm1", COLUMN_X, 17.5, COLUMN_X + 2 * UNIT_PITCH, 64.0 + LIFT, mirror)
+        # tank bus from the gate MIM's top plate, over the MIM columns and up to TopMetal2
+        r("tm1", COLUMN_X, GATE_PLATE[1] + GATE_COUPLE_SIDE - 2.0, COLUMN_X + 2 * UNIT_PITCH, 64.0 + LIFT, mirror)
         core.stack(18.4, 56.0 + LIFT, COLUMN_X + 2 * UNIT_PITCH, 64.0 + LIFT, "tm1", "tm2", mirror)
         r("tm2", 18.4, 56.0 + LIFT, 22.4, TOP_EDGE, mirror)
     core.label("tankn", "tm2", 20.4, TOP_EDGE - 1.0)
