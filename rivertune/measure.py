@@ -236,9 +236,11 @@ def coverage(ranges):
 
     ranges maps each bank code to (frequency at the lowest Vtune, frequency at the highest Vtune), or to
     None for a code whose tank did not swing at both ends. Such a code covers nothing, so its neighbours
-    are held against each other and a gap shows as a negative overlap. Frequency falls as the code
-    rises, so code k and the next live code overlap where the top of the latter lies above the bottom
-    of k. The overlap is taken against the bottom of code k.
+    are held against each other and a gap shows as a negative overlap. A code covers from the smaller of
+    its two ends to the larger, so the tuning curve may rise or fall with Vtune, but every live code of
+    the band must go the same way. Frequency falls as the code rises, so code k and the next live code
+    overlap where the top of the latter lies above the bottom of k. The overlap is taken against the
+    bottom of code k.
     """
     codes = sorted(ranges)
     if len(codes) < 2 or codes != list(range(len(codes))):
@@ -246,46 +248,102 @@ def coverage(ranges):
     live = [code for code in codes if ranges[code] is not None]
     if len(live) < 2:
         raise MeasureError(f"only {len(live)} of {len(codes)} codes oscillate at both Vtune ends")
+
+    spans, slopes = {}, {}
     for code in live:
-        low, high = ranges[code]
-        if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= low:
-            raise MeasureError(f"code {code} has no rising tuning range: {low} to {high}")
+        first, last = ranges[code]
+        if not (math.isfinite(first) and math.isfinite(last)) or first <= 0 or last <= 0 or first == last:
+            raise MeasureError(f"code {code} has no tuning range: {first} at the lowest Vtune, {last} at the highest")
+        spans[code] = (min(first, last), max(first, last))
+        slopes[code] = 1 if last > first else -1
+    if len(set(slopes.values())) > 1:
+        rising = [code for code in live if slopes[code] > 0]
+        falling = [code for code in live if slopes[code] < 0]
+        raise MeasureError(f"the codes of one band tune both ways: frequency rises with Vtune at "
+                           f"{_listed(rising)} and falls at {_listed(falling)}")
+
     pairs = list(zip(live[:-1], live[1:]))
     for code, after in pairs:
-        if ranges[after][0] >= ranges[code][0]:
+        if spans[after][0] >= spans[code][0]:
             raise MeasureError(f"code {after} is not below code {code}")
-    bottom = min(ranges[code][0] for code in live)
-    top = max(ranges[code][1] for code in live)
-    overlap = min(100 * (ranges[after][1] - ranges[code][0]) / ranges[code][0] for code, after in pairs)
+    bottom = min(spans[code][0] for code in live)
+    top = max(spans[code][1] for code in live)
+    overlap = min(100 * (spans[after][1] - spans[code][0]) / spans[code][0] for code, after in pairs)
     return bottom, top, overlap
 
 
-def secant_search(simulate, target, low, high, start, tolerance, steps):
+def _listed(codes):
+    if len(codes) == 1:
+        return f"code {codes[0]}"
+    return f"codes {', '.join(str(code) for code in codes[:-1])} and {codes[-1]}"
+
+
+def tuning_slope(first, last):
+    """+1 when a curve runs from first to last upward, -1 when downward, from its own two end values."""
+    if not (math.isfinite(first) and math.isfinite(last)) or first == last:
+        raise MeasureError(f"a tuning curve from {first} to {last} has no slope")
+    return 1 if last > first else -1
+
+
+def secant_search(simulate, target, low, high, start, tolerance, steps, slope=None):
     """Vtune in [low, high] at which simulate(vtune) gives target, within tolerance, in at most `steps` calls.
 
-    simulate is monotonic and rising. Returns (vtune, frequency) of the closest call.
+    simulate is monotonic and may rise or fall. slope is +1 for a rising curve and -1 for a falling one,
+    as the caller knows it from the curve's ends. Without it the sign is taken from the first two calls
+    that differ, and until then the bracket stays whole. Returns (vtune, frequency) of the closest call.
     """
     if not low < high:
         raise MeasureError("the Vtune bracket is empty")
+    if not math.isfinite(target):
+        raise MeasureError(f"the target {target} is not a finite number")
+    if slope is not None and slope not in (1, -1):
+        raise MeasureError(f"slope is 1 or -1, not {slope!r}")
     points = []
     vtune = min(max(start, low), high)
     for _ in range(steps):
         found = simulate(vtune)
+        if not math.isfinite(found):
+            raise MeasureError(f"the curve gives {found} at Vtune {vtune:g} V")
         points.append((abs(found - target), vtune, found))
         if abs(found - target) <= tolerance:
             break
-        if found < target:
-            low = vtune
-        else:
-            high = vtune
+
+        # slope from the first two calls that differ, unless the caller gave it
+        if slope is None:
+            slope = _learned(points)
+            if slope is not None:
+                for _, earlier, value in points[:-1]:
+                    low, high = _narrowed(low, high, earlier, value, target, slope)
+        if slope is not None:
+            low, high = _narrowed(low, high, vtune, found, target, slope)
+
         if len(points) >= 2 and points[-1][2] != points[-2][2]:
             (_, v1, f1), (_, v2, f2) = points[-2], points[-1]
             guess = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
-        else:
+        elif vtune != (low + high) / 2:
             guess = (low + high) / 2
+        else:
+            # one call at the bracket's middle and no sign yet, so look halfway up
+            guess = (vtune + high) / 2
         vtune = guess if low < guess < high else (low + high) / 2
     _, vtune, found = min(points)
     return vtune, found
+
+
+def _learned(points):
+    """Sign of the slope between the first call and the first later one at another Vtune and frequency."""
+    _, first_vtune, first_found = points[0]
+    for _, vtune, found in points[1:]:
+        if vtune != first_vtune and found != first_found:
+            return 1 if (found - first_found) * (vtune - first_vtune) > 0 else -1
+    return None
+
+
+def _narrowed(low, high, vtune, found, target, slope):
+    """The bracket after one call: the target lies above vtune where the curve is still short of it."""
+    if (found - target) * slope < 0:
+        return max(low, vtune), high
+    return low, min(high, vtune)
 
 
 def resonance(frequency, impedance):

@@ -162,40 +162,61 @@ def test_settle_time_needs_the_final_window():
 LOW = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.5e9)}
 
 
-def test_coverage_of_known_table():
-    bottom, top, overlap = measure.coverage(LOW)
+def turned(ranges, falling):
+    """The same table with each live code's ends swapped when falling, as a tank whose frequency falls with Vtune."""
+    if not falling:
+        return ranges
+    return {code: None if ends is None else ends[::-1] for code, ends in ranges.items()}
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_coverage_of_known_table(falling):
+    bottom, top, overlap = measure.coverage(turned(LOW, falling))
     assert bottom == 26.2e9
     assert top == 29.4e9
     assert overlap == pytest.approx(100 * (27.5 - 27.0) / 27.0)
 
 
-def test_overlap_picks_the_smaller_in_both_orders():
+@pytest.mark.parametrize("falling", [False, True])
+def test_overlap_picks_the_smaller_in_both_orders(falling):
     first = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.0e9), 2: (26.2e9, 27.5e9)}
     second = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.05e9)}
-    assert measure.coverage(first)[2] == pytest.approx(100 * (28.0 - 27.9) / 27.9)
-    assert measure.coverage(second)[2] == pytest.approx(100 * (27.05 - 27.0) / 27.0)
+    assert measure.coverage(turned(first, falling))[2] == pytest.approx(100 * (28.0 - 27.9) / 27.9)
+    assert measure.coverage(turned(second, falling))[2] == pytest.approx(100 * (27.05 - 27.0) / 27.0)
 
 
-def test_gap_gives_negative_overlap():
+@pytest.mark.parametrize("falling", [False, True])
+def test_gap_gives_negative_overlap(falling):
     gap = {0: (28.0e9, 29.0e9), 1: (26.0e9, 27.5e9)}
-    assert measure.coverage(gap)[2] < 0
+    assert measure.coverage(turned(gap, falling))[2] == pytest.approx(100 * (27.5 - 28.0) / 28.0)
 
 
-def test_coverage_refuses_codes_out_of_order():
-    with pytest.raises(MeasureError, match="not below"):
-        measure.coverage({0: (26.0e9, 27.0e9), 1: (27.0e9, 28.0e9)})
+@pytest.mark.parametrize("falling", [False, True])
+def test_coverage_refuses_codes_out_of_order(falling):
+    with pytest.raises(MeasureError, match="code 1 is not below code 0"):
+        measure.coverage(turned({0: (26.0e9, 27.0e9), 1: (27.0e9, 28.0e9)}, falling))
 
 
-def test_coverage_refuses_falling_range():
-    with pytest.raises(MeasureError, match="rising"):
+def test_coverage_refuses_codes_tuning_both_ways():
+    # code 0 falls with Vtune and code 1 rises, which no tank does
+    with pytest.raises(MeasureError, match="frequency rises with Vtune at code 1 and falls at code 0"):
         measure.coverage({0: (28.0e9, 27.0e9), 1: (26.0e9, 27.0e9)})
+    with pytest.raises(MeasureError, match="rises with Vtune at codes 0 and 2 and falls at code 1"):
+        measure.coverage({0: (27.9e9, 29.4e9), 1: (28.5e9, 27.0e9), 2: (26.2e9, 27.5e9)})
 
 
+@pytest.mark.parametrize("ends", [(27.0e9, 27.0e9), (math.nan, 28.0e9), (27.0e9, math.inf), (-27.0e9, 28.0e9)])
+def test_coverage_refuses_a_code_without_a_range(ends):
+    with pytest.raises(MeasureError, match="code 1 has no tuning range"):
+        measure.coverage({0: (28.0e9, 29.0e9), 1: ends, 2: (25.0e9, 26.0e9)})
+
+
+@pytest.mark.parametrize("falling", [False, True])
 @pytest.mark.parametrize("dead", [1, 2])
-def test_dead_code_covers_nothing(dead):
+def test_dead_code_covers_nothing(dead, falling):
     ranges = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: (26.2e9, 27.5e9), 3: (25.5e9, 26.6e9)}
     ranges[dead] = None
-    bottom, top, overlap = measure.coverage(ranges)
+    bottom, top, overlap = measure.coverage(turned(ranges, falling))
     assert (bottom, top) == (25.5e9, 29.4e9)
     # the neighbours of the dead code are held against each other
     if dead == 1:
@@ -204,9 +225,10 @@ def test_dead_code_covers_nothing(dead):
         assert overlap == pytest.approx(100 * (26.6 - 27.0) / 27.0)
 
 
-def test_dead_end_code_shrinks_the_band():
+@pytest.mark.parametrize("falling", [False, True])
+def test_dead_end_code_shrinks_the_band(falling):
     ranges = {0: (27.9e9, 29.4e9), 1: (27.0e9, 28.5e9), 2: None}
-    bottom, top, overlap = measure.coverage(ranges)
+    bottom, top, overlap = measure.coverage(turned(ranges, falling))
     assert bottom == 27.0e9 and top == 29.4e9
     assert overlap == pytest.approx(100 * (28.5 - 27.9) / 27.9)
 
@@ -228,22 +250,95 @@ def test_coverage_refuses_missing_code():
 
 # edge search
 
-def test_secant_search_finds_known_root():
+@pytest.mark.parametrize("slope", [None, 1])
+def test_secant_search_finds_known_root(slope):
     calls = []
 
     def simulate(vtune):
         calls.append(vtune)
         return 25e9 + 4e9 * vtune ** 2
 
-    vtune, found = measure.secant_search(simulate, 26.0e9, 0.2, 0.9, 0.55, 1e6, 8)
+    vtune, found = measure.secant_search(simulate, 26.0e9, 0.2, 0.9, 0.55, 1e6, 8, slope)
     assert vtune == pytest.approx(0.5, abs=1e-3)
     assert len(calls) <= 8
 
 
-def test_secant_search_keeps_the_closest_when_out_of_steps():
-    vtune, found = measure.secant_search(lambda v: 25e9 + 4e9 * v, 26.0e9, 0.2, 0.9, 0.9, 1.0, 1)
+@pytest.mark.parametrize("slope", [None, -1])
+def test_secant_search_finds_known_root_on_a_falling_curve(slope):
+    calls = []
+
+    def simulate(vtune):
+        calls.append(vtune)
+        return 28e9 - 4e9 * vtune ** 2
+
+    vtune, found = measure.secant_search(simulate, 27.0e9, 0.2, 0.9, 0.55, 1e6, 8, slope)
+    assert vtune == pytest.approx(0.5, abs=1e-3)
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("slope", [None, -1])
+def test_secant_search_moves_the_bracket_up_a_falling_line(slope):
+    # 28 - 4 v: 27.2 GHz at 0.2 V is over 26 GHz, so the root lies above; the middle, 0.55 V, gives 25.8 GHz,
+    # and the secant through both lands on 0.5 V
+    calls = []
+
+    def simulate(vtune):
+        calls.append(vtune)
+        return 28e9 - 4e9 * vtune
+
+    vtune, found = measure.secant_search(simulate, 26.0e9, 0.2, 0.9, 0.2, 1e3, 3, slope)
+    assert calls == pytest.approx([0.2, 0.55, 0.5])
+    assert (vtune, found) == (pytest.approx(0.5), pytest.approx(26.0e9))
+
+
+def test_secant_search_learns_the_slope_from_a_start_in_the_middle():
+    # the first call sits at the bracket's middle, so the second looks halfway up before the sign is known
+    calls = []
+
+    def simulate(vtune):
+        calls.append(vtune)
+        return 28e9 - 4e9 * vtune
+
+    vtune, _ = measure.secant_search(simulate, 26.4e9, 0.2, 0.9, 0.55, 1e3, 3)
+    assert calls == pytest.approx([0.55, 0.725, 0.4])
+    assert vtune == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("line, slope", [(lambda v: 25e9 + 4e9 * v, 1), (lambda v: 28.6e9 - 4e9 * v, -1)])
+def test_secant_search_keeps_the_closest_when_out_of_steps(line, slope):
+    vtune, found = measure.secant_search(line, 26.0e9, 0.2, 0.9, 0.9, 1.0, 1, slope)
     assert vtune == 0.9
-    assert found == pytest.approx(28.6e9)
+    assert found == pytest.approx(28.6e9 if slope > 0 else 25.0e9)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ({"low": 0.9, "high": 0.2}, "bracket is empty"),
+    ({"target": math.nan}, "target nan"),
+    ({"slope": 0}, "slope is 1 or -1, not 0"),
+    ({"slope": math.nan}, "slope is 1 or -1"),
+    ({"slope": "falling"}, "slope is 1 or -1"),
+])
+def test_secant_search_refuses_garbled_arguments(arguments, words):
+    given = {"target": 26.0e9, "low": 0.2, "high": 0.9, "slope": None} | arguments
+    with pytest.raises(MeasureError, match=words):
+        measure.secant_search(lambda v: 25e9 + 4e9 * v, given["target"], given["low"], given["high"], 0.55, 1e6, 3,
+                              given["slope"])
+
+
+def test_secant_search_refuses_a_curve_that_is_not_a_number():
+    with pytest.raises(MeasureError, match="gives nan at Vtune 0.55 V"):
+        measure.secant_search(lambda v: math.nan, 26.0e9, 0.2, 0.9, 0.55, 1e6, 3)
+
+
+@pytest.mark.parametrize("first, last, slope", [(26.0e9, 27.0e9, 1), (27.0e9, 26.0e9, -1)])
+def test_tuning_slope_of_both_ways(first, last, slope):
+    assert measure.tuning_slope(first, last) == slope
+
+
+@pytest.mark.parametrize("first, last", [(26.0e9, 26.0e9), (math.nan, 27.0e9), (26.0e9, math.inf)])
+def test_tuning_slope_needs_two_different_finite_ends(first, last):
+    with pytest.raises(MeasureError, match="has no slope"):
+        measure.tuning_slope(first, last)
 
 
 # files
