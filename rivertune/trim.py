@@ -71,10 +71,23 @@ class BiasChoice:
 
 @dataclass(frozen=True)
 class Segment:
+    """A stretch of one bank's tuning curve, with its frequencies at its lowest and highest Vtune."""
     vtune_low: float
     vtune_high: float
-    low_ghz: float
-    high_ghz: float
+    at_low_ghz: float
+    at_high_ghz: float
+
+    @property
+    def slope(self):
+        return 1 if self.at_high_ghz > self.at_low_ghz else -1
+
+    @property
+    def bottom_ghz(self):
+        return min(self.at_low_ghz, self.at_high_ghz)
+
+    @property
+    def top_ghz(self):
+        return max(self.at_low_ghz, self.at_high_ghz)
 
 
 @dataclass(frozen=True)
@@ -367,12 +380,16 @@ def _power_text(power):
 # channel lookup
 
 def bank_ranges(records, band, bias):
-    """Tuning segments of each bank code at one band and bias, split wherever a record gives no frequency."""
+    """Tuning segments of each bank code at one band and bias, split wherever a record gives no frequency.
+
+    Each segment may rise or fall with Vtune, as its own ends show, but every segment of the band and bias
+    must go the same way.
+    """
     banks = {}
     for record in records:
         if record.band == band and record.bias == bias:
             banks.setdefault(record.bank, []).append(record)
-    ranges = {}
+    ranges, first = {}, None
     for bank, group in sorted(banks.items()):
         group.sort(key=lambda record: record.vtune)
         runs, run = [], []
@@ -384,16 +401,45 @@ def bank_ranges(records, band, bias):
                 runs.append(run)
             run = []
         ranges[bank] = [_segment(run) for run in runs]
+
+        # one slope for the whole table, taken from its first segment
+        for run, segment in zip(runs, ranges[bank]):
+            if first is None:
+                first = (run, segment)
+            elif segment.slope != first[1].slope:
+                raise TrimError(f"band {band}, bias {bias}: frequency {_way(first[1])} with Vtune at bank "
+                                f"{first[0][0].bank}, {_span(first[0])}, but {_way(segment)} at bank {bank}, "
+                                f"{_span(run)}, and every bank of a band must tune the same way")
     return ranges
 
 
 def _segment(run):
+    """The segment of a run of live records in rising Vtune, which must follow the slope of its own ends."""
+    first, last = run[0], run[-1]
+    if last.frequency_ghz == first.frequency_ghz:
+        raise TrimError(f"bank {first.bank} at bias {first.bias}: the frequency is the same at both ends of its "
+                        f"range, {_span(run)}, so the bank does not tune")
+    segment = Segment(first.vtune, last.vtune, first.frequency_ghz, last.frequency_ghz)
     for lower, higher in zip(run[:-1], run[1:]):
-        if higher.frequency_ghz <= lower.frequency_ghz:
-            raise TrimError(f"bank {higher.bank} at bias {higher.bias}: {_name(higher)} ({higher.frequency_ghz:g} GHz "
-                            f"at {higher.vtune:g} V) is not above {_name(lower)} ({lower.frequency_ghz:g} GHz at "
-                            f"{lower.vtune:g} V), but frequency must rise with Vtune")
-    return Segment(run[0].vtune, run[-1].vtune, run[0].frequency_ghz, run[-1].frequency_ghz)
+        if (higher.frequency_ghz - lower.frequency_ghz) * segment.slope <= 0:
+            raise TrimError(f"bank {higher.bank} at bias {higher.bias}: {_name(higher)} ({_at(higher)}) is not "
+                            f"{'above' if segment.slope > 0 else 'below'} {_name(lower)} ({_at(lower)}), but "
+                            f"frequency {_way(segment)} with Vtune over the bank's range, {_span(run)}")
+    return segment
+
+
+def _at(record):
+    return f"{record.frequency_ghz:g} GHz at {record.vtune:g} V"
+
+
+def _span(run):
+    """The ends of a run, each with its line when it came from a file."""
+    ends = [_at(record) + ("" if record.line is None else f" (line {record.line})") for record in (run[0], run[-1])]
+    return f"from {ends[0]} to {ends[1]}"
+
+
+def _way(segment):
+    return "rises" if segment.slope > 0 else "falls"
 
 
 def channel(records, band, bias, frequency_ghz):
@@ -405,20 +451,21 @@ def channel(records, band, bias, frequency_ghz):
     best = None
     for bank, segments in bank_ranges(records, band, bias).items():
         for segment in segments:
-            if segment.low_ghz <= frequency_ghz <= segment.high_ghz:
-                span = segment.high_ghz - segment.low_ghz
-                margin = min(frequency_ghz - segment.low_ghz, segment.high_ghz - frequency_ghz) / span
+            if segment.bottom_ghz <= frequency_ghz <= segment.top_ghz:
+                span = segment.top_ghz - segment.bottom_ghz
+                margin = min(frequency_ghz - segment.bottom_ghz, segment.top_ghz - frequency_ghz) / span
                 if best is None or margin > best[0]:
                     best = (margin, bank, segment)
     if best is None:
         raise TrimError(f"band {band}, bias {bias}: no bank code reaches {frequency_ghz:.3f} GHz")
 
-    # only the segment's own records, so that the line never bridges a dead record
+    # Only the segment's own records, so that the line never bridges a dead record. They are sorted by
+    # frequency for np.interp, which a monotonic segment allows whichever way it tunes.
     _, bank, segment = best
-    curve = sorted((record.vtune, record.frequency_ghz) for record in records
+    curve = sorted((record.frequency_ghz, record.vtune) for record in records
                    if (record.band, record.bias, record.bank) == (band, bias, bank)
                    and record.frequency_ghz is not None and segment.vtune_low <= record.vtune <= segment.vtune_high)
-    vtunes, frequencies = zip(*curve)
+    frequencies, vtunes = zip(*curve)
     return bank, float(np.interp(frequency_ghz, frequencies, vtunes))
 
 
@@ -453,7 +500,7 @@ def report(results):
             if not segments:
                 lines.append(f"  {bank:4d}   no tuning range")
             for segment in segments:
-                lines.append(f"  {bank:4d} {segment.low_ghz:10.3f} {segment.high_ghz:10.3f}   "
+                lines.append(f"  {bank:4d} {segment.at_low_ghz:10.3f} {segment.at_high_ghz:10.3f}   "
                              f"{segment.vtune_low:.2f} to {segment.vtune_high:.2f}")
         lines.append("")
     return "\n".join(lines)

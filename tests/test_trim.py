@@ -312,10 +312,106 @@ def test_bank_ranges_split_at_dead_records():
     assert ranges[2] == [trim.Segment(0.2, 0.4, 24.1, 24.6)]
 
 
-def test_channel_refuses_frequency_falling_with_vtune():
-    records = [Record(None, 0, 0, 2, 0.2, 26.8, 0.15), Record(None, 0, 0, 2, 0.9, 26.5, 0.15)]
-    with pytest.raises(TrimError, match="rise with Vtune"):
+def test_channel_refuses_a_bank_tuning_against_the_others():
+    # bank 0 falls from 26.8 to 26.5 GHz while bank 1 rises, so the table is broken
+    records = [Record(None, 0, 0, 2, 0.2, 26.8, 0.15), Record(None, 0, 0, 2, 0.9, 26.5, 0.15),
+               Record(None, 0, 1, 2, 0.2, 25.6, 0.15), Record(None, 0, 1, 2, 0.9, 26.2, 0.15)]
+    with pytest.raises(TrimError, match="band 0, bias 2: frequency falls with Vtune at bank 0, from 26.8 GHz at "
+                                        "0.2 V to 26.5 GHz at 0.9 V, but rises at bank 1"):
         trim.channel(records, 0, 2, 26.6)
+
+
+# falling tuning curves
+
+def falling():
+    return trim.read_records(CASES / "trim_falling.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("frequency, bank, vtune", [
+    # bank 0 alone: 0.2 + (27.8 - 27.3) / 1.0 * 0.7
+    (27.30, 0, 0.55),
+    # bank 1 between 26.3 GHz at 0.55 V and 25.6 GHz at 0.9 V: 0.55 + 0.3 / 0.7 * 0.35, not 0.685 from the ends
+    (26.00, 1, 0.70),
+    # bank 1 between 26.9 GHz at 0.2 V and 26.3 GHz at 0.55 V: 0.2 + 0.3 / 0.6 * 0.35
+    (26.60, 1, 0.375),
+    # bank 2 alone: 0.2 + 0.2 / 1.6 * 0.7
+    (25.50, 2, 0.2875),
+    # bank 0's margin 0.05 / 1.0 beats bank 1's 0.05 / 1.3: 0.2 + 0.95 / 1.0 * 0.7
+    (26.85, 0, 0.865),
+    # bank 1's margin 0.08 / 1.3 beats bank 0's 0.02 / 1.0: 0.2 + 0.08 / 0.6 * 0.35
+    (26.82, 1, 0.246667),
+])
+def test_channel_on_a_falling_table(order, frequency, bank, vtune):
+    found = trim.channel(falling()[::order], 0, 2, frequency)
+    assert found[0] == bank
+    assert found[1] == pytest.approx(vtune, abs=1e-5)
+
+
+def test_channel_on_two_falling_records():
+    # 0.2 + (26.8 - 26.6) / 0.3 * 0.7
+    records = [Record(None, 0, 0, 2, 0.2, 26.8, 0.15), Record(None, 0, 0, 2, 0.9, 26.5, 0.15)]
+    assert trim.channel(records, 0, 2, 26.6) == (0, pytest.approx(0.666667, abs=1e-6))
+    assert trim.channel(records[::-1], 0, 2, 26.6) == (0, pytest.approx(0.666667, abs=1e-6))
+
+
+def test_falling_table_split_at_a_dead_record():
+    ranges = trim.bank_ranges(falling(), 1, 2)
+    assert ranges[0] == [trim.Segment(0.2, 0.55, 40.6, 39.9)]
+    assert (ranges[0][0].bottom_ghz, ranges[0][0].top_ghz, ranges[0][0].slope) == (39.9, 40.6, -1)
+    # 0.2 + 0.6 / 0.7 * 0.35, and nothing past bank 0's dead end
+    assert trim.channel(falling(), 1, 2, 40.0) == (0, pytest.approx(0.5, abs=1e-6))
+    with pytest.raises(TrimError, match="40.700 GHz"):
+        trim.channel(falling(), 1, 2, 40.7)
+
+
+def test_segment_ends_and_slope_of_both_ways():
+    rising, falling_segment = trim.Segment(0.2, 0.9, 25.6, 26.9), trim.Segment(0.2, 0.9, 26.9, 25.6)
+    assert (rising.bottom_ghz, rising.top_ghz, rising.slope) == (25.6, 26.9, 1)
+    assert (falling_segment.bottom_ghz, falling_segment.top_ghz, falling_segment.slope) == (25.6, 26.9, -1)
+
+
+def test_report_of_a_falling_table():
+    results = trim.trim(falling(), bands=(0,), allowance_db=FLAT, swing_limit_v=SWING)
+    assert results[0].ranges[1] == [trim.Segment(0.2, 0.9, 26.9, 25.6)]
+    assert "     1     26.900     25.600   0.20 to 0.90" in trim.report(results)
+
+
+@pytest.mark.parametrize("values, way, words", [
+    # rising by its ends, but down from 0.55 to 0.9 V
+    ((25.6, 26.3, 26.2), "rises", "line 4 (26.2 GHz at 0.9 V) is not above line 3 (26.3 GHz at 0.55 V)"),
+    # falling by its ends, but up from 0.2 to 0.55 V
+    ((26.9, 27.0, 25.6), "falls", "line 3 (27 GHz at 0.55 V) is not below line 2 (26.9 GHz at 0.2 V)"),
+])
+def test_bank_that_turns_is_refused(values, way, words):
+    text = "band,bank,bias,vtune,frequency_ghz,outp_v\n" + "".join(
+        f"0,1,2,{vtune},{value},0.2\n" for vtune, value in zip((0.2, 0.55, 0.9), values))
+    records = trim.parse_records(text, "turn.csv")
+    with pytest.raises(TrimError) as caught:
+        trim.channel(records, 0, 2, 26.0)
+    message = str(caught.value)
+    assert message.startswith("bank 1 at bias 2: ")
+    assert words in message
+    assert (f"frequency {way} with Vtune over the bank's range, from {values[0]:g} GHz at 0.2 V (line 2) to "
+            f"{values[2]:g} GHz at 0.9 V (line 4)") in message
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_banks_tuning_both_ways_are_refused_in_either_order(order):
+    # bank 0 of the rising bench file at bias 2 joins the falling file's banks 1 and 2
+    records = [r for r in bench() if (r.band, r.bias, r.bank) == (0, 2, 0)]
+    records += [r for r in falling() if (r.band, r.bias) == (0, 2) and r.bank != 0]
+    with pytest.raises(TrimError, match="every bank of a band must tune the same way"):
+        trim.bank_ranges(records[::order], 0, 2)
+    with pytest.raises(TrimError, match=r"rises with Vtune at bank 0, .* but falls at bank 1"):
+        trim.channel(records[::order], 0, 2, 26.0)
+
+
+def test_bank_that_does_not_tune_is_refused():
+    records = [Record(None, 0, 0, 2, 0.2, 26.8, 0.15), Record(None, 0, 0, 2, 0.9, 26.8, 0.15)]
+    with pytest.raises(TrimError, match="bank 0 at bias 2: the frequency is the same at both ends of its range, "
+                                        "from 26.8 GHz at 0.2 V to 26.8 GHz at 0.9 V, so the bank does not tune"):
+        trim.bank_ranges(records, 0, 2)
 
 
 # whole trim and command
