@@ -27,8 +27,9 @@ def band_figures(simulate, name, band, edges, bias):
     """Coverage, overlap, the smaller edge power and the smallest pair Vce of one band at the trimmed bias.
 
     A code whose tank does not swing at both Vtune ends covers nothing. Each edge is searched from the
-    trim's channel lookup on this corner's own table, as the PLL would settle there. With no edges the
-    search is left out and so is the edge power.
+    trim's channel lookup on this corner's own table, as the PLL would settle there, and the search's
+    bracket moves the way that code's own two ends tune. With no edges the search is left out and so is
+    the edge power.
     """
     records, ranges, lowest_vce = [], {}, float("inf")
     for code in CODES:
@@ -60,8 +61,9 @@ def band_figures(simulate, name, band, edges, bias):
                 raise NoOscillation(vtune)
             return tones[vtune].frequency
 
+        slope = measure.tuning_slope(*ranges[code])
         try:
-            vtune, found = measure.secant_search(at, edge, VTUNE[0], VTUNE[1], guess, 0.001 * edge, 3)
+            vtune, found = measure.secant_search(at, edge, VTUNE[0], VTUNE[1], guess, 0.001 * edge, 3, slope)
         except NoOscillation as stop:
             vtune = stop.args[0]
         powers.append(measure.dbm(tones[vtune].amplitude))

@@ -1,6 +1,6 @@
 import pytest
 
-from rivertune import trim, tune
+from rivertune import measure, trim, tune
 from rivertune.runner import Tone
 
 
@@ -46,6 +46,44 @@ def test_band_figures_without_edges_skip_the_search():
     assert "low_pout_dbm" not in figures
     # every pair overlaps by 0.5 GHz, the least share against code 0's bottom of 28 GHz
     assert figures["low_overlap_pct"] == pytest.approx(100 * 0.5 / 28.0, abs=1e-3)
+
+
+def bowed(falling):
+    """Codes 0.9 GHz apart that tune over 1.4 GHz on a bowed curve, rising with Vtune or its mirror image."""
+    def simulate(band, bank, biascode, vt):
+        vtune = 1.1 - float(vt) if falling else float(vt)
+        return Tone((28.0 - 0.9 * bank + 2.0 * (vtune - 0.2) - (vtune - 0.2) * (0.9 - vtune)) * 1e9, 0.2, 0.3, 0.5)
+    return simulate
+
+
+@pytest.mark.parametrize("falling, vtune", [(False, 0.451), (True, 0.649)])
+def test_band_figures_search_an_edge_either_way(falling, vtune, capsys):
+    # 27.5 GHz lies in code 1 (27.1 to 28.5 GHz) with the most margin, and the curve reaches it at
+    # (3.1 - sqrt(3.29)) / 2 = 0.643 V from the falling end. The search starts at 0.7 V (27.4 GHz), where
+    # the ends' line would put it, tries the middle of the part towards the edge, 0.45 V (27.8875 GHz), and
+    # its secant lands at 0.649 V (27.490 GHz), inside 0.1%. The rising curve is its mirror about 0.55 V.
+    figures = tune.band_figures(bowed(falling), "low", 0, (27.5e9,), 2)
+    assert figures["low_bottom_ghz"] == pytest.approx(28.0 - 6.3)
+    assert figures["low_top_ghz"] == pytest.approx(29.4)
+    assert figures["low_overlap_pct"] == pytest.approx(100 * 0.5 / 28.0, abs=1e-3)
+    out = capsys.readouterr().out
+    assert f"# low edge 27.5 GHz: code 1, Vtune {vtune:.3f} V, 27.490 GHz" in out
+    line = "# low code 1: 27.100 GHz to 28.500 GHz"
+    assert (line if not falling else "# low code 1: 28.500 GHz to 27.100 GHz") in out
+
+
+def test_band_figures_refuse_codes_tuning_both_ways():
+    # code 7 falls from 22.5 to 22.0 GHz, still under code 6 at both ends, while the others rise
+    rising = bowed(False)
+
+    def simulate(band, bank, biascode, vt):
+        if bank == 7:
+            return Tone((22.5 - 0.5 / 0.7 * (float(vt) - 0.2)) * 1e9, 0.2, 0.3, 0.5)
+        return rising(band, bank, biascode, vt)
+
+    with pytest.raises(measure.MeasureError, match="rises with Vtune at codes 0, 1, 2, 3, 4, 5 and 6 and falls "
+                                                   "at code 7"):
+        tune.band_figures(simulate, "low", 0, (27.5e9,), 2)
 
 
 @pytest.mark.parametrize("environ, sample", [({"SIGNOFF_SEED": "3"}, True), ({"SIGNOFF_SEED": ""}, False), ({}, False)])
