@@ -79,6 +79,8 @@ Channel lookup
 
 ``channel(records, band, bias, frequency_ghz)`` returns ``(bank, vtune)``. Only bank codes with frequencies at two or more Vtune values in the band and bias take part. Of those whose range contains the frequency, the one with the most margin wins, the margin being the distance to the nearer end of the range over the range's span. The Vtune is interpolated linearly between the two records on either side of the frequency. Note that a record without a frequency splits a bank's range, so the interpolation never runs across a Vtune at which the tank did not swing.
 
+The lookup works for a tank whose frequency rises with Vtune and for one whose frequency falls, and it reads which of the two it has from the records. A bank's range runs from the lower of its frequencies to the higher, whatever their order in Vtune. The records of each range must follow the slope of its two ends, and every range of a band and bias must tune the same way, since a table that mixes the two is broken. With varactors referred to vss, for example, bank 1 may run from 26.9 GHz at 0.2 V through 26.3 GHz at 0.55 V to 25.6 GHz at 0.9 V, and 26.0 GHz then lies at 0.55 + 0.3 / 0.7 x 0.35 = 0.70 V.
+
 Records
 -------
 
@@ -124,7 +126,7 @@ Command
 
    python3 -m rivertune.trim tests/cases/trim_command.csv
 
-prints, for each band, the chosen code with its weakest and strongest bank, overall and in each bank[2] half that the records hold, then the range of every bank code at that code:
+prints, for each band, the chosen code with its weakest and strongest bank, overall and in each bank[2] half that the records hold, then the range of every bank code at that code, with its frequencies at its lowest and highest Vtune:
 
 .. code-block:: text
 
@@ -179,5 +181,9 @@ Every failure raises ``TrimError``, which the command prints as ``error: trim: .
      - ``records.csv line 4: frequency_ghz 27800 looks like MHz (or Hz), not GHz``
    * - a negative amplitude or swing
      - ``records.csv line 4: outp_v -0.16 is negative``
-   * - frequency not rising with Vtune within a bank's range
-     - ``bank 1 at bias 2: line 7 (26.5 GHz at 0.9 V) is not above line 5 (26.8 GHz at 0.2 V), but frequency must rise with Vtune``
+   * - a record within a bank's range off the slope of the range's two ends
+     - ``bank 1 at bias 2: line 6 (26.2 GHz at 0.9 V) is not above line 5 (26.3 GHz at 0.55 V), but frequency rises with Vtune over the bank's range, from 25.6 GHz at 0.2 V (line 4) to 26.2 GHz at 0.9 V (line 6)``
+   * - the same frequency at both ends of a bank's range
+     - ``bank 0 at bias 2: the frequency is the same at both ends of its range, from 26.8 GHz at 0.2 V (line 2) to 26.8 GHz at 0.9 V (line 3), so the bank does not tune``
+   * - banks of one band and bias tuning different ways
+     - ``band 0, bias 2: frequency rises with Vtune at bank 0, from 26.8 GHz at 0.2 V (line 2) to 27.8 GHz at 0.9 V (line 3), but falls at bank 1, from 26.5 GHz at 0.2 V (line 4) to 25.6 GHz at 0.9 V (line 5), and every bank of a band must tune the same way``
