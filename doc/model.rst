@@ -23,7 +23,7 @@ Equation
 The tank resonates with the coil's inductance and the tank capacitance, and the swing pulls the result a little with the bias code and with bank[2]::
 
     f = 1 / (2 pi sqrt(L(band, f) C)) (1 + a[band](bias) + s[band] (1 - bank[2]))
-    C = C0[band] + bank C_lsb + C_step (1 + tanh((vcc - vtune - V_mid) / V_w)) / 2
+    C = C0[band] + bank C_lsb + C_step (1 + tanh((vtune - V_mid) / V_w)) / 2
     L(0, f) = L1 + L2 / (1 - (f / f_sr)^2),  L(1, f) = L1
 
 L1 (58.3 pH) and L2 (39.5 pH) are the coil model's own values and are never fitted, so the fit can't trade inductance for capacitance. In the low band L2 resonates with the taps' capacitance at f_sr, so its inductance rises with frequency. With x = f^2 and k = 1 / (4 pi^2 C), the low band's equation is the quadratic L1 x^2 - (f_sr^2 (L1 + L2) + k) x + k f_sr^2 = 0, whose lower root is taken in the form 2 k f_sr^2 / (b + sqrt(b^2 - 4 L1 k f_sr^2)) with b = f_sr^2 (L1 + L2) + k. That needs no iteration and loses no digits.
@@ -38,7 +38,7 @@ As an example, the high-band tank above with a step of 0.005 gives 43.463 x 1.00
 
 Every shape parameter is per band. In the high band the switch shorts L2, the taps' capacitance drops out and the tank swings less, so the varactor's large-signal curve and the effective bank step differ between bands. The two fits are then small and independent (seven parameters in the low band, six in the high band, the bank[2] step included).
 
-As an example, a high-band tank with C0 = 150 fF, C_lsb = 20 fF and a 40 fF step centred at vcc - vtune = 0.65 V gives at bank 3, Vtune 0.55 V and 1.2 V a capacitance of 150 + 60 + 20 = 230 fF and 1 / (2 pi sqrt(58.3 pH x 230 fF)) = 43.463 GHz. The tests work this point and one in the low band by hand.
+As an example, a high-band tank with C0 = 150 fF, C_lsb = 20 fF and a 40 fF step 0.1 V wide, centred at Vtune 0.55 V, gives at bank 3 and Vtune 0.55 V a capacitance of 150 + 60 + 20 = 230 fF and 1 / (2 pi sqrt(58.3 pH x 230 fF)) = 43.463 GHz. One width higher, at 0.65 V, the capacitance is 210 + 20 (1 + tanh(1)) = 245.23 fF and the frequency falls to 43.463 x sqrt(230 / 245.23) = 42.092 GHz. The tests work these points and one in the low band by hand.
 
 Fit
 ---

@@ -79,10 +79,10 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
             bank_step = bank_step_low;
         end
 
-        // tank capacitance; the varactor's gates sit at vcc, so it follows vcc - vtune
+        // tank capacitance; the varactors' channels sit at vss, so their step follows vtune alone
         cap = c0 * (1 + c0_vcc * (supply - vcc_nom) + c0_temp * ($temperature - `P_CELSIUS0 - temp_nom))
               + bank * c_lsb
-              + c_step * (1 + tanh((supply - V(vtune, vss) - v_mid) / v_width)) / 2;
+              + c_step * (1 + tanh((V(vtune, vss) - v_mid) / v_width)) / 2;
         k = 1 / (4 * `M_PI * `M_PI * cap);
 
         // f^2: k / L1 in the high band; in the low band the lower root of

@@ -41,7 +41,7 @@ ITERATIONS = 1000
 # mis-sized bank MSB, which must stay visible as model error, so such a step is not kept.
 BANK_STEP_LIMIT = 0.02
 CONDITION_LIMIT = 1e7
-GRID_VMID = np.linspace(-0.2, 1.4, 33)
+GRID_VMID = np.linspace(-0.2, 1.2, 29)
 GRID_VWIDTH = np.geomspace(0.03, 1.0, 25)
 GRID_FSR = np.linspace(1.05, 3.0, 40)
 
@@ -80,7 +80,7 @@ def frequency_ghz(params, band, bank, bias, vtune, vcc, temp=None):
     temp = p["temp_nom"] if temp is None else temp
     c0 = p[f"c0_{s}"] * (1 + p[f"c0_vcc_{s}"] * (vcc - p["vcc_nom"]) + p[f"c0_temp_{s}"] * (temp - p["temp_nom"]))
     cap = (c0 + bank * p[f"c_lsb_{s}"]
-           + p[f"c_step_{s}"] * (1 + np.tanh((vcc - vtune - p[f"v_mid_{s}"]) / p[f"v_width_{s}"])) / 2)
+           + p[f"c_step_{s}"] * (1 + np.tanh((vtune - p[f"v_mid_{s}"]) / p[f"v_width_{s}"])) / 2)
     k = 1 / (4 * math.pi ** 2 * cap)
     if band == 1:
         f2 = k / p["l1"]
@@ -176,7 +176,7 @@ def jacobian(vector, points, band, vcc, names=None):
     return np.column_stack(columns)
 
 
-def start(points, band, vcc):
+def start(points, band):
     """Starting vector without the bank[2] step: the best grid node, with the capacitances solved linearly at
     each node."""
     frequencies = np.array([point.frequency_ghz for point in points]) * 1e9
@@ -184,7 +184,7 @@ def start(points, band, vcc):
     vtunes = np.array([point.vtune for point in points], float)
     resonances = GRID_FSR * frequencies.max() if band == 0 else [None]
     mids, widths = (grid.ravel() for grid in np.meshgrid(GRID_VMID, GRID_VWIDTH, indexing="ij"))
-    steps = (1 + np.tanh((vcc - vtunes[None, :] - mids[:, None]) / widths[:, None])) / 2
+    steps = (1 + np.tanh((vtunes[None, :] - mids[:, None]) / widths[:, None])) / 2
     best = None
     for f_sr in resonances:
         target = capacitance(frequencies, band, f_sr if f_sr is not None else 1.0)
@@ -203,7 +203,7 @@ def start(points, band, vcc):
             best = (costs[node], solutions[node], mids[node], widths[node], f_sr)
     if best is None:
         raise FitError(f"{SUFFIX[band]} band: no grid node gives positive capacitances, so the points don't "
-                       f"fall with the bank code and rise with Vtune as a tank would")
+                       f"fall with the bank code and with Vtune as the tank would")
     _, solution, v_mid, v_width, f_sr = best
     vector = [solution[0] / UNITS["c0"], solution[1] / UNITS["c_lsb"], solution[2] / UNITS["c_step"], v_mid, v_width]
     if band == 0:
@@ -267,7 +267,7 @@ def fit_band(points, band, bias, vcc):
     points = check_points(points, band, bias, vcc)
     name = SUFFIX[band]
     plain = fitted_names(band, step=False)
-    vector, error, iterations = solve(points, band, vcc, start(points, band, vcc), plain)
+    vector, error, iterations = solve(points, band, vcc, start(points, band), plain)
 
     names = fitted_names(band)
     try:

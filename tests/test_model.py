@@ -10,10 +10,10 @@ from rivertune.runner import Tone
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# parameters for the hand-worked points: each bank unit 20 fF, a 40 fF step centred at vcc - vtune = 0.65 V
-HAND = {"c0_low": 200e-15, "c_lsb_low": 20e-15, "c_step_low": 40e-15, "v_mid_low": 0.65, "v_width_low": 0.1,
+# parameters for the hand-worked points: each bank unit 20 fF, a 40 fF step centred at Vtune 0.55 V
+HAND = {"c0_low": 200e-15, "c_lsb_low": 20e-15, "c_step_low": 40e-15, "v_mid_low": 0.55, "v_width_low": 0.1,
         "f_sr": 50e9, "bias_trim_low": 2, "bias_down_low": 0.01,
-        "c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 40e-15, "v_mid_high": 0.65, "v_width_high": 0.1,
+        "c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 40e-15, "v_mid_high": 0.55, "v_width_high": 0.1,
         "bias_trim_high": 3, "bias_up_high": -0.004}
 
 # close to the typical die: low band 23 to 29 GHz, high band 33 to 45 GHz
@@ -39,7 +39,7 @@ def made_points(params, vcc=1.2):
 # equation
 
 def test_equation_high_band_by_hand():
-    # bank 3 at Vtune 0.55 V and vcc 1.2 V sits on the step's midpoint, so C = 150 + 3 x 20 + 40 / 2 = 230 fF
+    # bank 3 at Vtune 0.55 V sits on the step's midpoint, so C = 150 + 3 x 20 + 40 / 2 = 230 fF
     # f = 1 / (2 pi sqrt(58.3 pH x 230 fF)) = 1 / (2 pi x 3.6618 ps) = 43.463 GHz
     assert model.frequency_ghz(HAND, 1, 3, 3, 0.55, 1.2) == pytest.approx(43.463, rel=1e-4)
     # two codes above the trimmed code 3: 43.463 x (1 - 2 x 0.004) = 43.116 GHz
@@ -49,8 +49,10 @@ def test_equation_high_band_by_hand():
     stepped = HAND | {"bank_step_high": 0.005}
     assert model.frequency_ghz(stepped, 1, 3, 3, 0.55, 1.2) == pytest.approx(43.680, rel=1e-4)
     assert model.frequency_ghz(stepped, 1, 3, 5, 0.55, 1.2) == pytest.approx(43.333, rel=1e-4)
-    # Vtune up by one width: C = 210 + 20 (1 + tanh(-1)) = 214.77 fF, f = 43.463 x sqrt(230 / 214.77) = 44.978 GHz
-    assert model.frequency_ghz(HAND, 1, 3, 3, 0.65, 1.2) == pytest.approx(44.978, rel=1e-4)
+    # Vtune up by one width: C = 210 + 20 (1 + tanh(1)) = 245.23 fF, f = 43.463 x sqrt(230 / 245.23) = 42.092 GHz,
+    # and down by one: C = 210 + 20 (1 + tanh(-1)) = 214.77 fF, f = 43.463 x sqrt(230 / 214.77) = 44.978 GHz
+    assert model.frequency_ghz(HAND, 1, 3, 3, 0.65, 1.2) == pytest.approx(42.092, rel=1e-4)
+    assert model.frequency_ghz(HAND, 1, 3, 3, 0.45, 1.2) == pytest.approx(44.978, rel=1e-4)
 
 
 def test_equation_low_band_by_hand():
@@ -75,10 +77,21 @@ def test_bank_step_leaves_banks_4_to_7(band):
         assert ratio == pytest.approx(1.0 if bank >= 4 else 0.994, rel=1e-12)
 
 
-def test_equation_follows_vcc_minus_vtune():
-    # the varactor's gates sit at vcc, so 50 mV more on both leaves the frequency where it was
-    assert model.frequency_ghz(HAND, 0, 5, 2, 0.6, 1.25) == pytest.approx(model.frequency_ghz(HAND, 0, 5, 2, 0.55, 1.2))
-    assert model.frequency_ghz(HAND, 0, 5, 2, 0.55, 1.25) < model.frequency_ghz(HAND, 0, 5, 2, 0.55, 1.2)
+@pytest.mark.parametrize("band", [0, 1])
+def test_equation_follows_vtune_alone(band):
+    # the varactors' channels sit at vss, so with no C0 coefficient the supply leaves the frequency alone
+    assert model.frequency_ghz(HAND, band, 5, 2, 0.55, 1.08) == pytest.approx(model.frequency_ghz(HAND, band, 5, 2, 0.55, 1.32),
+                                                                              rel=1e-12)
+    # and the frequency falls as Vtune rises, at every Vtune
+    curve = [model.frequency_ghz(HAND, band, 5, 2, vtune, 1.2) for vtune in (0.2, 0.375, 0.55, 0.725, 0.9)]
+    assert all(later < earlier for earlier, later in zip(curve[:-1], curve[1:]))
+
+
+def test_supply_moves_only_c0():
+    # 50 mV over vcc_nom at -0.2/V takes C0 to 150 x 0.99 = 148.5 fF, so C = 228.5 fF and
+    # f = 43.463 x sqrt(230 / 228.5) = 43.606 GHz
+    pushed = HAND | {"c0_vcc_high": -0.2}
+    assert model.frequency_ghz(pushed, 1, 3, 3, 0.55, 1.25) == pytest.approx(43.606, rel=1e-4)
 
 
 def test_capacitance_inverts_the_equation():
@@ -141,7 +154,7 @@ def test_fit_keeps_the_bank_weights_binary(capsys):
     # the bank[2] step would take up most of it, at -7.8%, so the band is fitted without one
     assert fitted.params["bank_step_high"] == 0.0
     assert len(fitted.singular) == 5
-    assert "high fit: a bank[2] step of -7.83% is beyond the tail's 2%" in capsys.readouterr().out
+    assert "high fit: a bank[2] step of -7.85% is beyond the tail's 2%" in capsys.readouterr().out
 
 
 def test_fit_without_a_step_when_the_step_fit_fails(monkeypatch, capsys):
@@ -234,9 +247,30 @@ def test_points_that_rise_with_the_bank_fail():
         model.fit_band(points, 1, 3, 1.2)
 
 
+@pytest.mark.parametrize("band", [0, 1])
+def test_points_that_rise_with_vtune_fail(band):
+    # the old tank's curve, the same points mirrored about 0.55 V, can't be met by a step that rises with Vtune
+    points = [point._replace(frequency_ghz=float(model.frequency_ghz(TRUE, point.band, point.bank, point.bias,
+                                                                     round(1.1 - point.vtune, 6), 1.2)))
+              for point in made_points(TRUE)]
+    with pytest.raises(model.FitError, match=f"{model.SUFFIX[band]} band: no grid node gives positive capacitances, "
+                                             f"so the points don't fall with the bank code and with Vtune"):
+        model.fit_band(points, band, TRIMMED[band], 1.2)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("middle", [0.25, 0.85])
+def test_fit_finds_a_midpoint_near_either_end_of_vtune(band, middle):
+    suffix = model.SUFFIX[band]
+    truth = TRUE | {f"v_mid_{suffix}": middle}
+    fitted = model.fit_band(made_points(truth)[::-1], band, TRIMMED[band], 1.2)
+    assert fitted.params[f"v_mid_{suffix}"] == pytest.approx(middle, rel=1e-6)
+    assert max(abs(error) for error in fitted.residuals.values()) < 1e-9
+
+
 def test_a_step_too_sharp_to_fit_is_singular():
     # a 5 mV wide step between the Vtune values leaves its midpoint and width with no effect on any point
-    sharp = TRUE | {"v_width_high": 0.005, "v_mid_high": 0.55}
+    sharp = TRUE | {"v_width_high": 0.005, "v_mid_high": 0.65}
     with pytest.raises(model.FitError, match="high band: the fit (is singular|did not converge)"):
         model.fit_band(made_points(sharp), 1, 3, 1.2)
 
