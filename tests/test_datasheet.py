@@ -550,16 +550,18 @@ def test_the_bias_cell_alone(tmp_path):
 
 def test_model_kvco_of_a_known_model(tmp_path, monkeypatch):
     from rivertune import model
-    # high band, L1 alone: a 60 fF step centred on vcc - vtune = 0.65 V moves the frequency by a known amount
-    params = model.DEFAULTS | {"c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 60e-15, "v_mid_high": 0.65,
+    # high band, L1 alone: a 60 fF step centred on Vtune 0.55 V moves the frequency by a known amount, down
+    params = model.DEFAULTS | {"c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 60e-15, "v_mid_high": 0.55,
                                "v_width_high": 0.2, "bias_trim_high": 3}
     path = tmp_path / "params.inc"
     path.write_text(model.model_card(params, "made up"))
     monkeypatch.setattr(datasheet, "model_available", lambda: True)
     low, high = (model.frequency_ghz(params, 1, 2, 3, vtune, 1.2) for vtune in datasheet.KVCO_VTUNE)
     expected = (high - low) / (datasheet.KVCO_VTUNE[1] - datasheet.KVCO_VTUNE[0])
-    assert expected > 0
-    assert datasheet.model_kvco(1, 2, 3, params=path) == f"{expected:.2f}"
+    # bank 2 at 0.375 V: tanh(-0.875) = -0.7039, C = 190 + 8.88 = 198.88 fF, 46.740 GHz; at 0.725 V
+    # C = 190 + 51.12 = 241.12 fF, 42.449 GHz; (42.449 - 46.740) / 0.35 = -12.26 GHz/V
+    assert expected == pytest.approx(-12.258, abs=1e-3)
+    assert datasheet.model_kvco(1, 2, 3, params=path) == "-12.26"
     monkeypatch.setattr(datasheet, "model_available", lambda: False)
     assert datasheet.model_kvco(1, 2, 3, params=path) is None
 
