@@ -163,9 +163,17 @@ def meets(value, limits):
 
 
 def kvco(vtunes, frequencies):
-    """(midpoints, slopes) of a tuning curve from differences of neighbouring points, in the curve's units."""
+    """(midpoints, slopes) of a tuning curve from differences of neighbouring points, in the curve's units.
+
+    Each slope keeps its sign, so a tank whose frequency falls with Vtune gives a negative Kvco.
+    """
+    vtunes, frequencies = np.asarray(vtunes, float), np.asarray(frequencies, float)
+    if len(frequencies) != len(vtunes):
+        raise DatasheetError(f"Kvco needs a frequency at each of the {len(vtunes)} Vtune points, not {len(frequencies)}")
+    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
+        raise DatasheetError(f"Kvco needs finite points, not {list(zip(vtunes.tolist(), frequencies.tolist()))}")
     order = np.argsort(vtunes)
-    vtunes, frequencies = np.asarray(vtunes, float)[order], np.asarray(frequencies, float)[order]
+    vtunes, frequencies = vtunes[order], frequencies[order]
     if len(vtunes) < 2 or np.any(np.diff(vtunes) <= 0):
         raise DatasheetError(f"Kvco needs two or more distinct Vtune points, not {vtunes.tolist()}")
     return (vtunes[:-1] + vtunes[1:]) / 2, np.diff(frequencies) / np.diff(vtunes)
@@ -699,8 +707,7 @@ def tuning_tables(sweeps, typical_codes, model_note):
         rows = []
         for bank in CODES:
             push, drift = pushing_and_drift(pushing[band], band, bank)
-            low, high = (pick(tuning[band], band, bank, vtune=vtune) for vtune in KVCO_VTUNE)
-            gain = (high - low) / (KVCO_VTUNE[1] - KVCO_VTUNE[0])
+            _, (gain,) = kvco(KVCO_VTUNE, [pick(tuning[band], band, bank, vtune=vtune) for vtune in KVCO_VTUNE])
             rows.append([str(bank), f"{pick(pushing[band], band, bank):.3f}", f"{gain:.2f}",
                          model_kvco(band, bank, typical_codes[band]) or model_note[0], f"{push:.2f}", f"{drift:.2f}"])
         lines += list_table(f"{name.capitalize()} band at bias code {typical_codes[band]}, typical process",
@@ -804,8 +811,8 @@ def model_kvco(band, bank, bias, params=MODEL_PARAMS):
         return None
     from rivertune import model
     values = model.read_params(params)
-    low, high = (model.frequency_ghz(values, band, bank, bias, vtune, 1.2) for vtune in KVCO_VTUNE)
-    return f"{(high - low) / (KVCO_VTUNE[1] - KVCO_VTUNE[0]):.2f}"
+    _, (gain,) = kvco(KVCO_VTUNE, [model.frequency_ghz(values, band, bank, bias, vtune, 1.2) for vtune in KVCO_VTUNE])
+    return f"{gain:.2f}"
 
 
 def overlay_model(axes, band, banks, vtunes, quantity="frequency", params=MODEL_PARAMS):

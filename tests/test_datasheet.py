@@ -103,6 +103,27 @@ def test_kvco_from_differences():
     assert gain == pytest.approx([(26.5 - 25.6) / 0.35, (27.0 - 26.5) / 0.35])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_of_a_falling_curve_is_negative(order):
+    # the steeper fall, -1.6 GHz/V, lies above 0.55 V, so it must stay with its own midpoint
+    vtunes, frequencies = [0.2, 0.55, 0.9][::order], [26.8, 26.5, 25.94][::order]
+    middle, gain = datasheet.kvco(vtunes, frequencies)
+    assert middle == pytest.approx([0.375, 0.725])
+    assert gain == pytest.approx([-0.3 / 0.35, -0.56 / 0.35])
+
+
+@pytest.mark.parametrize("vtunes, frequencies, words", [
+    ([0.2, 0.55], [26.8, math.nan], "finite points"),
+    ([0.2, math.inf], [26.8, 26.5], "finite points"),
+    ([0.2, 0.55, 0.9], [26.8, 26.5], "a frequency at each of the 3 Vtune points, not 2"),
+    ([0.55, 0.55], [26.8, 26.5], "distinct Vtune points"),
+    ([0.55], [26.8], "distinct Vtune points"),
+])
+def test_kvco_refuses_garbled_points(vtunes, frequencies, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.kvco(vtunes, frequencies)
+
+
 # en low
 
 def test_idle_current_of_a_known_waveform():
@@ -454,7 +475,7 @@ def made_up_run(root):
     return datasheet.Run(run)
 
 
-def made_up_sweeps(root):
+def made_up_sweeps(root, kvco=2.4):
     sweeps = []
     for bench, corner in [(bench, corner) for bench in ("power_highest", "power_trim", "enlow") for corner in datasheet.CORNERS] + \
             [(f"{kind}_{name}", "tt") for kind in ("pushing", "tuning") for name in ("low", "high")]:
@@ -475,14 +496,15 @@ def made_up_sweeps(root):
             for vdd, temp in conditions:
                 for bank in range(8):
                     for vtune in vtunes:
-                        frequency = 27.0 + 10 * band - 0.4 * bank + 2.4 * (vtune - 0.55) - 3.1 * (vdd - 1.2) + 0.6e-3 * (temp - 27)
+                        frequency = 27.0 + 10 * band - 0.4 * bank + kvco * (vtune - 0.55) - 3.1 * (vdd - 1.2) + 0.6e-3 * (temp - 27)
                         lines.append(f"{band},{bank},2,{vdd},{temp},{vtune},{frequency:.6f},0.2,0.25")
             (sweep.folder / "points.csv").write_text("\n".join(lines) + "\n")
         sweeps.append(sweep)
     return sweeps
 
 
-def test_the_whole_document(tmp_path, monkeypatch):
+@pytest.mark.parametrize("gain", [2.4, -2.4])
+def test_the_whole_document(gain, tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "spec_rows", lambda: ROWS)
     monkeypatch.setattr(datasheet, "PENDING", CASES / "pending")
     monkeypatch.setattr(datasheet, "model_available", lambda: False)
@@ -490,7 +512,7 @@ def test_the_whole_document(tmp_path, monkeypatch):
     codes = {corner: {0: 2, 1: 3} for corner in datasheet.CORNERS}
     (tmp_path / "doc").mkdir()
     shutil.copy(datasheet.DOC / "vco_core_layout.png", tmp_path / "doc")
-    written = datasheet.generate(run, made_up_sweeps(tmp_path), codes, tmp_path / "doc",
+    written = datasheet.generate(run, made_up_sweeps(tmp_path, kvco=gain), codes, tmp_path / "doc",
                                  run_name="the sign-off run (.ci/run on a clean clone) at commit 1234abc",
                                  sweep_name="the sweeps of make datasheet at commit 1234abc")
     text = written.read_text()
@@ -498,13 +520,34 @@ def test_the_whole_document(tmp_path, monkeypatch):
     # runs are named by commit and command, never by the folder they ran in
     assert str(tmp_path) not in text
     assert "Sign-off run: the sign-off run (.ci/run on a clean clone) at commit 1234abc" in text
-    # pushing -3.1 GHz/V and drift 0.6 MHz/C at every code, Kvco 2.4 GHz/V
+    # pushing -3.1 GHz/V and drift 0.6 MHz/C at every code, Kvco 2.4 GHz/V for a rising tank and -2.4 for a falling one
     assert text.count("     - -3.10\n     - 0.60") == 16
-    assert "     - 2.40\n     - not built" in text
+    assert f"     - {gain:.2f}\n     - not built" in text
     assert "The start-up at slow_hot" in text
     for name in ("tuning", "kvco", "pout", "startup", "phase_noise"):
         path = tmp_path / "doc" / f"datasheet_{name}.png"
         assert 0 < path.stat().st_size < datasheet.PLOT_BYTES
+
+
+@pytest.mark.parametrize("gain", [2.4, -2.4])
+def test_tuning_tables_give_kvco_with_its_sign(gain, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "model_available", lambda: False)
+    sweeps = {(sweep.bench, sweep.corner): sweep for sweep in made_up_sweeps(tmp_path, kvco=gain)}
+    text = "\n".join(datasheet.tuning_tables(sweeps, {0: 2, 1: 3}, ("not built", "No model.")))
+    # every bank of both bands: 26.6 GHz at bank 1 in the low band, Kvco, no model, pushing and drift
+    assert text.count(f"     - {gain:.2f}\n     - not built\n     - -3.10\n     - 0.60") == 16
+    assert f"   * - 1\n     - 26.600\n     - {gain:.2f}\n" in text
+
+
+def test_tuning_tables_refuse_a_garbled_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "model_available", lambda: False)
+    sweeps = {(sweep.bench, sweep.corner): sweep for sweep in made_up_sweeps(tmp_path, kvco=-2.4)}
+    points = sweeps[("tuning_high", "tt")].folder / "points.csv"
+    lines = points.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split(",")[6], "nan")
+    points.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match="Kvco needs finite points"):
+        datasheet.tuning_tables(sweeps, {0: 2, 1: 3}, ("not built", "No model."))
 
 
 def test_the_document_stops_on_a_missing_sweep(tmp_path, monkeypatch):
