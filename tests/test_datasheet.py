@@ -421,6 +421,19 @@ def test_sweep_config_adds_the_benches(tmp_path):
     assert "tt=2,3 slow_cold=2,3 slow_hot=2,3 fast_hot=2,3" in text
 
 
+@pytest.mark.parametrize("gain", [2.4, -2.4])
+def test_sweep_points_keep_the_slope_of_either_tank(gain, tmp_path):
+    from rivertune import sweeps
+    points = [(0, 3, 2, 1.2, 27.0, vtune, 26.0 + gain * (vtune - 0.55), 0.2, 0.25) for vtune in (0.725, 0.375)]
+    points.append((0, 3, 2, 1.2, 27.0, 0.55, None, 0.001, 0.002))
+    sweeps.write_points(tmp_path / "points.csv", points)
+    read = datasheet.read_points(tmp_path / "points.csv")
+    assert read[2]["frequency_ghz"] is None
+    live = [(point["vtune"], point["frequency_ghz"]) for point in read if point["frequency_ghz"] is not None]
+    _, (slope,) = datasheet.kvco(*zip(*live))
+    assert slope == pytest.approx(gain, rel=1e-6)
+
+
 def test_sweep_codes_are_read_per_corner():
     from rivertune import sweeps
     assert sweeps.parse_codes(["tt=2,3", "fast_hot=1,1"]) == {"tt": (2, 3), "fast_hot": (1, 1)}
