@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff timestep crossings layout osdi model datasheet clean
+.PHONY: deps sim test pytest signoff timestep crossings coverage layout osdi model datasheet clean
 
 # Python packages that the project imports, pinned
 PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12 matplotlib==3.11.2
@@ -54,6 +54,19 @@ crossings: layout osdi
 		for corner in $(CROSSING_TUNE); do echo $$corner tune; done; } | while read corner bench; do \
 		echo "== $$corner $$bench"; grep -E "^(row|$$bench |error)" build/crossings/$$corner.$$bench.log || echo "no result"; \
 	done | tee build/crossings/summary.txt
+
+# the low band's trim and coverage on each die at both ends of the supply and temperature ranges, outside
+# CI; results in build/coverage/summary.txt (slow_cold and fast_hot stand for the ss and ff dies with
+# their wcs and bcs passives, moved to each supply and temperature)
+COVERAGE_DIES := tt slow_cold fast_hot
+coverage: layout osdi
+	@mkdir -p build/coverage
+	@for die in $(COVERAGE_DIES); do for vdd in 1.08 1.32; do for temp in -20 85; do echo $$die $$vdd $$temp; done; done; done | \
+		xargs -P 6 -n 3 sh -c '$(SIGNOFF) sim signoff/rivertune.toml lowband --corner $$0 --at vdd=$$1 --at temp=$$2 \
+			--samples 0 --out build/coverage/$$0_$$1_$$2 > build/coverage/$$0_$$1_$$2.log 2>&1; echo "$$0 $$1 V $$2 C exit $$?"'
+	@for die in $(COVERAGE_DIES); do for vdd in 1.08 1.32; do for temp in -20 85; do \
+		echo "== $$die $$vdd V $$temp C"; grep -E "^(lowband|error)" build/coverage/$${die}_$${vdd}_$${temp}.log || echo "no result"; \
+	done; done; done | tee build/coverage/summary.txt
 
 # datasheet tables and plots from a whole sign-off run, with the sweeps that CI does not run
 # (make datasheet RUN=folder RUN_COMMIT=hash; DATASHEET_FLAGS=--reuse keeps sweeps that finished with the same

@@ -1,7 +1,7 @@
 * rivertune with its drivers and loads
 * Codes and en come through 1 kohm, Vtune through the loop filter's 10 kohm, and outp
 * drives 50 ohm. The dummy output is terminated inside the macro.
-.param band=0 bank=3 biascode=4 vt=0.55 enstart=1 ten=20p drive=0 tune_ohm=10k
+.param band=0 bank=2 biascode=4 vt=0.35 enstart=1 ten=20p drive=0 tune_ohm=10k
 .param toff=2 ton=3 toff2=4 ton2=5
 
 * start-up current, the tank's thermal noise in each band (tank bench, typical)

@@ -2,7 +2,7 @@ rivertune osc bench: both bands at the power-up codes
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
-.param band=0 bank=3 biascode=4 vt=0.55
+.param band=0 bank=2 biascode=4 vt=0.35
 .options method=gear reltol=1e-4 maxord=2
 
 .control

@@ -2,7 +2,7 @@ rivertune tank bench: tank impedance and noise in each band with the macro disab
 .include ../cells/coils.spice
 .include ../cells/rivertune.spice
 .include macro.inc
-.param band=0 bank=3 vt=0.55 enstart=0 ten=1 kick=0 drive=1
+.param band=0 bank=2 vt=0.35 enstart=0 ten=1 kick=0 drive=1
 
 * The tank coil's own current source (1 A AC across the tank) is the noise input, so
 * inoise_spectrum is the noise current density across the tank and the tank's gain cancels.

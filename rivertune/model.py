@@ -19,9 +19,25 @@ import numpy as np
 from rivertune import measure, runner, tester, trim
 from rivertune.tester import BANDS
 
-# coil model (cells/coils.spice), fixed
-L1 = 58.3e-12
-L2 = 39.5e-12
+
+class FitError(ValueError):
+    """Points that can't be fitted, or a fit that is singular or does not converge."""
+
+
+def coil_values(path=Path(__file__).resolve().parent.parent / "cells" / "coils.spice"):
+    """(L1, L2) of the tank coil model, read from its subcircuit's defaults so that the model can't drift from it."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"cannot read the coil model {path}: {error.strerror}") from None
+    found = re.search(r"^\.subckt\s+tank_coil\b.*\bl1=([0-9.]+)p\s+l2=([0-9.]+)p", text, re.M | re.I)
+    if found is None:
+        raise FitError(f"{path} has no tank_coil with l1 and l2 in pH")
+    return float(found.group(1)) * 1e-12, float(found.group(2)) * 1e-12
+
+
+# coil model, never fitted
+L1, L2 = coil_values()
 
 VTUNE_ENDS = (0.2, 0.9)
 CODES = range(8)
@@ -65,10 +81,6 @@ OPTIONAL = ("bank_step_low", "bank_step_high")
 SUFFIX = {0: "low", 1: "high"}
 
 Point = namedtuple("Point", "band bank bias vtune frequency_ghz")
-
-
-class FitError(ValueError):
-    """Points that can't be fitted, or a fit that is singular or does not converge."""
 
 
 # equation

@@ -36,12 +36,13 @@ def osc(folder):
 
 
 STRESS = ["tankp", "tankn", "tail", "loadp", "emitp", "loadn", "emitn", "tapp", "tapn", "bandgate",
-          "bankgate0", "platep0", "platen0", "bankgate2", "platep2", "platen2", "vtune", "matchgate", "shunt"]
+          "bankgate0", "platep0", "platen0", "bankgate2", "platep2", "platen2", "vtune", "matchgate", "shunt",
+          "gatep", "gaten"]
 
 # band, bank and Vtune of each vce run, all at the highest bias code
-STRESS_RUNS = {"low": "low band, bank 4, Vtune 0.55 V", "low_bank0": "low band, bank 0, Vtune 0.2 V",
-               "high": "high band, bank 4, Vtune 0.55 V", "high_bank0": "high band, bank 0, Vtune 0.2 V",
-               "high_bank7": "high band, bank 7, Vtune 0.2 V"}
+STRESS_RUNS = {"low": "low band, bank 4, Vtune 0.55 V", "low_bank0": "low band, bank 0, Vtune 0.9 V",
+               "high": "high band, bank 4, Vtune 0.55 V", "high_bank0": "high band, bank 0, Vtune 0.9 V",
+               "high_bank7": "high band, bank 7, Vtune 0.9 V"}
 
 
 def last_swing(table, what):
@@ -62,7 +63,7 @@ def vce(folder):
         pair += [table["tankp"] - table["tail"], table["tankn"] - table["tail"]]
         collector += pair[-2:] + [table["loadp"] - table["emitp"], table["loadn"] - table["emitn"]]
         gate += [table["bandgate"] - table["tapp"], table["bandgate"] - table["tapn"],
-                 table["tankp"] - table["vtune"], table["tankn"] - table["vtune"],
+                 table["gatep"], table["gaten"],
                  table["matchgate"] - table["shunt"]]
         gate += [table[f"bankgate{bit}"] - table[f"plate{side}{bit}"] for bit in (0, 2) for side in "pn"]
     return {"vce_max_v": max(np.max(v) for v in collector), "vce_pair_min_v": min(np.min(v) for v in pair),

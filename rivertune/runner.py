@@ -13,8 +13,11 @@ from rivertune import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 WAVES = ["outp", "tankp", "tankn", "tail", "vtune"]
+# A tone run also holds the varactor gates, which follow vtune through their resistors, to the same 2 mV
+TONE_WAVES = WAVES + ["gatep", "gaten"]
 
-# the tester forces vtune through 100 ohm, and a frequency counts once the pin is within 2 mV
+# the tester forces vtune through 100 ohm, and a frequency counts once the pin and the varactor gates
+# are within 2 mV
 FORCE_OHM = 100
 VTUNE_TOLERANCE = 2e-3
 
@@ -76,7 +79,9 @@ def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
 
 
 # what each waveform name probes in the macro's deck
+# The core is extracted flat, so its inner nets carry their instance's name as a prefix.
 PROBES = {"outp": "v(outp)", "tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "tail": "v(xdut.tail)",
+          "gatep": "v(xdut.xcore.xvaractor_gatep)", "gaten": "v(xdut.xcore.xvaractor_gaten)",
           "vtune": "v(vtune)", "tgate": "v(xdut.xbias.tgate)", "vbuf": "v(xdut.vbuf)", "supply": "i(vsupply)"}
 
 
@@ -228,7 +233,8 @@ class Runner:
         The run is read over the span of `window` that ends where it stopped, once its amplitude has
         settled. One that still moves at `longest` gives no tone and fails.
         """
-        name, table = self.run(params, self.longest, self.window[1], header=header, stages=self.stages())
+        name, table = self.run(params, self.longest, self.window[1], waves=TONE_WAVES, header=header,
+                               stages=self.stages())
         span = self.window[1] - self.window[0]
         end = float(table["time"][-1])
         first = end - span
@@ -237,9 +243,11 @@ class Runner:
             return dead
         differential = table["tankp"] - table["tankn"]
         target = float(params.get("vt", 0.55))
-        start = measure.settled_start(table["time"], differential, table["vtune"], target, VTUNE_TOLERANCE, first)
+        starts = {node: measure.settled_start(table["time"], differential, table[node], target, VTUNE_TOLERANCE, first)
+                  for node in ("vtune", "gatep", "gaten")}
+        node, start = max(starts.items(), key=lambda item: item[1])
         if end - start < 0.3 * span:
-            raise SimulationError(f"{name}: the vtune pin is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
+            raise SimulationError(f"{name}: {node} is not within {VTUNE_TOLERANCE * 1e3:g} mV of {target} V "
                                   f"until {start * 1e9:.3f} ns")
         final = measure.window(table, first, end)
         tone = measure_tone(measure.window(table, start, end))

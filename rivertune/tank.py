@@ -16,6 +16,9 @@ HOLD = 1e-12
 WINDOW = (1.5e-9, 2.0e-9)
 OFFSET = 1e6
 
+# the noise bench's Kvco runs sit this far either side of its Vtune
+KVCO_STEP = 0.025
+
 
 def kelvin():
     text = os.environ.get("SIGNOFF_TEMP")
@@ -67,6 +70,30 @@ def leeson(f0, quality, rp, amplitude, factor, temperature, offset=OFFSET):
     return 10 * math.log10(2 * factor * BOLTZMANN * temperature / power * spread)
 
 
+def gate_fm(kvco, gate_densities, offset=OFFSET):
+    """Phase noise in dBc/Hz at an offset from the varactor gates' noise voltages (V/rtHz, one a gate).
+
+    Each gate carries half of the tank's varactor, so it moves the frequency by half of Kvco (Hz/V), and
+    the gates' noise is uncorrelated. A frequency noise of S (Hz^2/Hz) gives S / (2 offset^2).
+    """
+    if not (math.isfinite(kvco) and kvco != 0):
+        raise measure.MeasureError(f"Kvco must be finite and not zero, not {kvco}")
+    if not gate_densities or not all(math.isfinite(value) and value > 0 for value in gate_densities):
+        raise measure.MeasureError(f"the gates' noise densities must be positive, not {gate_densities}")
+    if not (math.isfinite(offset) and offset > 0):
+        raise measure.MeasureError(f"the offset must be positive, not {offset}")
+    frequency_noise = sum((kvco / 2 * value) ** 2 for value in gate_densities)
+    return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def oscillation(path):
+    """(frequency, differential amplitude) of a noise bench transient over its oscillating window."""
+    table = measure.window(measure.read_table(path, ["tankp", "tankn"]), *WINDOW)
+    swing = table["tankp"] - table["tankn"]
+    frequency = measure.frequency(table["time"], swing)
+    return frequency, measure.fundamental(table["time"], swing, frequency)
+
+
 def tank(folder):
     result = {}
     for band in ("low", "high"):
@@ -80,14 +107,20 @@ def tank(folder):
 
 
 def noise(folder):
-    """Leeson estimate of the low band's phase noise at 1 MHz, with its inputs."""
-    table = measure.window(measure.read_table(folder / "noise_tran.data", ["tankp", "tankn"]), *WINDOW)
-    swing = table["tankp"] - table["tankn"]
-    f0 = measure.frequency(table["time"], swing)
-    amplitude = measure.fundamental(table["time"], swing, f0)
+    """Phase noise of the low band at 1 MHz: the Leeson estimate plus the varactor gates' FM, with their inputs."""
+    temperature = kelvin()
+    f0, amplitude = oscillation(folder / "noise_tran.data")
+    below, _ = oscillation(folder / "noise_kvco_low.data")
+    above, _ = oscillation(folder / "noise_kvco_high.data")
+    kvco = (above - below) / (2 * KVCO_STEP)
     _, rp, quality = impedance(folder / "noise_tank.data")
     factor = noise_factor(density_at(folder / "noise_on.data", f0), density_at(folder / "noise_off.data", f0))
+    gates = [density_at(folder / f"noise_gate{side}.data", OFFSET) for side in "pn"]
+    tank_part = leeson(f0, quality, rp, amplitude, factor, temperature)
+    gate_part = gate_fm(kvco, gates)
     print("note: pn_1mhz_dbc is a Leeson estimate from tank Q and the .noise of the DC operating point, "
-          "not a periodic noise analysis")
-    return {"pn_1mhz_dbc": leeson(f0, quality, rp, amplitude, factor, kelvin()), "f0_ghz": f0 / 1e9,
-            "q": quality, "rp_ohm": rp, "amplitude_v": amplitude, "noise_factor": factor}
+          "not a periodic noise analysis, plus the FM of the varactor gates' noise through Kvco")
+    return {"pn_1mhz_dbc": 10 * math.log10(10 ** (tank_part / 10) + 10 ** (gate_part / 10)),
+            "pn_tank_dbc": tank_part, "pn_gates_dbc": gate_part, "kvco_ghz_v": kvco / 1e9, "f0_ghz": f0 / 1e9,
+            "q": quality, "rp_ohm": rp, "amplitude_v": amplitude, "noise_factor": factor,
+            "gate_noise_nv": 1e9 * max(gates)}

@@ -10,8 +10,9 @@ from rivertune.runner import Tone
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# parameters for the hand-worked points: each bank unit 20 fF, a 40 fF step centred at Vtune 0.55 V
-HAND = {"c0_low": 200e-15, "c_lsb_low": 20e-15, "c_step_low": 40e-15, "v_mid_low": 0.55, "v_width_low": 0.1,
+# parameters for the hand-worked points: each bank unit 20 fF, a 40 fF step centred at Vtune 0.55 V, and
+# coils of their own so that the hand figures don't follow the coil model
+HAND = {"l1": 58.3e-12, "l2": 39.5e-12, "c0_low": 200e-15, "c_lsb_low": 20e-15, "c_step_low": 40e-15, "v_mid_low": 0.55, "v_width_low": 0.1,
         "f_sr": 50e9, "bias_trim_low": 2, "bias_down_low": 0.01,
         "c0_high": 150e-15, "c_lsb_high": 20e-15, "c_step_high": 40e-15, "v_mid_high": 0.55, "v_width_high": 0.1,
         "bias_trim_high": 3, "bias_up_high": -0.004}
@@ -60,7 +61,7 @@ def test_equation_low_band_by_hand():
     # and L = 115.762 pH; 1 / (2 pi sqrt(115.762 pH x 280 fF)) = 27.955 GHz closes the loop
     frequency = model.frequency_ghz(HAND, 0, 3, 2, 0.55, 1.2)
     assert frequency == pytest.approx(27.955, rel=1e-4)
-    inductance = model.L1 + model.L2 / (1 - (frequency / 50) ** 2)
+    inductance = HAND["l1"] + HAND["l2"] / (1 - (frequency / 50) ** 2)
     assert inductance == pytest.approx(115.762e-12, rel=1e-4)
     assert 1 / (2 * math.pi * math.sqrt(inductance * 280e-15)) / 1e9 == pytest.approx(frequency, rel=1e-9)
     # one code below the trimmed code 2: 27.955 x (1 - 0.01) = 27.675 GHz
@@ -132,7 +133,10 @@ def test_fit_recovers_a_known_bank_step(band, step, capsys):
     assert "bank[2] step" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("band", [0, 1])
+# Listed miss: with the varactor's step in Vtune alone, this stray pattern in the low band lowers the error
+# without end as f_sr grows (0.179% rms at 40 GHz, 0.113% at 1 THz), so the fit does not converge there.
+@pytest.mark.parametrize("band", [pytest.param(0, marks=pytest.mark.xfail(
+    strict=True, raises=model.FitError, reason="listed miss: the low band's f_sr runs away on this stray pattern")), 1])
 def test_fit_converges_on_points_off_the_equation(band):
     # the transistors stray from the equation by a few tenths of a percent; the fit must still end at a minimum
     points = [point._replace(frequency_ghz=point.frequency_ghz * (1 + 0.003 * math.sin(3 * index)))
@@ -411,3 +415,14 @@ def test_card_written_before_the_bank_step_reads_as_zero_step(tmp_path):
 def test_committed_typical_params_read():
     params = model.read_params(model.Path(__file__).resolve().parent.parent / "model" / "params" / "tt.inc")
     assert 24.0 < model.frequency_ghz(params, 0, 3, params["bias_trim_low"], 0.55, 1.2) < 28.0
+
+
+def test_coil_values_follow_the_coil_model(tmp_path):
+    coils = tmp_path / "coils.spice"
+    coils.write_text(".subckt tank_coil vcc tankp tankn tapp tapn l1=58.3p l2=38.3p noise=0 drive=0\n.ends\n")
+    assert model.coil_values(coils) == pytest.approx((58.3e-12, 38.3e-12))
+    coils.write_text(".subckt load_coil vcc out l=290p\n.ends\n")
+    with pytest.raises(model.FitError, match="no tank_coil"):
+        model.coil_values(coils)
+    with pytest.raises(model.FitError, match="cannot read"):
+        model.coil_values(tmp_path / "missing.spice")

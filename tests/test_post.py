@@ -75,7 +75,8 @@ def test_osc_takes_the_worse_band(tmp_path, low, high):
 
 def vce_run(folder, run, swing, stop=8.0005e-9, vtune=0.55, off_plate=0.6):
     # pair collectors about the 1.2 V tank, tail at 0.4 V, buffers idle, switch gates at their rails,
-    # bank bit 0 on and bit 2 off with its plates at the mid-rail
+    # bank bit 0 on and bit 2 off with its plates at the mid-rail, varactor gates at vtune with 0.8 of
+    # the swing
     time = np.arange(0.0, stop, 0.4e-12)
     wave = swing * np.sin(2 * math.pi * 26e9 * time)
     flat = np.zeros_like(time)
@@ -83,7 +84,8 @@ def vce_run(folder, run, swing, stop=8.0005e-9, vtune=0.55, off_plate=0.6):
                "emitp": flat + 0.35, "loadn": flat + 1.2, "emitn": flat + 0.35, "tapp": flat + 1.2,
                "tapn": flat + 1.2, "bandgate": flat, "bankgate0": flat + 1.2, "platep0": flat, "platen0": flat,
                "bankgate2": flat, "platep2": off_plate + wave / 2, "platen2": off_plate - wave / 2,
-               "vtune": flat + vtune, "matchgate": flat, "shunt": flat + 0.6}
+               "vtune": flat + vtune, "matchgate": flat, "shunt": flat + 0.6,
+               "gatep": vtune + 0.8 * wave, "gaten": vtune - 0.8 * wave}
     write(folder / f"vce_{run}.data", time, *(columns[name] for name in post.STRESS))
 
 
@@ -104,9 +106,9 @@ def test_vce_takes_the_larger_swing(tmp_path, big, small):
 
 
 @pytest.mark.parametrize("stressed, other", [("high_bank0", "low_bank0"), ("low_bank0", "high_bank0")])
-def test_vce_sees_the_varactor_at_low_vtune(tmp_path, stressed, other):
-    # 1.2 + 0.3 - 0.2 across the varactor's oxide, above the switches' 1.2 V
-    vce_runs(tmp_path, **{stressed: {"swing": 0.3, "vtune": 0.2}, other: {"swing": 0.2, "vtune": 0.2}})
+def test_vce_sees_the_varactor_at_high_vtune(tmp_path, stressed, other):
+    # 0.9 + 0.8 x 0.5 from the varactor's gate to its channel at vss, above the switches' 1.2 V
+    vce_runs(tmp_path, **{stressed: {"swing": 0.5, "vtune": 0.9}, other: {"swing": 0.3, "vtune": 0.9}})
     assert post.vce(tmp_path)["gate_max_v"] == pytest.approx(1.3, abs=1e-3)
 
 

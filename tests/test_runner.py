@@ -193,7 +193,8 @@ def oscillation(first, second, stop, frequency=24.3e9, step=0.4e-12, vtune=0.2):
     amplitude = np.where(time < stop - 0.25e-9, first, second)
     wave = amplitude * np.sin(2 * math.pi * frequency * time)
     return {"time": time, "outp": 0.2 * wave, "tankp": 1.08 + wave, "tankn": 1.08 - wave,
-            "tail": np.full_like(time, 0.35), "vtune": np.full_like(time, vtune)}
+            "tail": np.full_like(time, 0.35), "vtune": np.full_like(time, vtune),
+            "gatep": vtune + 0.8 * wave, "gaten": vtune - 0.8 * wave}
 
 
 @pytest.mark.parametrize("first, second", [(0.097, 0.10), (0.10, 0.097)])
@@ -213,3 +214,22 @@ def test_tone_reads_the_last_window_of_a_longer_run():
     tone = run.tone(band=0, bank=7, biascode=1, vt=0.2)
     assert tone.frequency == pytest.approx(24.3e9, rel=1e-4)
     assert tone.swing == pytest.approx(0.1, rel=1e-2)
+
+
+@pytest.mark.parametrize("gate", ["gatep", "gaten"])
+def test_tone_waits_for_each_varactor_gate(gate):
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    table = oscillation(0.1, 0.1, 3.0009e-9)
+    # 5 mV off vtune until 2.9 ns, against 2 mV allowed: too little of the last window is left
+    table[gate] = table[gate] + np.where(table["time"] < 2.9e-9, 0.005, 0.0)
+    run.run = lambda *args, **kwargs: ("run001", table)
+    with pytest.raises(runner.SimulationError, match=f"{gate} is not within 2 mV"):
+        run.tone(band=0, bank=7, biascode=1, vt=0.2)
+
+
+def test_tone_takes_a_gate_within_2_mv():
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    table = oscillation(0.1, 0.1, 3.0009e-9)
+    table["gatep"] = table["gatep"] + 0.0015
+    run.run = lambda *args, **kwargs: ("run001", table)
+    assert run.tone(band=0, bank=7, biascode=1, vt=0.2).frequency == pytest.approx(24.3e9, rel=1e-4)

@@ -29,10 +29,17 @@ def parallel_tank(frequency, centre, rp, quality):
 SWEEP = np.linspace(15e9, 55e9, 801)
 
 
-def noise_bench(folder, f0=26e9, amplitude=0.6, rp=300.0, quality=6.5, ratio=3.0):
+GATE_SWEEP = np.linspace(0.9e6, 1.1e6, 9)
+
+
+def noise_bench(folder, f0=26e9, amplitude=0.6, rp=300.0, quality=6.5, ratio=3.0, kvco=-2e9, gates=(7e-9, 7e-9)):
     time = np.arange(0, 2.0003e-9, 0.4e-12)
-    swing = 0.5 * amplitude * np.sin(2 * math.pi * f0 * time + 0.4)
-    write_table(folder / "noise_tran.data", time, 1.2 + swing, 1.2 - swing)
+    for name, frequency in (("noise_tran", f0), ("noise_kvco_low", f0 - kvco * tank.KVCO_STEP),
+                            ("noise_kvco_high", f0 + kvco * tank.KVCO_STEP)):
+        swing = 0.5 * amplitude * np.sin(2 * math.pi * frequency * time + 0.4)
+        write_table(folder / f"{name}.data", time, 1.2 + swing, 1.2 - swing)
+    for side, density in zip("pn", gates):
+        write_table(folder / f"noise_gate{side}.data", GATE_SWEEP, np.full_like(GATE_SWEEP, density))
     write_table(folder / "noise_tank.data", SWEEP, parallel_tank(SWEEP, 26.3e9, rp, quality))
     losses = np.full_like(SWEEP, math.sqrt(4 * BOLTZMANN * 300 / rp))
     write_table(folder / "noise_off.data", SWEEP, losses)
@@ -82,6 +89,28 @@ def test_noise_factor_refuses_zero():
         tank.noise_factor(3e-11, 0.0)
 
 
+# varactor gates' FM
+
+def test_gate_fm_against_hand_case():
+    # Kvco/2 = 1 GHz/V on 7 nV/rtHz a gate: 2 (7 Hz)^2 / (2 1e12) = 4.9e-11, -103.098 dBc/Hz
+    assert tank.gate_fm(-2e9, [7e-9, 7e-9]) == pytest.approx(-103.098, abs=1e-3)
+    assert tank.gate_fm(2e9, [7e-9, 7e-9]) == pytest.approx(-103.098, abs=1e-3)
+
+
+def test_gate_fm_shows_a_factor_of_two():
+    assert tank.gate_fm(-4e9, [7e-9, 7e-9]) == pytest.approx(-103.098 + 6.0206, abs=1e-3)
+    assert tank.gate_fm(-2e9, [14e-9, 14e-9]) == pytest.approx(-103.098 + 6.0206, abs=1e-3)
+    # one quiet gate leaves half the noise power
+    assert tank.gate_fm(-2e9, [7e-9, 1e-15]) == pytest.approx(-103.098 - 3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("kvco, gates", [(0.0, [7e-9]), (float("nan"), [7e-9]), (-2e9, []), (-2e9, [0.0]),
+                                         (-2e9, [7e-9, -7e-9])])
+def test_gate_fm_refuses_bad_inputs(kvco, gates):
+    with pytest.raises(MeasureError):
+        tank.gate_fm(kvco, gates)
+
+
 # noise bench post
 
 def test_noise_bench_end_to_end(tmp_path, monkeypatch):
@@ -93,7 +122,23 @@ def test_noise_bench_end_to_end(tmp_path, monkeypatch):
     assert figures["q"] == pytest.approx(6.5, rel=5e-3)
     assert figures["noise_factor"] == pytest.approx(9.0, rel=1e-6)
     # as the hand case with F = 9: 10 log10(9 / 4) = 3.522 dB above -96.558
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-93.036, abs=0.05)
+    assert figures["pn_tank_dbc"] == pytest.approx(-93.036, abs=0.05)
+    assert figures["kvco_ghz_v"] == pytest.approx(-2.0, rel=2e-3)
+    assert figures["pn_gates_dbc"] == pytest.approx(-103.098, abs=0.05)
+    # the two add as powers
+    assert figures["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(10 ** -9.3036 + 10 ** -10.3098), abs=0.05)
+
+
+@pytest.mark.parametrize("quiet, loud", [((7e-9, 7e-9), (7e-9, 70e-9)), ((7e-9, 7e-9), (70e-9, 7e-9))])
+def test_noise_bench_sees_a_loud_gate_on_either_side(tmp_path, monkeypatch, quiet, loud):
+    monkeypatch.setenv("SIGNOFF_TEMP", CELSIUS)
+    (tmp_path / "quiet").mkdir()
+    (tmp_path / "loud").mkdir()
+    calm = tank.noise(noise_bench(tmp_path / "quiet", gates=quiet))
+    noisy = tank.noise(noise_bench(tmp_path / "loud", gates=loud))
+    # 70 nV on one gate: (49 + 4900) / 98 = 50.5 times the gates' power, 17.033 dB more
+    assert noisy["pn_gates_dbc"] - calm["pn_gates_dbc"] == pytest.approx(17.033, abs=0.01)
+    assert noisy["gate_noise_nv"] == pytest.approx(70.0, rel=1e-6)
 
 
 def test_noise_bench_refuses_swapped_noise_runs(tmp_path, monkeypatch):
@@ -106,7 +151,8 @@ def test_noise_bench_refuses_swapped_noise_runs(tmp_path, monkeypatch):
         tank.noise(folder)
 
 
-@pytest.mark.parametrize("name", ["noise_tran.data", "noise_tank.data", "noise_on.data", "noise_off.data"])
+@pytest.mark.parametrize("name", ["noise_tran.data", "noise_tank.data", "noise_on.data", "noise_off.data",
+                                  "noise_kvco_low.data", "noise_kvco_high.data", "noise_gatep.data", "noise_gaten.data"])
 def test_noise_bench_refuses_missing_file(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_TEMP", CELSIUS)
     (noise_bench(tmp_path) / name).unlink()
