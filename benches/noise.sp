@@ -37,11 +37,11 @@ alterparam vt=0.35
 
 * varactor gates at the offset
 reset
-noise v(xdut.xcore.xvaractor_gatep) vtunedrive lin 9 0.9meg 1.1meg
+noise v(xdut.xcore.xvaractor_gatep) i.xdut.xcoil.inoise lin 9 0.9meg 1.1meg
 setplot previous
 wrdata noise_gatep.data onoise_spectrum
 reset
-noise v(xdut.xcore.xvaractor_gaten) vtunedrive lin 9 0.9meg 1.1meg
+noise v(xdut.xcore.xvaractor_gaten) i.xdut.xcoil.inoise lin 9 0.9meg 1.1meg
 setplot previous
 wrdata noise_gaten.data onoise_spectrum
 

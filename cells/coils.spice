@@ -13,7 +13,7 @@ rparallel a b {rparallel}
 * L2 resonates with the band switch's off capacitance and its fingers' coupling a little above the
 * low band, so the low band's inductance rises toward its top. L1 and L2 were chosen on the
 * extracted core and must be chosen again whenever the core's drawing or the switch changes.
-.subckt tank_coil vcc tankp tankn tapp tapn l1=58.3p l2=38.3p noise=0 drive=0
+.subckt tank_coil vcc tankp tankn tapp tapn l1=58.3p l2=39.5p noise=0 drive=0
 xl1p tankp tapp coil_section l={l1}
 xl2p tapp vcc coil_section l={l2}
 xl1n tankn tapn coil_section l={l1}

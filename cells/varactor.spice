@@ -14,10 +14,12 @@ xbiasp gatep vtune vss rppd w=0.5u l=5.5u
 xbiasn gaten vtune vss rppd w=0.5u l=5.5u
 
 * varactors
-* Channel, source and drain at vss, so the C-V step sits near 0.35 V of Vtune at typical. 48 um a side
-* keeps the low band's span between a fast die's bottom code, cold, and a slow die's top code, hot.
-xvarp vss gatep vss vss sg13_lv_nmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-xvarn vss gaten vss vss sg13_lv_nmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* Channel, source and drain at vss, so the C-V step sits near 0.35 V of Vtune at typical. A wider
+* varactor widens the low band's span (a fast die's bottom code, cold, against a slow die's top code,
+* hot) but its minimum pulls the high band's top down on a slow die at 1.32 V and 85 C, and 41.6 um a
+* side leaves both about 0.6% and 1.4% of margin.
+xvarp vss gatep vss vss sg13_lv_nmos w=41.6u l=0.25u ng=8 as=9.464p ad=7.904p ps=55.64u pd=44.64u
+xvarn vss gaten vss vss sg13_lv_nmos w=41.6u l=0.25u ng=8 as=9.464p ad=7.904p ps=55.64u pd=44.64u
 
 * vtune decoupling
 * The gates' ripple reaches vtune through their resistors. Behind the loop filter's 10 kohm, 2.1 pF

@@ -11,7 +11,7 @@ module rivertune_model(out, vtune, band, bank0, bank1, bank2, bias0, bias1, bias
 
     // coil model values, never fitted, so the fit can't trade inductance for capacitance
     parameter real l1 = 58.3p from (0:inf);
-    parameter real l2 = 38.3p from (0:inf);
+    parameter real l2 = 39.5p from (0:inf);
 
     // self-resonance of L2 with the taps' capacitance, low band only
     parameter real f_sr = 45e9 from (0:inf);
