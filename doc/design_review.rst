@@ -168,7 +168,7 @@ The macro with its core drawn and extracted was read again as a review reads it:
      - The varactors' gates sit on the tank at vcc and their channels on vtune, so the frequency follows vcc about as strongly as it follows Vtune: -3.1 GHz/V in the low band and -4.0 GHz/V in the high band at the power-up codes at typical (25.954, 25.792 and 25.648 GHz at 1.15, 1.2 and 1.25 V). A 10 mV supply ripple moves the carrier by 31 to 40 MHz.
      - serious
      - The pushing is stated in the datasheet. The fix is a change of the tank, with the varactors coupled through cap_cmim and their gates biased from a node that does not follow vcc, and it comes with its own row once the tank is centred and the core drawn again.
-     - the datasheet's supply pushing, then the tank change and its row
+     - the tank change: varactors behind cap_cmim with their channels at vss and their gates on vtune through rppd; the lowband bench's low_bottom_fast_low row and ``make coverage`` (doc/crossings.rst); the pushing row is not built
    * - 21
      - The startup row was judged at bias code 4, which the trim never picks. At code 0, where the trim lands, the amplitude follows the tail current and the tail gate's 4.7 ns settling at slow_cold shows.
      - serious
@@ -253,12 +253,12 @@ The plan for the model, its bench and fault, and the datasheet was read by one r
      - No bench measured the band edges at the supply's ends on the fast or slow process, while the supply pushing moves the low band by about 3 GHz/V. A run outside the project's crossings found a low-band edge missed inside the specification's ranges.
      - serious
      - ``make crossings`` runs the tune bench at fast_hot_low and slow_cold_high as well as at the two passive crossings, and a row missed there stands in ``signoff/pending`` with its figure until the tank change of finding 20.
-     - ``doc/crossings.rst``, ``signoff/pending``
+     - ``make coverage`` runs the lowband bench on each die at both ends of the supply and temperature ranges, and the row low_bottom_fast_low holds the fast die at 1.08 V in CI (doc/crossings.rst)
 
 Fifth round
 -----------
 
-The plan's change to the bias cell, the varactors and the bank's off-state bias was read twice by one reviewer who had no part in it, working by reading and hand calculation against the project as it stood. The first reading (findings 35 to 39) was of a draft with a fixed varactor gate bias near vcc, the second (findings 40 to 49) of the revised plan. One claim was checked by a run before the second reading: the refstart bench at typical and 1.15, 1.2 and 1.25 V gave a low-band tail of 2.256, 2.362 and 2.460 mA at bias code 4 and buffers of 5.108, 5.349 and 5.579 mA. Findings 35, 39, 40, 41, 45, 47 and 49 are covered by the change of the tank to rail-biased varactors, which comes after the bias cell's change and is not built yet.
+The plan's change to the bias cell, the varactors and the bank's off-state bias was read twice by one reviewer who had no part in it, working by reading and hand calculation against the project as it stood. The first reading (findings 35 to 39) was of a draft with a fixed varactor gate bias near vcc, the second (findings 40 to 49) of the revised plan. One claim was checked by a run before the second reading: the refstart bench at typical and 1.15, 1.2 and 1.25 V gave a low-band tail of 2.256, 2.362 and 2.460 mA at bias code 4 and buffers of 5.108, 5.349 and 5.579 mA. Findings 35, 39, 40, 45, 47 and 49 are covered by the change of the tank to rail-biased varactors, which is built. Finding 41 (the band switch's drive from vswitch) is not built.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - A fixed varactor gate bias of 1.0 V has 80 mV below vcc at 1.08 V and follows vcc by about 0.55 V/V, and a Vbe-scaled divider drifts about 0.27 V over temperature.
      - serious
      - Varactors with their channels at vss, their gates at vtune through rppd, and a negative Kvco.
-     - the tank change, with its pushing bench (not built yet)
+     - the tank change (cells/varactor.spice); the pushing bench is not built
    * - 36
      - The tail and buffer currents follow vcc by about 87% per volt through the mirrors' drains, about 1 GHz/V of pushing on their own.
      - serious
@@ -293,17 +293,17 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - 20 kohm gate resistors give about -93 dBc/Hz at 1 MHz on their own and 17 ns of settling.
      - moderate
      - Gate resistors of 1 to 3 kohm, and their term in the noise bench.
-     - the tank change (not built yet)
+     - the tank change with 3 kohm gate resistors; the noise bench adds the gates' FM to the Leeson estimate (pn_gates_dbc)
    * - 40
      - A negative Kvco breaks every piece of code that assumes a rising tuning curve.
      - serious
      - The slope is taken from the data everywhere, with tests on both slopes.
-     - the tank change (not built yet)
+     - ``tests/test_measure.py``, ``tests/test_trim.py``, ``tests/test_tune.py``, ``tests/test_model.py`` and ``tests/test_datasheet.py`` on curves of both slopes
    * - 41
      - The band switch's drive is vcc, so its on-resistance follows the supply, about +0.6 GHz/V in the high band at typical and +1.5 GHz/V at the slow corners.
      - serious
      - The switch's gate inverter takes its low rail from vswitch, a fixed voltage below vcc.
-     - the tank change (not built yet)
+     - not built; the band switch still takes vcc as its drive
    * - 42
      - Raising the tail at banks 4 to 7 adds 2.6 to 5.2 mW at bias code 7 and takes power_mismatch over 24 mW, which a power bench at bank 3 would never see, and a trim on banks 0 and 7 alone misses the weakest and strongest bank of each half.
      - serious
@@ -323,7 +323,7 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - The varactor gate network settles in about 2.2 ns at 3 kohm, so a 1.5 ns tune run reads each code's top 0.2 to 0.35% high.
      - moderate
      - The 2 mV rule applies to the varactor gates.
-     - the tank change (not built yet)
+     - the tune runner holds both varactor gates to 2 mV of vtune (``tests/test_runner.py``)
    * - 46
      - Pushing at the corner's supply plus and minus 50 mV runs outside 1.08 to 1.32 V.
      - moderate
@@ -333,7 +333,7 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - The coupling capacitors add 12 to 13 fF per side of fixed capacitance and take about 1% off the low band's span.
      - moderate
      - The bank's LSB and the varactor grow together.
-     - the tank change (not built yet)
+     - the varactor grew to 41.6 um a side and L2 was chosen again; ``make coverage`` (doc/failures.rst, low band's bottom edge)
    * - 48
      - A replica at the pair's density draws 0.3 to 1.3 mA, and a loop bench at one state can miss the worst one.
      - moderate
@@ -343,7 +343,7 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - Each varactor gate adds about 0.74 pF to vtune below 70 MHz, and the gate resistors give about -97.5 dBc/Hz.
      - moderate
      - vtune's capacitance in the datasheet and the resistors' term in the noise bench.
-     - the tank change (not built yet)
+     - the noise bench's gate term; vtune's capacitance in the datasheet is not written yet
    * - 50
      - CI on a machine of the same kind about 2.8 times slower took 92.7 of its 120 minutes, and the startup_kick fault reran the startup bench at every corner (177 ns of the macro's transients).
      - moderate

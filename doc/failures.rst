@@ -505,9 +505,26 @@ Cause: the varactors' gates sit on the tank, whose DC level is vcc, and their ch
 
 Fix, of the measurement: a tone run halts every half nanosecond from 1.5 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the two quarters of its last half nanosecond, up to 4.5 ns. The runner then reads the run's last half nanosecond and fails it if the fundamental still moves by more than 1% between its halves. The lowband bench (the low band's trim and coverage alone) carries the row low_bottom_fast_low at the fast die's 1.08 V, cold and hot.
 
+Fix, of the tank: each varactor's gate is coupled to its tank node through a 20 um cap_cmim and biased from vtune through about 3 kohm of rppd, and its channel sits at vss. Its capacitance then follows Vtune alone, so the frequency falls as Vtune rises and no longer follows vcc through the varactor. The coupling MIM keeps about 0.8 of the gate's swing, so the varactor grew, and L2 and the power-up codes were chosen again. Three sizings were run, in short runs of the tune runner's deck (settled readings) on the drawn core's extraction edited by hand and then on the extraction of the new drawing:
+
+1. 41.6 um varactors (eight 5.2 um fingers a side) behind 20 um MIMs, on the former drawing's extraction edited by hand: the low band spanned from 24.14 GHz (fast die, 1.08 V, -20 C, bank 7 at Vtune 0.9 V) to 27.73 GHz (slow die, 1.32 V, 85 C, bank 0 at Vtune 0.2 V), about 0.6% of margin a side once centred. The supply still moves a fast die's bottom code by 0.6%, through the tail current and the swing.
+2. 48 um varactors, drawn, with L2 at 38.3 pH: the lowband bench at the twelve supply and temperature crossings kept 0.86% at the bottom and 0.72% at the top, but the high band's top code reached only 39.96 GHz on the slow die at 1.32 V and 85 C (bias code 7), because the varactor's minimum loads the tank at the high band's top. Lowering L1 to 56.3 pH to lift it took the high band's bank 7 under the trim's -4 dBm floor on the slow die.
+3. 41.6 um varactors, on the 48 um drawing's extraction edited by hand and then drawn, with L2 at 39.5 pH: the edited extraction read the high band's top at 40.55 GHz there and bank 7 keeps -3.75 dBm at the trim's bias code 7.
+
+With the third, ``make coverage`` (the lowband bench on the typical, slow and fast dies at 1.08 and 1.32 V and at -20 and 85 C, commit cf4d35e) reads the low band's bottom at 24.116 GHz at worst (fast die, 1.08 V, -20 C) and its top at 27.644 GHz at worst (slow die, 1.32 V, 85 C), with at least 3.05% overlap. The power-up codes moved from bank 3 and Vtune 0.55 V to bank 2 and Vtune 0.35 V, the middle of the new tuning curve, where the osc bench reads 26.54 and 38.21 GHz at typical.
+
 Start-up after en has been low
 ------------------------------
 
 The startup bench once stepped en only from the DC state. With a restart run in each band (en high at 0.1 ns, low at 8.1 ns, high at 10.1 ns, low at 18.1 ns and high at 38.1 ns), it read at slow_cold (``signoff sim signoff/rivertune.toml startup --corner slow_cold``, extracted core) 3.3% and 2.7% on the first enable in the low and high band, but 100% in both bands after 2 ns of en low, and 26.8% (low band) and 100% (high band) after 20 ns. The firststart bench, the first enable alone, read 10.30% at slow_cold moved to 1.32 V (``--at vdd=1.32``), where the high band's tank stands above its final amplitude 5 ns after en.
 
 Cause: the start-up monitor node ptat_s is discharged only by the weak diode Xpns while en is low, so on the next en edge Xsk holds the kick low, and the PTAT loop comes up without it over several nanoseconds. At 1.32 V and -20 C the tail overshoots on the en step, and the tank follows it.
+
+Varactor gates still settling in a tune run
+-------------------------------------------
+
+With the varactors behind their gate MIMs, the tune bench at the passive crossings stopped with ``gatep is not within 2 mV of 0.55 V until 1.383 ns`` (ss_bcs, high band, bank 0, bias code 6) and ``... of 0.2 V until 1.484 ns`` (ff_wcs), in ``make crossings`` at commit cf4d35e. The amplitude had settled, so the deck let the runs end at 1.5 ns.
+
+Cause: the gates' means move by a few millivolts while the swing grows, and relax through their 3 kohm and the gate's capacitance with a time constant of about 2 ns. The deck's halts looked at the amplitude alone.
+
+Fix: the deck also goes on while either gate's mean over the same four whole cycles stands more than 1.5 mV from the vtune pin's. The ss_bcs run then ended at 3.0 ns, with the gates 0.94 and 0.90 mV below vtune, and read 40.957 GHz.

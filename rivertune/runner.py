@@ -97,12 +97,16 @@ Pause = namedtuple("Pause", "time span")
 # differential over four whole cycles in the second half of the last `span` differs from that in the
 # first half by more than `tolerance`, because a growing oscillation reads low. Four cycles fit in each
 # quarter nanosecond down to 20 GHz.
-Stages = namedtuple("Stages", "times span tolerance")
+# It also goes on while the mean of any of `nodes` over those cycles stands more than `offset` from vtune's.
+Stages = namedtuple("Stages", "times span tolerance nodes offset", defaults=((), 0.0))
 STAGE_CYCLES = 4
 
 # The mean square moves twice as fast as the amplitude, so this holds the amplitude to half a percent,
 # tighter than the tone's own check below, and a run that the deck lets end passes that check.
 STAGE_TOLERANCE = 0.01
+# the deck holds the varactor gates to 1.5 mV, inside the tone's own 2 mV, for the same reason
+STAGE_OFFSET = 1.5e-3
+
 # largest change of the tank's fundamental between the halves of a tone's window
 AMPLITUDE_TOLERANCE = 0.01
 
@@ -147,7 +151,12 @@ def transient(step, stop, pause=None, stages=None):
                   f"meas tran energy{index}b integ settlesquare from=$&start{index}b to=$&end{index}b",
                   f"let square{index}a = energy{index}a / (end{index}a - start{index}a)",
                   f"let square{index}b = energy{index}b / (end{index}b - start{index}b)",
-                  f"if abs(square{index}b - square{index}a) > {stages.tolerance:g} * square{index}b",
+                  *[line for number, node in enumerate(stages.nodes, 1) for line in (
+                      f"let settleoffset{number} = {node} - v(vtune)",
+                      f"meas tran offset{index}n{number} avg settleoffset{number} from=$&start{index}b to=$&end{index}b")],
+                  "if " + " | ".join([f"(abs(square{index}b - square{index}a) > {stages.tolerance:g} * square{index}b)"]
+                                     + [f"(abs(offset{index}n{number}) > {stages.offset:g})"
+                                        for number in range(1, len(stages.nodes) + 1)]),
                   "delete all"]
         ends += ["end", "end"]
     return lines + ["resume"] + ends
@@ -196,7 +205,8 @@ class Runner:
         """The tone runs' halts: `stop`, then every `extend` up to one step short of `longest`."""
         count = round((self.longest - self.stop) / self.extend)
         return Stages(tuple(self.stop + index * self.extend for index in range(count)),
-                      self.window[1] - self.window[0], STAGE_TOLERANCE)
+                      self.window[1] - self.window[0], STAGE_TOLERANCE,
+                      tuple(PROBES[name] for name in ("gatep", "gaten")), STAGE_OFFSET)
 
     def run(self, params, stop, until, waves=WAVES, header=None, keep=False, pause=None, stages=None):
         """Waveforms of one transient; a stall after `until` keeps what was written up to there."""

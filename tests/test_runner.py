@@ -171,14 +171,31 @@ def test_deck_goes_on_only_while_the_amplitude_moves():
     assert "meas tran start1b when settlediff=0 rise=1 td=1.2505e-09" in lines
     assert "meas tran energy1b integ settlesquare from=$&start1b to=$&end1b" in lines
     assert "let square1b = energy1b / (end1b - start1b)" in lines
-    assert "if abs(square1b - square1a) > 0.01 * square1b" in lines
+    assert "if (abs(square1b - square1a) > 0.01 * square1b)" in lines
     assert "meas tran end2b when settlediff=0 rise=5 td=1.7505e-09" in lines
     # the second halt sits inside the first test, and the last resume inside the second
-    assert lines.index("if abs(square1b - square1a) > 0.01 * square1b") < lines.index("stop when time > 2.0005e-09")
+    assert lines.index("if (abs(square1b - square1a) > 0.01 * square1b)") < lines.index("stop when time > 2.0005e-09")
     assert lines.index("stop when time > 2.0005e-09") < lines.index("resume")
     assert lines.count("resume") == 2 and lines.count("end") == 4 and lines.count("delete all") == 2
     assert lines.index("wrdata run001.data v(outp) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(vtune)") > \
         len(lines) - 5
+
+
+def test_deck_goes_on_while_a_gate_stands_off_vtune():
+    stages = runner.Stages((1.5005e-9,), 0.5e-9, 0.01, ("v(xdut.xcore.xvaractor_gatep)", "v(xdut.xcore.xvaractor_gaten)"),
+                           0.0015)
+    lines = runner.deck("header.spice", "cells.spice", {}, "2.0005e-09", "run001.data", stages=stages).splitlines()
+    # each gate's mean against the vtune pin over the same four whole cycles as the second quarter
+    assert "let settleoffset1 = v(xdut.xcore.xvaractor_gatep) - v(vtune)" in lines
+    assert "meas tran offset1n2 avg settleoffset2 from=$&start1b to=$&end1b" in lines
+    assert ("if (abs(square1b - square1a) > 0.01 * square1b) | (abs(offset1n1) > 0.0015) | (abs(offset1n2) > 0.0015)"
+            in lines)
+
+
+def test_tone_stages_hold_both_gates():
+    stages = runner.Runner("header.spice", "cells.spice", ".").stages()
+    assert stages.nodes == (runner.PROBES["gatep"], runner.PROBES["gaten"])
+    assert stages.offset < runner.VTUNE_TOLERANCE
 
 
 def test_deck_takes_a_pause_or_stages_not_both():

@@ -1,6 +1,6 @@
 # rivertune
 
-rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP SG13G2. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts its inner section in the high band. The same core and capacitor bank then cover 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A 3-bit binary bank of cap_cmim capacitors sets the coarse step, inversion-mode MOS varactors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy. A Verilog-A model gives the frequency from the codes, Vtune and the supply for PLL design (doc/model.rst), and the user's document is the datasheet (doc/datasheet.rst).
+rivertune is a dual-band LC VCO hard macro for a 5G mm-wave transceiver on IHP SG13G2. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts its inner section in the high band. The same core and capacitor bank then cover 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A 3-bit binary bank of cap_cmim capacitors sets the coarse step, inversion-mode MOS varactors behind cap_cmim coupling capacitors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current. The varactors' channels sit at vss and their gates take Vtune through rppd, so their capacitance follows Vtune alone, and the frequency falls as Vtune rises. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy. A Verilog-A model gives the frequency from the codes, Vtune and the supply for PLL design (doc/model.rst), and the user's document is the datasheet (doc/datasheet.rst).
 
 ```
    vcc ----+------------------------------+----------------------------+
@@ -29,10 +29,10 @@ The coils are lumped models with a Q of 12 at the centre of each band and sit ou
 | band | input | 0 selects 24.25 to 27.5 GHz, 1 selects 37 to 40 GHz |
 | bank[2:0] | input | capacitor bank code, frequency falls as the code rises |
 | bias[2:0] | input | tail current trim, current rises with the code |
-| vtune | analog input | 0.2 to 0.9 V, frequency rises with Vtune, no DC current |
+| vtune | analog input | 0.2 to 0.9 V, frequency falls as Vtune rises (negative Kvco), no DC current |
 | outp | output | RF into 50 ohm, DC-blocked by the matching capacitor |
 
-The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
+The power-up codes are bank 2, bias 4 and Vtune 0.35 V in either band, the middle of the tuning curve.
 
 ## Getting started
 
@@ -124,31 +124,33 @@ Every bench but refstart, biasstep and supply simulates the whole macro of `cell
 
 | bench | what it measures |
 |---|---|
-| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.55 V through 10 kohm, failing unless each tank swings 50 mV |
+| osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.35 V through 10 kohm, failing unless each tank swings 50 mV |
 | tune | the production trim at 1.2 V and 27 C on the corner's process and each band's trim window, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
-| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. An en step whose tank swings under 50 mV 10 ns after en halts there and reads 100% |
+| lowband | the tune bench's trim and coverage of the low band alone, without the trim window and the edge search, for the crossings |
+| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. Then a restart run in each band: en falls 8 ns after it rose, rises again after 2 ns, falls once more and rises after 20 ns, and each restart is held from 5 ns after en to the next fall, or to its own 15 to 16 ns. settle_pct is the worst enable, restart_pct the worst restart. A run whose tank swings under 50 mV by its first halt (10 ns after en, or the restart run's first fall) ends there and reads 100%. The two bands run side by side |
+| firststart | the startup bench's trim and first enable alone, for the slow die at 1.32 V |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
-| vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 4 and Vtune 0.55 V and at bank 0 and 0.2 V, high band at bank 4 and 0.55 V and at banks 0 and 7 with 0.2 V), each with the core oscillating by its end. Bank 4 runs the whole tail, which banks 0 to 3 cut |
+| vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 4 and Vtune 0.55 V and at bank 0 and 0.9 V, high band at bank 4 and 0.55 V and at banks 0 and 7 with 0.9 V, where the varactors' gates stand highest), each with the core oscillating by its end. Bank 4 runs the whole tail, which banks 0 to 3 cut |
 | power | supply power from the oscillating transient at the highest bias code and bank 4, the highest-current state, failing unless both tanks swing in the last nanosecond |
 | biasstep | the bias cell alone, loaded by the pair and buffer transistors as in refstart, with an en step through the macro's en driver: the settling time of tgate and vbuf to within 2% of their final values, the worst over bias codes 0 and 7, both bands and both bank[2] states |
 | supply | the bias cell alone with the same loads at two supplies 100 mV apart inside 1.08 to 1.32 V (1.15 and 1.25 V at typical, 1.08 and 1.18 V at the slow corners, 1.22 and 1.32 V at fast_hot): the largest change of the tail current at bias code 4 in either band and of each buffer's current, in percent of the lower point |
 | tank | tank Q, impedance and effective inductance in each band from an AC run with the macro disabled, and the tank's noise |
-| noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices |
+| noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices, plus the FM of the varactor gates' own noise through Kvco, which two more runs 25 mV either side give |
 | model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the cycle-averaged vtune pin is within 2 mV of its source. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). Bank[2] cuts the tail at banks 0 to 3, so each half of the bank codes has its own weakest and strongest bank. The trim's bisection runs banks 3 and 7 at every code that it tries, the code it lands on runs banks 0 and 4 as well, and it moves up a code at a time until all four meet both rules. It writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. A second bisection runs banks 0 and 4 above the trimmed code up to the highest code that keeps the swing limit, at most six runs per band, and the bench prints the trim window (low_trim_window and high_trim_window), the number of codes from the trimmed one up that meet both rules, with three as the aim. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search and the window's search, because only the overlap rows are held over mismatch.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the oscillation has settled: a run halts every half nanosecond from 1.5 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the quarters of its last half nanosecond, up to 4.5 ns, and its last half nanosecond is read once the fundamental moves by no more than 1% between its halves and the cycle-averaged vtune pin and both varactor gates are within 2 mV of the source. A run that still moves at 4.5 ns fails the bench. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). Bank[2] cuts the tail at banks 0 to 3, so each half of the bank codes has its own weakest and strongest bank. The trim's bisection runs banks 3 and 7 at every code that it tries, the code it lands on runs banks 0 and 4 as well, and it moves up a code at a time until all four meet both rules. It writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. A second bisection runs banks 0 and 4 above the trimmed code up to the highest code that keeps the swing limit, at most six runs per band, and the bench prints the trim window (low_trim_window and high_trim_window), the number of codes from the trimmed one up that meet both rules, with three as the aim. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search and the window's search, because only the overlap rows are held over mismatch.
 
 The startup bench's final window was once 30 to 31 ns, for the HBTs' thermal time constant of about 5 ns. In its en steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of that over 30 to 31 ns (the high band's tank at slow_hot), so its runs now end at 16 ns.
 
-Five rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most), gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most), bias_settle_ns (the biasstep bench's slowest gate, 1.5 ns at most, so that the core has 3.5 ns to grow before the startup row's 5 ns) and supply_current_pct (the supply bench's largest change, 1% at most, which holds the mirrors' share of the supply pushing near 150 MHz/V).
+Eight rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most), gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most), bias_settle_ns (the biasstep bench's slowest gate, 1.5 ns at most, so that the core has 3.5 ns to grow before the startup row's 5 ns), supply_current_pct (the supply bench's largest change, 1% at most, which holds the mirrors' share of the supply pushing near 150 MHz/V), low_bottom_fast_low (the lowband bench's bottom at 24.25 GHz at most on the fast die at 1.08 V, cold and hot, where the low band sits highest), startup_restart (the startup bench's worst restart, 10% at most) and startup_high_supply (the firststart bench's figure, 10% at most, on the slow die at 1.32 V, where the tail overshoots most on an en step).
 
 The macro's configuration simulates the drawn core extracted, with capacitance only, so the wiring inside the core comes from its layout. `cells/rivertune.spice` keeps the wire loads of the route outside the core, 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base and 50 um from each tap to the coil.
 
 ## Drawn core
 
-`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction (CI run at commit a81e774, with the same drawing since) holds 61 fF between the taps and 2.2 to 8.9 fF between the two plates of each bank bit. Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
+`layout/vco_core.py` draws the core (the pair, the bank, the varactors with their coupling MIMs, gate resistors and vtune MIMs, and the band switch) with klayout.db and the kit's PCells, and `make layout` writes `build/gds/vco_core.gds`. The pair sits on the axis with mirrored cross-coupling, the bank, varactors and band switch are mirrored about it, and the tank nodes and coil taps leave on TopMetal2 at the top edge. Each varactor sits under its 20 um coupling MIM, whose top plate joins the tank bus on TopMetal1 and whose bottom plate takes the gate, so the plate's capacitance to the substrate loads the gate rather than the tank. The band switch is one row of 15 um fingers with its tapp and tapn bars at opposite ends of the fingers, and the bank switches are turned so that each plate takes one end of its fingers, which keeps the two sides of the tank apart. The extraction of this drawing holds 61 fF between the taps, about 13 fF from each tank net to vss, about 9 fF from each varactor gate to vss and 1.5 fF from it to its own tank net, and nothing between tankp and tankn (`signoff run signoff/vco_core.toml` with 48 um varactors, whose drawing differs from today's only in the varactors' finger width). Every finger is a transistor of its own in the extracted netlist, so the switches and varactors use few, wide fingers (87 MOS instances in the core). The pair's coupling capacitors are 9.8 um squares (about 144 fF), the largest that fits beside the pair's collector stacks, because the pair's negative conductance at 38 GHz is set by them more than by its current.
 
-The core is 56 x 115.2 um, 6451.2 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code with the route loads and the pair idle, 28.60 GHz or more at every corner (fast_hot, with 29.27 GHz at slow_hot) against 28.33 GHz in the CI run at commit d764878, at the four corners of the macro. The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
+The core is 56 x 134.4 um, 7526.4 um2 by the LVS figure. Its own configuration, `signoff/vco_core.toml` (kind analog), passes DRC and LVS and holds one row on the core alone: the tank's resonance at the low band's top code (bank 0, Vtune 0.2 V) with the route loads and the pair idle, 28.33 GHz or more. It read 28.61 GHz at slow_hot and up to 29.06 GHz at the other corners (`signoff run signoff/vco_core.toml` at commit cf4d35e). The planted fault core_layout, which draws bit 2's bank switch gate onto bit 1's track, fails LVS there. In `signoff/rivertune.toml` the core has its layout with capacitance-only parasitics, so every row of the macro is judged on the extracted core.
 
 ![core layout](doc/vco_core_layout.png)
 
