@@ -1,7 +1,7 @@
 rivertune datasheet
 ===================
 
-rivertune is a dual-band LC VCO hard macro on IHP SG13G2. One core covers 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts the inner section of the coil in the high band. A 3-bit binary bank of MIM capacitors sets the coarse step, inversion-mode MOS varactors tune from Vtune 0.2 to 0.9 V, and a 3-bit mirror trim sets the tail current, which follows absolute temperature. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy.
+rivertune is a dual-band LC VCO hard macro on IHP SG13G2. One core covers 24.25 to 27.5 GHz and 37 to 40 GHz after production trim, at 1.08 to 1.32 V and -20 to 85 C. A cross-coupled npn13G2 pair drives one differential tank, and an sg13_lv PMOS across the coil's taps shorts the inner section of the coil in the high band. A 3-bit binary bank of MIM capacitors sets the coarse step, inversion-mode MOS varactors behind MIM coupling capacitors tune from Vtune 0.2 to 0.9 V, with the frequency falling as Vtune rises, and a 3-bit mirror trim sets the tail current, which follows absolute temperature. Each collector drives a common-emitter npn13G2 buffer. One buffer reaches the 50 ohm output through a band-switched matching capacitor, and the other drives an identical dummy.
 
 The figures below come from transistor-level runs in ngspice. The core (pair, bank, varactors and band switch) is simulated as extracted from its layout with capacitance only, and the bias, buffers and output match as schematics. Each table names the run it came from, and the source of each figure is read from that run's own netlist.
 
@@ -51,12 +51,12 @@ Pins
      - tail current trim, current rises with the code
    * - vtune
      - analog input
-     - 0.2 to 0.9 V, frequency rises with Vtune, no DC current, decoupled to vss on chip
+     - 0.2 to 0.9 V, frequency falls as Vtune rises (negative Kvco), no DC current, decoupled to vss on chip
    * - outp
      - output
      - RF into 50 ohm, DC-blocked by the matching capacitor
 
-The codes are static CMOS levels at vcc. The power-up codes are bank 3, bias 4 and Vtune 0.55 V in either band.
+The codes are static CMOS levels at vcc. The power-up codes are bank 2, bias 4 and Vtune 0.35 V in either band.
 
 Absolute maximum ratings
 ------------------------
@@ -114,13 +114,15 @@ Operating conditions
 
 The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss with wcs passives and HBT, 1.08 V, -20 C), slow_hot (ss with wcs, 1.08 V, 85 C) and fast_hot (ff with bcs, 1.32 V, 85 C). Each row below is held at every corner unless it is marked typical only.
 
+The generated tables and plots below still come from the CI run at commit d764878 and its sweeps, made with the former tank, whose varactors followed vcc and whose frequency rose with Vtune. They have not been made again for this tank, so their frequencies, Kvco, pushing and phase noise do not describe it. The README's Results section gives the rows of the latest CI run.
+
 .. include:: datasheet_tables.rst
    :end-before: .. open items and sweeps
 
 Supply pushing
 --------------
 
-The varactors' gates sit on the tank, whose DC level is vcc, and their channels on vtune. Their capacitance follows vcc - Vtune, so a change of vcc moves the frequency as a change of Vtune does, with the opposite sign. The pushing is therefore of the same order as Kvco and is largest at bank 0, where the varactors are the largest share of the tank. As an example, 10 mV of ripple on vcc at -2.6 GHz/V moves the carrier by 26 MHz. A PLL must see a clean supply until the tank is changed to bias the varactors from a node that does not follow vcc.
+Each varactor's gate is coupled to the tank through a MIM capacitor and takes Vtune through a resistor, and its channel sits at vss, so its capacitance follows Vtune alone. What is left of the supply pushing comes from the tail and buffer mirrors, whose currents still move by several percent per 100 mV, and from the band switch and the bank switches, whose gate drive is vcc. On a fast die the low band's bottom code moves by about 0.6% between 1.08 and 1.32 V (lowband bench, ``make coverage``). No bench gives the pushing at the power-up codes yet, so the pushing figures in the tables below, which predate the change of the tank, do not describe this tank.
 
 Production trim
 ---------------
@@ -130,7 +132,7 @@ Each part is trimmed on the tester at 1.2 V and 27 C. In each band the trim take
 Layout
 ------
 
-The core (the pair, the capacitor bank, the varactors with their vtune decoupling and the band switch) is drawn and is 56 x 115.2 um, 6451.2 um2 by the LVS figure of its own configuration, which checks DRC and LVS on the core. Both passed in the CI run at commit d764878. The bias, the buffers and the output match are not drawn yet and are simulated as schematics, with wire-load estimates on the nets between blocks. The tank and load coils are lumped models with a Q of 12 and sit outside the core.
+The core (the pair, the capacitor bank, the varactors with their coupling MIMs, gate resistors and vtune decoupling, and the band switch) is drawn and is 56 x 134.4 um, 7526.4 um2 by the LVS figure of its own configuration, which checks DRC and LVS on the core. Both passed in ``signoff run signoff/vco_core.toml`` at commit cf4d35e. The bias, the buffers and the output match are not drawn yet and are simulated as schematics, with wire-load estimates on the nets between blocks. The tank and load coils are lumped models with a Q of 12 and sit outside the core.
 
 .. image:: vco_core_layout.png
 

@@ -528,3 +528,12 @@ With the varactors behind their gate MIMs, the tune bench at the passive crossin
 Cause: the gates' means move by a few millivolts while the swing grows, and relax through their 3 kohm and the gate's capacitance with a time constant of about 2 ns. The deck's halts looked at the amplitude alone.
 
 Fix: the deck also goes on while either gate's mean over the same four whole cycles stands more than 1.5 mV from the vtune pin's. The ss_bcs run then ended at 3.0 ns, with the gates 0.94 and 0.90 mV below vtune, and read 40.957 GHz.
+
+vce bench stalled on its last step
+----------------------------------
+
+At the fast_hot_low crossing the vce bench stopped with ``Timestep too small; time = 8.0005e-09`` on a pair transistor, exactly at the end of a run, in ``make crossings`` at commit cf4d35e, which voids the whole bench.
+
+Cause: ngspice forces its last step onto the stop time, and that step now and then fails on an npn13G2, as the tune runner's short runs showed before.
+
+Fix: each of the bench's runs is halted by ``stop when time > 8.0005n`` inside a transient that would run to 8.5 ns, so no step is forced onto an end. The same crossing then read 1.14 V and gate_max_v 1.23 V.
