@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with cold, low supply and slow passives, and fast ones with hot, high supply and fast passives. The specification's ranges allow other crossings, so each block's shortest bench was also run at the six below, outside CI, with ``make crossings``. It adds these corners to a copy of ``signoff/rivertune.toml`` and runs the osc bench (vco_core, buffer and out_match), the vce bench (every npn13G2 and the thin-oxide gates) and the refstart bench (bias) at each. The figures come from the macro with the drawn core extracted (capacitance only) and the bias, buffer and output match as schematics, at commit f796536.
+The sign-off corners pair slow transistors with cold, low supply and slow passives, and fast ones with hot, high supply and fast passives. The specification's ranges allow other crossings, so each block's shortest bench was also run at the six below, outside CI, with ``make crossings``. It adds these corners to a copy of ``signoff/rivertune.toml`` and runs the osc bench (vco_core, buffer and out_match), the vce bench (every npn13G2 and the thin-oxide gates) and the refstart bench (bias) at each. The figures come from the macro with the drawn core extracted (capacitance only) and the bias, buffer and output match as schematics, at commit cf4d35e (osc, refstart and vce, the vce bench at fast_hot_low again at commit 95f2225) and dfb9c9c (tune).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The sign-off corners pair slow transistors with cold, low supply and slow passiv
 Results
 -------
 
-The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vce bench bias code 7 with the en step, in five runs that include Vtune 0.2 V with bank 0 and bank 7, and checks that the core oscillates by the end of each.
+The osc bench runs the power-up codes (bank 2, Vtune 0.35 V, bias 4), and the vce bench bias code 7 with the en step, in five runs that include Vtune 0.9 V with bank 0 and bank 7, and checks that the core oscillates by the end of each.
 
 .. list-table::
    :header-rows: 1
@@ -52,57 +52,149 @@ The osc bench runs the power-up codes (bank 3, Vtune 0.55 V, bias 4), and the vc
      - gate_max_v (V)
      - refstart (%)
    * - slow_cold_high
-     - 25.31
-     - 36.06
-     - -3.15
-     - 3.0
-     - 1.31
-     - 1.58
+     - 26.54
+     - 38.84
+     - -3.42
+     - 0.17
+     - 1.28
+     - 1.37
      - 100
    * - fast_hot_low
-     - 26.29
-     - 38.49
-     - -2.60
-     - 5.3
-     - 1.17
-     - 1.31
+     - 26.58
+     - 39.25
+     - -2.58
+     - 0.36
+     - 1.14
+     - 1.23
      - 100
    * - sf
-     - 25.91
-     - 37.62
-     - -2.80
-     - 3.7
-     - 1.24
-     - 1.44
+     - 26.72
+     - 39.49
+     - -2.92
+     - 0.29
+     - 1.19
+     - 1.25
      - 100
    * - fs
-     - 25.66
-     - 36.75
-     - -2.58
-     - 4.4
+     - 26.40
+     - 38.42
+     - -2.68
+     - 0.30
      - 1.23
-     - 1.45
+     - 1.26
      - 100
    * - ss_bcs
-     - 27.01
-     - 39.84
-     - -2.49
-     - 1.5
-     - 1.20
-     - 1.19
+     - 27.46
+     - 41.19
+     - -2.56
+     - 0.22
+     - 1.23
+     - 1.14
      - 100
    * - ff_wcs
-     - 24.96
-     - 35.51
-     - -3.27
-     - 5.1
-     - 1.43
-     - 1.58
+     - 25.66
+     - 36.92
+     - -3.38
+     - 0.27
+     - 1.36
+     - 1.37
      - 100
 
-Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows. The largest stresses come at ff_wcs, where the tail follows absolute temperature on fast transistors and the wcs passives lower the tank's frequency: 1.43 V on an npn13G2 and 1.58 V across thin oxide, against 1.5 and 1.65 V. The power-up codes are not trimmed, so their frequency follows the process and the passives. The osc_high_tt row holds them in band at typical only, and at these crossings the high band's power-up frequency runs from 35.51 GHz (ff_wcs) to 39.84 GHz (ss_bcs).
+Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows. The largest stresses come at ff_wcs: 1.36 V on an npn13G2 and 1.37 V across thin oxide (a varactor's gate at Vtune 0.9 V), against 1.5 and 1.65 V. The vtune ripple is a fraction of a millivolt, because the varactors' gates reach vtune only through their resistors. The power-up codes are not trimmed, so their frequency follows the process and the passives. The osc_high_tt row holds them in band at typical only, and at these crossings the high band's power-up frequency runs from 36.92 GHz (ff_wcs) to 41.19 GHz (ss_bcs).
 
-``make crossings`` also runs the tune bench at four crossings: the two passive ones, where the passives move the bands the most, and fast_hot_low and slow_cold_high, where the supply pushing (about -3 GHz/V in the low band) moves them the other way from fast_hot and slow_cold. Each runs the production trim on its own process and passives first. The passive crossings were run at commit f796536 (``signoff sim build/crossings/crossings.toml tune --corner C``), and the supply crossings at commit 35ee568 with the same macro.
+Coverage at the supply and temperature ends
+-------------------------------------------
+
+``make coverage`` runs the lowband bench (the low band's production trim on the die's own process, then every bank code at both Vtune ends at the trimmed code) on the typical, slow and fast dies, each with its own passives, at 1.08 and 1.32 V and at -20 and 85 C, outside CI (commit cf4d35e, ``signoff sim signoff/rivertune.toml lowband --corner C --at vdd=V --at temp=T``). The slow die is slow_cold's process and passives and the fast die fast_hot's, moved to each supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - die
+     - supply, temperature
+     - low band's bottom (GHz)
+     - low band's top (GHz)
+     - smallest overlap (%)
+     - trimmed bias code
+   * - tt
+     - 1.08 V, -20 C
+     - 23.596
+     - 28.264
+     - 4.12
+     - 2
+   * - tt
+     - 1.08 V, 85 C
+     - 23.534
+     - 27.891
+     - 3.32
+     - 2
+   * - tt
+     - 1.32 V, -20 C
+     - 23.582
+     - 28.199
+     - 4.09
+     - 2
+   * - tt
+     - 1.32 V, 85 C
+     - 23.477
+     - 27.788
+     - 3.25
+     - 2
+   * - ss, wcs
+     - 1.08 V, -20 C
+     - 23.081
+     - 28.025
+     - 3.79
+     - 3
+   * - ss, wcs
+     - 1.08 V, 85 C
+     - 23.004
+     - 27.721
+     - 3.35
+     - 3
+   * - ss, wcs
+     - 1.32 V, -20 C
+     - 23.125
+     - 28.045
+     - 3.79
+     - 3
+   * - ss, wcs
+     - 1.32 V, 85 C
+     - 23.002
+     - 27.644
+     - 3.24
+     - 3
+   * - ff, bcs
+     - 1.08 V, -20 C
+     - 24.116
+     - 28.375
+     - 4.24
+     - 1
+   * - ff, bcs
+     - 1.08 V, 85 C
+     - 24.052
+     - 27.928
+     - 3.05
+     - 1
+   * - ff, bcs
+     - 1.32 V, -20 C
+     - 23.963
+     - 28.167
+     - 4.21
+     - 1
+   * - ff, bcs
+     - 1.32 V, 85 C
+     - 23.922
+     - 27.787
+     - 3.09
+     - 1
+
+The low band covers 24.25 to 27.5 GHz with at least 3.05% overlap at every one. The bottom edge is closest on the fast die at 1.08 V and -20 C (24.116 GHz, 0.55% to spare), and the top edge on the slow die at 1.32 V and 85 C (27.644 GHz, 0.52%). A cold die runs higher at the bottom code because the varactor's threshold rises, and a hot one lower at the top code, where Vtune 0.2 V sits at the foot of the varactor's C-V step. The supply still moves a fast die's bottom code by about 0.6% through the tail current and the swing. The CI row low_bottom_fast_low holds the fast die at 1.08 V, cold and hot.
+
+Tune bench at four crossings
+----------------------------
+
+``make crossings`` also runs the tune bench at four crossings: the two passive ones, where the passives move the bands the most, and fast_hot_low and slow_cold_high, at the other ends of the supply from fast_hot and slow_cold. Each runs the production trim on its own process and passives first (``signoff sim build/crossings/crossings.toml tune --corner C``, commit dfb9c9c).
 
 .. list-table::
    :header-rows: 1
@@ -115,42 +207,37 @@ Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple ro
      - high overlap (%)
      - edge power low / high (dBm)
      - pair Vce (V)
-   * - ss_bcs
-     - 1 / 2
-     - 24.38 to 29.08
-     - 4.75
-     - 33.83 to 46.33
-     - 8.08
-     - -9.15 / -4.58
-     - 0.64
-   * - ff_wcs
-     - 3 / 4
-     - 23.10 to 27.42
-     - 1.49
-     - 31.77 to 40.81
-     - 2.09
-     - -3.70 / -2.60
-     - 0.36
    * - fast_hot_low
      - 1 / 1
-     - 24.245 to 28.93
-     - 5.03
-     - 33.77 to 45.55
-     - 8.03
-     - -6.11 / -4.77
-     - 0.49
+     - 24.05 to 27.93
+     - 3.05
+     - 33.29 to 42.58
+     - 4.76
+     - -4.94 / -4.50
+     - 0.51
    * - slow_cold_high
-     - 3 / 6
-     - 23.39 to 28.35
-     - 3.56
-     - 32.12 to 42.82
-     - 4.88
-     - -4.08 / -2.40
+     - 3 / 7
+     - 23.13 to 28.05
+     - 3.79
+     - 31.61 to 42.38
+     - 5.51
+     - -4.28 / -2.53
      - 0.44
+   * - ss_bcs
+     - 1 / 2
+     - 24.20 to 28.47
+     - 4.14
+     - 33.26 to 44.24
+     - 6.92
+     - -6.49 / -4.44
+     - 0.67
+   * - ff_wcs
+     - 2 / 4
+     - 22.82 to 27.27
+     - 2.62
+     - 31.30 to 40.73
+     - 3.58
+     - -4.62 / -2.90
+     - 0.45
 
-Every tune row holds at fast_hot_low and slow_cold_high. At fast_hot_low the low band's bottom code reaches 24.245 GHz at Vtune 0.2 V, only 5 MHz under its edge, because the low supply raises every code by about 0.7 GHz against fast_hot. Both overlaps hold at ff_wcs, and the high band covers 37 to 40 GHz at all four crossings. The low band's edges still don't hold: its top reaches only 27.42 GHz at ff_wcs (27.28 GHz before the tank was centred again for the larger coupling capacitors), and its bottom only 24.38 GHz at ss_bcs (24.59 GHz before). The passives move the low band's centre by about 7% between the two, more than its span of about 1.19 can hold, and ``doc/failures.rst`` gives the analysis and the attempts. Both cases stand in ``signoff/pending``. The low band's edge power at ss_bcs, -9.15 dBm, keeps less than 1 dB to the specification's -10 dBm: the bcs passives give the PTAT tail more current at the trim, so that die trims to code 1, and at -20 C and 1.08 V its tail falls back.
-
-Route loads on the extracted core
----------------------------------
-
-With the drawn core extracted and the trim's codes at fast_hot (low band, bank 0, Vtune 0.9 V, bias code 0), the low band's top code read 27.80 GHz with the route loads of ``cells/rivertune.spice`` and 28.12 GHz without them, in short runs of the tune runner's deck on the extracted netlist at commit 23d8633. The route to the coil and the buffers is worth 1.1% at the band's top, and it stays in ``cells/rivertune.spice`` with the core extracted.
+Every tune row holds at fast_hot_low, slow_cold_high and ss_bcs. At ff_wcs the overlaps hold and the high band covers its edges, but the low band's top reaches only 27.27 GHz. The passives move the low band's centre by several percent between ff_wcs and ss_bcs, whose bottom keeps only 0.2% to 24.25 GHz, so no centring holds both edges. ff_wcs stands in ``signoff/pending``. The low band's edge power at ss_bcs, -6.49 dBm, is the lowest of the four, because the bcs passives give the PTAT tail more current at the trim, so that die trims to code 1, and at -20 C and 1.08 V its tail falls back.

@@ -259,7 +259,7 @@ Three attempts at the ff_wcs edge, in short runs of the tune runner's deck on th
 
 Each shift that helps ff_wcs takes ss_bcs further from its edge. Best figures: 27.28 GHz at ff_wcs and 24.59 GHz at ss_bcs, with every sign-off corner met with about 1% margin at fast_hot. Both crossings stand in ``signoff/pending``.
 
-With the larger coupling capacitors, the PTAT tail and the coils at 58.3 and 39.5 pH, the same bench read 23.10 to 27.42 GHz at ff_wcs and 24.38 to 29.08 GHz at ss_bcs at commit f796536 (``doc/crossings.rst``). Both edges moved toward their limits and both are still missed.
+With the larger coupling capacitors, the PTAT tail and the coils at 58.3 and 39.5 pH, the same bench read 23.10 to 27.42 GHz at ff_wcs and 24.38 to 29.08 GHz at ss_bcs at commit f796536 (``doc/crossings.rst``). Both edges moved toward their limits and both are still missed. With the varactors behind their gate MIMs (commit dfb9c9c) the same bench reads 22.82 to 27.27 GHz at ff_wcs and 24.20 to 28.47 GHz at ss_bcs, so ss_bcs is met with 0.2% to spare and ff_wcs still misses its top.
 
 startup_kick fault not counted
 ------------------------------

@@ -160,7 +160,7 @@ The core is 56 x 134.4 um, 7526.4 um2 by the LVS figure. Its own configuration, 
 
 ## Crossings
 
-`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench at fast_hot_low, slow_cold_high and the two passive crossings. `doc/crossings.rst` records the results. Every tune row holds at fast_hot_low and slow_cold_high (commit 35ee568), though at fast_hot_low the low band's bottom reaches 24.245 GHz, only 5 MHz under its edge. Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows, with the largest stresses at ff_wcs (1.43 V on an npn13G2 and 1.58 V across thin oxide). The overlaps hold at both passive crossings, and the high band covers its edges there. The low band's edges don't: its top reaches only 27.42 GHz at ff_wcs and its bottom only 24.38 GHz at ss_bcs, because the passives move the band by more than its span can hold. Both stand in `signoff/pending`.
+`make crossings` runs the osc, vce and refstart benches, outside CI, at six crossings that the specification's ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs, ss with bcs passives, ff with wcs passives), and the tune bench at fast_hot_low, slow_cold_high and the two passive crossings. `make coverage` runs the lowband bench on the typical, slow and fast dies at 1.08 and 1.32 V and at -20 and 85 C. `doc/crossings.rst` records the results. The low band covers 24.25 to 27.5 GHz with at least 3.05% overlap at all twelve supply and temperature crossings, with 0.55% to spare at the bottom (fast die, 1.08 V, -20 C) and 0.52% at the top (slow die, 1.32 V, 85 C). Every crossing meets the vce, gate_max_v, osc_pout, refstart and vtune_ripple rows, with the largest stresses at ff_wcs (1.36 V on an npn13G2 and 1.37 V across thin oxide). Every tune row holds at fast_hot_low, slow_cold_high and ss_bcs. At ff_wcs the low band's top reaches only 27.27 GHz, because the passives move the band by more than its span can hold, and that stands in `signoff/pending`.
 
 ## Repository
 
