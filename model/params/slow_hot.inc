@@ -1,18 +1,18 @@
-* rivertune frequency model, written by rivertune.params (make model) from the model bench at slow_hot, build/model/slow_hot, commit eaf60f0; error_pct 1.206, error_bias_pct 3.529
+* rivertune frequency model, written by rivertune.params (make model) from the model bench at slow_hot, build/model/slow_hot, commit dfb9c9c-dirty; error_pct 0.532, error_bias_pct 2.904
 .model rivertune_fit rivertune_model
 + l1=5.83e-11
 + l2=3.95e-11
-+ f_sr=3.613580113e+10
-+ c0_low=1.885640391e-13
-+ c_lsb_low=1.786994185e-14
-+ c_step_low=5.937040461e-14
-+ v_mid_low=0.4700108122
-+ v_width_low=0.2103248198
-+ c0_high=2.209866389e-13
-+ c_lsb_high=2.276243017e-14
-+ c_step_high=8.584005286e-14
-+ v_mid_high=0.4404319029
-+ v_width_high=0.2994531778
++ f_sr=3.715016664e+10
++ c0_low=2.12727621e-13
++ c_lsb_low=1.693953327e-14
++ c_step_low=6.089484633e-14
++ v_mid_low=0.3724723055
++ v_width_low=0.2358113857
++ c0_high=2.375385039e-13
++ c_lsb_high=2.189747202e-14
++ c_step_high=8.919922042e-14
++ v_mid_high=0.3466644055
++ v_width_high=0.3027052338
 + c0_vcc_low=0
 + c0_temp_low=0
 + c0_vcc_high=0
@@ -20,8 +20,10 @@
 + vcc_nom=1.08
 + temp_nom=85
 + bias_trim_low=3
-+ bias_down_low=0.01054842968
-+ bias_up_low=0.002467684662
-+ bias_trim_high=6
-+ bias_down_high=0.004553925995
-+ bias_up_high=-0.0008639010572
++ bias_down_low=0.005339478043
++ bias_up_low=0.003967631924
++ bias_trim_high=7
++ bias_down_high=0.003392190723
++ bias_up_high=0
++ bank_step_low=0.001153374295
++ bank_step_high=0.004459934875

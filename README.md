@@ -156,7 +156,7 @@ The core is 56 x 134.4 um, 7526.4 um2 by the LVS figure. Its own configuration, 
 
 ## Model
 
-`model/rivertune.va` is one Verilog-A module, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI, whose output is the frequency as a voltage, 1 V per GHz. It computes the tank's resonance from the coil model's own L1 and L2, with L2's self-resonance in the low band, a fixed capacitance C0, a binary bank with one fitted LSB, and a tanh step of the varactors in vcc - Vtune, with a small bias-code term per band that is zero at the trimmed code and a relative step of banks 0 to 3 for the tail's cut there. The model bench fits it at typical in every CI run, and `make model` at each corner and on the typical die at the ends of the supply and temperature ranges, writing `model/params/`. It finds no fit at 1.32 V, where the Vtune range shows only one flank of the varactors' step, so those files are missing and the case stands in `signoff/pending`. `model/example.sp` is a plain deck that loads the typical model and sweeps Vtune. doc/model.rst gives the equation, the fit, the parameters, and the model's Kvco, pushing and drift against the transistors'.
+`model/rivertune.va` is one Verilog-A module, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI, whose output is the frequency as a voltage, 1 V per GHz. It computes the tank's resonance from the coil model's own L1 and L2 (read from `cells/coils.spice`), with L2's self-resonance in the low band, a fixed capacitance C0 with supply and temperature coefficients, a binary bank with one fitted LSB, and a tanh step of the varactors in Vtune, with a small bias-code term per band that is zero at the trimmed code and a relative step of banks 0 to 3 for the tail's cut there. The model bench fits it at typical in every CI run, and `make model` at each corner and on the typical die at the ends of the supply and temperature ranges, writing `model/params/`. The cards in `model/params` hold the 2% agreement at the trimmed bias codes only. At other bias codes their error has been seen to grow (1.55% at typical, high band, bank 0, bias code 7, Vtune 0.9 V), and they give a frequency even at codes where the core does not oscillate, so use them at the trimmed code. `make model` finds no fit at 1.32 V, where the low band's f_sr runs off along C0, so those files are missing and the case stands in `signoff/pending`. `model/example.sp` is a plain deck that loads the typical model and sweeps Vtune. doc/model.rst gives the equation, the fit, the parameters, and the model's Kvco, pushing and drift against the transistors'.
 
 ## Crossings
 
