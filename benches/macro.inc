@@ -7,6 +7,11 @@
 * start-up current, the tank's thermal noise in each band (tank bench, typical)
 .param kick={5.8u + band*4.8u}
 
+* ring-up of a steady-state run (ring=1): 10 ps of 4 mA in the low band and 3 mA in the high band put
+* 40 and 30 fC on the tank, about 0.2 V of differential peak swing or 60% of a settled tank's, so the
+* amplitude settles within a nanosecond instead of first growing from the noise; 0 for an en step
+.param ring=0
+
 * supply
 vsupply vcc 0 {vdd}
 
@@ -37,5 +42,5 @@ vtunedrive tunedrive 0 {vt}
 rtune tunedrive vtune {tune_ohm}
 
 * macro and load
-xdut vcc 0 en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp rivertune kick={kick} drive={drive}
+xdut vcc 0 en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp rivertune kick={kick} drive={drive} ring={ring*(4m - band*1m)}
 rload outp 0 50

@@ -13,7 +13,7 @@ rparallel a b {rparallel}
 * L2 resonates with the band switch's off capacitance and its fingers' coupling a little above the
 * low band, so the low band's inductance rises toward its top. L1 and L2 were chosen on the
 * extracted core and must be chosen again whenever the core's drawing or the switch changes.
-.subckt tank_coil vcc tankp tankn tapp tapn l1=58.3p l2=39.5p noise=0 drive=0
+.subckt tank_coil vcc tankp tankn tapp tapn l1=58.3p l2=39.5p noise=0 drive=0 ring=0
 xl1p tankp tapp coil_section l={l1}
 xl2p tapp vcc coil_section l={l2}
 xl1n tankn tapn coil_section l={l1}
@@ -25,6 +25,10 @@ xl2n tapn vcc coil_section l={l2}
 * to the 0.4 ps step stalls the transient, hence 1 ps. Runs stop halfway between two samples for the same reason.
 * drive is the AC current of the tank bench
 inoise tankp tankn dc 0 ac {drive} trrandom(2 1p 0 {noise} 0)
+
+* ring-up of a steady-state run: ring is a 10 ps current pulse across the tank at the start, which sets
+* the tank near its settled swing at once (0 in the start-up runs, which start from the noise alone)
+iring tankp tankn pwl(0 0 1p {ring} 11p {ring} 12p 0)
 .ends tank_coil
 
 * buffer load coil

@@ -1,9 +1,9 @@
 * rivertune top level with wire-load estimates
-.subckt rivertune vcc vss en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp kick=0 drive=0
+.subckt rivertune vcc vss en band bank0 bank1 bank2 bias0 bias1 bias2 vtune outp kick=0 drive=0 ring=0
 
 * core and tank coil
 xcore vcc vss band bank0 bank1 bank2 vtune tankp tankn tapp tapn tail vco_core
-xcoil vcc tankp tankn tapp tapn tank_coil noise={kick} drive={drive}
+xcoil vcc tankp tankn tapp tapn tank_coil noise={kick} drive={drive} ring={ring}
 
 * bias
 xbias vcc vss en band bank2 bias0 bias1 bias2 tail vbuf bias

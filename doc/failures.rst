@@ -537,3 +537,70 @@ At the fast_hot_low crossing the vce bench stopped with ``Timestep too small; ti
 Cause: ngspice forces its last step onto the stop time, and that step now and then fails on an npn13G2, as the tune runner's short runs showed before.
 
 Fix: each of the bench's runs is halted by ``stop when time > 8.0005n`` inside a transient that would run to 8.5 ns, so no step is forced onto an end. The same crossing then read 1.14 V and gate_max_v 1.23 V.
+
+Tail reference slow to restart after en low
+-------------------------------------------
+
+At slow_cold, in the high band at bias code 6 with bank[2] high, the tail came within 2% of its final current 5.09 ns after the first enable, but 10.6 ns after en had been low for 2 ns and still 8.0 ns after 1 us. We ran en steps of the bias cell alone with the biasstep bench's loads and drivers (en high at 0.1 ns, low at 12.1 ns and high again after the off time, schematic). In the whole macro the tank had not started 5 ns after such a restart. At typical and fast_hot a restart was faster than the first enable, because the kick ended early there and the tail overshot less.
+
+Cause: two nodes keep their charge while en is low. The monitor node ptat_s has no path to vss but the weak diode Xpns, so it sits at 0.43 V 2 ns after en falls, 0.27 V after 20 ns and 0.16 V after 1 us, against 0.011 V before the first enable. On the next en edge it reaches Xsk's threshold early, the kick ends before ptat_a has charged, and the loop comes up on its own current. With ptat_s cleared, a restart after 20 ns was still 0.28 ns slower than the first enable. The rest came from the tail pin, which floats while en is low and creeps back through the pair's emitters toward its idle 0.62 V (0.38 V 2 ns after en falls, 0.52 V after 1 us). With ptat_s cleared, a first enable whose tail pin started at 0.25, 0.44, 0.62 and 1.08 V settled in 5.43, 5.22, 4.94 and 3.75 ns. ref_a also holds 0.25 V for a few nanoseconds, though that did not slow vbuf.
+
+Fix: while en is low, Xsoff clears ptat_s and Xraoff clears ref_a. Xsoff is 0.3 um wide because capacitance on ptat_s delays the kick's release. With a 1 um device the first enable at slow_cold took 6.98 ns and overshot by 12.7%. A third device that held the tail pin at vcc while en was low was tried in the same deck and is not in the cell. The tail's settling times below, to within 2% of its final current, come from the same deck on the cell as committed, which includes the change to the loop's current in the next note (high band, bank[2] high, bias code 6, 10 ps steps, schematic). The "before" rows are from the cell before both changes. The ss 1.32 V rows are ss with wcs passives at 1.32 V and -20 C.
+
+=================== ============ ====== ====== ====== ======
+restart deck        first enable 2 ns   20 ns  200 ns 1 us
+=================== ============ ====== ====== ====== ======
+tt before           6.18 ns      4.05   5.53   5.92   6.09
+tt after            4.53 ns      4.58   4.54   4.54   4.53
+slow_cold before    5.09 ns      10.62  9.05   8.42   7.97
+slow_cold after     3.70 ns      4.67   3.51   3.56   3.60
+slow_hot before     4.73 ns      9.66   6.74   5.72   5.06
+slow_hot after      4.40 ns      4.26   4.37   4.40   4.41
+fast_hot before     5.11 ns      4.00   4.90   5.11   5.12
+fast_hot after      3.51 ns      3.55   3.51   3.52   3.52
+ss 1.32 V before    7.35 ns      6.43   7.00   7.15   7.22
+ss 1.32 V after     5.35 ns      5.37   5.39   5.39   5.38
+=================== ============ ====== ====== ====== ======
+
+A restart after 2 ns at slow_cold is still 0.97 ns slower than the first enable, because the tail pin floats while en is low and creeps back through the pair's emitters. In the whole macro that leaves the tank within 10% 5 ns after every restart, so the tail pin is left as it is. vbuf settles up to 0.4 ns sooner after a restart than after the first enable. The buffers' emitter nodes hold their bypass capacitors' charge while en is low (0.37 V 20 ns after en falls at slow_cold, against 0.56 V idle), which lives in the buffer cell.
+
+Tail overshoot at high supply and cold
+--------------------------------------
+
+On ss with wcs passives at 1.32 V and -20 C the tail overshot by 45.5% at bias code 7 and 57.7% at code 6 in the high band with bank[2] high, and by 93.1% at code 6 in the low band, in the restart deck's first enable. The same code 7 read 0% at 1.08 V, 15.8% at 1.2 V, 28.7% at 1.32 V and 27 C, and 12.2% at 1.32 V and 85 C. In the whole macro the high band's tank was 10.3% above its final amplitude 5 ns after en there.
+
+Cause: the kick grows with the supply and the loop's own current doesn't. Xkick lifts kick by a share of the en step and Xkickup pulls it on toward vcc, so Xsu's current goes as the square of the supply's excess over its threshold, and the MOS is strongest at -20 C, where the PTAT loop runs at its lowest current. With a probe in Xsu's drain, Xsu sank at most 148 uA at ss, 1.32 V and -20 C, ten times the loop's final 14.6 uA, against 82 uA and 5.9 times at slow_cold, 3.0 times at slow_hot and 4.6 times at fast_hot. Xpka's lift of ptat_a also follows the en step, to 0.75 V at 1.32 V against 0.60 V at 1.08 V (final 0.80 V). Xpp1 mirrors the kick into ptat_a, so when Xsk lets go Xpq2 runs at 1.88 times its final current, against 1.01 times at 1.08 V. The loop then returns on its own current, which has to discharge Xtr's gate and ptat_a, and the tail's excess took about 4 ns to decay. In a copy of the deck with ptat_s cleared (58.3% at code 7), holding the kick's gate to 0.76 V with an ideal source gave 36.7%, driving Xpka with a 1.08 V step gave 28.6%, and both together gave 11.4%.
+
+Three attempts on the kick itself, with ptat_s cleared and the tail held, in the restart deck's first enable:
+
+1. A faster monitor (Xpp3 4 um and Xpns 1.2 um wide) ended the kick earlier: 27.4% at 1.32 V, but 7.86 ns at slow_cold and 6.62 ns at slow_hot, because the loop was released before ptat_a had charged. A smaller Xkick, a narrower Xsu and a longer Xkickup traded the same way.
+2. A 0.15/2 um NMOS diode on kick limited its level: 26.9%, with 8.37 ns at slow_cold. A diode clamp makes Xsu a mirror of Xkickup, whose current also grows from 1.96 to 3.65 uA between 1.08 and 1.32 V at slow_cold.
+3. A PMOS diode four times Xpp2, switched onto ptat_p while kick is high, kept ptat_p from going past its final level, and nothing overshot. The loop then came up from above on its own current, 10.9 ns at slow_cold.
+
+Fix: the loop runs at twice its former current, 38 uA a branch at typical (Xpp1 and Xpp2 8 um, Xpr 2 um wide). Xtr is unchanged, so the tail per code stays within 0.3% in every state of the deck. The same kick is now about five times the loop's current at ss, 1.32 V and -20 C, and the loop returns twice as fast. In the restart deck on the committed cell the tail there overshoots by 33.3% at code 6 and 23.8% at code 7 in the high band, and settles in 5.35 and 5.41 ns. The tank is what the specification judges, and in the whole macro it stands within 10% 5 ns after en on the slow die at 1.32 V (the startup_high_supply row). The cell's own current, with the tail and buffers on a separate supply in a 40 ns transient, went from 408 to 446 uA at typical and from 493 to 545 uA at fast_hot.
+
+The bias cell's benches after both fixes (``signoff sim signoff/rivertune.toml biasstep|refstart|supply --corner C``, schematic):
+
+================================ ============ ============ ============ ============
+figure                           tt           slow_cold    slow_hot     fast_hot
+================================ ============ ============ ============ ============
+bias_settle_ns before            4.22         4.03         4.21         3.75
+bias_settle_ns after             3.27         3.87         4.17         2.71
+refstart after                   100%         100%         100%         100%
+tail at bias code 4 after        2.229 mA     1.391 mA     2.146 mA     3.384 mA
+supply_current_pct before        11.07        17.86        16.74        8.17
+supply_current_pct after         11.15        18.03        16.85        8.22
+================================ ============ ============ ============ ============
+
+At slow_hot the slowest node is now vbuf, 4.17 ns, against tgate's 4.21 ns before. The biasstep bench at slow_cold and 1.32 V (``--at vdd=1.32``) reads 3.54 ns, against 4.68 ns before.
+
+What is left: at bias code 0 tgate still overshoots, as it did before (6 to 37% over the corners), because its small gate capacitance follows ptat_p's dip below its final level. At ss, 1.32 V and -20 C the tail still overshoots at the high codes, by the 33.3% above at code 6 in the high band.
+
+CI past its time limit
+----------------------
+
+The whole ``.ci/run`` at commit 92fad2d did not finish within CI's two hours; it was stopped during the macro's sign-off.
+
+Cause: the benches had grown to about 2,500 ns of the whole macro's transients, against 1,372 ns in the last run that finished (commit 616d0d6). Three changes made most of it. A tone run started from the start-up noise and grew for about a nanosecond before its amplitude could settle, so with the settling test most tone runs went on to 2.0 or 2.5 ns (the tune bench at fast_hot: 76 runs, 127 ns). The startup bench's restart run repeated the first enable before its two restarts (16.2 ns and 54.2 ns a band). And en steps cost more per nanosecond than tone runs: the startup run at slow_cold took about 1,000 s of CPU for 54 ns.
+
+Fix: a tone run now starts with a 10 ps current pulse across the tank (``ring`` in macro.inc and the coil model), which sets the tank near its settled swing, and first halts at 1.0 ns with the same settling tests. Runs of the fast die at 1.08 V and -20 C (low band, bank 7, bias code 1, extracted core, 8 ns each) read the same frequency with and without the pulse once settled, 24.1168 and 24.1167 GHz at Vtune 0.9 V and 25.4544 and 25.4543 GHz at 0.2 V over 7.5 to 8 ns; with the pulse, 0.5 to 1.0 ns read 24.1149 and 25.4519 GHz, 0.01% low. A core that can't hold the swing rings down: a dead code (high band, bias code 0, fast_hot) fell from 79 to 13 mV rms in 1 ns and reads as dead. The restarts now follow the first enable in the same run and are each held for 3 ns against its final window. The tune bench runs its two bands side by side. The tune bench at fast_hot then took 81.5 ns, with every row met, and the startup bench at slow_cold 132.4 ns.

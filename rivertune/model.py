@@ -11,7 +11,6 @@ import re
 import subprocess
 import sys
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -494,21 +493,9 @@ def figures():
     reuse = same_conditions(header_text)
 
     # both bands at once, each in its own folder
-    runners, results = {}, {}
-    for name in BANDS:
-        (folder / name).mkdir(exist_ok=True)
-        runners[name] = runner.Runner(where["header"], where["netlist"], folder / name)
-    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
-        jobs = {name: pool.submit(band_runs, runners[name], folder / name, name, reuse) for name in BANDS}
-        failures = []
-        for name, job in jobs.items():
-            try:
-                results[name] = job.result()
-            except Exception as error:
-                # the other band runs to its end before the first failure is raised
-                failures.append(error)
-        if failures:
-            raise failures[0]
+    runners = runner.band_runners(where, BANDS)
+    results = runner.side_by_side({name: lambda name=name: band_runs(runners[name], folder / name, name, reuse)
+                                   for name in BANDS})
     transients = sum(run.count for run in runners.values())
     print(f"# {transients} transients, {sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
 

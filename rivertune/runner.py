@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -189,11 +190,11 @@ def deck(header, netlist, params, stop, waves_file, step="0.4p", waves=WAVES, op
 class Runner:
     """Numbered runs in one folder, one ngspice at a time.
 
-    A tone run first halts at `stop` and is read over its last `window` span. While its amplitude still
-    moves it goes on by `extend` at a time, up to `longest`.
+    A tone run starts with the ring-up pulse, first halts at `stop` and is read over its last `window`
+    span. While its amplitude still moves it goes on by `extend` at a time, up to `longest`.
     """
 
-    def __init__(self, header, netlist, folder, stop=1.5005e-9, window=(1.0e-9, 1.5e-9), extend=0.5e-9,
+    def __init__(self, header, netlist, folder, stop=1.0005e-9, window=(0.5e-9, 1.0e-9), extend=0.5e-9,
                  longest=4.5005e-9):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.stop, self.window, self.count = stop, window, 0
@@ -241,8 +242,10 @@ class Runner:
         """Frequency, outp amplitude, single-ended tank swing and smallest pair Vce of one steady run.
 
         The run is read over the span of `window` that ends where it stopped, once its amplitude has
-        settled. One that still moves at `longest` gives no tone and fails.
+        settled. One that still moves at `longest` gives no tone and fails. The ring-up pulse (macro.inc)
+        starts the tank near its settled swing; a core that can't hold it rings down to a dead tone.
         """
+        params = {"ring": 1} | params
         name, table = self.run(params, self.longest, self.window[1], waves=TONE_WAVES, header=header,
                                stages=self.stages())
         span = self.window[1] - self.window[0]
@@ -267,6 +270,31 @@ class Runner:
                 raise SimulationError(f"{name}: the tank's amplitude still moves by {100 * drift:+.2f}% over "
                                       f"{first * 1e9:.3f} to {end * 1e9:.3f} ns ({params})")
         return tone
+
+
+def band_runners(where, names):
+    """A runner for each named band, each in a folder of its own inside the run folder."""
+    runners = {}
+    for name in names:
+        (where["folder"] / name).mkdir(exist_ok=True)
+        runners[name] = Runner(where["header"], where["netlist"], where["folder"] / name)
+    return runners
+
+
+def side_by_side(jobs):
+    """Results of the named jobs run at once, one thread each. Every job runs to its end before the
+    first failure is raised."""
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    return results
 
 
 def pair_vce(table):

@@ -1,7 +1,6 @@
 """Start-up bench: the production trim on the corner's process, then the en steps at the trimmed codes in each band."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from rivertune import measure, runner, tester, trim
 
@@ -24,15 +23,14 @@ SETTLE_DELAY = 5e-9
 HALT_SLACK = 10e-12
 PAUSE = runner.Pause(EN_TIME + 10e-9, 1e-9)
 
-# Restarts: en falls 8 ns after it first rose, once the core runs, and rises again after 2 ns low, falls
-# once more and rises after 20 ns low. Each restart is held from 5 ns after en to the next fall, or to
-# the final window, which the last restart's own 15 to 16 ns give.
-RESTARTS = {"restart_short": (8.1e-9, 10.1e-9), "restart_long": (18.1e-9, 38.1e-9)}
-RESTART_STOP = 54.2005e-9
-RESTART_FINAL = (53.1e-9, 54.1e-9)
-RESTART_WAVES = ["outp", "tankp", "tankn"]
-# a restart run whose tank does not swing by the first fall of en ends there and reads 100%
-RESTART_PAUSE = runner.Pause(RESTARTS["restart_short"][0], 1e-9)
+# Restarts, in the same run as the first enable: en falls at 16.1 ns, once the first enable's final
+# window has passed, rises again after 2 ns low, falls 8 ns later and rises after 20 ns low. Each
+# restart is held from 5 ns after en for 3 ns, to the next fall or the end of the run, against the first
+# enable's final window, since the same codes settle to the same swing.
+RESTARTS = {"restart_short": (16.1e-9, 18.1e-9), "restart_long": (26.1e-9, 46.1e-9)}
+RESTART_HOLD = 3e-9
+RESTART_END = RESTARTS["restart_long"][1] + SETTLE_DELAY + RESTART_HOLD
+RESTART_STOP = RESTART_END + 0.1005e-9
 
 
 def unstarted(table, band, pause=PAUSE, final=FINAL, names=None):
@@ -81,15 +79,15 @@ def band_settle(table, band):
 
 
 def restart_settle(table, band):
-    """The worse of outp and the tank from 5 ns after each return of en, against the last restart's final window."""
+    """The worse of outp and the tank over each restart's hold, against the first enable's final window."""
     names = [f"{restart}_{band}_pct" for restart in RESTARTS]
-    dead = unstarted(table, band, RESTART_PAUSE, RESTART_FINAL, names)
+    dead = unstarted(table, band, PAUSE, (FINAL[0], RESTART_END), names)
     if dead is not None:
         return dead
-    falls = [fall for fall, _ in RESTARTS.values()][1:] + [RESTART_FINAL[0]]
     result = {}
-    for (restart, (_, rise)), fall in zip(RESTARTS.items(), falls):
-        outp, tank = worse(table, rise + SETTLE_DELAY, fall, RESTART_FINAL)
+    for restart, (_, rise) in RESTARTS.items():
+        start = rise + SETTLE_DELAY
+        outp, tank = worse(table, start, start + RESTART_HOLD, FINAL)
         result[f"{restart}_{band}_pct"] = max(outp, tank)
     return result
 
@@ -114,23 +112,26 @@ def combine(results):
 
 
 def band_steps(run, folder, name, restarts):
-    """Trim one band, then its en step and, with restarts, its restart run; the band's figures."""
+    """Trim one band, then its en step, with the restarts in the same run when asked; the band's figures."""
     band = tester.BANDS[name][0]
     choices, _ = tester.trim_bands(run, folder, names=(name,))
     # the trim's weakest bank over both bank[2] halves starts last
     choice = choices[name]
     params = {"band": band, "bank": choice.weakest_bank, "biascode": choice.code, "vt": VTUNE,
               "enstart": 0, "ten": f"{EN_TIME:g}", "tune_ohm": "10k"}
-    print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V", flush=True)
-    _, table = run.run(params, STOP, FINAL[1], waves=WAVES, keep=True, pause=PAUSE)
+    stop = STOP
+    if restarts:
+        (short_off, short_on), (long_off, long_on) = RESTARTS.values()
+        times = {"toff": short_off, "ton": short_on, "toff2": long_off, "ton2": long_on}
+        params |= {key: f"{value:g}" for key, value in times.items()}
+        stop = RESTART_STOP
+    print(f"# {name} en step: bias code {choice.code}, bank {choice.weakest_bank}, Vtune {VTUNE:g} V"
+          + (", restarts after 2 and 20 ns of en low" if restarts else ""), flush=True)
+    _, table = run.run(params, stop, FINAL[1], waves=WAVES, keep=True, pause=PAUSE)
     result = band_settle(table, name)
     print(f"# {name}: outp {result[f'settle_outp_{name}_pct']:.2f}%, tank {result[f'settle_tank_{name}_pct']:.2f}%",
           flush=True)
     if restarts:
-        (short_off, short_on), (long_off, long_on) = RESTARTS.values()
-        times = {"toff": short_off, "ton": short_on, "toff2": long_off, "ton2": long_on}
-        _, table = run.run(params | {key: f"{value:g}" for key, value in times.items()}, RESTART_STOP,
-                           RESTART_FINAL[1], waves=RESTART_WAVES, keep=True, pause=RESTART_PAUSE)
         again = restart_settle(table, name)
         print(f"# {name} restarts: " + ", ".join(f"{key} {value:.2f}%" for key, value in again.items()), flush=True)
         result |= again
@@ -139,23 +140,11 @@ def band_steps(run, folder, name, restarts):
 
 def figures(restarts=True):
     where = runner.environment()
-    folder = where["folder"]
-    runners = {}
-    for name in tester.BANDS:
-        (folder / name).mkdir(exist_ok=True)
-        runners[name] = runner.Runner(where["header"], where["netlist"], folder / name)
+    runners = runner.band_runners(where, tester.BANDS)
 
     # both bands at once, each in its own folder
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=len(runners)) as pool:
-        jobs = {name: pool.submit(band_steps, run, folder / name, name, restarts) for name, run in runners.items()}
-        for name, job in jobs.items():
-            try:
-                results[name] = job.result()
-            except Exception as error:
-                failures.append(error)
-    if failures:
-        raise failures[0]
+    results = runner.side_by_side({name: lambda name=name, run=run: band_steps(run, run.folder, name, restarts)
+                                   for name, run in runners.items()})
     print(f"# {sum(run.count for run in runners.values())} transients, "
           f"{sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
     return combine(results)

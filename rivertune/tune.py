@@ -93,21 +93,30 @@ def is_sample(environ=os.environ):
     return bool(environ.get("SIGNOFF_SEED", "").strip())
 
 
+def band_job(run, name, sample):
+    """One band's trim, its trim window unless in a sample, then its table, coverage and edges."""
+    band, edges = BANDS[name]
+    choices, records = tester.trim_bands(run, run.folder, names=(name,), window=not sample)
+    result = {} if sample else window_figures(records, (name,))
+    return result | band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
+
+
 def figures():
     where = runner.environment()
-    run = runner.Runner(where["header"], where["netlist"], where["folder"])
     sample = is_sample()
-    choices, records = tester.trim_bands(run, where["folder"], window=not sample)
     if sample:
         print("# mismatch sample: no edge search and no trim window search, so no edge power and no trim window",
               flush=True)
-        result = {}
-    else:
-        result = window_figures(records)
-    for name, (band, edges) in BANDS.items():
-        result |= band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
+    # both bands at once, each in its own folder
+    runners = runner.band_runners(where, BANDS)
+    results = runner.side_by_side({name: lambda name=name, run=run: band_job(run, name, sample)
+                                   for name, run in runners.items()})
+    result = {}
+    for name in BANDS:
+        result |= results[name]
     result["pair_vce_min_v"] = min(result["low_pair_vce_min_v"], result["high_pair_vce_min_v"])
-    print(f"# {run.count} transients, {run.simulated:.1f} ns simulated", flush=True)
+    print(f"# {sum(run.count for run in runners.values())} transients, "
+          f"{sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
     return result
 
 

@@ -151,7 +151,7 @@ def test_deck_without_a_halt_runs_straight():
 def test_stages_halt_every_half_nanosecond_up_to_the_longest():
     run = runner.Runner("header.spice", "cells.spice", ".")
     stages = run.stages()
-    assert stages.times == pytest.approx((1.5005e-9, 2.0005e-9, 2.5005e-9, 3.0005e-9, 3.5005e-9, 4.0005e-9))
+    assert stages.times == pytest.approx((1.0005e-9, 1.5005e-9, 2.0005e-9, 2.5005e-9, 3.0005e-9, 3.5005e-9, 4.0005e-9))
     assert stages.span == pytest.approx(0.5e-9)
     # the mean square moves twice as fast as the amplitude, so the deck's test is the tighter one
     assert stages.tolerance / 2 < runner.AMPLITUDE_TOLERANCE
@@ -233,6 +233,25 @@ def test_tone_reads_the_last_window_of_a_longer_run():
     assert tone.swing == pytest.approx(0.1, rel=1e-2)
 
 
+def test_tone_runs_start_with_the_ring_up_and_en_steps_without():
+    asked = []
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    run.run = lambda params, *args, **kwargs: (asked.append(params), ("run001", oscillation(0.1, 0.1, 1.0009e-9)))[1]
+    run.tone(band=1, bank=7, biascode=1, vt=0.2)
+    assert asked[-1]["ring"] == 1 and asked[-1]["band"] == 1
+    # the pulse lives in the bench drivers, off unless a run asks for it
+    text = (runner.ROOT / "benches" / "macro.inc").read_text()
+    assert ".param ring=0" in text and "ring={ring*(4m - band*1m)}" in text
+
+
+def test_tone_reads_a_run_that_settled_by_its_first_halt():
+    run = runner.Runner("header.spice", "cells.spice", ".")
+    run.run = lambda *args, **kwargs: ("run001", oscillation(0.1, 0.1, 1.0009e-9))
+    tone = run.tone(band=0, bank=7, biascode=1, vt=0.2)
+    assert tone.frequency == pytest.approx(24.3e9, rel=1e-4)
+    assert tone.swing == pytest.approx(0.1, rel=1e-2)
+
+
 @pytest.mark.parametrize("gate", ["gatep", "gaten"])
 def test_tone_waits_for_each_varactor_gate(gate):
     run = runner.Runner("header.spice", "cells.spice", ".")
@@ -250,3 +269,29 @@ def test_tone_takes_a_gate_within_2_mv():
     table["gatep"] = table["gatep"] + 0.0015
     run.run = lambda *args, **kwargs: ("run001", table)
     assert run.tone(band=0, bank=7, biascode=1, vt=0.2).frequency == pytest.approx(24.3e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("failing", ["low", "high"])
+def test_side_by_side_runs_every_job_before_it_fails(failing):
+    finished = []
+
+    def job(name):
+        def work():
+            finished.append(name)
+            if name == failing:
+                raise runner.SimulationError(f"ngspice failed in the {name} band")
+            return name.upper()
+        return work
+
+    with pytest.raises(runner.SimulationError, match=f"the {failing} band"):
+        runner.side_by_side({name: job(name) for name in ("low", "high")})
+    assert sorted(finished) == ["high", "low"]
+
+
+def test_side_by_side_keeps_each_result_under_its_name():
+    assert runner.side_by_side({"low": lambda: 24.0, "high": lambda: 37.0}) == {"low": 24.0, "high": 37.0}
+
+
+def test_band_runners_have_folders_of_their_own(tmp_path):
+    runners = runner.band_runners({"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path}, ["low", "high"])
+    assert runners["low"].folder == tmp_path / "low" and runners["high"].folder.is_dir()

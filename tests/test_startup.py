@@ -126,10 +126,18 @@ def test_restart_still_dead_5_ns_after_en_is_total():
 
 def test_halted_restart_reads_total(capsys):
     table = restarts(2e-9, 2e-9, amplitude=0.0)
-    keep = table["time"] <= startup.RESTART_PAUSE.time + 2e-12
+    keep = table["time"] <= startup.PAUSE.time + 2e-12
     result = startup.restart_settle({name: column[keep] for name, column in table.items()}, "high")
     assert result == {"restart_short_high_pct": 100.0, "restart_long_high_pct": 100.0}
     assert "has not started" in capsys.readouterr().out
+
+
+def test_restarts_end_5_and_3_ns_after_en_returns():
+    # the last hold ends where the run does, and each restart's hold stops before the next fall
+    (short_off, short_on), (long_off, long_on) = startup.RESTARTS.values()
+    assert short_off > startup.FINAL[1] and short_on + startup.SETTLE_DELAY + startup.RESTART_HOLD <= long_off + 1e-15
+    assert short_on - short_off == pytest.approx(2e-9) and long_on - long_off == pytest.approx(20e-9)
+    assert startup.RESTART_END == pytest.approx(long_on + 8e-9) and startup.RESTART_STOP > startup.RESTART_END
 
 
 def test_restart_run_cut_short_fails():
