@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff timestep crossings coverage layout osdi model datasheet clean
+.PHONY: deps sim test pytest signoff timestep crossings coverage trimwindow layout osdi model datasheet clean
 
 # Python packages that the project imports, pinned
 PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6 klayout==0.30.12 matplotlib==3.11.2
@@ -54,6 +54,17 @@ crossings: layout osdi
 		for corner in $(CROSSING_TUNE); do echo $$corner tune; done; } | while read corner bench; do \
 		echo "== $$corner $$bench"; grep -E "^(row|$$bench |error)" build/crossings/$$corner.$$bench.log || echo "no result"; \
 	done | tee build/crossings/summary.txt
+
+# each band's trim window at the four corners, outside CI (no row holds it); results in
+# build/trimwindow/summary.txt
+TRIMWINDOW_CORNERS := tt slow_cold slow_hot fast_hot
+trimwindow: layout osdi
+	@mkdir -p build/trimwindow
+	@for corner in $(TRIMWINDOW_CORNERS); do echo $$corner; done | \
+		xargs -P 4 -n 1 sh -c '$(SIGNOFF) sim signoff/rivertune.toml trimwindow --corner $$0 --samples 0 \
+			--out build/trimwindow/$$0 > build/trimwindow/$$0.log 2>&1; echo "$$0 exit $$?"'
+	@for corner in $(TRIMWINDOW_CORNERS); do echo "== $$corner"; \
+		grep -E "^(trimwindow|error)" build/trimwindow/$$corner.log || echo "no result"; done | tee build/trimwindow/summary.txt
 
 # the low band's trim and coverage on each die at both ends of the supply and temperature ranges, outside
 # CI; results in build/coverage/summary.txt (slow_cold and fast_hot stand for the ss and ff dies with

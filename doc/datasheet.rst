@@ -39,7 +39,7 @@ Pins
      - 1.08 to 1.32 V
    * - en
      - input
-     - 1 turns the bias on, 0 turns it off. With en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw current (see Current with en low).
+     - 1 turns the bias on, 0 turns it off. With en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw current (see Current with en low). While en is low the bias cell clears its start-up nodes, so a restart after any time low starts as the first enable does. Every enable, restarts after 2 and 20 ns of en low included, meets the start-up limit at slow_cold; on the slow die at 85 C the high band misses it (see the open items below).
    * - band
      - input
      - 0 selects 24.25 to 27.5 GHz, 1 selects 37 to 40 GHz

@@ -1,4 +1,7 @@
-"""Start-up bench: the production trim on the corner's process, then the en steps at the trimmed codes in each band."""
+"""Start-up bench: the production trim on the corner's process, then the en step at the trimmed codes in each band.
+
+With 'restart' the same run turns the core off and on twice after its first enable (the restart bench).
+"""
 
 import sys
 
@@ -153,10 +156,10 @@ def figures(restarts=True):
 def main(args=()):
     failures = (runner.SimulationError, measure.MeasureError, trim.TrimError, OSError)
     if not args:
-        return runner.command("startup", figures, failures)
-    if list(args) == ["first"]:
-        return runner.command("startup first", lambda: figures(restarts=False), failures)
-    print(f"error: startup takes no argument or 'first', not {' '.join(args)}", file=sys.stderr)
+        return runner.command("startup", lambda: figures(restarts=False), failures)
+    if list(args) == ["restart"]:
+        return runner.command("startup restart", figures, failures)
+    print(f"error: startup takes no argument or 'restart', not {' '.join(args)}", file=sys.stderr)
     return 2
 
 

@@ -9,7 +9,7 @@ from rivertune.tester import BANDS, record
 VTUNE = (0.2, 0.9)
 CODES = range(8)
 
-# trim window aimed at, in bias codes; it is printed, not held
+# trim window aimed at, in bias codes; the trimwindow bench prints it, and no row holds it
 WINDOW_AIM = 3
 
 
@@ -89,24 +89,22 @@ def window_figures(records, names=tuple(BANDS)):
 
 def is_sample(environ=os.environ):
     """True in a mismatch sample, which signoff runs with a seed. Only the overlap rows are held over
-    mismatch, so a sample skips the edge search and the trim window's search."""
+    mismatch, so a sample skips the edge search."""
     return bool(environ.get("SIGNOFF_SEED", "").strip())
 
 
 def band_job(run, name, sample):
-    """One band's trim, its trim window unless in a sample, then its table, coverage and edges."""
+    """One band's trim, then its table, coverage and, unless in a sample, its edges."""
     band, edges = BANDS[name]
-    choices, records = tester.trim_bands(run, run.folder, names=(name,), window=not sample)
-    result = {} if sample else window_figures(records, (name,))
-    return result | band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
+    choices, _ = tester.trim_bands(run, run.folder, names=(name,))
+    return band_figures(run.tone, name, band, () if sample else edges, choices[name].code)
 
 
 def figures():
     where = runner.environment()
     sample = is_sample()
     if sample:
-        print("# mismatch sample: no edge search and no trim window search, so no edge power and no trim window",
-              flush=True)
+        print("# mismatch sample: no edge search, so no edge power", flush=True)
     # both bands at once, each in its own folder
     runners = runner.band_runners(where, BANDS)
     results = runner.side_by_side({name: lambda name=name, run=run: band_job(run, name, sample)
@@ -118,6 +116,19 @@ def figures():
     print(f"# {sum(run.count for run in runners.values())} transients, "
           f"{sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
     return result
+
+
+def window_bench():
+    """Each band's trim and the search for the top of its trim window, and nothing else."""
+    where = runner.environment()
+    runners = runner.band_runners(where, BANDS)
+    results = runner.side_by_side({
+        name: lambda name=name, run=run: window_figures(
+            tester.trim_bands(run, run.folder, names=(name,), window=True)[1], (name,))
+        for name, run in runners.items()})
+    print(f"# {sum(run.count for run in runners.values())} transients, "
+          f"{sum(run.simulated for run in runners.values()):.1f} ns simulated", flush=True)
+    return results["low"] | results["high"]
 
 
 def coverage_figures(name):
@@ -137,7 +148,10 @@ def main(args=()):
         return runner.command("tune", figures, failures)
     if len(args) == 1 and args[0] in BANDS:
         return runner.command(f"tune {args[0]}", lambda: coverage_figures(args[0]), failures)
-    print(f"error: tune takes no argument or one band ({', '.join(BANDS)}), not {' '.join(args)}", file=sys.stderr)
+    if list(args) == ["window"]:
+        return runner.command("tune window", window_bench, failures)
+    print(f"error: tune takes no argument, one band ({', '.join(BANDS)}) or 'window', not {' '.join(args)}",
+          file=sys.stderr)
     return 2
 
 

@@ -158,6 +158,7 @@ def test_row_takes_the_worst_enable(first, again):
     assert figures["restart_pct"] == max(again, 6.0)
 
 
-def test_startup_takes_first_or_nothing(capsys):
+def test_startup_takes_restart_or_nothing(capsys):
     assert startup.main(["again"]) == 2
     assert "not again" in capsys.readouterr().err
+    assert startup.main(["first"]) == 2

@@ -120,6 +120,14 @@ def test_tune_takes_one_band_or_none(capsys):
     assert tune.main(["mid"]) == 2
     assert "not mid" in capsys.readouterr().err
     assert tune.main(["low", "high"]) == 2
+    assert tune.main(["window", "low"]) == 2
+
+
+def test_window_bench_outside_signoff_fails(monkeypatch, capsys):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    assert tune.main(["window"]) == 1
+    assert capsys.readouterr().err.startswith("error: tune window: SIGNOFF_HEADER")
 
 
 def test_one_band_outside_signoff_fails(monkeypatch, capsys):

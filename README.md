@@ -25,7 +25,7 @@ The coils are lumped models with a Q of 12 at the centre of each band and sit ou
 | pin | direction | function |
 |---|---|---|
 | vcc, vss | supply | 1.08 to 1.32 V |
-| en | input | 1 turns the bias on, 0 turns it off; with en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw 20 and 59 uA at typical and 28 and 75 uA at fast_hot (1.32 V) |
+| en | input | 1 turns the bias on, 0 turns it off; with en at 0 the bank's mid-rail divider and, in the high band, the output match's drain dividers still draw 20 and 59 uA at typical and 28 and 75 uA at fast_hot (1.32 V). While en is low the bias cell clears its start-up monitor and ref_a, so a restart starts as the first enable does; the startup bench holds restarts after 2 and 20 ns of en low to the startup row, and only the high band at slow_hot misses it |
 | band | input | 0 selects 24.25 to 27.5 GHz, 1 selects 37 to 40 GHz |
 | bank[2:0] | input | capacitor bank code, frequency falls as the code rises |
 | bias[2:0] | input | tail current trim, current rises with the code |
@@ -120,15 +120,16 @@ One 1.5 ns tune run at typical (bank 0, bias code 7, Vtune 0.55 V), run alone wi
 
 ## Benches
 
-Every bench but refstart, biasstep and supply simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
+Every bench but refstart, biasstep and supply simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). The tone runs of the tune, lowband and model benches and of the trim's tester also start with a ring-up pulse across the tank (10 ps of 4 mA in the low band and 3 mA in the high band), which sets the tank near its settled swing, so that their amplitude settles within a nanosecond. Every en step starts from the noise alone. Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
 
 | bench | what it measures |
 |---|---|
 | osc | both bands at the power-up codes: frequency, output power, the pair's smallest Vce, the vtune ripple with 0.35 V through 10 kohm, failing unless each tank swings 50 mV |
-| tune | the production trim at 1.2 V and 27 C on the corner's process and each band's trim window, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
+| tune | the production trim at 1.2 V and 27 C on the corner's process, then every bank code at both Vtune ends in both bands at the trimmed codes, coverage and overlap, the output power at each band edge found by a search, and the pair's smallest Vce |
 | lowband | the tune bench's trim and coverage of the low band alone, without the trim window and the edge search, for the crossings |
-| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. Then a restart run in each band: en falls 8 ns after it rose, rises again after 2 ns, falls once more and rises after 20 ns, and each restart is held from 5 ns after en to the next fall, or to its own 15 to 16 ns. settle_pct is the worst enable, restart_pct the worst restart. A run whose tank swings under 50 mV by its first halt (10 ns after en, or the restart run's first fall) ends there and reads 100%. The two bands run side by side |
-| firststart | the startup bench's trim and first enable alone, for the slow die at 1.32 V |
+| startup | the production trim, then an en step in each band at the trimmed bias code and the trim's weakest bank: the largest error of any cycle's amplitude from 5 ns after en to 15 ns against its mean over 15 to 16 ns, the worse of outp and the differential tank, and the settling time and overshoot of the tail gate and vbuf. A run whose tank swings under 50 mV by its halt 10 ns after en ends there and reads 100%. The two bands run side by side |
+| restart | the startup bench, whose runs then restart the core: en falls at 16.1 ns, after the final window, rises after 2 ns low, falls 8 ns later and rises after 20 ns low, and each restart is held from 5 ns after en for 3 ns against the first enable's final window. restart_pct is the worst restart, settle_pct the worst enable. A run halted 10 ns after en reads 100% for every enable |
+| trimwindow | the production trim and the search for the top of each band's trim window, outside CI (`make trimwindow`), since no row holds the window |
 | refstart | reference current after a slow supply ramp with en high, against its value at full supply |
 | vce | largest collector-emitter voltage of any npn13G2 and largest thin-oxide voltage (the varactors' gate to channel, the band, bank and output match switches) from the en step to 8 ns at the highest bias code, in five runs (low band at bank 4 and Vtune 0.55 V and at bank 0 and 0.9 V, high band at bank 4 and 0.55 V and at banks 0 and 7 with 0.9 V, where the varactors' gates stand highest), each with the core oscillating by its end. Bank 4 runs the whole tail, which banks 0 to 3 cut |
 | power | supply power from the oscillating transient at the highest bias code and bank 4, the highest-current state, failing unless both tanks swing in the last nanosecond |
@@ -138,11 +139,11 @@ Every bench but refstart, biasstep and supply simulates the whole macro of `cell
 | noise | phase noise at 1 MHz near 26 GHz, a Leeson estimate from the tank's Q and the .noise of the active devices, plus the FM of the varactor gates' own noise through Kvco, which two more runs 25 mV either side give |
 | model | the production trim, then every bank code at both Vtune ends and five Vtune values at bank 0 in each band at the trimmed codes; a least-squares fit of the Verilog-A model, which is then run through ngspice at the same points; error_pct at the Vtune ends and error_bias_pct at the trim's other bias codes (doc/model.rst) |
 
-The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the oscillation has settled: a run halts every half nanosecond from 1.5 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the quarters of its last half nanosecond, up to 4.5 ns, and its last half nanosecond is read once the fundamental moves by no more than 1% between its halves and the cycle-averaged vtune pin and both varactor gates are within 2 mV of the source. A run that still moves at 4.5 ns fails the bench. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). Bank[2] cuts the tail at banks 0 to 3, so each half of the bank codes has its own weakest and strongest bank. The trim's bisection runs banks 3 and 7 at every code that it tries, the code it lands on runs banks 0 and 4 as well, and it moves up a code at a time until all four meet both rules. It writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. A second bisection runs banks 0 and 4 above the trimmed code up to the highest code that keeps the swing limit, at most six runs per band, and the bench prints the trim window (low_trim_window and high_trim_window), the number of codes from the trimmed one up that meet both rules, with three as the aim. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search and the window's search, because only the overlap rows are held over mismatch.
+The tune bench forces Vtune through 100 ohm, as the tester does during trim, and reads each frequency only once the oscillation has settled: a run starts with the ring-up pulse, halts every half nanosecond from 1.0 ns on and goes on while the mean square of the tank's differential over four whole cycles moves by more than 1% between the quarters of its last half nanosecond, up to 4.5 ns, and its last half nanosecond is read once the fundamental moves by no more than 1% between its halves and the cycle-averaged vtune pin and both varactor gates are within 2 mV of the source. A run that still moves at 4.5 ns fails the bench. A run whose single-ended tank swing stays under 50 mV gives no frequency, so its code covers nothing and the coverage and overlap figures show the gap, while its output power is read as it is. The bench first trims each band as production would, at 1.2 V and 27 C on the corner's own process, with `rivertune/trim.py` (doc/trim.rst). The trim takes the lowest bias code whose weakest bank meets -10 dBm plus an allowance for the drift to 1.08 V at 85 C and at -20 C (4 dB in the low band, 6 dB in the high band), and whose strongest bank keeps the pair's swing limit (0.27 V in the low band, 0.33 V in the high band). Bank[2] cuts the tail at banks 0 to 3, so each half of the bank codes has its own weakest and strongest bank. The trim's bisection runs banks 3 and 7 at every code that it tries, the code it lands on runs banks 0 and 4 as well, and it moves up a code at a time until all four meet both rules. It writes what it ran to `trim_records.csv` in the run folder, and fails with a message that names the band and its figures when no code meets both. The trimwindow bench (`make trimwindow`, outside CI) follows the same trim with a second bisection over banks 0 and 4 above the trimmed code up to the highest code that keeps the swing limit, at most six runs per band, and prints the trim window (low_trim_window and high_trim_window), the number of codes from the trimmed one up that meet both rules, with three as the aim. The rows are then judged at the corner's own supply and temperature, and every code line prints the output power, the tank swing and the pair's smallest Vce beside the frequencies. Each band edge is searched from the trim's channel lookup on that corner's own table, as the PLL would settle there. A mismatch sample (a run with a seed) skips the edge search, because only the overlap rows are held over mismatch. The two bands run side by side, each in its own folder.
 
 The startup bench's final window was once 30 to 31 ns, for the HBTs' thermal time constant of about 5 ns. In its en steps at every corner at commit 82aad20 the mean amplitude over 15 to 16 ns stood within 0.28% of that over 30 to 31 ns (the high band's tank at slow_hot), so its runs now end at 16 ns.
 
-Eight rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most), gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most), bias_settle_ns (the biasstep bench's slowest gate, 1.5 ns at most, so that the core has 3.5 ns to grow before the startup row's 5 ns), supply_current_pct (the supply bench's largest change, 1% at most, which holds the mirrors' share of the supply pushing near 150 MHz/V), low_bottom_fast_low (the lowband bench's bottom at 24.25 GHz at most on the fast die at 1.08 V, cold and hot, where the low band sits highest), startup_restart (the startup bench's worst restart, 10% at most) and startup_high_supply (the firststart bench's figure, 10% at most, on the slow die at 1.32 V, where the tail overshoots most on an en step).
+Eight rows are the project's own, in `signoff/rivertune.toml`: pair_vce (the tune bench's smallest pair Vce at the trimmed code, 0.3 V at least, to keep the pair out of saturation), vtune_ripple (20 mV peak to peak at most), gate_max_v (the vce bench's largest thin-oxide voltage, 1.65 V at most), bias_settle_ns (the biasstep bench's slowest gate, 1.5 ns at most, so that the core has 3.5 ns to grow before the startup row's 5 ns), supply_current_pct (the supply bench's largest change, 1% at most, which holds the mirrors' share of the supply pushing near 150 MHz/V), low_bottom_fast_low (the lowband bench's bottom at 24.25 GHz at most on the fast die at 1.08 V, cold and hot, where the low band sits highest), startup_restart (the restart bench's worst restart, 10% at most, on the slow die cold and hot, where the reference restarts slowest) and startup_high_supply (the startup bench's figure, 10% at most, on the slow die at 1.32 V and -20 C, where the tail overshoots most on an en step).
 
 The macro's configuration simulates the drawn core extracted, with capacitance only, so the wiring inside the core comes from its layout. `cells/rivertune.spice` keeps the wire loads of the route outside the core, 40 um of TopMetal2 from each tank pin to the coil and to its buffer's base and 50 um from each tap to the coil.
 
