@@ -83,7 +83,7 @@ Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit 61
 
 Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.4% to spare at every corner. The high band's power-up frequency at typical fell from 37.15 to 37.04 GHz when the tail was cut at banks 0 to 3, because bank 3 now runs 0.86 of the tail and the frequency moves with the tail current, so that row keeps only 0.1%. The largest thin-oxide stress is 1.58 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 18.0 to 21.5 mW.
 
-The trim window, the number of codes from the trimmed one up that keep both the power floor and the swing limit, is 2 and 3 codes (low and high band) at typical, 2 and 2 on the slow process and 3 and 4 on the fast one (tune bench, same run), against an aim of three. On the slow process the high band's window is codes 6 and 7, and code 7 is the top of the range.
+The trim window, the number of codes from the trimmed one up that keep both the power floor and the swing limit, is 3 and 4 codes (low and high band) at typical, 2 and 1 on the slow process and 3 and 4 on the fast one (`make trimwindow` at commit f1123cc, schematic bias and extracted core), against an aim of three. On the slow process the high band trims to code 7, the top of the range, so its window is that code alone, and a slow die has no code to spare in the high band.
 
 The refstart, biasstep and supply rows come from the bias cell's schematic alone, loaded by the pair and buffer transistors, with no tank. The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 6 starts about 6 ns after en, and the own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate settles 3.8 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
 
