@@ -349,3 +349,8 @@ The plan's change to the bias cell, the varactors and the bank's off-state bias 
      - moderate
      - startup_kick moves to the biasstep bench of the bias cell alone, and CI stays under 1,400 ns of the macro's transients, faults included.
      - the biasstep bench and the README's run-time table
+   * - 51
+     - CI at commit 92fad2d did not finish in two hours: settling tone runs grew from noise, restarts ran at every corner, about 2,500 ns.
+     - serious
+     - Ring-up pulse with halts from 1.0 ns; restarts on the slow die, in one run; window search outside CI.
+     - about 1,500 ns and 75 minutes here at commit 599186e; ``ci_time`` in ``signoff/pending``

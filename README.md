@@ -45,74 +45,79 @@ make test    # pytest, the core's layout, the model, then `signoff run` on every
 
 `.ci/run` installs make and patch from Debian where they are missing and the pinned Python packages, fails with a message when ngspice, openvaf, signoff or the PDK is missing, calls `make test`, and prints its own wall time and CPU time (user and system, with every process it waited for) however it ends. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, and `make test` passes on it. SIGNOFF FAIL fails `make test`.
 
-While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. Outside CI, `make model` fits the model at every corner and writes `model/params/` (doc/model.rst), `make datasheet RUN=build/signoff/rivertune RUN_COMMIT=hash` writes the datasheet's tables and plots from a whole sign-off run and the sweeps that CI does not run, `make crossings` runs the crossings, and `make timestep` the step-halving check.
+While designing, one bench at one corner is run with `signoff sim signoff/rivertune.toml BENCH --corner tt`. Outside CI, `make model` fits the model at every corner and writes `model/params/` (doc/model.rst), `make datasheet RUN=build/signoff/rivertune RUN_COMMIT=hash` writes the datasheet's tables and plots from a whole sign-off run and the sweeps that CI does not run, `make crossings` runs the crossings, `make trimwindow` the trim windows, and `make timestep` the step-halving check.
 
 The macro has no logic. Its band, bank and bias codes are static CMOS pins decoded by inverters inside the cells, so there is no sequence to check, and signoff's logic checks (a self-checking bench, a reset test, an OpenROAD flow and a logic fault) have nothing to judge.
 
 ## Results
 
-Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit 616d0d6), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical. The model row compares the Verilog-A model with the transistors. The datasheet (doc/datasheet.rst) still gives the rows of the CI run at commit d764878, before the tail was cut at banks 0 to 3, with the sweeps that CI does not run.
+Each figure comes from one whole CI run (`.ci/run` on a clean clone at commit 599186e), with the core drawn and extracted (capacitance only) and the bias, buffers and output match as schematics. signoff's row lines say "on the schematic" because those three blocks have no layout, while its run folders hold the extracted core in each bench's netlist. The corners are typical (1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -20 C), slow_hot (ss with wcs passives, 1.08 V, 85 C) and fast_hot (ff with bcs passives, 1.32 V, 85 C). Rows with mismatch give the worst of five fixed samples at typical. The model row compares the Verilog-A model with the transistors. The datasheet (doc/datasheet.rst) still gives the rows of the CI run at commit d764878, made with the former tank, with the sweeps that CI does not run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| low_bottom | 24.25 GHz at most | 23.83 | 23.37 | 23.28 | 24.09 | met |
-| low_top | 27.5 GHz at least | 28.70 | 28.65 | 28.45 | 27.70 | met |
-| low_overlap | 1% at least | 4.43 | 4.08 | 3.88 | 1.98 | met |
-| high_bottom | 37 GHz at most | 32.97 | 31.38 | 30.31 | 34.02 | met |
-| high_top | 40 GHz at least | 44.50 | 44.07 | 42.78 | 42.55 | met |
-| high_overlap | 1% at least | 6.81 | 6.37 | 6.24 | 2.70 | met |
-| low_overlap_mismatch | 1% at least | 4.42 | | | | met |
-| high_overlap_mismatch | 1% at least | 6.69 | | | | met |
-| low_pout | -10 dBm at least | -4.14 | -8.08 | -7.58 | -2.93 | met |
-| high_pout | -10 dBm at least | -2.94 | -5.41 | -5.71 | -2.06 | met |
-| startup | 10% at most | 6.05 | 3.31 | 100 | 3.15 | open at slow_hot |
-| vce | 1.5 V at most | 1.20 | 1.14 | 1.08 | 1.28 | met |
-| power | 24 mW at most | 19.84 | | | | met |
-| power_mismatch | 24 mW at most | 21.49 | | | | met |
-| osc_low_tt | 24.25 to 27.5 GHz | 25.76 | | | | met |
-| osc_high_tt | 37 to 40 GHz | 37.04 | | | | met |
-| osc_pout | -10 dBm at least | -2.73 | -7.78 | -8.91 | -1.72 | met |
+| low_bottom | 24.25 GHz at most | 23.58 | 23.08 | 23.01 | 23.92 | met |
+| low_top | 27.5 GHz at least | 28.12 | 28.02 | 27.72 | 27.78 | met |
+| low_overlap | 1% at least | 3.84 | 3.79 | 3.35 | 3.09 | met |
+| high_bottom | 37 GHz at most | 32.45 | 30.81 | 30.07 | 33.65 | met |
+| high_top | 40 GHz at least | 43.00 | 42.39 | 40.67 | 42.76 | met |
+| high_overlap | 1% at least | 5.80 | 5.88 | 5.18 | 4.62 | met |
+| low_overlap_mismatch | 1% at least | 3.77 | | | | met |
+| high_overlap_mismatch | 1% at least | 5.69 | | | | met |
+| low_pout | -10 dBm at least | -4.27 | -7.66 | -7.09 | -2.96 | met |
+| high_pout | -10 dBm at least | -2.99 | -4.65 | -5.13 | -2.05 | met |
+| startup | 10% at most | 1.82 | 5.25 | 100 | 0.89 | open at slow_hot |
+| vce | 1.5 V at most | 1.22 | 1.16 | 1.07 | 1.28 | met |
+| power | 24 mW at most | 19.87 | | | | met |
+| power_mismatch | 24 mW at most | 22.31 | | | | met |
+| osc_low_tt | 24.25 to 27.5 GHz | 26.56 | | | | met |
+| osc_high_tt | 37 to 40 GHz | 38.95 | | | | met |
+| osc_pout | -10 dBm at least | -2.80 | -6.98 | -7.91 | -1.69 | met |
 | refstart | 95% at least | 100 | 100 | 100 | 100 | met |
-| model | 2% at most | 0.67 | | | | met, model against transistors |
-| phase_noise (stretch) | -92 dBc/Hz at most | -96.1 | -94.0 | -95.1 | -96.8 | met, Leeson estimate |
-| pair_vce (own row) | 0.3 V at least | 0.519 | 0.596 | 0.436 | 0.466 | met |
-| vtune_ripple (own row) | 20 mV at most | 3.9 | 0.8 | 1.3 | 9.5 | met |
-| gate_max_v (own row) | 1.65 V at most | 1.44 | 1.15 | 1.26 | 1.58 | met |
-| bias_settle_ns (own row) | 1.5 ns at most | 4.22 | 4.03 | 4.21 | 3.75 | open, bias cell alone |
-| supply_current_pct (own row) | 1% at most | 11.1 | 17.9 | 16.7 | 8.2 | open, bias cell alone |
+| model | 2% at most | 0.47 | | | | met, model against transistors |
+| phase_noise (stretch) | -92 dBc/Hz at most | -93.5 | -91.8 | -92.8 | -94.5 | missed at slow_cold, Leeson estimate; a stretch row gates nothing |
+| pair_vce (own row) | 0.3 V at least | 0.532 | 0.589 | 0.461 | 0.478 | met |
+| vtune_ripple (own row) | 20 mV at most | 0.29 | 0.13 | 0.23 | 0.41 | met |
+| gate_max_v (own row) | 1.65 V at most | 1.25 | 1.12 | 1.22 | 1.37 | met |
+| bias_settle_ns (own row) | 1.5 ns at most | 3.27 | 3.87 | 4.17 | 2.71 | open, bias cell alone |
+| supply_current_pct (own row) | 1% at most | 11.2 | 18.0 | 16.8 | 8.2 | open, bias cell alone |
+| low_bottom_fast_low (own row) | 24.25 GHz at most | | | | 24.11 at -20 C, 24.05 at 85 C, both 1.08 V | met |
+| startup_restart (own row) | 10% at most | | 4.96 | 100 | | open at slow_hot |
+| startup_high_supply (own row) | 10% at most | | 3.22 at 1.32 V | | | met |
 
-Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 6 on the slow process, and 1 and 1 on the fast one. The low band's edges keep 0.7 to 0.8% at fast_hot, its narrowest corner, and the high band covers 37 to 40 GHz with at least 6.4% to spare at every corner. The high band's power-up frequency at typical fell from 37.15 to 37.04 GHz when the tail was cut at banks 0 to 3, because bank 3 now runs 0.86 of the tail and the frequency moves with the tail current, so that row keeps only 0.1%. The largest thin-oxide stress is 1.58 V at fast_hot, across a varactor at Vtune 0.2 V. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices at the operating point, since ngspice has no periodic noise analysis. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 18.0 to 21.5 mW.
+Every row that holds after trim is judged at the codes that the production trim picks on the corner's process, at 1.2 V and 27 C: bias codes 2 and 3 (low and high band) at typical, 3 and 7 on the slow process, and 1 and 1 on the fast one. The low band's top keeps 0.8 to 1.0% at slow_hot and fast_hot, and its bottom 1.4% at fast_hot; on the fast die at 1.08 V the bottom keeps 0.56% at -20 C. The high band covers 37 to 40 GHz with at least 1.7% to spare at its top on the slow die at 85 C, and more elsewhere. Tone runs start with the ring-up pulse, and each frequency is read only once the amplitude has settled. The largest thin-oxide stress is 1.37 V at fast_hot. The phase noise is a Leeson estimate from the tank's Q and the .noise of the active devices and the varactors' gate resistors at the operating point, since ngspice has no periodic noise analysis; at slow_cold it misses the stretch figure by 0.24 dB, and that stands in `signoff/pending`. The power is measured at bank 4, where the tail is not cut, and over the mismatch samples it spreads from 19.6 to 22.3 mW.
 
 The trim window, the number of codes from the trimmed one up that keep both the power floor and the swing limit, is 3 and 4 codes (low and high band) at typical, 2 and 1 on the slow process and 3 and 4 on the fast one (`make trimwindow` at commit f1123cc, schematic bias and extracted core), against an aim of three. On the slow process the high band trims to code 7, the top of the range, so its window is that code alone, and a slow die has no code to spare in the high band.
 
-The refstart, biasstep and supply rows come from the bias cell's schematic alone, loaded by the pair and buffer transistors, with no tank. The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 6 starts about 6 ns after en, and the own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate settles 3.8 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
+The refstart, biasstep and supply rows come from the bias cell's schematic alone, loaded by the pair and buffer transistors, with no tank. The startup row is still missed at slow_hot, where the high band's bank 7 at its trimmed code 7 starts more than 5 ns after en, on the first enable and on each restart. At slow_cold every enable meets it, restarts after 2 and 20 ns of en low included, because the bias cell now clears its start-up monitor and ref_a while en is low, and on the slow die at 1.32 V and -20 C the first enable reads 3.22%. The own rows bias_settle_ns and supply_current_pct are missed at every corner. The bias cell still mirrors its currents through diodes: tgate and vbuf settle 2.7 to 4.2 ns after en, and the tail and buffer currents move by 8 to 18% per 100 mV of supply. `doc/failures.rst` records the attempts at mirrors driven by an amplifier that holds the reference device's drain, the best of which reached 1.0 to 2.3% per 100 mV for the tail but left the loop's phase margin at 21 to 58 degrees and the gates no faster. The rows stand in `signoff/pending`, and so do the loop bench and its loop_pm row and the mirror_drain fault, which come with that amplifier.
 
-The model's largest error is 0.67% (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the three rows above and the startup_kick fault as its open items.
+The model's largest error is 0.47% (doc/model.rst). The drawn core's configuration, `signoff/vco_core.toml`, ends at SIGNOFF PASS in the same run, and the macro's at SIGNOFF OPEN, with the four rows above and the startup_kick fault as its open items.
 
-The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.3 mW at typical in the same CI run. The fault bank_weight (the bank's MSB drawn and netlisted with the LSB capacitor, rebuilt with `make layout`) is caught by the model row, at 4.99% against 0.67% without it, in the fault run of the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) now targets the biasstep bench of the bias cell alone. Under it tgate has not settled by the end of the 8 ns run at any corner, which the bench reads as 6.9 to 7.9 ns. signoff can't count the fault while the bias_settle_ns row already fails, so it stands in `signoff/pending` too.
+The planted fault tail_ratio (the tail mirror's diode with half its fingers) is caught by the power row, at 27.3 mW at typical in the same CI run. The fault bank_weight (the bank's MSB drawn and netlisted with the LSB capacitor, rebuilt with `make layout`) is caught by the model row, at 4.72% against 0.47% without it, in the fault run of the same CI run. The fault startup_kick (the PTAT reference's start-up device with its gate tied off) targets the biasstep bench of the bias cell alone. signoff can't count the fault while the bias_settle_ns row already fails, so it stands in `signoff/pending` too.
 
 ## Run times
 
-The whole `.ci/run` on a clean clone at commit 616d0d6, on this machine's 8 cores, printed `CI time: 2365 s (39 min 25 s) wall, 12968 s (216.1 min) CPU`. Other simulations shared the machine for its first 25 minutes, so its wall time reads long. The macro's rows took 31.8 minutes and its planted faults 6.5 minutes, each run side by side by signoff, and the drawn core's configuration and pytest about a minute together. The configurations set `patience = 3`, so a bench may take 90 minutes, against the 68 minutes that the slowest bench in this run (the tune bench at fast_hot, 22.5 minutes) would need on a machine three times slower.
+The whole `.ci/run` on a clean clone at commit 599186e, on this machine's 8 cores, printed `CI time: 4516 s (75 min 16 s) wall, 30235 s (503.9 min) CPU` and exited 0. That is over CI's aim of 30 minutes. The macro's rows took 64.3 minutes and its planted faults 8.7 minutes, each run side by side by signoff, with up to 14 ngspice runs on the 8 cores, since the tune, startup and restart benches run their two bands side by side; the drawn core's configuration and pytest took about two minutes together. The configuration sets `patience = 4`, so a bench may take 120 minutes, against the 102 minutes that the slowest bench in this run (the tune bench at slow_cold, 34 minutes with the machine shared) would need on a machine three times slower.
 
 The cost of a bench is counted in nanoseconds of the whole macro's transients, which do not depend on the machine. The table gives each bench's count at one corner or sample and its wall time in that run, with the other benches sharing the machine.
 
 | bench | simulated | runs in CI | wall time |
 |---|---|---|---|
-| tune, at a corner | 99 to 113 ns (the trim's 16 to 20 short runs, the trim window's 6 to 12, 32 code runs, 10 to 12 runs of the edge search, 1.5 ns each) | 4 | 17.5 to 22.5 min |
-| tune, a mismatch sample | 72 ns (the trim and the code runs) | 5 | 12.5 to 13.0 min |
-| startup | 56.4 to 62.4 ns (the trim, then two en steps of 16.2 ns, halted at 10.1 ns when the core has not started) | 4 | 9.8 to 11.0 min |
-| model | 78 ns (the trim and 36 more short runs, two bands side by side) | 1, and 1 under bank_weight | 6.2 min, 6.4 min under the fault |
-| vce | 40 ns (five 8 ns runs) | 4 | 5.4 to 7.8 min |
-| osc | 4 ns | 4 | 30 to 48 s |
-| power | 4 ns | 6, and 1 under tail_ratio | 36 to 48 s |
-| noise | 2 ns, then AC and .noise | 4 | 18 to 24 s |
-| biasstep | the bias cell alone, eight 8 ns en steps | 4, and 4 under startup_kick | 42 to 48 s, 30 s under the fault |
+| tune, at a corner | 64.0 to 101.0 ns (58 to 64 runs: the trim, 32 code runs and the edge search, each from 1.0 ns, longer on the slow die while the amplitude still moves) | 4 | 22 to 34 min |
+| tune, a mismatch sample | 50.0 to 55.5 ns (the trim and the code runs) | 5 | 15 to 19 min |
+| startup | 50.4 to 56.4 ns (the trim, then two en steps of 16.2 ns) | 4, and 1 at 1.32 V | 10 to 15 min |
+| restart | 132.4 ns (the trim and two en steps of 54.2 ns) | 2 | 17 to 18 min |
+| lowband | 28.5 ns (the low band's trim and code runs) | 2 | 10 to 11 min |
+| model | 57.0 ns (the trim and the fit's points, two bands side by side) | 1, and 1 under bank_weight | 12 min |
+| vce | 40 ns (five 8 ns runs) | 4 | 15 to 21 min |
+| osc | 4 ns | 4 | under 1.5 min |
+| power | 4 ns | 6, and 1 under tail_ratio | under 1.6 min |
+| noise | 2 ns, then AC and .noise | 4 | under 3 min |
+| biasstep | the bias cell alone, eight 8 ns en steps | 4, and 4 under startup_kick | under 1.5 min |
 | refstart, supply | the bias cell alone | 4 each | under 6 s |
 
-That is 1,372 ns in all, against 1,486 ns at commit d764878: the startup_kick fault no longer reruns the startup bench (177 ns), and the trim's bisection now asks three codes instead of four, which pays for banks 3 and 4 and the trim window's search. signoff's fault runs also rerun the rows that a fault targets on a clean copy where it needs them, which these figures leave out. The tank bench is not run in CI, because no row uses its figures. It takes a few seconds.
+That is about 1,500 ns in all, faults included (the command benches printed 1,231 ns, the bank_weight fault's model run 57 ns, and the decks about 210 ns), against about 2,500 ns at commit 92fad2d, whose CI did not finish within two hours, and 1,372 ns at commit 616d0d6. Three changes made the cut: tone runs start with the ring-up pulse and first halt at 1.0 ns instead of growing from the noise (the tune bench at fast_hot took 127 ns at commit 92fad2d, its window search included, and 81.5 ns with the pulse and the window search at commit 1edea2f), the restarts follow the first enable in one run on the slow die alone, and the trim window's search left CI for `make trimwindow`. The tank and trimwindow benches are not run in CI, because no row uses their figures.
 
-One 1.5 ns tune run at typical (bank 0, bias code 7, Vtune 0.55 V), run alone with `rusage all` at commit 82aad20, took 12.8 s, or 8.5 s per simulated nanosecond. It solved 829 equations at 3,944 time points (3,833 accepted, 111 rejected) in 15,025 Newton iterations, about 3.9 a point. Of its 12.2 s of transient analysis, 10.8 s went into loading the devices, 0.79 s into factoring and 0.20 s into solving, so the next cut must come from fewer or cheaper device evaluations (the extracted core has 87 MOS instances) or fewer iterations a point, not from the matrix.
+One 1.0 ns tune run at fast_hot (low band, bank 3, bias code 1, Vtune 0.9 V), run alone with `rusage all` at commit 1edea2f, took 13.2 s. It solved 878 equations at 2,541 time points in 9,544 Newton iterations, about 3.8 a point. Of its 12.6 s of analysis, 11.0 s went into loading the devices, so the next cut must come from fewer or cheaper device evaluations or fewer iterations a point, not from the matrix. An en step costs more a nanosecond than a tone run (about 18 s against 13 s, machine shared), since the bias and the tank move at once.
 
 ## Time step
 
