@@ -7,8 +7,8 @@
 * start-up current, the tank's thermal noise in each band (tank bench, typical)
 .param kick={5.8u + band*4.8u}
 
-* ring-up of a steady-state run (ring=1): 10 ps of 4 mA in the low band and 3 mA in the high band put
-* 40 and 30 fC on the tank, about 0.2 V of differential peak swing or 60% of a settled tank's, so the
+* ring-up of a steady-state run (ring=1): 11 ps of 4 mA in the low band and 3 mA in the high band put
+* 44 and 33 fC on the tank, 60 to 75% of a settled tank's rms swing in runs at slow_hot, so the
 * amplitude settles within a nanosecond instead of first growing from the noise; 0 for an en step
 .param ring=0
 

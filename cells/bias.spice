@@ -30,9 +30,9 @@ Xc2bp code2_p code2_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * PTAT reference for the tail
 * The pair's gm per unit current falls as 1/T, so the tail follows absolute temperature. Xpq2 has eight
 * times Xpq1's emitter, and the loop settles where Xpr drops VT ln 8 (54 mV), 38 uA a branch at typical.
-* That is twice the current that Xtr needs from the loop. Once the kick lets go, the loop charges Xtr's
-* gate and ptat_a on its own current, and at half of it the kick outweighed the loop at high supply and
-* cold, so the tail overshot and came back slowly.
+* That is twice its former current. Once the kick lets go, the loop charges Xtr's gate and ptat_a on its
+* own current, and at half of it the kick outweighed the loop at high supply and cold, so the tail
+* overshot and came back slowly.
 Xpp1 ptat_a ptat_p vcc vcc sg13_lv_pmos w=8u l=0.3u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 Xpq1 ptat_a ptat_a vss vss npn13G2 Nx=1
 Xpp2 ptat_p ptat_p vcc vcc sg13_lv_pmos w=8u l=0.3u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
@@ -82,11 +82,11 @@ Xbkickoff bkick en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 Xbkick bkick en_p cap_cmim w=3.0u l=3.0u
 
 * cleared while en is low
-* Every enable must start from the state of the first. Left alone, ptat_s discharges only through Xpns
-* and ref_a only through Xrr, ptat_s over microseconds. A ptat_s left high makes Xsk cut the next kick
+* Every enable must start from the state of the first. Left alone, ptat_s discharges only through Xpns,
+* over microseconds, and ref_a, once below Xrq1's threshold, only through Xrr's 74 kohm. A ptat_s left high makes Xsk cut the next kick
 * short, and the loop then recovers on its own current.
 Xsoff ptat_s en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow, because capacitance on ptat_s delays the kick's release
-Xraoff ref_a en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow, since ref_a holds only the charge of one small HBT
+Xraoff ref_a en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow, since ref_a holds only Xrq1's and Xrq2's junction charge and Xrr's
 
 * tail reference
 * The low band adds Xtdl to the diode, so the same tail sections give 0.35 of the high band's current.

@@ -26,7 +26,7 @@ xl2n tapn vcc coil_section l={l2}
 * drive is the AC current of the tank bench
 inoise tankp tankn dc 0 ac {drive} trrandom(2 1p 0 {noise} 0)
 
-* ring-up of a steady-state run: ring is a 10 ps current pulse across the tank at the start, which sets
+* ring-up of a steady-state run: ring is a current pulse across the tank, 1 ps ramps around 10 ps flat, which sets
 * the tank near its settled swing at once (0 in the start-up runs, which start from the noise alone)
 iring tankp tankn pwl(0 0 1p {ring} 11p {ring} 12p 0)
 .ends tank_coil

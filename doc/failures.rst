@@ -603,4 +603,4 @@ The whole ``.ci/run`` at commit 92fad2d did not finish within CI's two hours; it
 
 Cause: the benches had grown to about 2,500 ns of the whole macro's transients, against 1,372 ns in the last run that finished (commit 616d0d6). Three changes made most of it. A tone run started from the start-up noise and grew for about a nanosecond before its amplitude could settle, so with the settling test most tone runs went on to 2.0 or 2.5 ns (the tune bench at fast_hot: 76 runs, 127 ns). The startup bench's restart run repeated the first enable before its two restarts (16.2 ns and 54.2 ns a band). And en steps cost more per nanosecond than tone runs: the startup run at slow_cold took about 1,000 s of CPU for 54 ns.
 
-Fix: a tone run now starts with a 10 ps current pulse across the tank (``ring`` in macro.inc and the coil model), which sets the tank near its settled swing, and first halts at 1.0 ns with the same settling tests. Runs of the fast die at 1.08 V and -20 C (low band, bank 7, bias code 1, extracted core, 8 ns each) read the same frequency with and without the pulse once settled, 24.1168 and 24.1167 GHz at Vtune 0.9 V and 25.4544 and 25.4543 GHz at 0.2 V over 7.5 to 8 ns; with the pulse, 0.5 to 1.0 ns read 24.1149 and 25.4519 GHz, 0.01% low. A core that can't hold the swing rings down: a dead code (high band, bias code 0, fast_hot) fell from 79 to 13 mV rms in 1 ns and reads as dead. The restarts now follow the first enable in the same run and are each held for 3 ns against its final window. The tune bench runs its two bands side by side. The tune bench at fast_hot then took 81.5 ns, with every row met, and the startup bench at slow_cold 132.4 ns. That was still an estimated 1,650 ns in all, so the restarts moved to a restart bench on the slow die alone, where the reference restarts slowest, and the trim window's search to ``make trimwindow``, since no row holds the window. The whole ``.ci/run`` at commit 599186e then simulated about 1,500 ns and took 75 minutes on this machine's 8 cores, still over the 30-minute aim, which stands in ``signoff/pending``.
+Fix: a tone run now starts with an 11 ps current pulse across the tank (``ring`` in macro.inc and the coil model), which sets the tank near its settled swing, and first halts at 1.0 ns with the same settling tests. Runs of the fast die at 1.08 V and -20 C (low band, bank 7, bias code 1, extracted core, 8 ns each) read the same frequency with and without the pulse once settled, 24.1168 and 24.1167 GHz at Vtune 0.9 V and 25.4544 and 25.4543 GHz at 0.2 V over 7.5 to 8 ns; with the pulse, 0.5 to 1.0 ns read 24.1149 and 25.4519 GHz, 0.01% low. A core that can't hold the swing rings down: a dead code (high band, bias code 0, fast_hot) fell from 79 to 13 mV rms in 1 ns and reads as dead. The restarts now follow the first enable in the same run and are each held for 3 ns against its final window. The tune bench runs its two bands side by side. The tune bench at fast_hot then took 81.5 ns, with every row met, and the startup bench at slow_cold 132.4 ns. That was still an estimated 1,650 ns in all, so the restarts moved to a restart bench on the slow die alone, where the reference restarts slowest, and the trim window's search to ``make trimwindow``, since no row holds the window. The whole ``.ci/run`` at commit 599186e then simulated about 1,500 ns and took 75 minutes on this machine's 8 cores, still over the 30-minute aim, which stands in ``signoff/pending``.

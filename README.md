@@ -125,7 +125,7 @@ One 1.0 ns tune run at fast_hot (low band, bank 3, bias code 1, Vtune 0.9 V), ru
 
 ## Benches
 
-Every bench but refstart, biasstep and supply simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). The tone runs of the tune, lowband and model benches and of the trim's tester also start with a ring-up pulse across the tank (10 ps of 4 mA in the low band and 3 mA in the high band), which sets the tank near its settled swing, so that their amplitude settles within a nanosecond. Every en step starts from the noise alone. Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
+Every bench but refstart, biasstep and supply simulates the whole macro of `cells/rivertune.spice` in ngspice, with the codes driven through 1 kohm with 50 ps edges, Vtune through the loop filter's 10 kohm, and outp into 50 ohm. Oscillation starts from a seeded trrandom current across the tank, sized to the tank's thermal noise in each band (5.8 uA in the low band and 10.6 uA in the high band, from the tank bench at typical). The tone runs of the tune, lowband, trimwindow and model benches and of the trim's tester also start with a ring-up pulse across the tank (about 11 ps of 4 mA in the low band and 3 mA in the high band), which sets the tank near its settled swing, so that their amplitude settles within a nanosecond. A core that can't hold the swing rings down and reads as dead, but one within about half a percent of its oscillation threshold would decay by less than the settling test sees and read as running. Every en step starts from the noise alone. Transients of the oscillating macro use a step of 0.4 ps. refstart runs the bias cell alone, loaded by the pair and buffer transistors with no tank, so that its 1 ms supply ramp can take adaptive steps.
 
 | bench | what it measures |
 |---|---|
